@@ -1,0 +1,51 @@
+# ORIVA build and checks
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/oriva.toml
+KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+BLOCKS := $(wildcard blocks/*.spice)
+
+.PHONY: all build cosim stress test signoff typical power-order clean
+
+all: build
+
+build: cosim stress
+
+# Trim search RTL for d_cosim
+cosim: build/cosim/oriva_cal.vvp build/cosim/oriva_cal_short.vvp
+
+build/cosim/oriva_cal.vvp: rtl/oriva_cal.sv benches/cosim/oriva_cal_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+# Shorter waits for the top testbench, which CI runs at every corner
+build/cosim/oriva_cal_short.vvp: rtl/oriva_cal.sv benches/cosim/oriva_cal_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Poriva_cal_cosim.START_WAIT=40 -Poriva_cal_cosim.BIT_WAIT=12 -o $@ $^
+
+# Stress measures for every device of the top level
+stress: build/stress/top.inc
+
+build/stress/top.inc: scripts/stress.py $(BLOCKS)
+	$(PYTHON) scripts/stress.py plan --top oriva --instance xdut \
+	  --nodes "vdda vdd18 0 vref vout cal_strobe cal_done cal_trim4 cal_trim3 cal_trim2 cal_trim1 cal_trim0 cal_cmp cal_ready" \
+	  --out $@ $(BLOCKS) $(KIT_CELLS)
+
+test:
+	$(PYTHON) -m pytest -v tests
+
+signoff: build
+	$(SIGNOFF) run $(CONFIG)
+
+# Power-up and calibration at typical, with its results
+typical: build
+	$(SIGNOFF) sim $(CONFIG) top --corner tt
+
+# Late VDDA and late VDD18 at tt and ff_hot
+power-order: build
+	$(SIGNOFF) sim $(CONFIG) top --corner tt,ff_hot --at vdda_delay=200u --at tend=600u
+	$(SIGNOFF) sim $(CONFIG) top --corner tt,ff_hot --at vdd18_delay=200u --at tend=600u
+
+clean:
+	rm -rf build

@@ -1,0 +1,27 @@
+// Co-simulation wrapper for the trim search
+
+`timescale 1ns / 1ps
+
+module oriva_cal_cosim #(
+    parameter int START_WAIT = 128,
+    parameter int BIT_WAIT = 32
+) (
+    input  wire [3:0] pins_in,
+    output wire [6:0] pins_out
+);
+
+  // Pack the ports into one vector each way, as d_cosim expects
+  oriva_cal #(
+      .START_WAIT(START_WAIT),
+      .BIT_WAIT  (BIT_WAIT)
+  ) search (
+      .clk   (pins_in[3]),
+      .rst_n (pins_in[2]),
+      .ready (pins_in[1]),
+      .cmp   (pins_in[0]),
+      .strobe(pins_out[6]),
+      .done  (pins_out[5]),
+      .trim  (pins_out[4:0])
+  );
+
+endmodule

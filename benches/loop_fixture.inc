@@ -1,0 +1,37 @@
+* Regulation loop at a fixed trim code
+.include ../blocks/oriva.spice
+
+.param vdd18=1.8
+.param code4=0 code3=1 code2=1 code1=0 code0=0
+
+* Supplies and reference
+vdda vdda_source 0 {vdd}
+rvdda vdda_source vdda 1
+vvdd18 vdd18_source 0 {vdd18}
+rvdd18 vdd18_source vdd18 1
+rvref vref_source vref 10k
+
+* Fixed code with DONE high and the strobe idle
+vtrim4 cal_trim4 0 {code4*vdd18}
+vtrim3 cal_trim3 0 {code3*vdd18}
+vtrim2 cal_trim2 0 {code2*vdd18}
+vtrim1 cal_trim1 0 {code1*vdd18}
+vtrim0 cal_trim0 0 {code0*vdd18}
+vdone cal_done 0 {vdd18}
+vstrobe cal_strobe 0 0
+
+* Output load, 10 uA at 8.00 V, and the logic inputs
+rload vout 0 800k
+ccmp cal_cmp 0 5f
+cready cal_ready 0 5f
+
+xdut vdda vdd18 0 vref vout cal_strobe cal_done cal_trim4 cal_trim3 cal_trim2 cal_trim1 cal_trim0 cal_cmp cal_ready oriva
+
+* Start near the settled point
+* Pump nodes sit near a straight line from VDDA - 1.1 V to the output, and the drivers start at their mean.
+.param vbottom={vdd-1.1}
+.param rise={(8.72-vbottom)/10}
+.ic v(vout)=8.0 v(xdut.vpump)=8.72 v(xdut.vfb)=1.2 v(xdut.vmid)=4.0
+.ic v(xdut.xpump.n1)={vbottom+1*rise} v(xdut.xpump.n2)={vbottom+2*rise} v(xdut.xpump.n3)={vbottom+3*rise}
+.ic v(xdut.xpump.n4)={vbottom+4*rise} v(xdut.xpump.n5)={vbottom+5*rise} v(xdut.xpump.n6)={vbottom+6*rise}
+.ic v(xdut.xpump.n7)={vbottom+7*rise} v(xdut.xpump.n8)={vbottom+8*rise} v(xdut.xpump.n9)={vbottom+9*rise}

@@ -1,0 +1,104 @@
+ORIVA power-up and calibration
+.include ../blocks/oriva.spice
+
+* Corner defaults and power-up order
+.param vdd18=1.8
+.param vdda_delay=0
+.param vdd18_delay=0
+.param tend=170u
+
+* Supplies and reference
+vdda vdda_source 0 pwl(0 0 {1u+vdda_delay} 0 {11u+vdda_delay} {vdd})
+rvdda vdda_source vdda 1
+vvdd18 vdd18_source 0 pwl(0 0 {1u+vdd18_delay} 0 {11u+vdd18_delay} {vdd18})
+rvdd18 vdd18_source vdd18 1
+vref vref_source 0 1.2
+rvref vref_source vref 10k
+
+* Calibration clock and reset
+vclk clk 0 pulse(0 {vdd18} 0.5u 2n 2n 0.498u 1u)
+vrst rst_n 0 pwl(0 0 15u 0 15.002u {vdd18})
+
+* Output load, 10 uA at 8.00 V
+rload vout 0 800k
+
+* Device under test
+xdut vdda vdd18 0 vref vout cal_strobe cal_done cal_trim4 cal_trim3 cal_trim2 cal_trim1 cal_trim0 cal_cmp cal_ready oriva
+
+* Trim search RTL through Icarus
+* The RTL is built with a 40-cycle start wait and 12-cycle bit waits, to hold the run near 12 minutes a corner.
+* The input bridge has one threshold, because a band would pass X and 0-X-1 counts as two clock edges.
+ain [clk rst_n cal_ready cal_cmp] [d_clk d_rst_n d_ready d_cmp] cal_in
+.model cal_in adc_bridge in_low={vdd18/2} in_high={vdd18/2}
+acal [d_clk d_rst_n d_ready d_cmp] [d_strobe d_done d_trim4 d_trim3 d_trim2 d_trim1 d_trim0] cal_logic
+.model cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/oriva_cal_short.vvp"]
+aout [d_strobe d_done d_trim4 d_trim3 d_trim2 d_trim1 d_trim0] [cal_strobe cal_done cal_trim4 cal_trim3 cal_trim2 cal_trim1 cal_trim0] cal_out
+.model cal_out dac_bridge out_low=0 out_high={vdd18} t_rise=0.3n t_fall=0.3n
+
+.csparam tend={tend}
+.csparam vdd18_level={vdd18}
+.csparam vdda_level={vdd}
+.csparam vdd18_half={vdd18/2}
+
+* Looser relative and charge tolerances cut the time points of the pump edges by a factor of four
+.options reltol=3e-3 chgtol=1e-12
+
+.control
+set num_threads=1
+* Keep every node, because the stress measures read every device terminal
+save all
+tran 2n $&tend
+
+* Calibration end and output
+meas tran tdone when v(cal_done)=$&vdd18_half rise=1
+let window_start = tend - 20u
+meas tran vout_mean avg v(vout) from=$&window_start to=$&tend
+let vout_error_mv = abs(vout_mean - 8.0)*1000
+let vout_v = vout_mean
+print vout_error_mv vout_v
+meas tran done_level find v(cal_done) at=$&tend
+let cal_done = done_level gt vdd18_half
+print cal_done
+
+* Final code
+meas tran code4 find v(cal_trim4) at=$&tend
+meas tran code3 find v(cal_trim3) at=$&tend
+meas tran code2 find v(cal_trim2) at=$&tend
+meas tran code1 find v(cal_trim1) at=$&tend
+meas tran code0 find v(cal_trim0) at=$&tend
+let final_code = 16*(code4 gt vdd18_half) + 8*(code3 gt vdd18_half) + 4*(code2 gt vdd18_half) + 2*(code1 gt vdd18_half) + (code0 gt vdd18_half)
+print final_code
+
+* Strobes and code changes after DONE
+let after_done = tdone + 0.5u
+meas tran strobe_area integ v(xdut.strobe) from=$&after_done to=$&tend
+let strobes_after_done = floor(strobe_area/(vdd18_level*1u) + 0.5)
+print strobes_after_done
+let code_changes_after_done = 0
+foreach bit cal_trim4 cal_trim3 cal_trim2 cal_trim1 cal_trim0
+  meas tran bit_high max v($bit) from=$&after_done to=$&tend
+  meas tran bit_low min v($bit) from=$&after_done to=$&tend
+  let code_changes_after_done = code_changes_after_done + ((bit_high - bit_low) gt vdd18_half)
+end
+print code_changes_after_done
+
+* Supply current and efficiency after DONE
+let current_start = tdone + 20u
+meas tran idda avg vdda#branch from=$&current_start to=$&tend
+meas tran idd18 avg vvdd18#branch from=$&current_start to=$&tend
+let idd_ua = -(idda + idd18)*1e6
+let vdda_ua = -idda*1e6
+let vdd18_ua = -idd18*1e6
+let efficiency_pct = 100*vout_mean*10u/(-idda*vdda_level - idd18*vdd18_level)
+print idd_ua vdda_ua vdd18_ua efficiency_pct
+
+* Settled clock over 50 periods
+let clock_half = vdda_level/2
+meas tran clock_span trig v(xdut.clk) val=$&clock_half td=$&window_start rise=1 targ v(xdut.clk) val=$&clock_half td=$&window_start rise=51
+let fclk_mhz = 50/clock_span/1e6
+print fclk_mhz
+
+* Device stress over the whole run
+.include ../build/stress/top.inc
+.endc
+.end

@@ -1,0 +1,53 @@
+* ORIVA top level
+
+.subckt oriva vdda vdd18 vss vref vout cal_strobe cal_done cal_trim4 cal_trim3 cal_trim2 cal_trim1 cal_trim0 cal_cmp cal_ready
+
+* Power path
+xdrvreg vdda vref ib_drv vdrv vss drvreg
+xpump vdda vdrv clk vpump vss pump
+xfilter vpump vout vmid vss filter
+xdivider vout vfb vmid vss divider
+
+* Regulation loop
+xgmctrl vdda vref vfb ib_ctl ictl vss gmctrl
+xvco vdda ictl clk vss vco
+xtdac vdda vdd18 ib_dac trim4 trim3 trim2 trim1 trim0 done ictl vss tdac
+
+* Bias and calibration front end
+xbias vdda vdd18 vref ib_ctl ib_drv ib_dac ib_comp ready vss bias
+xcomp vdd18 vfb vref strobe ib_comp cmp vss comp
+
+* Logic interface buffers
+xbuf_strobe cal_strobe vss vss vdd18 vdd18 strobe sky130_fd_sc_hd__buf_2
+xbuf_done cal_done vss vss vdd18 vdd18 done sky130_fd_sc_hd__buf_2
+xbuf_trim4 cal_trim4 vss vss vdd18 vdd18 trim4 sky130_fd_sc_hd__buf_2
+xbuf_trim3 cal_trim3 vss vss vdd18 vdd18 trim3 sky130_fd_sc_hd__buf_2
+xbuf_trim2 cal_trim2 vss vss vdd18 vdd18 trim2 sky130_fd_sc_hd__buf_2
+xbuf_trim1 cal_trim1 vss vss vdd18 vdd18 trim1 sky130_fd_sc_hd__buf_2
+xbuf_trim0 cal_trim0 vss vss vdd18 vdd18 trim0 sky130_fd_sc_hd__buf_2
+xbuf_cmp cmp vss vss vdd18 vdd18 cal_cmp sky130_fd_sc_hd__buf_2
+xbuf_ready ready vss vss vdd18 vdd18 cal_ready sky130_fd_sc_hd__buf_2
+
+* Wire loads between blocks
+* wire load estimate, VCO to pump clock input
+cw_clk clk vss 40f
+* wire load estimate, control node across gmctrl, tdac and vco
+cw_ictl ictl vss 30f
+* wire load estimate, driver rail
+cw_vdrv vdrv vss 100f
+* wire load estimate, pump output to filter
+cw_vpump vpump vss 60f
+* wire load estimate, output to divider top
+cw_vout vout vss 60f
+* wire load estimate, feedback tap to gmctrl and comp
+cw_vfb vfb vss 30f
+* wire load estimate, logic nets into the analog blocks
+cw_strobe strobe vss 20f
+cw_done done vss 20f
+cw_trim4 trim4 vss 20f
+cw_trim3 trim3 vss 20f
+cw_trim2 trim2 vss 20f
+cw_trim1 trim1 vss 20f
+cw_trim0 trim0 vss 20f
+
+.ends oriva

@@ -1,0 +1,135 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had no part in it, from the requirements and the plan alone. A second review of the plan followed with five more cases (R1 to R5). Each finding below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. The status column says whether that run exists now and what it showed. Figures name the run that made them.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - DR1
+     - An always-on half-LSB current shifts trials and result alike, so the error stays between -1 LSB and 0 and the worst of 20 seeds reached 116 mV.
+     - serious
+     - The round cell is switched on by DONE, after the search.
+     - Logic bench sweeping the untrimmed offset over one LSB, and the model's 20-seed histogram. Not built yet (pending).
+   * - DR2
+     - The res_xhigh_po substrate coefficient shifts the ratio to 0.15028, 15 mV at VOUT that the trim cannot remove.
+     - serious
+     - Ratio designed at 8 V with the coefficient included.
+     - ``divratio`` bench at 8 V. STATUS_DR2
+   * - DR3
+     - Pump diodes and bulk switches saw 5.82 V gate to source at 3.6 V.
+     - serious
+     - Drivers on vdrv = min(VDDA - 50 mV, 3.1 V) from the new drvreg block.
+     - ``top`` ratings row at every corner, ``drvreg`` stability row. STATUS_DR3
+   * - DR4
+     - The top pump node puts its n-well near 11 V, above a 10.5 V limit with no basis in the kit.
+     - serious
+     - Well limit taken from the kit's 10V/16V PMOS (16 V).
+     - ``top`` prints ``well_max_v`` at every corner. STATUS_DR4
+   * - DR5
+     - The stage-4 capacitor had no margin on its 5.0 V rating during start-up.
+     - serious
+     - Single MIM in stages 1 to 3, stacked pairs from stage 4.
+     - ``top`` prints ``cap_plates_max_v`` at every corner. STATUS_DR5
+   * - DR6
+     - With a constant-gm DAC unit the trim step grew 1.6 to 1.9 times over temperature and reached 48 to 67 mV at ff_hot.
+     - serious
+     - Degenerated controller and a VREF/R_u DAC unit, so the step is a resistor ratio.
+     - ``trimstep`` at every corner. STATUS_DR6
+   * - DR7
+     - The trim range was centred wrongly and nearly ran out at ss_cold.
+     - serious
+     - Offset current recentred, budget with VCO, bias and offset spreads.
+     - Model's final code at every corner and seed (pending), ``top`` prints ``final_code``. STATUS_DR7
+   * - DR8
+     - The loop table understated crossover, and ff_hot overshoot had no margin against Kcv.
+     - serious
+     - 0.2 pF feed-forward capacitor across the upper divider leg, Kcv designed for +/-30 %.
+     - ``step`` at ff_hot, and a model sweep of Kcv (pending). STATUS_DR8
+   * - DR9
+     - Calibration did not survive either power-up order.
+     - serious
+     - SAR held in reset until the VDDA-domain ready flag, level shifters that turn every DAC cell off without VDD18.
+     - ``make power-order`` runs ``top`` with VDDA and VDD18 200 us late at tt and ff_hot. STATUS_DR9
+   * - DR10
+     - Comparator kickback on the 510 kOhm vfb node erred by at least 67 mV at VOUT.
+     - serious
+     - Preamplifier ahead of the latch.
+     - ``compoffset`` through 510 kOhm and 10 kOhm, both polarities. STATUS_DR10
+   * - DR11
+     - VDD18 at 1.95 V left the 1.8 V devices at their rating.
+     - serious
+     - VDD18 specified as 1.71 to 1.89 V, ff_hot at 1.89 V.
+     - ``top`` ratings row at ff_hot. STATUS_DR11
+   * - DR12
+     - The top bench could take 6 to 30 minutes a corner.
+     - serious
+     - Timed on a 20 us slice first, held under 12 minutes a corner.
+     - CPU time of each ``top`` corner, in the results. STATUS_DR12
+   * - DR13
+     - A nine-stage Dickson needs 10 diodes.
+     - minor
+     - 10 diodes and 10 wells.
+     - ``blocks/pump.spice``. STATUS_DR13
+   * - DR14
+     - Light load loses regulation below about 5.5 uA at ff_hot.
+     - minor
+     - f_min below 4 MHz, lowest load stated in the datasheet.
+     - Load sweep make target. Not built yet (pending).
+   * - DR15
+     - Floating middle plates make the operating point singular.
+     - minor
+     - Benches use the simulator's shunt option (``rshunt``).
+     - Every bench starts without a singular matrix. STATUS_DR15
+   * - DR16
+     - 0.2 % of ratio is 16 mV at VOUT, not 14.
+     - minor
+     - Budget corrected.
+     - Model error budget (pending).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - R1
+     - The middle plates of the stacked MIM pairs have no DC path, so leakage sets the split in continuous use and one half of C_f can exceed 5.0 V.
+     - serious
+     - STATUS_R1_FIX
+     - STATUS_R1
+   * - R2
+     - The trim range runs out at slow and cold with low MIM capacitance and a slow VCO.
+     - serious
+     - STATUS_R2_FIX
+     - STATUS_R2
+   * - R3
+     - Calibration can finish and freeze while VDDA is still ramping, if RST_N is tied high.
+     - serious
+     - The ready flag also requires VDDA above about 2.9 V, and RST_N must stay low until VDDA and VREF have settled.
+     - STATUS_R3
+   * - R4
+     - No configuration runs DRC and LVS on the drawn pump.
+     - serious
+     - A configuration of kind analog for the pump, with the planted layout fault in it.
+     - Not built yet: the pump is not drawn (pending).
+   * - R5
+     - The drvreg phase margin has no unity-gain crossing at ss_cold, where the pass device is fully on.
+     - serious
+     - The ``drvreg`` bench measures the margin at every supply where the loop regulates (3.3 V, 3.6 V and the corner's own when at least 3.2 V) and fails when a crossing is missing.
+     - STATUS_R5
