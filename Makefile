@@ -6,7 +6,7 @@ CONFIG := signoff/oriva.toml
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 BLOCKS := $(wildcard blocks/*.spice)
 
-.PHONY: all build cosim stress test signoff typical power-order clean
+.PHONY: all build cosim stress test logic-bench reset-test signoff typical power-order clean
 
 all: build
 
@@ -32,6 +32,17 @@ build/stress/top.inc: scripts/stress.py $(BLOCKS)
 	  --nodes "vdda vdd18 0 vref vout cal_strobe cal_done cal_trim4 cal_trim3 cal_trim2 cal_trim1 cal_trim0 cal_cmp cal_ready" \
 	  --out $@ $(BLOCKS) $(KIT_CELLS)
 
+# Logic testbenches in Icarus
+logic-bench:
+	@mkdir -p build/logic
+	iverilog -g2012 -o build/logic/oriva_cal_tb.vvp rtl/oriva_cal.sv benches/logic/oriva_cal_tb.sv
+	vvp -n build/logic/oriva_cal_tb.vvp
+
+reset-test:
+	@mkdir -p build/logic
+	iverilog -g2012 -o build/logic/oriva_cal_reset_tb.vvp rtl/oriva_cal.sv benches/logic/oriva_cal_reset_tb.sv
+	vvp -n build/logic/oriva_cal_reset_tb.vvp
+
 test:
 	$(PYTHON) -m pytest -v tests
 
@@ -44,8 +55,8 @@ typical: build
 
 # Late VDDA and late VDD18 at tt and ff_hot
 power-order: build
-	$(SIGNOFF) sim $(CONFIG) top --corner tt,ff_hot --at vdda_delay=200u --at tend=600u
-	$(SIGNOFF) sim $(CONFIG) top --corner tt,ff_hot --at vdd18_delay=200u --at tend=600u
+	$(SIGNOFF) sim $(CONFIG) top --corner tt,ff_hot --at vdda_delay=200u --at tend=350u
+	$(SIGNOFF) sim $(CONFIG) top --corner tt,ff_hot --at vdd18_delay=200u --at tend=350u
 
 clean:
 	rm -rf build

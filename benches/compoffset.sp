@@ -1,4 +1,4 @@
-Comparator offset, kickback and idle current through the real source impedances
+Comparator offset, kickback, idle current and device voltages through the real source impedances
 .include ../blocks/bias.spice
 .include ../blocks/comp.spice
 
@@ -13,7 +13,7 @@ rvdd18b vdd18b_src vdd18b 10
 * VREF on vinn, a ramp around it on vinp through the divider tap impedance
 vvref vref_src 0 1.2
 rvref vref_src vref 10k
-vvfb vfb_src 0 pwl(0 1.19 20u 1.19 180u 1.21 340u 1.19 350u 1.19)
+vvfb vfb_src 0 pwl(0 1.194 20u 1.194 116u 1.206 212u 1.194 214u 1.194)
 rvfb vfb_src vfb 510k
 cvfb vfb 0 0.4p
 
@@ -35,37 +35,81 @@ cready ready 0 5f
 
 .control
 set num_threads=1
-save vfb vfb_src vref vref_src out strobe vvdd18#branch xdut.lo_p xdut.lo_n xdut.lx xdut.ly
-tran 1n 350u 0 2n
+
+* list the 1.8 V devices and save their terminal voltages
+set nfets = ( xnbias xntail1a xntail1b xntail2 xn1inp xn1inn xn2inp xn2inn xnclk1 xnclk2 xnclk3 xnclk4 )
+set nfets = ( $nfets xnlatch_tail xnlatch_p xnlatch_n xnregen_p xnregen_n xnset xnreset )
+set nfets = ( $nfets xnsr_q xnsr_qb xnsr_set xnsr_reset xnbuf )
+set pfets = ( xpbias xpcopy xpclk1 xpclk2 xpclk3 xpclk4 xpregen_p xpregen_n xpreset_p xpreset_n )
+set pfets = ( $pfets xpset xpreset xpsr_q xpsr_qb xpbuf )
+save vfb vfb_src vref vref_src out strobe vvdd18#branch
+foreach dev $nfets
+  save @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vds] @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vgs] @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vbs]
+end
+foreach dev $pfets
+  save @m.xdut.{$dev}.msky130_fd_pr__pfet_01v8[vds] @m.xdut.{$dev}.msky130_fd_pr__pfet_01v8[vgs] @m.xdut.{$dev}.msky130_fd_pr__pfet_01v8[vbs]
+end
+
+tran 1n 214u 0 2n
 
 * find the flips on the rising and the falling ramp
 let half18 = 0.5*vecmax(v(strobe))
 let vdiff = v(vfb_src) - v(vref_src)
 meas tran vin_up find vdiff when v(out)=half18 rise=1 td=21u
-meas tran vin_down find vdiff when v(out)=half18 fall=1 td=181u
+meas tran vin_down find vdiff when v(out)=half18 fall=1 td=117u
 let offset_mv = 1000*(vin_up + vin_down)/2
 let hysteresis_mv = 1000*(vin_up - vin_down)
+
+* delay from the strobe edge to out at the two flips, the smallest inputs
+meas tran out_up when v(out)=half18 rise=1 td=21u
+meas tran out_down when v(out)=half18 fall=1 td=117u
+let strobe_up = 20.5u + 2u*floor((out_up - 20.5u)/2u)
+let strobe_down = 20.5u + 2u*floor((out_down - 20.5u)/2u)
+let decision_up_ns = (out_up - strobe_up)/1n
+let decision_down_ns = (out_down - strobe_down)/1n
 
 * disturbance of both inputs against their sources
 let dvfb = abs(v(vfb) - v(vfb_src))
 let dvref = abs(v(vref) - v(vref_src))
-meas tran kick_fb max dvfb from=21u to=340u
-meas tran kick_ref max dvref from=21u to=340u
+meas tran kick_fb max dvfb from=21u to=212u
+meas tran kick_ref max dvref from=21u to=212u
 let kickback_mv = 1000*kick_fb
 let kickback_ref_mv = 1000*kick_ref
 
-* highest latch node, against the 1.95 V rating
-meas tran peak_lo_p max v(xdut.lo_p) from=21u to=340u
-meas tran peak_lo_n max v(xdut.lo_n) from=21u to=340u
-meas tran peak_lx max v(xdut.lx) from=21u to=340u
-meas tran peak_ly max v(xdut.ly) from=21u to=340u
-let latch_peak_v = max(max(peak_lo_p, peak_lo_n), max(peak_lx, peak_ly))
+* largest voltage across any terminal pair of any 1.8 V device
+let device_max_v = 0
+set worst_device = none
+foreach dev $nfets
+  let vds = @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vds]
+  let vgs = @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vgs]
+  let vbs = @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vbs]
+  foreach pair vds vgs vbs vgs-vds vbs-vds vbs-vgs
+    let across = vecmax(abs($pair))
+    if across > device_max_v
+      let device_max_v = across
+      set worst_device = $dev
+    end
+  end
+end
+foreach dev $pfets
+  let vds = @m.xdut.{$dev}.msky130_fd_pr__pfet_01v8[vds]
+  let vgs = @m.xdut.{$dev}.msky130_fd_pr__pfet_01v8[vgs]
+  let vbs = @m.xdut.{$dev}.msky130_fd_pr__pfet_01v8[vbs]
+  foreach pair vds vgs vbs vgs-vds vbs-vds vbs-vgs
+    let across = vecmax(abs($pair))
+    if across > device_max_v
+      let device_max_v = across
+      set worst_device = $dev
+    end
+  end
+end
+echo worst device $worst_device
 
 * supply current over one strobe-low phase
-meas tran idd_idle avg vvdd18#branch from=339.5u to=340.4u
-meas tran idd_avg avg vvdd18#branch from=100u to=300u
+meas tran idd_idle avg vvdd18#branch from=211.5u to=212.4u
+meas tran idd_avg avg vvdd18#branch from=30u to=210u
 let idle_ua = -idd_idle/1u
 let avg_ua = -idd_avg/1u
-print offset_mv hysteresis_mv kickback_mv kickback_ref_mv idle_ua avg_ua latch_peak_v
+print offset_mv hysteresis_mv decision_up_ns decision_down_ns kickback_mv kickback_ref_mv idle_ua avg_ua device_max_v
 .endc
 .end

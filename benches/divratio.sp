@@ -4,17 +4,16 @@ Divider ratio at 8 V
 * Drive the output node from the filter side
 vout vsrc 0 8.0
 rsrc vsrc vout 1k
-xdut vout vfb vmid 0 divider
+xdut vout vfb 0 divider
 
 .control
 set num_threads=1
-save vout vfb vmid vsrc
+save vout vfb vsrc
 op
 let ratio = v(vfb)/v(vout)
 let iout_ua = (v(vsrc)-v(vout))/1k*1e6
 let rtotal_mohm = v(vout)/iout_ua
-let vmid_v = v(vmid)
-print ratio iout_ua rtotal_mohm vmid_v
+print ratio iout_ua rtotal_mohm
 
 * Check the ratio and node voltages at the other ends of the output range
 alter vout dc = 7.6

@@ -9,8 +9,8 @@ vhold hold 0 8.72
 lhold hold vpump 1e6
 iinject 0 vpump dc 0 ac 1
 
-xfilter vpump vout vmid 0 filter
-xdivider vout vfb vmid 0 divider
+xfilter vpump vout 0 filter
+xdivider vout vfb 0 divider
 
 * Electrode load
 iload vout 0 10u
@@ -18,7 +18,7 @@ rload vout 0 100meg
 
 .control
 set num_threads=1
-save v(vpump) v(vout) v(vmid) v(vfb) v(xfilter.reservoir_mid) v(xfilter.output_mid)
+save v(vpump) v(vout) v(vfb) v(xfilter.reservoir_mid) v(xfilter.output_mid)
 
 * Plate voltages
 op
@@ -28,8 +28,17 @@ let cf_upper_v = v(vout) - v(xfilter.output_mid)
 let cf_lower_v = v(xfilter.output_mid)
 let vpump_v = v(vpump)
 let vout_v = v(vout)
-let vmid_v = v(vmid)
-print vpump_v vout_v vmid_v co_upper_v co_lower_v cf_upper_v cf_lower_v
+let plate_max_v = co_upper_v
+if co_lower_v > plate_max_v
+  let plate_max_v = co_lower_v
+end
+if cf_upper_v > plate_max_v
+  let plate_max_v = cf_upper_v
+end
+if cf_lower_v > plate_max_v
+  let plate_max_v = cf_lower_v
+end
+print vpump_v vout_v co_upper_v co_lower_v cf_upper_v cf_lower_v plate_max_v
 
 * Find the pole where the transimpedance lags 135 deg
 ac dec 50 100 100meg

@@ -31,7 +31,7 @@ cclk_copy clk_copy 0 50f
 ccmp_copy cmp_copy 0 5f
 cready_copy ready_copy 0 5f
 
-.options reltol=3e-3 chgtol=1e-12
+.options reltol=3e-3 bypass=1
 .csparam vdda_level={vdd}
 
 .control

@@ -31,7 +31,7 @@ xdut vdda vdd18 0 vref vout cal_strobe cal_done cal_trim4 cal_trim3 cal_trim2 ca
 * Pump nodes sit near a straight line from VDDA - 1.1 V to the output, and the drivers start at their mean.
 .param vbottom={vdd-1.1}
 .param rise={(8.72-vbottom)/10}
-.ic v(vout)=8.0 v(xdut.vpump)=8.72 v(xdut.vfb)=1.2 v(xdut.vmid)=4.0
+.ic v(vout)=8.0 v(xdut.vpump)=8.72 v(xdut.vfb)=1.2
 .ic v(xdut.xpump.n1)={vbottom+1*rise} v(xdut.xpump.n2)={vbottom+2*rise} v(xdut.xpump.n3)={vbottom+3*rise}
 .ic v(xdut.xpump.n4)={vbottom+4*rise} v(xdut.xpump.n5)={vbottom+5*rise} v(xdut.xpump.n6)={vbottom+6*rise}
 .ic v(xdut.xpump.n7)={vbottom+7*rise} v(xdut.xpump.n8)={vbottom+8*rise} v(xdut.xpump.n9)={vbottom+9*rise}

@@ -31,8 +31,8 @@ rclk_fast clk_fast_source clk_fast 2k
 
 * Pump into the filter, the divider and the electrode load
 xload vdda_load vdrv_load clk vpump_load 0 pump
-xfilter vpump_load vout vmid 0 filter
-xdivider vout vfb vmid 0 divider
+xfilter vpump_load vout 0 filter
+xdivider vout vfb 0 divider
 iload vout 0 10u
 rload vout 0 100meg
 

@@ -3,7 +3,7 @@ ORIVA output ripple after the filter
 
 vref vref_source 0 1.2
 
-* Tight tolerances, because the ripple is five decades below the output
+* A relative tolerance of 1e-4, because at the default the numerical noise alone reads 0.1 mV on 8 V
 .options reltol=1e-4
 
 .csparam vdda_level={vdd}

@@ -4,7 +4,7 @@ ORIVA loop step response to a 10 mV reference step
 * Reference stepping up 10 mV at 30 us and back at 60 us
 vref vref_source 0 pwl(0 1.2 30u 1.2 30.1u 1.21 60u 1.21 60.1u 1.2)
 
-.options reltol=3e-3 chgtol=1e-12
+.options reltol=3e-3 bypass=1
 
 .control
 set num_threads=1

@@ -5,7 +5,7 @@ ORIVA power-up and calibration
 .param vdd18=1.8
 .param vdda_delay=0
 .param vdd18_delay=0
-.param tend=170u
+.param tend=150u
 
 * Supplies and reference
 vdda vdda_source 0 pwl(0 0 {1u+vdda_delay} 0 {11u+vdda_delay} {vdd})
@@ -17,7 +17,7 @@ rvref vref_source vref 10k
 
 * Calibration clock and reset
 vclk clk 0 pulse(0 {vdd18} 0.5u 2n 2n 0.498u 1u)
-vrst rst_n 0 pwl(0 0 15u 0 15.002u {vdd18})
+vrst rst_n 0 pwl(0 0 12u 0 12.002u {vdd18})
 
 * Output load, 10 uA at 8.00 V
 rload vout 0 800k
@@ -33,21 +33,26 @@ ain [clk rst_n cal_ready cal_cmp] [d_clk d_rst_n d_ready d_cmp] cal_in
 acal [d_clk d_rst_n d_ready d_cmp] [d_strobe d_done d_trim4 d_trim3 d_trim2 d_trim1 d_trim0] cal_logic
 .model cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/oriva_cal_short.vvp"]
 aout [d_strobe d_done d_trim4 d_trim3 d_trim2 d_trim1 d_trim0] [cal_strobe cal_done cal_trim4 cal_trim3 cal_trim2 cal_trim1 cal_trim0] cal_out
-.model cal_out dac_bridge out_low=0 out_high={vdd18} t_rise=0.3n t_fall=0.3n
+.model cal_out dac_bridge out_low=0 out_high={vdd18} t_rise=0.5n t_fall=0.5n
+
+* Search inputs, a flip-flop pin and its route each
+ccmp_pin cal_cmp 0 20f
+cready_pin cal_ready 0 20f
 
 .csparam tend={tend}
 .csparam vdd18_level={vdd18}
 .csparam vdda_level={vdd}
 .csparam vdd18_half={vdd18/2}
 
-* Looser relative and charge tolerances cut the time points of the pump edges by a factor of four
-.options reltol=3e-3 chgtol=1e-12
+* A relative tolerance of 5e-3 cuts the time points of the pump edges by three. The charge
+* tolerance stays at its default, because a looser one let the drivers' floating stack nodes run to -9 V.
+.options reltol=5e-3 bypass=1
 
 .control
 set num_threads=1
 * Keep every node, because the stress measures read every device terminal
 save all
-tran 2n $&tend
+tran 5n $&tend
 
 * Calibration end and output
 meas tran tdone when v(cal_done)=$&vdd18_half rise=1

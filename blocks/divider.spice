@@ -1,6 +1,6 @@
 * Output divider
 
-.subckt divider vout vfb vmid vss
+.subckt divider vout vfb vss
 
 * Upper leg, 34 units of about 100 kOhm
 xru1 vout u1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=67.7
@@ -22,8 +22,8 @@ xru16 u15 u16 vss sky130_fd_pr__res_xhigh_po w=1.41 l=67.7
 xru17 u16 u17 vss sky130_fd_pr__res_xhigh_po w=1.41 l=67.7
 xru18 u17 u18 vss sky130_fd_pr__res_xhigh_po w=1.41 l=67.7
 xru19 u18 u19 vss sky130_fd_pr__res_xhigh_po w=1.41 l=67.7
-xru20 u19 vmid vss sky130_fd_pr__res_xhigh_po w=1.41 l=67.7
-xru21 vmid u21 vss sky130_fd_pr__res_xhigh_po w=1.41 l=67.7
+xru20 u19 u20 vss sky130_fd_pr__res_xhigh_po w=1.41 l=67.7
+xru21 u20 u21 vss sky130_fd_pr__res_xhigh_po w=1.41 l=67.7
 xru22 u21 u22 vss sky130_fd_pr__res_xhigh_po w=1.41 l=67.7
 xru23 u22 u23 vss sky130_fd_pr__res_xhigh_po w=1.41 l=67.7
 xru24 u23 u24 vss sky130_fd_pr__res_xhigh_po w=1.41 l=67.7
@@ -58,7 +58,7 @@ cw_u4 u4 vss 40f ; wire load estimate
 cw_u8 u8 vss 40f ; wire load estimate
 cw_u12 u12 vss 40f ; wire load estimate
 cw_u16 u16 vss 40f ; wire load estimate
-cw_vmid vmid vss 40f ; wire load estimate
+cw_u20 u20 vss 40f ; wire load estimate
 cw_u24 u24 vss 40f ; wire load estimate
 cw_u28 u28 vss 40f ; wire load estimate
 cw_u32 u32 vss 40f ; wire load estimate

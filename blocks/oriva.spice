@@ -5,8 +5,8 @@
 * Power path
 xdrvreg vdda vref ib_drv vdrv vss drvreg
 xpump vdda vdrv clk vpump vss pump
-xfilter vpump vout vmid vss filter
-xdivider vout vfb vmid vss divider
+xfilter vpump vout vss filter
+xdivider vout vfb vss divider
 
 * Regulation loop
 xgmctrl vdda vref vfb ib_ctl ictl vss gmctrl
@@ -41,6 +41,9 @@ cw_vpump vpump vss 60f
 cw_vout vout vss 60f
 * wire load estimate, feedback tap to gmctrl and comp
 cw_vfb vfb vss 30f
+* wire load estimate, comparator and ready flag to their interface buffers
+cw_cmp cmp vss 20f
+cw_ready ready vss 20f
 * wire load estimate, logic nets into the analog blocks
 cw_strobe strobe vss 20f
 cw_done done vss 20f

@@ -24,62 +24,62 @@ First review
      - The res_xhigh_po substrate coefficient shifts the ratio to 0.15028, 15 mV at VOUT that the trim cannot remove.
      - serious
      - Ratio designed at 8 V with the coefficient included.
-     - ``divratio`` bench at 8 V. STATUS_DR2
+     - ``divratio`` bench at 8 V. Run: ratio 0.15000 at 8.0 V at tt, ss_cold and ff_hot (``divratio``), with a sigma of 0.175 % over 10 mismatch samples at tt.
    * - DR3
      - Pump diodes and bulk switches saw 5.82 V gate to source at 3.6 V.
      - serious
      - Drivers on vdrv = min(VDDA - 50 mV, 3.1 V) from the new drvreg block.
-     - ``top`` ratings row at every corner, ``drvreg`` stability row. STATUS_DR3
+     - ``top`` ratings row at every corner, ``drvreg`` stability row. Run: TOP_RATINGS. ``drvreg`` phase margin at least 66.5 deg at every corner.
    * - DR4
      - The top pump node puts its n-well near 11 V, above a 10.5 V limit with no basis in the kit.
      - serious
      - Well limit taken from the kit's 10V/16V PMOS (16 V).
-     - ``top`` prints ``well_max_v`` at every corner. STATUS_DR4
+     - ``top`` prints ``well_max_v`` at every corner. Run: TOP_WELL
    * - DR5
      - The stage-4 capacitor had no margin on its 5.0 V rating during start-up.
      - serious
      - Single MIM in stages 1 to 3, stacked pairs from stage 4.
-     - ``top`` prints ``cap_plates_max_v`` at every corner. STATUS_DR5
+     - ``top`` prints ``cap_plates_max_v`` at every corner. Run: TOP_PLATES
    * - DR6
      - With a constant-gm DAC unit the trim step grew 1.6 to 1.9 times over temperature and reached 48 to 67 mV at ff_hot.
      - serious
      - Degenerated controller and a VREF/R_u DAC unit, so the step is a resistor ratio.
-     - ``trimstep`` at every corner. STATUS_DR6
+     - ``trimstep`` at every corner. Run: 40.3, 38.3 and 43.1 mV at tt, ss_cold and ff_hot (``trimstep``). The crossings were not run.
    * - DR7
      - The trim range was centred wrongly and nearly ran out at ss_cold.
      - serious
      - Offset current recentred, budget with VCO, bias and offset spreads.
-     - Model's final code at every corner and seed (pending), ``top`` prints ``final_code``. STATUS_DR7
+     - Model's final code at every corner and seed (pending), ``top`` prints ``final_code``. Run on transistors: TOP_CODES. The model is not built.
    * - DR8
      - The loop table understated crossover, and ff_hot overshoot had no margin against Kcv.
      - serious
      - 0.2 pF feed-forward capacitor across the upper divider leg, Kcv designed for +/-30 %.
-     - ``step`` at ff_hot, and a model sweep of Kcv (pending). STATUS_DR8
+     - ``step`` at ff_hot, and a model sweep of Kcv (pending). Run: overshoot 0.4 %, 4.1 % and 5.7 % at tt, ss_cold and ff_hot (``step``). The Kcv sweep waits for the model.
    * - DR9
      - Calibration did not survive either power-up order.
      - serious
      - SAR held in reset until the VDDA-domain ready flag, level shifters that turn every DAC cell off without VDD18.
-     - ``make power-order`` runs ``top`` with VDDA and VDD18 200 us late at tt and ff_hot. STATUS_DR9
+     - ``make power-order`` runs ``top`` with VDDA and VDD18 200 us late at tt and ff_hot. DR9_STATUS
    * - DR10
      - Comparator kickback on the 510 kOhm vfb node erred by at least 67 mV at VOUT.
      - serious
      - Preamplifier ahead of the latch.
-     - ``compoffset`` through 510 kOhm and 10 kOhm, both polarities. STATUS_DR10
+     - ``compoffset`` through 510 kOhm and 10 kOhm, both polarities. Run: offset sigma 1.15 mV over 20 samples at tt, 1.14 and 1.51 mV over 10 samples at ss_cold and ff_hot, kickback on vfb at most 0.05 mV (``compoffset``).
    * - DR11
      - VDD18 at 1.95 V left the 1.8 V devices at their rating.
      - serious
      - VDD18 specified as 1.71 to 1.89 V, ff_hot at 1.89 V.
-     - ``top`` ratings row at ff_hot. STATUS_DR11
+     - ``top`` ratings row at ff_hot. Run: TOP_FF_RATINGS
    * - DR12
      - The top bench could take 6 to 30 minutes a corner.
      - serious
      - Timed on a 20 us slice first, held under 12 minutes a corner.
-     - CPU time of each ``top`` corner, in the results. STATUS_DR12
+     - CPU time of each ``top`` corner, in the results. DR12_STATUS
    * - DR13
      - A nine-stage Dickson needs 10 diodes.
      - minor
      - 10 diodes and 10 wells.
-     - ``blocks/pump.spice``. STATUS_DR13
+     - ``blocks/pump.spice``. Built: 10 diodes, each in its own well.
    * - DR14
      - Light load loses regulation below about 5.5 uA at ff_hot.
      - minor
@@ -89,7 +89,7 @@ First review
      - Floating middle plates make the operating point singular.
      - minor
      - Benches use the simulator's shunt option (``rshunt``).
-     - Every bench starts without a singular matrix. STATUS_DR15
+     - Every bench starts without a singular matrix. Run: every testbench starts with ``rshunt=1e12`` and none reports a singular matrix.
    * - DR16
      - 0.2 % of ratio is 16 mV at VOUT, not 14.
      - minor
@@ -111,18 +111,18 @@ Second review
    * - R1
      - The middle plates of the stacked MIM pairs have no DC path, so leakage sets the split in continuous use and one half of C_f can exceed 5.0 V.
      - serious
-     - STATUS_R1_FIX
-     - STATUS_R1
+     - The filter ties the middle plates of C_o and C_f through 2 MOhm to a 16 MOhm string of their own from VOUT. A first try tied them to the feedback divider, which shifted VOUT by more than 100 mV during calibration (see the loop note). The stacked pump capacitors are not biased yet.
+     - Own row ``filter_plate_split`` (``filterac``): at most 4.42 V across any half at every corner. The pump pairs stay open (pending).
    * - R2
      - The trim range runs out at slow and cold with low MIM capacitance and a slow VCO.
      - serious
-     - STATUS_R2_FIX
-     - STATUS_R2
+     - Not fixed. The range is to be recomputed in the model at each crossing with Kcv at +/-30 % and the MIM both ways.
+     - Still open (pending): the model is not built. On transistors, TOP_CODES.
    * - R3
      - Calibration can finish and freeze while VDDA is still ramping, if RST_N is tied high.
      - serious
      - The ready flag also requires VDDA above about 2.9 V, and RST_N must stay low until VDDA and VREF have settled.
-     - STATUS_R3
+     - Own row ``ready_supply_threshold`` (``bias``, slow ramp): ready rises at 2.92 to 2.93 V of VDDA at every corner. The README states that RST_N must stay low until VDDA and VREF have settled.
    * - R4
      - No configuration runs DRC and LVS on the drawn pump.
      - serious
@@ -132,4 +132,4 @@ Second review
      - The drvreg phase margin has no unity-gain crossing at ss_cold, where the pass device is fully on.
      - serious
      - The ``drvreg`` bench measures the margin at every supply where the loop regulates (3.3 V, 3.6 V and the corner's own when at least 3.2 V) and fails when a crossing is missing.
-     - STATUS_R5
+     - Run: worst margin 66.5 deg (``drvreg``), with the locked ``drvreg_stability`` row.

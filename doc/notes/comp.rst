@@ -4,23 +4,30 @@ Comparator
 Design
 ------
 
-The comparator runs on VDD18 with 1.8 V devices only. A resistively loaded
-NMOS preamplifier (nfet_01v8, W = 12 um, L = 2 um, 0.48 uA a side, loads of
-562 kOhm res_high_po) gives a gain of about 6.5 and isolates the 510 kOhm
-``vfb`` node from the latch. Its tail is two copies of an NMOS diode fed from
-the PMOS diode on ``ib_comp``, so the tail tracks VREF / R_u and the IR drop
-across the loads does not depend on the resistor corner.
+The comparator runs on VDD18 with 1.8 V devices only. Two resistively loaded
+NMOS preamplifier stages come first. Each has an IR drop of about 0.27 V across
+its loads, which sets a gain of about 6.5 a stage in weak inversion, so the
+latch offset is divided by about 40. The first stage (nfet_01v8, W = 24 um,
+L = 2 um, 0.48 uA a side, 562 kOhm loads) sets most of the offset and isolates
+the 510 kOhm ``vfb`` node. The second stage (W = 12 um, L = 2 um, 0.24 uA a
+side, 1.12 MOhm loads) keeps the latch kickback off the first. All loads are
+res_high_po. The tails are copies of an NMOS diode fed from the PMOS diode on
+``ib_comp``, so they track VREF / R_u and the IR drops do not depend on the
+resistor corner.
 
-A StrongARM latch follows, clocked through a two-inverter buffer on
-``strobe``. The reset of the output nodes is released two inverters later than
-the tail turns on, and each output node carries 32 fF of MIM, so that neither
-the channel charge of the latch devices nor the reset coupling lifts a node far
-above VDD18. Inverters buffer both latch outputs into a NOR set-reset latch,
-which holds ``out`` from one decision to the next. ``out`` is high when
-``vinp`` is above ``vinn``.
+A StrongARM latch follows, clocked through two inverters on ``strobe``. The
+reset of the output nodes is released two inverters after the tail turns on,
+and each output node carries 32 fF of MIM, so that neither the channel charge
+of the latch devices nor the reset coupling lifts a node far above VDD18. Each
+strobe node carries 18 fF of MIM for the same reason. Inverters buffer both
+latch outputs into a ratioed set-reset latch, two cross-coupled inverters with
+weak PMOS devices that an NMOS on ``set`` or ``reset`` overdrives. It holds
+``out`` from one decision to the next. ``out`` is high when ``vinp`` is above
+``vinn``.
 
-With ``strobe`` low the latch draws no current, so the idle current is the
-preamplifier and its bias chain, about 2 uA.
+With ``strobe`` low the latch draws no current, so the idle current is that of
+the two stages and their bias chain, about 2.6 uA at tt. The block contains 39
+MOS devices, 12 resistor segments and 8 MIM capacitors.
 
 Ports
 -----
@@ -44,35 +51,54 @@ Results
 Testbench ``compoffset``: ``vinp`` is driven through 510 kOhm with 0.4 pF at
 the pin, ``vinn`` through 10 kOhm. The bias block supplies ``ib_comp``. The
 strobe (100 ps edges, 500 Ohm) is high for 1 us every 2 us. The source on
-``vinp`` ramps from -10 mV to +10 mV about VREF over 80 strobes (0.25 mV a
+``vinp`` ramps from -6 mV to +6 mV about VREF over 48 strobes (0.25 mV a
 strobe) and back. The offset is the mean of the input at the rising and at the
-falling flip of ``out``, and the hysteresis is their difference. Kickback is
-the largest difference between each input pin and its source over the whole
-run. The idle current is the average over one strobe-low phase late in the run.
+falling flip of ``out``, and the hysteresis is their difference. The decision
+time runs from the strobe edge to ``out`` at the two flips, where the input is
+smallest. Kickback is the largest difference between each input pin and its
+source. The idle current is the average over one strobe-low phase late in the
+run. The device voltage is the largest voltage between any two terminals of any
+1.8 V device over the whole run, taken from the device's own vds, vgs and vbs.
 
-============================ ======= ======= =======
-Figure                       tt      ss_cold ff_hot
-============================ ======= ======= =======
-offset_mv (no mismatch)      0.88    0.38    0.88
-hysteresis_mv                -1.12   -0.62   -1.12
-kickback_mv (vfb)            0.28    0.20    0.39
-kickback on vref (mV)        0.80    0.55    1.20
-idle current (uA)            2.01    1.81    2.43
-highest latch node (V)       1.826   1.730   1.916
-============================ ======= ======= =======
+Without mismatch (``signoff sim signoff/oriva.toml compoffset --corner
+tt,ss_cold,ff_hot``):
 
-Ten mismatch samples at tt (``signoff sim ... compoffset --corner tt
---samples 10``) gave offsets from -5.50 mV to +8.50 mV, a mean of 2.6 mV and a
-sigma of 4.88 mV. This misses the 2 mV budget. A separate operating-point check
-of the preamplifier alone over eight seeds gave an input offset sigma of about
-1.3 mV and a gain of 6.0 to 6.6, so most of the offset comes from the latch
-(W = 1 um, L = 0.5 um input pair and regeneration devices), referred through a
-gain of only about 6.5. The hysteresis ranged from -3.6 mV to -0.6 mV over the
-samples.
+========================= ===== ======= ======
+Figure                    tt    ss_cold ff_hot
+========================= ===== ======= ======
+offset_mv                 -0.13 -0.13   -0.13
+hysteresis_mv             0.38  0.38    0.38
+decision time, worst (ns) 4.9   7.4     3.6
+kickback_mv (vfb)         0.045 0.041   0.052
+kickback on vref (mV)     0.021 0.012   0.038
+idle current (uA)         2.58  2.32    3.02
+device_max_v (V)          1.831 1.736   1.919
+========================= ===== ======= ======
 
-The ss_cold run was made with the final netlist. The highest latch node at
-ff_hot is 1.916 V against the 1.95 V rating of the 1.8 V devices, which leaves
-little margin.
+With mismatch (``signoff sim signoff/oriva.toml compoffset --corner tt
+--samples 20``, then ``--corner ss_cold,ff_hot --samples 10``):
+
+============================ ============= ============= =============
+Figure                       tt, 20        ss_cold, 10   ff_hot, 10
+============================ ============= ============= =============
+offset sigma (mV)            1.15          1.14          1.51
+offset range (mV)            -1.63 to 1.87 -1.38 to 1.75 -1.75 to 2.37
+hysteresis range (mV)        -0.12 to 0.38 0.38 to 0.63  -0.37 to 0.63
+decision time, worst (ns)    8.0           12.6          4.2
+kickback_mv (vfb), worst     0.045         0.041         0.052
+kickback on vref (mV), worst 0.022         0.013         0.039
+idle current (uA)            2.40 to 2.67  2.15 to 2.38  2.84 to 3.08
+device_max_v, worst (V)      1.839         1.742         1.937
+============================ ============= ============= =============
+
+The ramp step quantizes each offset to 0.125 mV. The mean offset over the 20
+samples at tt is 0.13 mV. The highest device voltage, 1.937 V in one ff_hot
+sample, is across xpsr_qb (VDD18 against a small undershoot of ``qb``), 13 mV
+below the rating. Without mismatch the highest at ff_hot is 1.919 V, across the
+regeneration devices.
+
+The gain of each stage is estimated from its IR drop and was not measured on
+its own. The crossings named in the specification were not run.
 
 Failures met
 ------------
@@ -93,12 +119,32 @@ The output nodes then reached 1.94 V at tt (1.99 V at ff_hot) during reset,
 coupled from the node being reset. The delayed reset release, longer reset
 devices and 32 fF per node brought the peak to 1.92 V at ff_hot.
 
+With one preamplifier stage of gain 6.5 the offset sigma was 4.88 mV over ten
+samples at tt, against 2 mV. The preamplifier alone gave about 1.3 mV, and the
+small latch devices the rest. A second stage raised the gain to about 40 and a
+first-stage pair of twice the area brought its own part to about 0.9 mV.
+Larger latch devices were not used, because of the overvoltage above.
+
+The bench first checked only the latch nodes against the rating. Once every
+device was checked, three more faults showed, all from fast edges coupling
+through gate-drain capacitance:
+
+- The internal node of each PMOS stack in the NOR set-reset latch floated when
+  both devices were off and was lifted to 2.11 V at tt by the gate of the outer
+  device. The NOR latch was replaced by the ratioed latch, which has no stacked
+  devices, and one output inverter now drives ``out`` from ``qb``.
+- The strobe inverters overshot the rail, and ``clkd`` reached 1.97 V at
+  ff_hot. 18 fF of MIM on each strobe node fixed this. The latch tail was
+  halved to W = 1 um, which reduced the undershoot on ``ls`` at turn-off that
+  had put 1.946 V across the regeneration devices at ff_hot.
+- In the ratioed latch the falling node drove the other one as low as
+  -0.16 V through the gate of its long PMOS, which put 1.96 V across the output
+  inverter in some samples at tt. 18 fF of MIM on ``q`` and ``qb`` fixed this.
+
 Open
 ----
 
-The offset sigma is 2.4 times its budget. The next step is a larger latch input
-pair and regeneration devices, with the internal nodes precharged in a way that
-keeps them within the rating, or a second preamplifier stage. The offset mean of
-2.6 mV over ten samples is within the spread of such a small set. No mismatch
-run was made at ss_cold or ff_hot, and the crossings named in the specification
-were not run.
+The idle current is about 2.6 uA at tt and 3.0 uA at ff_hot, above the 2 uA
+that the supply budget gives the comparator and logic after calibration. The
+second stage could run at a quarter of the first-stage current with larger
+loads, at the cost of resistor area.

@@ -1,7 +1,7 @@
 Trim search in co-simulation
 ============================
 
-The trim search RTL (``rtl/oriva_cal.sv``) runs inside ngspice through the XSPICE ``d_cosim`` model with Icarus Verilog (``simulation="ivlng"``). The wrapper ``benches/cosim/oriva_cal_cosim.sv`` packs the ports into one input vector (CLK, RST_N, ready, comparator) and one output vector (strobe, DONE, TRIM[4:0]). ``make cosim`` compiles both into ``build/cosim/oriva_cal.vvp``, which the top testbench loads. The outputs pass an XSPICE ``dac_bridge`` with 0.3 ns edges and then a ``sky130_fd_sc_hd__buf_2`` on VDD18 before they reach the analog blocks, and the comparator output and the ready flag come back through the same buffers.
+The trim search RTL (``rtl/oriva_cal.sv``) runs inside ngspice through the XSPICE ``d_cosim`` model with Icarus Verilog (``simulation="ivlng"``). The wrapper ``benches/cosim/oriva_cal_cosim.sv`` packs the ports into one input vector (CLK, RST_N, ready, comparator) and one output vector (strobe, DONE, TRIM[4:0]). ``make cosim`` compiles both into ``build/cosim/oriva_cal.vvp``, which the top testbench loads. The outputs pass an XSPICE ``dac_bridge`` with 0.5 ns edges and then a ``sky130_fd_sc_hd__buf_2`` on VDD18 before they reach the analog blocks, and the comparator output and the ready flag come back through the same buffers.
 
 Failures
 --------
