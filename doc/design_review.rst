@@ -29,17 +29,17 @@ First review
      - Pump diodes and bulk switches saw 5.82 V gate to source at 3.6 V.
      - serious
      - Drivers on vdrv = min(VDDA - 50 mV, 3.1 V) from the new drvreg block.
-     - ``top`` ratings row at every corner, ``drvreg`` stability row. Run: TOP_RATINGS. ``drvreg`` phase margin at least 66.5 deg at every corner.
+     - ``top`` ratings row at every corner, ``drvreg`` stability row. Run: the ratings row reads 101.3 %, 94.9 % and 107.6 % at tt, ss_cold and ff_hot (``top``), missed at tt and ff_hot on the interface buffer behind the comparator (pending). The pump devices stay below 4.3 V. ``drvreg`` phase margin at least 66.5 deg at every corner.
    * - DR4
      - The top pump node puts its n-well near 11 V, above a 10.5 V limit with no basis in the kit.
      - serious
      - Well limit taken from the kit's 10V/16V PMOS (16 V).
-     - ``top`` prints ``well_max_v`` at every corner. Run: TOP_WELL
+     - ``top`` prints ``well_max_v`` at every corner. Run: at most 11.36 V at ff_hot against 16 V (``top``, all corners).
    * - DR5
      - The stage-4 capacitor had no margin on its 5.0 V rating during start-up.
      - serious
      - Single MIM in stages 1 to 3, stacked pairs from stage 4.
-     - ``top`` prints ``cap_plates_max_v`` at every corner. Run: TOP_PLATES
+     - ``top`` prints ``cap_plates_max_v`` at every corner. Run: at most 4.58 V at ff_hot (``top``, all corners), including start-up.
    * - DR6
      - With a constant-gm DAC unit the trim step grew 1.6 to 1.9 times over temperature and reached 48 to 67 mV at ff_hot.
      - serious
@@ -49,7 +49,7 @@ First review
      - The trim range was centred wrongly and nearly ran out at ss_cold.
      - serious
      - Offset current recentred, budget with VCO, bias and offset spreads.
-     - Model's final code at every corner and seed (pending), ``top`` prints ``final_code``. Run on transistors: TOP_CODES. The model is not built.
+     - Model's final code at every corner and seed (pending), ``top`` prints ``final_code``. Run on transistors: final codes 9, 17 and 5 at tt, ss_cold and ff_hot (``top``). The model is not built.
    * - DR8
      - The loop table understated crossover, and ff_hot overshoot had no margin against Kcv.
      - serious
@@ -59,7 +59,7 @@ First review
      - Calibration did not survive either power-up order.
      - serious
      - SAR held in reset until the VDDA-domain ready flag, level shifters that turn every DAC cell off without VDD18.
-     - ``make power-order`` runs ``top`` with VDDA and VDD18 200 us late at tt and ff_hot. DR9_STATUS
+     - ``make power-order`` runs ``top`` with VDDA and VDD18 200 us late at tt and ff_hot. Run at tt (``make power-order`` settings, before the 20 fF loads on the comparator and ready nets were added): with VDDA 200 us late the code is 9 as in the normal order, VOUT 8.0026 V and the stress 100.6 % on the same buffer as above; with VDD18 200 us late the code is 9, VOUT 8.0025 V and the stress 99.5 %. The runs at ff_hot were not run (pending).
    * - DR10
      - Comparator kickback on the 510 kOhm vfb node erred by at least 67 mV at VOUT.
      - serious
@@ -69,12 +69,12 @@ First review
      - VDD18 at 1.95 V left the 1.8 V devices at their rating.
      - serious
      - VDD18 specified as 1.71 to 1.89 V, ff_hot at 1.89 V.
-     - ``top`` ratings row at ff_hot. Run: TOP_FF_RATINGS
+     - ``top`` ratings row at ff_hot. Run: 107.6 % at ff_hot, on the sky130_fd_sc_hd__buf_2 behind the comparator (pending). The comparator itself stays at 1.94 V in its own mismatch runs.
    * - DR12
      - The top bench could take 6 to 30 minutes a corner.
      - serious
      - Timed on a 20 us slice first, held under 12 minutes a corner.
-     - CPU time of each ``top`` corner, in the results. DR12_STATUS
+     - CPU time of each ``top`` corner, in the results. Missed: 23 to 26 minutes a corner with the search waits shortened to 40 and 12 cycles (pending).
    * - DR13
      - A nine-stage Dickson needs 10 diodes.
      - minor
@@ -117,7 +117,7 @@ Second review
      - The trim range runs out at slow and cold with low MIM capacitance and a slow VCO.
      - serious
      - Not fixed. The range is to be recomputed in the model at each crossing with Kcv at +/-30 % and the MIM both ways.
-     - Still open (pending): the model is not built. On transistors, TOP_CODES.
+     - Still open (pending): the model is not built. On transistors, final codes 9, 17 and 5 at tt, ss_cold and ff_hot (``top``).
    * - R3
      - Calibration can finish and freeze while VDDA is still ramping, if RST_N is tied high.
      - serious

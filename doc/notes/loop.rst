@@ -23,3 +23,12 @@ Controller range
 
 Top run time
    The top run costs 6 to 9 ms a time point with about 330 MOS devices and 145 poly resistors, and the pump edges need about 30 points a clock period at the default charge tolerance. The search RTL in the top run is therefore built with a 40-cycle start wait and 12-cycle bit waits (``build/cosim/oriva_cal_short.vvp``), which brings the run to 150 us. The product default stays at 128 and 32 cycles. At 12 us, a bit wait is still four loop time constants at the slow corner.
+
+Open failures
+-------------
+
+Interface buffer behind the comparator
+   The ``sky130_fd_sc_hd__buf_2`` that carries the comparator decision to the search sees 2.10 V between gate and drain at ff_hot (107.6 % of 1.95 V) and 1.98 V at tt, although the same comparator and buffer alone, strobed at ff_hot with 20 fF on each side, stay at 1.92 V. Adding 20 fF of estimated wire load on the comparator output and on the buffer output, and 0.5 ns edges on the search outputs, did not help (the worst was 2.06 V before and 2.10 V after). The moment and the cause in the whole circuit are not found yet, so the ratings row stays pending.
+
+Slow drift in the step testbench at ss_cold
+   At ss_cold and code 12, VOUT rises by 8 mV over the 90 us of the step testbench, so the down step reads 19 % of overshoot while the up step reads 1.9 %. The testbench starts from VOUT = 8.0 V, while this corner settles at 7.87 V, and some node then relaxes slowly. tt and ff_hot read 2.8 % and 3.4 %. The cause is not found yet, so the overshoot row stays pending.

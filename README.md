@@ -44,9 +44,34 @@ RST_N must stay low until VDDA and VREF have settled. The search is also held wh
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) with the kit's models, and names the run that made it. `signoff sim signoff/oriva.toml BENCH --corner CORNER` reruns any of them. The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -20 C, high R and C) and ff_hot (ff, 3.6 V, 85 C, low R and C).
+Every figure below comes from the schematic (no block is drawn yet) with the kit's models. `signoff sim signoff/oriva.toml BENCH --corner CORNER` reruns any testbench at one corner. The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -20 C, high R and C) and ff_hot (ff, 3.6 V, 85 C, low R and C).
 
-RESULTS_TABLE
+Figures from one `signoff run signoff/oriva.toml` on a clean clone of the commit that added this table (all schematic). The top testbench runs the whole circuit from power-up through calibration, with the search RTL in Icarus.
+
+| Figure | Limit | tt | ss_cold | ff_hot | Testbench |
+|---|---|---|---|---|---|
+| Output error after calibration | at most 100 mV | 2.5 mV | 14.5 mV | 0.6 mV | top |
+| Final trim code | 2 to 29 | 9 | 17 | 5 | top |
+| Calibration done, strobes and code changes after DONE | 1, 0, 0 | 1, 0, 0 | 1, 0, 0 | 1, 0, 0 | top |
+| Supply current after calibration (VDDA and VDD18) | at most 600 uA | 229 uA | 234 uA | 242 uA | top |
+| Efficiency (stretch) | at least 10 % | 10.6 % | 11.4 % | 9.3 % | top |
+| Worst device voltage against its rating | at most 100 % | 101.3 % (missed) | 94.9 % | 107.6 % (missed) | top |
+| Worst n-well to substrate | 16 V | 11.17 V | 11.04 V | 11.36 V | top |
+| Worst capacitor plate voltage | 5.0 V | 4.52 V | 4.50 V | 4.58 V | top |
+| Settled pump clock | 8 to 21 MHz | 11.1 MHz | 13.8 MHz | 11.1 MHz | top |
+| Ripple at VOUT, peak to peak | at most 2 mV | 0.10 mV | 0.19 mV | 0.14 mV | ripple |
+| Overshoot, worse of a +10 mV and a -10 mV VREF step | at most 15 % | 2.8 % | 19.0 % (missed) | 3.4 % | step |
+| VCO headroom at the settled point | at least 30 % | | 69.1 % | | headroom |
+| Largest trim step at VOUT | at most 50 mV | 40.3 mV | 38.3 mV | 43.1 mV | trimstep |
+| Bias start-up to 90 % | at most 50 us | 6.0 us | 7.2 us | 4.9 us | bias |
+| Bias VREF/R_u loop phase margin | at least 45 deg | 86.3 deg | 92.5 deg | 78.0 deg | bias |
+| Driver regulator phase margin | at least 45 deg | 66.7 deg | 66.5 deg | 66.5 deg | drvreg |
+| VDDA at which ready rises | 2.8 to 2.98 V | 2.93 V | 2.92 V | 2.93 V | bias |
+| Filter capacitor half, steady state | at most 5.0 V | 4.38 V | 4.37 V | 4.42 V | filterac |
+
+The logic testbench (21,109 checks, 0 failures) and the reset test (0 unknown outputs in 2,019 samples) pass, and the flow gives 498.7 ns of setup slack, 0.165 ns of hold slack and no routing violation. The top run took 23 to 26 minutes a corner. Its search RTL is built with a 40-cycle start wait and 12-cycle bit waits to keep it that short, while the product default is 128 and 32 cycles.
+
+The two missed rows are on the pending list with what is known of their cause. The model rows (trimmed error, model agreement) and the noise estimate are not built yet.
 
 Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`, which CI prints.
 
