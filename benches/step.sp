@@ -1,22 +1,23 @@
 ORIVA loop step response to a 10 mV reference step
 .include loop_fixture.inc
 
-* Reference stepping up 10 mV at 30 us and back at 60 us
-vref vref_source 0 pwl(0 1.2 30u 1.2 30.1u 1.21 60u 1.21 60.1u 1.2)
+* Reference stepping up 10 mV at 60 us and back at 120 us
+* Each level gets 60 us, because at ss_cold the loop settles with a time constant near 10 us.
+vref vref_source 0 pwl(0 1.2 60u 1.2 60.1u 1.21 120u 1.21 120.1u 1.2)
 
 .options reltol=3e-3 bypass=1
 
 .control
 set num_threads=1
 save vout
-tran 5n 90u
+tran 5n 180u
 
 * Settled levels before, between and after the steps
-meas tran level_start avg v(vout) from=25u to=30u
-meas tran level_high avg v(vout) from=55u to=60u
-meas tran level_end avg v(vout) from=85u to=90u
-meas tran peak max v(vout) from=30u to=60u
-meas tran trough min v(vout) from=60u to=90u
+meas tran level_start avg v(vout) from=55u to=60u
+meas tran level_high avg v(vout) from=115u to=120u
+meas tran level_end avg v(vout) from=175u to=180u
+meas tran peak max v(vout) from=60u to=120u
+meas tran trough min v(vout) from=120u to=180u
 
 * Overshoot of each step against its own size
 let overshoot_up_pct = 100*(peak - level_high)/(level_high - level_start)

@@ -26,7 +26,7 @@ rload vout 0 800k
 xdut vdda vdd18 0 vref vout cal_strobe cal_done cal_trim4 cal_trim3 cal_trim2 cal_trim1 cal_trim0 cal_cmp cal_ready oriva
 
 * Trim search RTL through Icarus
-* The RTL is built with a 40-cycle start wait and 12-cycle bit waits, to hold the run near 12 minutes a corner.
+* The RTL is built with a 40-cycle start wait and 12-cycle bit waits, which keeps the run to about 25 minutes a corner.
 * The input bridge has one threshold, because a band would pass X and 0-X-1 counts as two clock edges.
 ain [clk rst_n cal_ready cal_cmp] [d_clk d_rst_n d_ready d_cmp] cal_in
 .model cal_in adc_bridge in_low={vdd18/2} in_high={vdd18/2}

@@ -54,7 +54,7 @@ First review
      - The loop table understated crossover, and ff_hot overshoot had no margin against Kcv.
      - serious
      - 0.2 pF feed-forward capacitor across the upper divider leg, Kcv designed for +/-30 %.
-     - ``step`` at ff_hot, and a model sweep of Kcv (pending). Run: overshoot 0.4 %, 4.1 % and 5.7 % at tt, ss_cold and ff_hot (``step``). The Kcv sweep waits for the model.
+     - ``step`` at ff_hot, and a model sweep of Kcv (pending). Run: overshoot 1.9 % and 2.5 % at tt and ff_hot, 28.6 % at ss_cold (``step``, 60 us a level), where VOUT wanders by about 10 mV at a fixed code (pending). The Kcv sweep waits for the model.
    * - DR9
      - Calibration did not survive either power-up order.
      - serious

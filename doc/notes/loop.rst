@@ -30,5 +30,5 @@ Open failures
 Interface buffer behind the comparator
    The ``sky130_fd_sc_hd__buf_2`` that carries the comparator decision to the search sees 2.10 V between gate and drain at ff_hot (107.6 % of 1.95 V) and 1.98 V at tt, although the same comparator and buffer alone, strobed at ff_hot with 20 fF on each side, stay at 1.92 V. Adding 20 fF of estimated wire load on the comparator output and on the buffer output, and 0.5 ns edges on the search outputs, did not help (the worst was 2.06 V before and 2.10 V after). The moment and the cause in the whole circuit are not found yet, so the ratings row stays pending.
 
-Slow drift in the step testbench at ss_cold
-   At ss_cold and code 12, VOUT rises by 8 mV over the 90 us of the step testbench, so the down step reads 19 % of overshoot while the up step reads 1.9 %. The testbench starts from VOUT = 8.0 V, while this corner settles at 7.87 V, and some node then relaxes slowly. tt and ff_hot read 2.8 % and 3.4 %. The cause is not found yet, so the overshoot row stays pending.
+Slow wander at ss_cold
+   At ss_cold and code 12, VOUT does not settle in the step testbench. With 30 us a level it rose by 8 mV over the 90 us run, and the down step read 19 % of overshoot. With 60 us a level the up step reads only 29 mV of the expected 50 mV and 28.6 % of overshoot, and two runs that differ only in device bypass part by 13 mV at the same instant. The output therefore wanders by about 10 mV on a time scale of tens of microseconds at this corner, while tt and ff_hot settle and read 1.9 % and 2.5 %. Whether this is a slow mode of the loop, a beat in the pump or a numerical effect is not found yet, so the overshoot row stays pending.

@@ -60,7 +60,7 @@ Figures from one `signoff run signoff/oriva.toml` on a clean clone of the commit
 | Worst capacitor plate voltage | 5.0 V | 4.52 V | 4.50 V | 4.58 V | top |
 | Settled pump clock | 8 to 21 MHz | 11.1 MHz | 13.8 MHz | 11.1 MHz | top |
 | Ripple at VOUT, peak to peak | at most 2 mV | 0.10 mV | 0.19 mV | 0.14 mV | ripple |
-| Overshoot, worse of a +10 mV and a -10 mV VREF step | at most 15 % | 2.8 % | 19.0 % (missed) | 3.4 % | step |
+| Overshoot, worse of a +10 mV and a -10 mV VREF step | at most 15 % | 1.9 % | 28.6 % (missed) | 2.5 % | step (1) |
 | VCO headroom at the settled point | at least 30 % | | 69.1 % | | headroom |
 | Largest trim step at VOUT | at most 50 mV | 40.3 mV | 38.3 mV | 43.1 mV | trimstep |
 | Bias start-up to 90 % | at most 50 us | 6.0 us | 7.2 us | 4.9 us | bias |
@@ -68,6 +68,8 @@ Figures from one `signoff run signoff/oriva.toml` on a clean clone of the commit
 | Driver regulator phase margin | at least 45 deg | 66.7 deg | 66.5 deg | 66.5 deg | drvreg |
 | VDDA at which ready rises | 2.8 to 2.98 V | 2.93 V | 2.92 V | 2.93 V | bias |
 | Filter capacitor half, steady state | at most 5.0 V | 4.38 V | 4.37 V | 4.42 V | filterac |
+
+(1) From `signoff sim signoff/oriva.toml step` at each corner after the sign-off run, once the testbench gave each level 60 us instead of 30 us. The sign-off run with 30 us read 2.8 %, 19.0 % and 3.4 %.
 
 The logic testbench (21,109 checks, 0 failures) and the reset test (0 unknown outputs in 2,019 samples) pass, and the flow gives 498.7 ns of setup slack, 0.165 ns of hold slack and no routing violation. The top run took 23 to 26 minutes a corner. Its search RTL is built with a 40-cycle start wait and 12-cycle bit waits to keep it that short, while the product default is 128 and 32 cycles.
 
