@@ -6,7 +6,7 @@ CONFIG := signoff/oriva.toml
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 BLOCKS := $(wildcard blocks/*.spice)
 
-.PHONY: all build cosim stress test logic-bench reset-test signoff typical power-order clean
+.PHONY: all build cosim stress test logic-bench reset-test signoff typical power-order crossings clean
 
 all: build
 
@@ -57,6 +57,11 @@ typical: build
 power-order: build
 	$(SIGNOFF) sim $(CONFIG) top --corner tt,ff_hot --at vdda_delay=200u --at tend=350u
 	$(SIGNOFF) sim $(CONFIG) top --corner tt,ff_hot --at vdd18_delay=200u --at tend=350u
+
+# Each block's shortest bench at the crossings, outside CI
+CROSSING_CORES ?= 2
+crossings: build
+	$(PYTHON) scripts/crossings.py -j $(CROSSING_CORES)
 
 clean:
 	rm -rf build

@@ -73,10 +73,10 @@ xn0a nref nref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2
 xn0b nref nref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 
 * output sinks
-xndaca ib_dac nref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-xndacb ib_dac nref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-xndacc ib_dac nref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-xndacd ib_dac nref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+xndaca ib_dac nref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.95 l=8 ad=0.276 as=0.276 pd=2.48 ps=2.48 nf=1 $ 0.95 of a unit each, so the trim step keeps margin for mismatch
+xndacb ib_dac nref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.95 l=8 ad=0.276 as=0.276 pd=2.48 ps=2.48 nf=1
+xndacc ib_dac nref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.95 l=8 ad=0.276 as=0.276 pd=2.48 ps=2.48 nf=1
+xndacd ib_dac nref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.95 l=8 ad=0.276 as=0.276 pd=2.48 ps=2.48 nf=1
 xncomp ib_comp nref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 xnctl ib_ctl nref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4.26 l=8 ad=1.24 as=1.24 pd=9.1 ps=9.1 nf=1 $ 2.5 uA
 xndrv ib_drv nref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.85 l=8 ad=0.537 as=0.537 pd=4.28 ps=4.28 nf=1 $ 1.0 uA
