@@ -79,24 +79,78 @@ xc2 n2 phb sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 cw_b2 phb vss 10f
 xc3 n3 pha sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 cw_b3 pha vss 10f
-xc4l m4 phb sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5  ; 2.0 pF, half of the series pair from stage 4
-xc4u n4 m4 sky130_fd_pr__cap_mim_m3_2 w=31.5 l=31.5
+xc4la m4 phb sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; 2.0 pF half from two plates, since the generator stops at 30 um
+xc4lb m4 phb sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xc4ua n4 m4 sky130_fd_pr__cap_mim_m3_2 w=22.2 l=22.2
+xc4ub n4 m4 sky130_fd_pr__cap_mim_m3_2 w=22.2 l=22.2
 cw_b4 phb vss 20f  ; wire load estimate, bottom plate
-xc5l m5 pha sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-xc5u n5 m5 sky130_fd_pr__cap_mim_m3_2 w=31.5 l=31.5
+xc5la m5 pha sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xc5lb m5 pha sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xc5ua n5 m5 sky130_fd_pr__cap_mim_m3_2 w=22.2 l=22.2
+xc5ub n5 m5 sky130_fd_pr__cap_mim_m3_2 w=22.2 l=22.2
 cw_b5 pha vss 20f
-xc6l m6 phb sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-xc6u n6 m6 sky130_fd_pr__cap_mim_m3_2 w=31.5 l=31.5
+xc6la m6 phb sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xc6lb m6 phb sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xc6ua n6 m6 sky130_fd_pr__cap_mim_m3_2 w=22.2 l=22.2
+xc6ub n6 m6 sky130_fd_pr__cap_mim_m3_2 w=22.2 l=22.2
 cw_b6 phb vss 20f
-xc7l m7 pha sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-xc7u n7 m7 sky130_fd_pr__cap_mim_m3_2 w=31.5 l=31.5
+xc7la m7 pha sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xc7lb m7 pha sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xc7ua n7 m7 sky130_fd_pr__cap_mim_m3_2 w=22.2 l=22.2
+xc7ub n7 m7 sky130_fd_pr__cap_mim_m3_2 w=22.2 l=22.2
 cw_b7 pha vss 20f
-xc8l m8 phb sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-xc8u n8 m8 sky130_fd_pr__cap_mim_m3_2 w=31.5 l=31.5
+xc8la m8 phb sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xc8lb m8 phb sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xc8ua n8 m8 sky130_fd_pr__cap_mim_m3_2 w=22.2 l=22.2
+xc8ub n8 m8 sky130_fd_pr__cap_mim_m3_2 w=22.2 l=22.2
 cw_b8 phb vss 20f
-xc9l m9 pha sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-xc9u n9 m9 sky130_fd_pr__cap_mim_m3_2 w=31.5 l=31.5
+xc9la m9 pha sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xc9lb m9 pha sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xc9ua n9 m9 sky130_fd_pr__cap_mim_m3_2 w=22.2 l=22.2
+xc9ub n9 m9 sky130_fd_pr__cap_mim_m3_2 w=22.2 l=22.2
 cw_b9 pha vss 20f
+
+* Bias the middle plates from a string on vpump
+* The middle plates have no other DC path, and leakage of the two dielectrics would set
+* their split in silicon. Tap k+5 of 23 sits at the mean of node k and its phase, so each
+* half holds its capacitive share. The string draws about 0.36 uA from vpump.
+xrs1 tap1 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=141.5  ; 1.04 MOhm per segment
+xrs2 tap2 tap1 vss sky130_fd_pr__res_xhigh_po_0p35 l=141.5
+xrs3 tap3 tap2 vss sky130_fd_pr__res_xhigh_po_0p35 l=141.5
+xrs4 tap4 tap3 vss sky130_fd_pr__res_xhigh_po_0p35 l=141.5
+xrs5 tap5 tap4 vss sky130_fd_pr__res_xhigh_po_0p35 l=141.5
+xrs6 tap6 tap5 vss sky130_fd_pr__res_xhigh_po_0p35 l=141.5
+xrs7 tap7 tap6 vss sky130_fd_pr__res_xhigh_po_0p35 l=141.5
+xrs8 tap8 tap7 vss sky130_fd_pr__res_xhigh_po_0p35 l=141.5
+xrs9 tap9 tap8 vss sky130_fd_pr__res_xhigh_po_0p35 l=141.5
+xrs10 tap10 tap9 vss sky130_fd_pr__res_xhigh_po_0p35 l=141.5
+xrs11 tap11 tap10 vss sky130_fd_pr__res_xhigh_po_0p35 l=141.5
+xrs12 tap12 tap11 vss sky130_fd_pr__res_xhigh_po_0p35 l=141.5
+xrs13 tap13 tap12 vss sky130_fd_pr__res_xhigh_po_0p35 l=141.5
+xrs14 tap14 tap13 vss sky130_fd_pr__res_xhigh_po_0p35 l=141.5
+xrs15 tap15 tap14 vss sky130_fd_pr__res_xhigh_po_0p35 l=141.5
+xrs16 tap16 tap15 vss sky130_fd_pr__res_xhigh_po_0p35 l=141.5
+xrs17 tap17 tap16 vss sky130_fd_pr__res_xhigh_po_0p35 l=141.5
+xrs18 tap18 tap17 vss sky130_fd_pr__res_xhigh_po_0p35 l=141.5
+xrs19 tap19 tap18 vss sky130_fd_pr__res_xhigh_po_0p35 l=141.5
+xrs20 tap20 tap19 vss sky130_fd_pr__res_xhigh_po_0p35 l=141.5
+xrs21 tap21 tap20 vss sky130_fd_pr__res_xhigh_po_0p35 l=141.5
+xrs22 tap22 tap21 vss sky130_fd_pr__res_xhigh_po_0p35 l=141.5
+xrs23 vpump tap22 vss sky130_fd_pr__res_xhigh_po_0p35 l=141.5
+
+* Tie each middle plate to its tap
+xrt4a m4 tie4 vss sky130_fd_pr__res_xhigh_po_0p35 l=141.5  ; 2.1 MOhm, no DC current, 8 us against the plates
+xrt4b tie4 tap9 vss sky130_fd_pr__res_xhigh_po_0p35 l=141.5
+xrt5a m5 tie5 vss sky130_fd_pr__res_xhigh_po_0p35 l=141.5
+xrt5b tie5 tap10 vss sky130_fd_pr__res_xhigh_po_0p35 l=141.5
+xrt6a m6 tie6 vss sky130_fd_pr__res_xhigh_po_0p35 l=141.5
+xrt6b tie6 tap11 vss sky130_fd_pr__res_xhigh_po_0p35 l=141.5
+xrt7a m7 tie7 vss sky130_fd_pr__res_xhigh_po_0p35 l=141.5
+xrt7b tie7 tap12 vss sky130_fd_pr__res_xhigh_po_0p35 l=141.5
+xrt8a m8 tie8 vss sky130_fd_pr__res_xhigh_po_0p35 l=141.5
+xrt8b tie8 tap13 vss sky130_fd_pr__res_xhigh_po_0p35 l=141.5
+xrt9a m9 tie9 vss sky130_fd_pr__res_xhigh_po_0p35 l=141.5
+xrt9b tie9 tap14 vss sky130_fd_pr__res_xhigh_po_0p35 l=141.5
 
 * Load the nodes with their routing
 cw_n1 n1 vss 5f  ; wire load estimate

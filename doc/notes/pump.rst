@@ -8,9 +8,19 @@ The pump is a nine-stage Dickson chain of ten diode-connected pfet_g5v0d10v5
 devices (W 2 um, L 0.7 um) from VDDA to vpump. Each diode sits in its own
 n-well with two 4 um bulk switches, cross-coupled so that the well follows the
 higher of the diode's two nodes. Nodes 1 to 9 carry 1.0 pF each. Stages 1 to 3
-use one cap_mim_m3_1, and stages 4 to 9 use a cap_mim_m3_1 and a cap_mim_m3_2
-of 2.0 pF in series. The bottom plates of odd nodes are on phase A and those of
-even nodes on phase B.
+use one cap_mim_m3_1, and stages 4 to 9 use a cap_mim_m3_1 half and a
+cap_mim_m3_2 half of 2.0 pF in series, with the middle plates m4 to m9 between
+them. Every plate is 22.2 um square, so each 2.0 pF half is two plates in
+parallel. The bottom plates of odd nodes are on phase A and those of even nodes
+on phase B.
+
+Each middle plate is held at its capacitive share by a res_xhigh_po string of
+23 equal segments (1.04 MOhm each, 24 MOhm in all) from vpump to vss. Middle
+plate k is tied to tap k+5 through two further segments (2.1 MOhm), so at
+vpump = 8.72 V the taps sit at 3.41 V to 5.31 V, the mean of node k and its
+phase. The string draws 0.36 uA from vpump and the ties carry no DC current.
+The tie and the two 2 pF halves form an 8 us time constant, which leaves the
+plate coupling at the clock unchanged.
 
 The clock is split by two cross-coupled NOR gates on vdrv and buffered by two
 inverters per phase (final stage 8 um NMOS and 16 um PMOS). The non-overlap is
@@ -66,6 +76,36 @@ held at 8.72 V). It gave 12.0 uA, vdrv 3.101 V on average with 3.090 V to
 second run at ff_hot with a 4 MHz clock, the light-load case, gave at most
 4.33 V across a diode or switch, 0.37 V of forward well bias, and 11.0 V on
 the top well.
+
+Schematic repairs
+-----------------
+
+Two faults of the first schematic were repaired before layout. The kit's Magic
+MIM generator clamps a plate to 30 um a side, so the 31.5 um halves of stages
+4 to 9 could not be drawn. Each half is now two 22.2 um plates in parallel
+(2.005 pF against 2.008 pF). The middle plates had no DC path of their own and
+were held only by the simulator's global shunt, so the bias string above was
+added.
+
+The table compares the pumpchar testbench before and after both repairs
+(``signoff sim signoff/oriva.toml pumpchar --corner tt`` and ``--corner
+ff_hot``, schematic of the pump, filter and divider, with the global shunt of
+the models configuration still present).
+
+=============================  ==========  ==========  ==========  ==========
+Figure (pumpchar)              tt before   tt after    ff before   ff after
+=============================  ==========  ==========  ==========  ==========
+Current at 8.72 V, 10.5 MHz    11.94 uA    11.48 uA    12.32 uA    11.78 uA
+R_o at 10.5 MHz                0.858 MOhm  0.825 MOhm  0.956 MOhm  0.910 MOhm
+Settled clock for 12 uA        10.57 MHz   11.17 MHz   10.11 MHz   10.77 MHz
+Worst forward bias into well   0.335 V     0.335 V     0.337 V     0.338 V
+Worst diode or switch voltage  4.23 V      4.23 V      4.21 V      4.21 V
+Worst capacitor plate voltage  4.05 V      4.06 V      4.07 V      4.08 V
+=============================  ==========  ==========  ==========  ==========
+
+Note that the string's 0.36 uA and the parasitic capacitance of the tie
+resistors take about 0.5 uA from the pump, so the settled clock rises by about
+0.6 MHz. The ss_cold column was not rerun.
 
 Failures and fixes
 ------------------
