@@ -10,18 +10,19 @@ rvdd18 vdd18_src vdd18 10
 vvref vref_src 0 1.2
 rvref vref_src vref 10k
 
-* trim counter from 40 us, one code every 2 us, done high for the second 32 codes
-vtrim0 trim0_src 0 pulse(0 {vdd18} 42u 0.2n 0.2n 1.9998u 4u)
+* trim counter from 40 us, one code every 4 us, done high for the second 32 codes
+* Each code gets 4 us, because the 7.6 pF of unit gates on ib_dac settles with about 0.5 us.
+vtrim0 trim0_src 0 pulse(0 {vdd18} 44u 0.2n 0.2n 3.9998u 8u)
 rtrim0 trim0_src trim0 1k
-vtrim1 trim1_src 0 pulse(0 {vdd18} 44u 0.2n 0.2n 3.9998u 8u)
+vtrim1 trim1_src 0 pulse(0 {vdd18} 48u 0.2n 0.2n 7.9998u 16u)
 rtrim1 trim1_src trim1 1k
-vtrim2 trim2_src 0 pulse(0 {vdd18} 48u 0.2n 0.2n 7.9998u 16u)
+vtrim2 trim2_src 0 pulse(0 {vdd18} 56u 0.2n 0.2n 15.9998u 32u)
 rtrim2 trim2_src trim2 1k
-vtrim3 trim3_src 0 pulse(0 {vdd18} 56u 0.2n 0.2n 15.9998u 32u)
+vtrim3 trim3_src 0 pulse(0 {vdd18} 72u 0.2n 0.2n 31.9998u 64u)
 rtrim3 trim3_src trim3 1k
-vtrim4 trim4_src 0 pulse(0 {vdd18} 72u 0.2n 0.2n 31.9998u 64u)
+vtrim4 trim4_src 0 pulse(0 {vdd18} 104u 0.2n 0.2n 63.9998u 128u)
 rtrim4 trim4_src trim4 1k
-vdone done_src 0 pwl(0 0 104u 0 104.0002u {vdd18})
+vdone done_src 0 pwl(0 0 168u 0 168.0002u {vdd18})
 rdone done_src done 1k
 
 * bias, DAC and the VCO input diode
@@ -63,13 +64,13 @@ print compliance_pct ifull_ua
 
 * step through every code
 save vmeas#branch itrim
-tran 10n 168u 0 20n
+tran 10n 296u 0 20n
 
 linearize vmeas#branch
 let icode = vector(64)
 let k = 0
 while k < 64
-  let index = floor((40u + k*2u + 2u - 0.1u)/10n + 0.5)
+  let index = floor((40u + k*4u + 4u - 0.1u)/10n + 0.5)
   let icode[k] = vmeas#branch[index]
   let k = k + 1
 end

@@ -75,30 +75,32 @@ idle current (uA)         2.58  2.32    3.02
 device_max_v (V)          1.831 1.736   1.919
 ========================= ===== ======= ======
 
-With mismatch (``signoff sim signoff/oriva.toml compoffset --corner tt
---samples 20``, then ``--corner ss_cold,ff_hot --samples 10``):
+With mismatch, 20 seeds at each corner (``signoff sim signoff/oriva.toml
+compoffset --corner C --samples 20``, one run a corner):
 
 ============================ ============= ============= =============
-Figure                       tt, 20        ss_cold, 10   ff_hot, 10
+Figure                       tt            ss_cold       ff_hot
 ============================ ============= ============= =============
-offset sigma (mV)            1.15          1.14          1.51
+offset mean (mV)             0.13          0.16          0.13
+offset sigma (mV)            1.15          1.01          1.35
 offset range (mV)            -1.63 to 1.87 -1.38 to 1.75 -1.75 to 2.37
-hysteresis range (mV)        -0.12 to 0.38 0.38 to 0.63  -0.37 to 0.63
-decision time, worst (ns)    8.0           12.6          4.2
+offset at VOUT, worst (mV)   12.5          11.7          15.8
+hysteresis range (mV)        -0.12 to 0.38 0.38 to 0.63  -0.62 to 0.63
 kickback_mv (vfb), worst     0.045         0.041         0.052
-kickback on vref (mV), worst 0.022         0.013         0.039
-idle current (uA)            2.40 to 2.67  2.15 to 2.38  2.84 to 3.08
+idle current (uA)            2.40 to 2.67  2.15 to 2.43  2.84 to 3.11
 device_max_v, worst (V)      1.839         1.742         1.937
 ============================ ============= ============= =============
 
-The ramp step quantizes each offset to 0.125 mV. The mean offset over the 20
-samples at tt is 0.13 mV. The highest device voltage, 1.937 V in one ff_hot
-sample, is across xpsr_qb (VDD18 against a small undershoot of ``qb``), 13 mV
-below the rating. Without mismatch the highest at ff_hot is 1.919 V, across the
-regeneration devices.
+The sigma stays below the 2 mV of the error budget at every corner, so the
+comparator's share at VOUT (offset over the divider ratio of 0.15) is at most
+9.0 mV sigma against the 13 mV budgeted. The ramp step quantizes each offset to
+0.125 mV. The highest device voltage, 1.937 V in one ff_hot sample, is across
+xpsr_qb (VDD18 against a small undershoot of ``qb``), 13 mV below the rating.
+Without mismatch the highest at ff_hot is 1.919 V, across the regeneration
+devices.
 
 The gain of each stage is estimated from its IR drop and was not measured on
-its own. The crossings named in the specification were not run.
+its own. The crossing runs are listed in the Crossings document.
 
 Failures met
 ------------

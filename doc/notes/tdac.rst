@@ -6,11 +6,13 @@ Design
 
 The trim DAC sources a current into ``itrim``, which is tied to the VCO's input
 diode together with the controller output. Every current is a copy of one unit
-PMOS (pfet_g5v0d10v5, W = 2 um, L = 8 um) biased from ``ib_dac``. The bias block
-sinks 1.92 uA (VREF over its R_u of 628 kOhm) through four such units connected
-as a diode, so one unit carries I_unit = VREF / (4 R_u), 0.48 uA at tt. Because
-R_u is res_high_po, the trim step at VOUT is a resistor ratio against the
-controller's degeneration resistor.
+PMOS (pfet_g5v0d10v5, W = 4 um, L = 16 um) biased from ``ib_dac``. The bias
+block sinks 0.95 times 1.92 uA (VREF over its R_u of 628 kOhm) through four such
+units connected as a diode, so one unit carries about 0.95 VREF / (4 R_u),
+0.47 uA at tt. Because R_u is res_high_po, the trim step at VOUT is a resistor
+ratio against the controller's degeneration resistor. The 64 um2 unit and the
+0.95 factor hold the largest step of 20 mismatch seeds below 45 mV at every
+corner.
 
 Bit k switches 2^k repeated units, four units are always on (I_off), and the
 round cell is two units in series (half a unit), switched on by ``done``. Each
