@@ -6,7 +6,7 @@ CONFIG := signoff/oriva.toml
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 BLOCKS := $(wildcard blocks/*.spice)
 
-.PHONY: all build cosim stress test logic-bench reset-test signoff typical power-order clean
+.PHONY: all build cosim stress test logic-bench reset-test signoff typical power-order clean layout
 
 all: build
 
@@ -57,6 +57,17 @@ typical: build
 power-order: build
 	$(SIGNOFF) sim $(CONFIG) top --corner tt,ff_hot --at vdda_delay=200u --at tend=350u
 	$(SIGNOFF) sim $(CONFIG) top --corner tt,ff_hot --at vdd18_delay=200u --at tend=350u
+
+# Pump layout from the kit's device generators
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/pump.gds
+
+build/layout/pump.gds: layout/pump.tcl
+	rm -rf build/layout
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/pump.tcl > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
+	@grep -q "pump: wrote" build/layout.log || (tail -20 build/layout.log; exit 1)
+	@echo "layout: build/layout/pump.gds"
 
 clean:
 	rm -rf build

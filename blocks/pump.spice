@@ -32,83 +32,64 @@ xmnb4 phb b1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=1
 xmd1 n1 n1 vdda w1 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.7 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1  ; length sets 12 uA at 8.72 V and 10.5 MHz
 xmsa1 w1 n1 vdda w1 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1  ; ties the well to the upstream node
 xmsb1 w1 vdda n1 w1 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1  ; ties the well to the downstream node
-cw_w1 w1 vss 20f  ; wire load estimate, n-well to substrate
 xcw1 n1 w1 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6  ; 15 fF, splits the well lag between both edges
 xmd2 n2 n2 n1 w2 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.7 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 xmsa2 w2 n2 n1 w2 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 xmsb2 w2 n1 n2 w2 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-cw_w2 w2 vss 20f
 xmd3 n3 n3 n2 w3 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.7 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 xmsa3 w3 n3 n2 w3 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 xmsb3 w3 n2 n3 w3 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-cw_w3 w3 vss 20f
 xmd4 n4 n4 n3 w4 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.7 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 xmsa4 w4 n4 n3 w4 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 xmsb4 w4 n3 n4 w4 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-cw_w4 w4 vss 20f
 xmd5 n5 n5 n4 w5 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.7 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 xmsa5 w5 n5 n4 w5 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 xmsb5 w5 n4 n5 w5 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-cw_w5 w5 vss 20f
 xmd6 n6 n6 n5 w6 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.7 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 xmsa6 w6 n6 n5 w6 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 xmsb6 w6 n5 n6 w6 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-cw_w6 w6 vss 20f
 xmd7 n7 n7 n6 w7 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.7 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 xmsa7 w7 n7 n6 w7 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 xmsb7 w7 n6 n7 w7 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-cw_w7 w7 vss 20f
 xmd8 n8 n8 n7 w8 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.7 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 xmsa8 w8 n8 n7 w8 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 xmsb8 w8 n7 n8 w8 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-cw_w8 w8 vss 20f
 xmd9 n9 n9 n8 w9 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.7 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 xmsa9 w9 n9 n8 w9 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 xmsb9 w9 n8 n9 w9 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-cw_w9 w9 vss 20f
 xmd10 vpump vpump n9 w10 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.7 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 xmsa10 w10 vpump n9 w10 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 xmsb10 w10 n9 vpump w10 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-cw_w10 w10 vss 20f
 xcw10 n9 w10 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7  ; 30 fF, lets the well follow n9 up
 
 * Couple each node to its phase, bottom plate (c1) on the clock
 xc1 n1 pha sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; 1.0 pF
-cw_b1 pha vss 10f  ; wire load estimate, bottom plate
 xc2 n2 phb sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-cw_b2 phb vss 10f
 xc3 n3 pha sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-cw_b3 pha vss 10f
-xc4la m4 phb sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; 2.0 pF half from two plates, since the generator stops at 30 um
-xc4lb m4 phb sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xc4ua n4 m4 sky130_fd_pr__cap_mim_m3_2 w=22.2 l=22.2
-xc4ub n4 m4 sky130_fd_pr__cap_mim_m3_2 w=22.2 l=22.2
-cw_b4 phb vss 20f  ; wire load estimate, bottom plate
-xc5la m5 pha sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xc5lb m5 pha sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xc5ua n5 m5 sky130_fd_pr__cap_mim_m3_2 w=22.2 l=22.2
-xc5ub n5 m5 sky130_fd_pr__cap_mim_m3_2 w=22.2 l=22.2
-cw_b5 pha vss 20f
-xc6la m6 phb sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xc6lb m6 phb sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xc6ua n6 m6 sky130_fd_pr__cap_mim_m3_2 w=22.2 l=22.2
-xc6ub n6 m6 sky130_fd_pr__cap_mim_m3_2 w=22.2 l=22.2
-cw_b6 phb vss 20f
-xc7la m7 pha sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xc7lb m7 pha sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xc7ua n7 m7 sky130_fd_pr__cap_mim_m3_2 w=22.2 l=22.2
-xc7ub n7 m7 sky130_fd_pr__cap_mim_m3_2 w=22.2 l=22.2
-cw_b7 pha vss 20f
-xc8la m8 phb sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xc8lb m8 phb sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xc8ua n8 m8 sky130_fd_pr__cap_mim_m3_2 w=22.2 l=22.2
-xc8ub n8 m8 sky130_fd_pr__cap_mim_m3_2 w=22.2 l=22.2
-cw_b8 phb vss 20f
-xc9la m9 pha sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xc9lb m9 pha sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xc9ua n9 m9 sky130_fd_pr__cap_mim_m3_2 w=22.2 l=22.2
-xc9ub n9 m9 sky130_fd_pr__cap_mim_m3_2 w=22.2 l=22.2
-cw_b9 pha vss 20f
+xc4la m4 phb sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4  ; 2.0 pF half from two plates, since the generator stops at 30 um
+xc4lb m4 phb sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xc4ua n4 m4 sky130_fd_pr__cap_mim_m3_2 w=22.0 l=22.0
+xc4ub n4 m4 sky130_fd_pr__cap_mim_m3_2 w=22.0 l=22.0
+xc5la m5 pha sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xc5lb m5 pha sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xc5ua n5 m5 sky130_fd_pr__cap_mim_m3_2 w=22.0 l=22.0
+xc5ub n5 m5 sky130_fd_pr__cap_mim_m3_2 w=22.0 l=22.0
+xc6la m6 phb sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xc6lb m6 phb sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xc6ua n6 m6 sky130_fd_pr__cap_mim_m3_2 w=22.0 l=22.0
+xc6ub n6 m6 sky130_fd_pr__cap_mim_m3_2 w=22.0 l=22.0
+xc7la m7 pha sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xc7lb m7 pha sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xc7ua n7 m7 sky130_fd_pr__cap_mim_m3_2 w=22.0 l=22.0
+xc7ub n7 m7 sky130_fd_pr__cap_mim_m3_2 w=22.0 l=22.0
+xc8la m8 phb sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xc8lb m8 phb sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xc8ua n8 m8 sky130_fd_pr__cap_mim_m3_2 w=22.0 l=22.0
+xc8ub n8 m8 sky130_fd_pr__cap_mim_m3_2 w=22.0 l=22.0
+xc9la m9 pha sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xc9lb m9 pha sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xc9ua n9 m9 sky130_fd_pr__cap_mim_m3_2 w=22.0 l=22.0
+xc9ub n9 m9 sky130_fd_pr__cap_mim_m3_2 w=22.0 l=22.0
 
 * Bias the middle plates from a string on vpump
 * The middle plates have no other DC path, and leakage of the two dielectrics would set
@@ -151,16 +132,5 @@ xrt8a m8 tie8 vss sky130_fd_pr__res_xhigh_po_0p35 l=141.5
 xrt8b tie8 tap13 vss sky130_fd_pr__res_xhigh_po_0p35 l=141.5
 xrt9a m9 tie9 vss sky130_fd_pr__res_xhigh_po_0p35 l=141.5
 xrt9b tie9 tap14 vss sky130_fd_pr__res_xhigh_po_0p35 l=141.5
-
-* Load the nodes with their routing
-cw_n1 n1 vss 5f  ; wire load estimate
-cw_n2 n2 vss 5f
-cw_n3 n3 vss 5f
-cw_n4 n4 vss 5f
-cw_n5 n5 vss 5f
-cw_n6 n6 vss 5f
-cw_n7 n7 vss 5f
-cw_n8 n8 vss 5f
-cw_n9 n9 vss 5f
 
 .ends pump
