@@ -6,11 +6,11 @@ CONFIG := signoff/oriva.toml
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 BLOCKS := $(wildcard blocks/*.spice)
 
-.PHONY: all build cosim stress test logic-bench reset-test signoff typical power-order clean layout
+.PHONY: all build cosim stress test logic-bench reset-test signoff typical power-order clean layout pump-stress
 
 all: build
 
-build: cosim stress
+build: cosim stress pump-stress
 
 # Trim search RTL for d_cosim
 cosim: build/cosim/oriva_cal.vvp build/cosim/oriva_cal_short.vvp
@@ -68,6 +68,16 @@ build/layout/pump.gds: layout/pump.tcl
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/pump.tcl > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
 	@grep -q "pump: wrote" build/layout.log || (tail -20 build/layout.log; exit 1)
 	@echo "layout: build/layout/pump.gds"
+
+# Stress measures for the extracted pumps of the pumpstress testbench
+pump-stress: build/stress/pumpstress.inc
+
+build/extracted/pump.spice: build/layout/pump.gds blocks/pump.spice signoff/pump.toml
+	$(SIGNOFF) extract signoff/pump.toml pump
+
+build/stress/pumpstress.inc: scripts/stress.py benches/pumpstress.sp build/extracted/pump.spice
+	$(PYTHON) scripts/stress.py plan --top pumpstress_trio --instance xdut \
+	  --out $@ benches/pumpstress.sp build/extracted/pump.spice
 
 clean:
 	rm -rf build

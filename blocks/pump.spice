@@ -32,7 +32,7 @@ xmnb4 phb b1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=1
 xmd1 n1 n1 vdda w1 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.7 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1  ; length sets 12 uA at 8.72 V and 10.5 MHz
 xmsa1 w1 n1 vdda w1 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1  ; ties the well to the upstream node
 xmsb1 w1 vdda n1 w1 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1  ; ties the well to the downstream node
-xcw1 n1 w1 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6  ; 15 fF, splits the well lag between both edges
+xcw1 n1 w1 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0  ; 9.5 fF, the smallest plate, balanced by 6 fF of extra drawn well
 xmd2 n2 n2 n1 w2 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.7 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 xmsa2 w2 n2 n1 w2 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 xmsb2 w2 n1 n2 w2 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
@@ -60,7 +60,7 @@ xmsb9 w9 n8 n9 w9 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58
 xmd10 vpump vpump n9 w10 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.7 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 xmsa10 w10 vpump n9 w10 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 xmsb10 w10 n9 vpump w10 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-xcw10 n9 w10 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7  ; 30 fF, lets the well follow n9 up
+xcw10 n9 w10 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2  ; 11 fF, lets the well follow n9 up without overshoot on the fall
 
 * Couple each node to its phase, bottom plate (c1) on the clock
 xc1 n1 pha sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; 1.0 pF

@@ -239,12 +239,18 @@ for {set k 1} {$k <= 9} {incr k} {
 
 # ---------------------------------------------------------------- end-well couplers
 
-set cw1 [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 2.6 l 2.6]
-set cw10 [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 3.7 l 3.7]
+set cw1_size 2.0
+set cw10_size 2.2
+set cw1 [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $cw1_size l $cw1_size]
+set cw10 [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $cw10_size l $cw10_size]
+
+# Widen the first well by 50 um2 (6 fF to the substrate)
+# The coupler is already the smallest plate, so the extra well capacitance balances the two edges.
+rect nwell [expr {[stage_x 1] - 4.54}] -8.81 [expr {[stage_x 1] + 4.54}] -3.0
 
 set x1 [expr {[stage_x 1] + 8.5}]
 place $cw1 xcw1 $x1 -9.0
-hwire m3 [expr {[stage_x 1] + 3.84}] [expr {$x1 - 2.0}] -9.0 0.6
+hwire m3 [expr {[stage_x 1] + 3.84}] [expr {$x1 - $cw1_size / 2.0 - 0.6}] -9.0 0.6
 via2 [expr {[stage_x 1] + 4.0}] -9.0
 vwire m2 [expr {[stage_x 1] + 4.0}] -9.0 -2.835 0.3
 via1 [expr {[stage_x 1] + 4.0}] -2.835
@@ -254,7 +260,7 @@ track_add n1 $t_odd [expr {$x1 - 0.8}]
 
 set x10 [expr {[stage_x 10] - 8.5}]
 place $cw10 xcw10 $x10 -9.0
-hwire m3 [expr {$x10 + 2.5}] [expr {[stage_x 10] - 3.84}] -9.0 0.6
+hwire m3 [expr {$x10 + $cw10_size / 2.0 + 0.6}] [expr {[stage_x 10] - 3.84}] -9.0 0.6
 via2 [expr {[stage_x 10] - 4.0}] -9.0
 vwire m2 [expr {[stage_x 10] - 4.0}] -9.0 -2.835 0.3
 via1 [expr {[stage_x 10] - 4.0}] -2.835
