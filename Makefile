@@ -64,7 +64,7 @@ MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: build/layout/pump.gds
 
 build/layout/pump.gds: layout/pump.tcl
-	rm -rf build/layout
+	rm -rf build/layout && mkdir -p build
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/pump.tcl > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
 	@grep -q "pump: wrote" build/layout.log || (tail -20 build/layout.log; exit 1)
 	@echo "layout: build/layout/pump.gds"
