@@ -6,7 +6,7 @@ CONFIG := signoff/oriva.toml
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 BLOCKS := $(wildcard blocks/*.spice)
 
-.PHONY: all build cosim stress test logic-bench reset-test signoff typical power-order clean layout pump-stress
+.PHONY: all build cosim stress test logic-bench reset-test signoff typical power-order clean layout pump-stress pump-plot
 
 all: build
 
@@ -68,6 +68,12 @@ build/layout/pump.gds: layout/pump.tcl
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/pump.tcl > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
 	@grep -q "pump: wrote" build/layout.log || (tail -20 build/layout.log; exit 1)
 	@echo "layout: build/layout/pump.gds"
+
+# Picture of the pump layout for the notes
+LAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+pump-plot: build/layout/pump.gds
+	$(LAYOUT_PYTHON) layout/plot_pump.py build/layout/pump.gds doc/pump_layout.png
 
 # Stress measures for the extracted pumps of the pumpstress testbench
 pump-stress: build/stress/pumpstress.inc
