@@ -82,8 +82,8 @@ set num_threads=1
 * Run from power-up
 tran 2n $&tend
 
-* Report where each output stands at the end
-meas tran vout_start_v find v(vout_start) at=$&tend
+* Report where each output stands
+meas tran vout_start_v max v(vout_start)
 meas tran vout_settled_v avg v(vout_settled) from=$&t_window to=$&tend
 meas tran vout_light_v avg v(vout_light) from=$&t_window to=$&tend
 meas tran vpump_settled_v avg v(vpump_settled) from=$&t_window to=$&tend

@@ -10,9 +10,10 @@ n-well with two 4 um bulk switches, cross-coupled so that the well follows the
 higher of the diode's two nodes. Nodes 1 to 9 carry 1.0 pF each. Stages 1 to 3
 use one cap_mim_m3_1, and stages 4 to 9 use a cap_mim_m3_1 half and a
 cap_mim_m3_2 half of 2.0 pF in series, with the middle plates m4 to m9 between
-them. Every plate is 22.2 um square, so each 2.0 pF half is two plates in
-parallel. The bottom plates of odd nodes are on phase A and those of even nodes
-on phase B.
+them. Stages 1 to 3 use one 22.2 um plate. Each 2.0 pF half of stages 4 to 9
+is two plates in parallel, 22.4 um for the cap_mim_m3_1 below and 22.0 um for
+the cap_mim_m3_2 above (2.04 pF and 1.97 pF, 1.00 pF in series). The bottom
+plates of odd nodes are on phase A and those of even nodes on phase B.
 
 Each middle plate is held at its capacitive share by a res_xhigh_po string of
 23 equal segments (1.04 MOhm each, 24 MOhm in all) from vpump to vss. Middle
@@ -30,14 +31,16 @@ taken from the NOR outputs, so the plate edges nearly meet and last about
 The diode length sets the pump strength. It was chosen so that the pump gives
 12 uA at 8.72 V with a 10.5 MHz clock at tt.
 
-Two small MIM capacitors couple the end wells to their moving node (15 fF from
-n1 to the first well, 30 fF from n9 to the last well). These diodes have one
-terminal on a fixed rail, so their wells would otherwise float across the whole
-threshold window of the bulk switches.
+Two small MIM capacitors couple the end wells to their moving node (9.5 fF
+from n1 to the first well, 11 fF from n9 to the last well). These diodes have
+one terminal on a fixed rail, so their wells would otherwise float across the
+whole threshold window of the bulk switches. The first coupler is already the
+smallest plate the kit draws, so the first n-well is drawn 50 um2 larger
+(6 fF more to the substrate) to balance its two edges.
 
-Bottom-plate parasitics (10 fF per single capacitor, 20 fF per stacked pair),
-n-well to substrate (20 fF per well) and node routing (5 fF) are estimated wire
-loads named ``cw_*``.
+The schematic carries no wire loads. Bottom-plate, well and routing
+capacitance come from the extracted layout, so simulate the extracted pump
+wherever these matter.
 
 Results
 -------
@@ -48,7 +51,8 @@ the filter, the divider and a 10 uA load. Three more pumps are held at 8.72 V
 and 7.72 V, and at 8.72 V with a 14 MHz clock. R_o comes from the two held
 outputs, V_oc from the Thevenin line, and the settled frequency for 12 uA at
 8.72 V from the two clocks. Every run starts near the settled node voltages
-and averages over nine periods after 2 us.
+and averages over nine periods after 2 us. The table below was taken on the
+first schematic, with its estimated wire loads.
 
 =============================  ==========  ==========  ==========
 Figure (pumpchar)              tt          ss_cold     ff_hot
@@ -107,8 +111,119 @@ Note that the string's 0.36 uA and the parasitic capacitance of the tie
 resistors take about 0.5 uA from the pump, so the settled clock rises by about
 0.6 MHz. The ss_cold column was not rerun.
 
+Layout
+------
+
+The pump is drawn by ``layout/pump.tcl``, a Magic script that places the
+kit's device generators and wires them (``make layout``, which writes
+``build/layout/pump.gds``). ``make pump-plot`` draws ``doc/pump_layout.png``.
+The block measures 578 um by 100 um, and LVS reports an area of 57,897 um2
+(``signoff run signoff/pump.toml --only drc,lvs,pex``).
+
+.. image:: ../pump_layout.png
+
+The floorplan runs from west to east: the two-phase driver, the diode row
+with the capacitor rows above and below it, and the bias string.
+
+The ten stages sit in stage order on a 30 um pitch. Each stage holds the diode
+between its two bulk switches in one n-well, and the three guard rings are
+joined on metal 1 as the well node. Neighbouring wells are about 20 um apart,
+far beyond the HV well spacing. The nodes run on two metal 3 tracks above the
+devices, odd nodes on one and even nodes on the other, and each node drops to
+its capacitor midway between its two stages.
+
+The capacitors of phase A (nodes 1, 3, 5, 7 and 9) form the row above the
+diodes, and those of phase B (nodes 2, 4, 6 and 8) the row below. The bottom
+plates (metal 3) of each row are joined by a phase bus on the diode side. In a
+stacked pair the cap_mim_m3_2 plate is mirrored and placed 2.125 um to the
+west of the cap_mim_m3_1 plate under it, so that its contact lies inside the
+lower contact (cap2m.8) and it keeps 1.34 um from the lower plate's bottom
+tab (cap2m.11). The middle plates (metal 4) are joined on the outer side of
+the row, and their ties run on metal 3 to the bias string. The top plates of
+the stacked pairs (metal 5) are joined on the diode side.
+
+The driver places the phase A devices above the centre line and the mirrored
+phase B devices below it. Its nets run on metal 3 tracks and cross between
+the two halves on metal 4. The two phases leave the driver at the same point
+of each half and drop to their buses along mirrored paths of equal length.
+
+The bias string and its ties are 35 horizontal res_xhigh_po bars of 141.5 um,
+each in its own guard ring, joined end to end on metal 1. The ties of the
+phase B plates sit below the string and those of phase A above it.
+
+Every port (vdda, vdrv, clk, vpump, vss) is labelled on metal in the top cell.
+
+Extracted results
+-----------------
+
+The extracted netlist (``signoff extract signoff/pump.toml pump``) gives each
+end well about 19.5 fF and 14 fF in total, of which 14.5 fF and 9.2 fF go to
+the substrate. Note that Magic also counts the metal 3 to metal 4 and metal 4
+to metal 5 overlap inside each MIM plate (about 45 fF per 22 um plate), which
+the capacitor's own plate shields in silicon, so the extracted pump
+capacitance reads about 4 % high.
+
+The pumpstress testbench runs three extracted pumps, each into its own filter,
+divider and load, for 30 us. The first starts from 0 V with its supplies
+ramped over 2 us and its clock started at 3 us. The second starts near its
+settled nodes at the corner's settled clock (10.5 MHz, or 14.4 MHz at
+ss_cold) with the 800 kOhm load. The third starts near its settled nodes at
+4 MHz with a light load of 3.2 MOhm, a quarter of the electrode current,
+which that clock can hold near 8 V. vdrv is min(VDDA - 50 mV, 3.1 V) behind
+2 Ohm, and every clock has 1 ns edges behind 2 kOhm. The stress measures come
+from ``scripts/stress.py`` over the whole run, and the forward bias of the
+end wells over the last 4 us. The table gives the results of
+``signoff sim signoff/pump.toml pumpstress --corner CORNER``.
+
+=====================================  ==========  ==========  ==========
+Figure (pumpstress, extracted)         tt          ss_cold     ff_hot
+=====================================  ==========  ==========  ==========
+stress_pct                             83.07 %     83.08 %     83.37 %
+Top well                               10.79 V     10.68 V     10.80 V
+Worst capacitor half                   4.12 V      4.07 V      4.17 V
+Diode 1, rising edge (n1 - w1)         0.080 V     -0.026 V    0.141 V
+Diode 1, falling edge (vdda - w1)      0.250 V     0.227 V     0.244 V
+Diode 10, rising edge (n9 - w10)       0.197 V     0.116 V     0.264 V
+Diode 10, falling edge (vpump - w10)   0.144 V     0.067 V     0.144 V
+Diode 1 at light load, worst edge      0.268 V     0.243 V     0.246 V
+Diode 10 at light load, worst edge     0.225 V     0.210 V     0.279 V
+Forward bias over the power-up         0.467 V     0.558 V     0.367 V
+vout, settled pump                     7.78 V      7.79 V      7.77 V
+=====================================  ==========  ==========  ==========
+
+The worst device at tt and ss_cold is the top segment of the bias string,
+whose body sits 8.7 V above the substrate, and at ff_hot a lower MIM half of
+stage 9 at light load. Note that the forward bias during power-up exceeds
+0.4 V at tt (0.47 V, diodes 1 and 2) and ss_cold (0.56 V, diodes 1 and 4)
+while VDDA and the wells are still rising. The settled figures, which the
+specification bounds, stay below 0.28 V. The power-up pump reaches 5.0 V at
+vout in 30 us at ss_cold, so the run covers the start of power-up and the
+settled pumps, and not the whole approach in between.
+
 Failures and fixes
 ------------------
+
+**The stacked MIM halves broke cap2m.8 and cap2m.11.** With equal 22.2 um
+plates the cap_mim_m3_2 contact either crossed the cap_mim_m3_1 contact or its
+plate came within 1.16 um of the lower plate's bottom tab (Magic's full rules).
+The upper plate was cut to 22.0 um and the lower one raised to 22.4 um, which
+keeps 1.00 pF per stage. A middle-plate neck narrower than the plate also
+broke cap2m.11, because any metal 4 edge that faces the upper capacitor within
+1.34 um counts, so the neck now has the plate's full width.
+
+**The end-well couplers overshot on the extracted wells.** The couplers were
+tuned against 20 fF of estimated well capacitance, and the extracted wells
+hold about 9 fF to the substrate. With 15 fF and 30 fF couplers the wells
+followed their moving node down too far, and the falling edge forward bias
+read 0.48 V at diodes 1 and 10 at tt and 0.43 V at ff_hot (pumpstress, 6 us
+runs), and 0.57 V at diode 10 at light load. The second coupler was cut to
+11 fF, and the first to the smallest plate (9.5 fF) with 50 um2 more well.
+The figures above are for the retuned pump.
+
+**Two bias-string ends were left open.** The first layout script ran the
+string's end stubs inward, so vpump and vss missed the string ends. LVS
+reported both nets, and the stubs now run outward to their risers.
+
 
 **Fast plate edges left the wells behind.** With 30 um and 60 um final
 drivers, the plates moved in 0.3 ns and the non-overlap came from the driver
@@ -135,6 +250,14 @@ The testbench now removes the linear drift over that period.
 
 Not run
 -------
+
+The pumpchar table above predates the repairs. One pumpchar run on the
+present schematic at tt (``signoff sim signoff/oriva.toml pumpchar --corner
+tt``) gave 11.82 uA at 8.72 V and a settled clock of 10.73 MHz, with 0.79 V of
+forward well bias, because the schematic no longer carries any well
+capacitance. Judge the wells on the extracted pump only. pumpchar was not run
+on the extracted pump, and not at ss_cold or ff_hot on the present schematic.
+
 
 Start-up from 0 V was not simulated with the pump alone. It needs the whole
 loop and belongs to the top testbench. Stress was checked only at the settled
