@@ -141,7 +141,7 @@ load pump -silent
 catch {cellname delete (UNNAMED)}
 box values 0 0 0 0
 
-# ---------------------------------------------------------------- diodes
+# Diodes
 
 set pitch 30.0
 set t_odd 5.3
@@ -182,7 +182,7 @@ for {set k 1} {$k <= 10} {incr k} {
     }
 }
 
-# ---------------------------------------------------------------- pump capacitors
+# Pump capacitors
 
 set row_a 30.0
 set row_b -30.0
@@ -237,7 +237,7 @@ for {set k 1} {$k <= 9} {incr k} {
     track_add n$k $ty $xn
 }
 
-# ---------------------------------------------------------------- end-well couplers
+# End-well couplers
 
 set cw1_size 2.0
 set cw10_size 2.2
@@ -268,7 +268,7 @@ vwire m4 [expr {$x10 - 0.7}] -9.0 $t_odd 0.8
 via3 [expr {$x10 - 0.7}] $t_odd
 track_add n9 $t_odd [expr {$x10 - 0.7}]
 
-# ---------------------------------------------------------------- bias string and ties
+# Bias string and ties
 
 set res [magic::gencell_makecell sky130::sky130_fd_pr__res_xhigh_po_0p35 l 141.5]
 set xc 420.0
@@ -347,7 +347,7 @@ stub [bar_y 6] -1 $pad [expr {$pad + 14.0}]
 vwire m2 $vss_x [bar_y 6] -52.0 0.3
 via2 $vss_x -52.0
 
-# ---------------------------------------------------------------- two-phase driver
+# Two-phase driver
 
 set row_da 14.0
 set row_db -14.0
@@ -425,7 +425,7 @@ hwire m3 -64.8 [expr {$vss_x + 0.2}] -52.0 0.6
 # Run vdda in from the west
 track_add vdda $t_even 25.0
 
-# ---------------------------------------------------------------- tracks and ports
+# Tracks and ports
 
 foreach key [dict keys $tracks] {
     track_draw $key 0.6
@@ -437,7 +437,7 @@ port_label clk m4 -66.0 0.0
 port_label vpump m3 $vpump_x 15.0
 port_label vss m3 -60.0 -52.0
 
-# ---------------------------------------------------------------- write
+# Write
 
 save pump
 writeall force
