@@ -6,11 +6,11 @@ CONFIG := signoff/oriva.toml
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 BLOCKS := $(wildcard blocks/*.spice)
 
-.PHONY: all build cosim stress test logic-bench reset-test signoff typical power-order crossings clean
+.PHONY: all build cosim stress test logic-bench reset-test signoff typical power-order crossings clean layout pump-stress pump-plot
 
 all: build
 
-build: cosim stress
+build: cosim stress pump-stress
 
 # Trim search RTL for d_cosim
 cosim: build/cosim/oriva_cal.vvp build/cosim/oriva_cal_short.vvp
@@ -62,6 +62,33 @@ power-order: build
 CROSSING_CORES ?= 2
 crossings: build
 	$(PYTHON) scripts/crossings.py -j $(CROSSING_CORES)
+
+# Pump layout from the kit's device generators
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/pump.gds
+
+build/layout/pump.gds: layout/pump.tcl
+	rm -rf build/layout && mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/pump.tcl > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
+	@grep -q "pump: wrote" build/layout.log || (tail -20 build/layout.log; exit 1)
+	@echo "layout: build/layout/pump.gds"
+
+# Picture of the pump layout for the notes
+LAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+pump-plot: build/layout/pump.gds
+	$(LAYOUT_PYTHON) layout/plot_pump.py build/layout/pump.gds doc/pump_layout.png
+
+# Stress measures for the extracted pumps of the pumpstress testbench
+pump-stress: build/stress/pumpstress.inc
+
+build/extracted/pump.spice: build/layout/pump.gds blocks/pump.spice signoff/pump.toml
+	$(SIGNOFF) extract signoff/pump.toml pump
+
+build/stress/pumpstress.inc: scripts/stress.py benches/pumpstress.sp build/extracted/pump.spice
+	$(PYTHON) scripts/stress.py plan --top pumpstress_trio --instance xdut \
+	  --out $@ benches/pumpstress.sp build/extracted/pump.spice
 
 clean:
 	rm -rf build
