@@ -2,7 +2,12 @@
 .include ../blocks/oriva.spice
 
 .param vdd18=1.8
-.param code4=0 code3=1 code2=1 code1=0 code0=0
+
+* Pick the code that calibration reaches at this supply's corner
+* The codes are those that the top testbench's search ended on at ss_cold (3.0 V), tt and ff_hot (3.6 V).
+.param code={vdd < 3.15 ? 17 : (vdd > 3.45 ? 5 : 9)}
+.param code4={floor(code/16)} code3={floor(code/8)-2*floor(code/16)} code2={floor(code/4)-2*floor(code/8)}
+.param code1={floor(code/2)-2*floor(code/4)} code0={code-2*floor(code/2)}
 
 * Supplies and reference
 vdda vdda_source 0 {vdd}
@@ -35,3 +40,12 @@ xdut vdda vdd18 0 vref vout cal_strobe cal_done cal_trim4 cal_trim3 cal_trim2 ca
 .ic v(xdut.xpump.n1)={vbottom+1*rise} v(xdut.xpump.n2)={vbottom+2*rise} v(xdut.xpump.n3)={vbottom+3*rise}
 .ic v(xdut.xpump.n4)={vbottom+4*rise} v(xdut.xpump.n5)={vbottom+5*rise} v(xdut.xpump.n6)={vbottom+6*rise}
 .ic v(xdut.xpump.n7)={vbottom+7*rise} v(xdut.xpump.n8)={vbottom+8*rise} v(xdut.xpump.n9)={vbottom+9*rise}
+
+* Start the middle plates of the stacked pairs at their capacitive split
+* Both halves of every pair are equal, so each plate starts halfway between its outer plates,
+* and a pump plate halfway between its node and the mean of its clock phase.
+.param phase_mean={min(vdd-0.05, 3.1)/2}
+.ic v(xdut.xfilter.reservoir_mid)=4.36 v(xdut.xfilter.output_mid)=4.0 v(xdut.xdivider.cmid)=4.6
+.ic v(xdut.xpump.m4)={(vbottom+4*rise+phase_mean)/2} v(xdut.xpump.m5)={(vbottom+5*rise+phase_mean)/2}
+.ic v(xdut.xpump.m6)={(vbottom+6*rise+phase_mean)/2} v(xdut.xpump.m7)={(vbottom+7*rise+phase_mean)/2}
+.ic v(xdut.xpump.m8)={(vbottom+8*rise+phase_mean)/2} v(xdut.xpump.m9)={(vbottom+9*rise+phase_mean)/2}

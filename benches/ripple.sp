@@ -3,23 +3,43 @@ ORIVA output ripple after the filter
 
 vref vref_source 0 1.2
 
-* A relative tolerance of 1e-4, because at the default the numerical noise alone reads 0.1 mV on 8 V
-.options reltol=1e-4
+* Tolerance from the study in the loop note, without device bypass
+.param reltol_run=1e-4
+.csparam reltol_run={reltol_run}
+.options bypass=0
 
 .csparam vdda_level={vdd}
 
 .control
 set num_threads=1
+option reltol=$&reltol_run
 save vout xdut.clk
 tran 0.5n 34u
 
-* Peak to peak over the last 4 us, at least 30 pump periods
-meas tran ripple_pp pp v(vout) from=30u to=34u
-let ripple_mv = ripple_pp*1000
+* Clock period over 30 periods
 let clock_half = vdda_level/2
 meas tran clock_span trig v(xdut.clk) val=$&clock_half td=30u rise=1 targ v(xdut.clk) val=$&clock_half td=30u rise=31
-let periods_in_window = 30*4u/clock_span
-let fclk_mhz = 30/clock_span/1e6
-print ripple_mv periods_in_window fclk_mhz
+let clock_period = clock_span/30
+let fclk_mhz = 1/clock_period/1e6
+
+* Take the worst peak to peak of eight single clock periods between 30 us and 34 us
+* A window of one period holds the whole ripple but almost none of the loop's own settling,
+* which at ss_cold still moves the output by a few tenths of a millivolt over 4 us.
+let window_index = 0
+let ripple_worst = 0
+repeat 8
+  let window_start = 30u + window_index*0.5u
+  let window_end = window_start + clock_period
+  meas tran window_pp pp v(vout) from=$&window_start to=$&window_end
+  let ripple_worst = (window_pp gt ripple_worst)*window_pp + (window_pp le ripple_worst)*ripple_worst
+  let window_index = window_index + 1
+end
+let ripple_mv = 1000*ripple_worst
+
+* Peak to peak over the whole 4 us, settling included
+meas tran span_pp pp v(vout) from=30u to=34u
+let span_pp_mv = 1000*span_pp
+print ripple_mv span_pp_mv fclk_mhz
+rusage time traniter tranpoints
 .endc
 .end

@@ -5,11 +5,15 @@ ORIVA loop step response to a 10 mV reference step
 * Each level gets 60 us, because at ss_cold the loop settles with a time constant near 10 us.
 vref vref_source 0 pwl(0 1.2 60u 1.2 60.1u 1.21 120u 1.21 120.1u 1.2)
 
-.options reltol=3e-3 bypass=1
+* Tolerance from the study in the loop note, without device bypass
+.param reltol_run=1e-4
+.csparam reltol_run={reltol_run}
+.options bypass=0
 
 .control
 set num_threads=1
-save vout
+option reltol=$&reltol_run
+save vout xdut.vfb xdut.clk
 tran 5n 180u
 
 * Settled levels before, between and after the steps
@@ -24,6 +28,7 @@ let overshoot_up_pct = 100*(peak - level_high)/(level_high - level_start)
 let overshoot_down_pct = 100*(level_end - trough)/(level_high - level_end)
 let step_up_mv = 1000*(level_high - level_start)
 let overshoot_pct = (overshoot_up_pct gt overshoot_down_pct)*overshoot_up_pct + (overshoot_up_pct le overshoot_down_pct)*overshoot_down_pct
-print step_up_mv overshoot_up_pct overshoot_down_pct overshoot_pct
+print level_start level_high level_end step_up_mv overshoot_up_pct overshoot_down_pct overshoot_pct
+rusage time traniter tranpoints
 .endc
 .end

@@ -53,6 +53,14 @@ xcf1 vout cmid sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; bottom plate (m3) meant fo
 xcf2 cmid vfb sky130_fd_pr__cap_mim_m3_2 w=14 l=14 ; 3.4 V across each half at 8 V
 cw_cf vout vss 10f ; wire load estimate, bottom plate
 
+* Tie the middle plate to u17
+* u17 sits at the capacitive split of the pair and follows it as VOUT moves, so the tie carries
+* no current in steady state or on slow changes. Its 2 MOhm keeps leakage from setting the split.
+xrm1 cmid cmid_tie1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=158.6 ; 500 kOhm per segment
+xrm2 cmid_tie1 cmid_tie2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=158.6
+xrm3 cmid_tie2 cmid_tie3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=158.6
+xrm4 cmid_tie3 u17 vss sky130_fd_pr__res_xhigh_po w=0.69 l=158.6
+
 * Distributed tap wiring
 cw_u4 u4 vss 40f ; wire load estimate
 cw_u8 u8 vss 40f ; wire load estimate
