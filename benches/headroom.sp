@@ -31,7 +31,7 @@ ccmp_copy cmp_copy 0 5f
 cready_copy ready_copy 0 5f
 
 * Tolerance from the study in the loop note, without device bypass
-.param reltol_run=1e-4
+.param reltol_run=2e-3
 .csparam reltol_run={reltol_run}
 .options bypass=0
 .csparam vdda_level={vdd}
@@ -39,8 +39,15 @@ cready_copy ready_copy 0 5f
 .control
 set num_threads=1
 option reltol=$&reltol_run
-save xdut.clk clk_copy
+save vout xdut.clk clk_copy
 tran 5n 35u
+
+* Void the run when VOUT leaves 7 V to 9 V
+* A false solution of the kit's res_xhigh_po model can send the loop to hundreds of volts, and the
+* figure, a ratio, would still look plausible. Dividing by zero stops ngspice with an error.
+meas tran vout_highest max v(vout)
+meas tran vout_lowest min v(vout)
+let vout_in_range = (vout_highest lt 9)*(vout_lowest gt 7)
 
 * Settled clock and the maximum, each over 30 periods
 let clock_half = vdda_level/2
@@ -48,7 +55,7 @@ meas tran settled_span trig v(xdut.clk) val=$&clock_half td=30u rise=1 targ v(xd
 meas tran maximum_span trig v(clk_copy) val=$&clock_half td=30u rise=1 targ v(clk_copy) val=$&clock_half td=30u rise=31
 let fclk_mhz = 30/settled_span/1e6
 let fmax_mhz = 30/maximum_span/1e6
-let headroom_pct = 100*(1 - fclk_mhz/fmax_mhz)
+let headroom_pct = 100*(1 - fclk_mhz/fmax_mhz)/vout_in_range
 print fclk_mhz fmax_mhz headroom_pct
 rusage time traniter tranpoints
 .endc

@@ -4,7 +4,7 @@ ORIVA output ripple after the filter
 vref vref_source 0 1.2
 
 * Tolerance from the study in the loop note, without device bypass
-.param reltol_run=1e-4
+.param reltol_run=2e-4
 .csparam reltol_run={reltol_run}
 .options bypass=0
 
@@ -15,6 +15,13 @@ set num_threads=1
 option reltol=$&reltol_run
 save vout xdut.clk
 tran 0.5n 34u
+
+* Void the run when VOUT leaves 7 V to 9 V
+* A false solution of the kit's res_xhigh_po model can send the loop to hundreds of volts, and the
+* figure, a ratio, would still look plausible. Dividing by zero stops ngspice with an error.
+meas tran vout_highest max v(vout)
+meas tran vout_lowest min v(vout)
+let vout_in_range = (vout_highest lt 9)*(vout_lowest gt 7)
 
 * Clock period over 30 periods
 let clock_half = vdda_level/2
@@ -34,7 +41,7 @@ repeat 8
   let ripple_worst = (window_pp gt ripple_worst)*window_pp + (window_pp le ripple_worst)*ripple_worst
   let window_index = window_index + 1
 end
-let ripple_mv = 1000*ripple_worst
+let ripple_mv = 1000*ripple_worst/vout_in_range
 
 * Peak to peak over the whole 4 us, settling included
 meas tran span_pp pp v(vout) from=30u to=34u

@@ -4,7 +4,9 @@ Divider
 Design
 ------
 
-The divider is a string of 40 res_xhigh_po units (w=1.41 l=67.7, about 100 kOhm each) with the body of every unit on vss. The upper leg holds 34 units and a short trim segment (w=1.41 l=4.75, 7.1 kOhm) next to vfb, and the lower leg holds 6 units. The tap vmid is placed after the 20th unit from vout, so it sits at half of VOUT (4.01 V at 8 V) behind about 1 MOhm. A 0.2 pF feed-forward capacitor from vout to vfb is built as a stacked MIM pair (cap_mim_m3_1 on cap_mim_m3_2, 0.4 pF each). The m3 bottom plate is placed on vout, so its parasitic loads the stiff node and not the tap. The tap wiring is modelled as ten 40 fF wire loads spread along the string (0.4 pF in all).
+The divider is a string of 40 res_xhigh_po units (w=1.41 l=67.7, about 100 kOhm each) with the body of every unit on vss. The upper leg holds 34 units and a short trim segment (w=1.41 l=4.75, 7.1 kOhm) next to vfb, and the lower leg holds 6 units. A 0.2 pF feed-forward capacitor from vout to vfb is built as a stacked MIM pair (cap_mim_m3_1 on cap_mim_m3_2, 0.4 pF each). The m3 bottom plate is placed on vout, so its parasitic loads the stiff node and not the tap. The tap wiring is modelled as ten 40 fF wire loads spread along the string (0.4 pF in all).
+
+The middle plate of the feed-forward pair (cmid) is tied to u17 through four res_xhigh_po segments of 500 kOhm (2 MOhm). u17 sits at 4.61 V, within 10 mV of the capacitive split of the pair, and it moves by 0.575 of any change of VOUT, exactly as the split does, so the tie carries no current in steady state or on slow changes. The tie only keeps leakage of the two dielectrics from setting the split, and the feed-forward path at the loop's crossover is left as it was.
 
 .. list-table::
    :header-rows: 1
@@ -15,15 +17,13 @@ The divider is a string of 40 res_xhigh_po units (w=1.41 l=67.7, about 100 kOhm 
      - filtered output, 8.00 V
    * - vfb
      - tap, 0.1500 x VOUT, about 510 kOhm Thevenin
-   * - vmid
-     - tap, 0.50 x VOUT, about 1 MOhm Thevenin
    * - vss
      - ground and resistor bodies
 
 Results
 -------
 
-Figures from the divratio testbench (schematic, VOUT 8.0 V through 1 kOhm).
+The ratio at 8.0 V, the divider current and the middle plate are taken from one operating point, with VOUT driven through 1 kOhm. The signoff command refuses the divratio testbench at any corner, because the deck never uses {vdd} and the divider has no supply. The figures below therefore come from the same deck run by ngspice under the corner headers that signoff wrote for the step testbench (schematic, no global shunt).
 
 .. list-table::
    :header-rows: 1
@@ -33,21 +33,27 @@ Figures from the divratio testbench (schematic, VOUT 8.0 V through 1 kOhm).
      - Ratio at 7.6 V and 8.4 V
      - Current
      - Total resistance
+     - cmid
    * - tt
-     - 0.15000
-     - 0.14999, 0.15001
+     - 0.15001
+     - 0.15000, 0.15003
      - 2.00 uA
      - 4.00 MOhm
+     - 4.609 V
    * - ss_cold
-     - 0.15000
-     - 0.14998, 0.15001
+     - 0.15001
+     - 0.15000, 0.15003
      - 1.74 uA
      - 4.60 MOhm
+     - 4.609 V
    * - ff_hot
-     - 0.15000
-     - 0.14999, 0.15002
+     - 0.15001
+     - 0.15000, 0.15003
      - 2.35 uA
      - 3.40 MOhm
+     - 4.609 V
+
+The ratio read 0.15000 before the tie, with the global shunt of 1e12 Ohm on every node. At tt with a relative tolerance of 1e-7, the shunt alone lowers the ratio by 1.4e-5 and the tie lowers it by 0.2e-5, so without the shunt the ratio reads 1.2e-5 higher (0.6 mV lower at VOUT). Both are far inside the divider's error budget.
 
 With 10 mismatch samples at tt (``--samples 10``) the ratio has a sigma of 0.000262, which is 0.175 % against the 0.2 % budget. The samples ranged from 0.14927 to 0.15004 and their mean was 0.14979. A sigma from 10 samples is uncertain by about 25 %, so the margin is not proven. The Pelgrom estimate from the kit's body mismatch coefficient (0.475 % per unit) gives 0.18 %.
 
@@ -58,11 +64,11 @@ Failures and fixes
 
 The first cut read 0.15027 at 8 V at tt. The kit's substrate voltage coefficient lowers each upper unit by up to 0.44 % near 8 V, so the upper leg was 0.21 % short. A 7.1 kOhm trim segment was added to the upper leg, which brings the ratio to 0.15000.
 
-The first cut had vmid after the 17th unit, at 4.6 V. It was moved to the 20th unit, because the nets between blocks call for a tap near VOUT/2 (about 4.0 V).
+An earlier cut also brought out a tap vmid near VOUT/2 for the filter's plate ties. The relaxation current of those plates then reached vfb, so the filter got a bias string of its own and the tap was removed.
+
+The first cut left cmid with no DC path, so only the simulator's global shunt held it. In an operating point with VOUT at 8 V it sat at 0 V and the cap_mim_m3_1 half read 8 V, and in silicon leakage would have set the split. Fix: the 2 MOhm tie to u17 described above. The loop testbenches start cmid at 4.6 V.
 
 Open points
 -----------
 
 The kit model of res_xhigh_po already contains about 10 fF of poly-to-substrate capacitance per unit (0.4 pF over the string). The 0.4 pF of wire load is added on top of it, so the string carries about 0.8 pF in this netlist.
-
-The middle plate of the feed-forward pair has no DC path. In an operating point with VOUT at 8 V it sits at 0 V through the simulator's shunt, so the cap_mim_m3_1 half reads 8 V across its plates. A transient from power-up divides VOUT between the two halves correctly (about 3.4 V each). A testbench that starts near the settled node voltages must set this node (xdut.cmid) to about 4.6 V, or the stress check reads it as an overstress.
