@@ -10,8 +10,7 @@ ORIVA VCO headroom at the settled point
 vref vref_source 0 1.2
 
 * Second control path with vfb pulled to ground, so the controller sits at its limit
-* It runs the same code as the loop. The start code 12 is used, which is below the code that
-* calibration picks at the slow corner, so the maximum found here is a low bound.
+* It runs the same trim code as the loop, so both VCOs get the same trim current.
 rvfb_low vfb_low 0 510k
 rref_copy vref_source vref_copy 10k
 xbias_copy vdda vdd18 vref_copy ib_ctl_copy ib_drv_copy ib_dac_copy ib_comp_copy ready_copy 0 bias
@@ -31,13 +30,24 @@ cclk_copy clk_copy 0 50f
 ccmp_copy cmp_copy 0 5f
 cready_copy ready_copy 0 5f
 
-.options reltol=3e-3 bypass=1
+* Tolerance from the study in the loop note, without device bypass
+.param reltol_run=2e-3
+.csparam reltol_run={reltol_run}
+.options bypass=0
 .csparam vdda_level={vdd}
 
 .control
 set num_threads=1
-save xdut.clk clk_copy
+option reltol=$&reltol_run
+save vout xdut.clk clk_copy
 tran 5n 35u
+
+* Void the run when VOUT leaves 7 V to 9 V
+* A false solution of the kit's res_xhigh_po model can send the loop to hundreds of volts, and the
+* figure, a ratio, would still look plausible. Dividing by zero stops ngspice with an error.
+meas tran vout_highest max v(vout)
+meas tran vout_lowest min v(vout)
+let vout_in_range = (vout_highest lt 9)*(vout_lowest gt 7)
 
 * Settled clock and the maximum, each over 30 periods
 let clock_half = vdda_level/2
@@ -45,7 +55,8 @@ meas tran settled_span trig v(xdut.clk) val=$&clock_half td=30u rise=1 targ v(xd
 meas tran maximum_span trig v(clk_copy) val=$&clock_half td=30u rise=1 targ v(clk_copy) val=$&clock_half td=30u rise=31
 let fclk_mhz = 30/settled_span/1e6
 let fmax_mhz = 30/maximum_span/1e6
-let headroom_pct = 100*(1 - fclk_mhz/fmax_mhz)
+let headroom_pct = 100*(1 - fclk_mhz/fmax_mhz)/vout_in_range
 print fclk_mhz fmax_mhz headroom_pct
+rusage time traniter tranpoints
 .endc
 .end

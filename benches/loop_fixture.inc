@@ -2,7 +2,12 @@
 .include ../blocks/oriva.spice
 
 .param vdd18=1.8
-.param code4=0 code3=1 code2=1 code1=0 code0=0
+
+* Pick the code that calibration reaches at this supply's corner
+* The codes are those that the top testbench's search ended on at ss_cold (3.0 V), tt and ff_hot (3.6 V).
+.param code={vdd < 3.15 ? 17 : (vdd > 3.45 ? 5 : 9)}
+.param code4={floor(code/16)} code3={floor(code/8)-2*floor(code/16)} code2={floor(code/4)-2*floor(code/8)}
+.param code1={floor(code/2)-2*floor(code/4)} code0={code-2*floor(code/2)}
 
 * Supplies and reference
 vdda vdda_source 0 {vdd}
@@ -35,3 +40,14 @@ xdut vdda vdd18 0 vref vout cal_strobe cal_done cal_trim4 cal_trim3 cal_trim2 ca
 .ic v(xdut.xpump.n1)={vbottom+1*rise} v(xdut.xpump.n2)={vbottom+2*rise} v(xdut.xpump.n3)={vbottom+3*rise}
 .ic v(xdut.xpump.n4)={vbottom+4*rise} v(xdut.xpump.n5)={vbottom+5*rise} v(xdut.xpump.n6)={vbottom+6*rise}
 .ic v(xdut.xpump.n7)={vbottom+7*rise} v(xdut.xpump.n8)={vbottom+8*rise} v(xdut.xpump.n9)={vbottom+9*rise}
+
+* Start the middle plates of the stacked pairs at their capacitive split
+* Each plate starts at the tap that its tie holds it to, so no tie current flows at the start.
+* Every tap is placed at the capacitive split of its pair, within 40 mV for the reservoir.
+* plate_offset moves the pump plates off their taps, to show how fast the ties relax.
+.param plate_offset=0
+.ic v(xdut.xfilter.reservoir_mid)={8.0*11/20} v(xdut.xfilter.output_mid)={8.0*10/20}
+.ic v(xdut.xdivider.cmid)={(8.0+1.2)/2}
+.ic v(xdut.xpump.m4)={8.72*9/23+plate_offset} v(xdut.xpump.m5)={8.72*10/23+plate_offset}
+.ic v(xdut.xpump.m6)={8.72*11/23+plate_offset} v(xdut.xpump.m7)={8.72*12/23+plate_offset}
+.ic v(xdut.xpump.m8)={8.72*13/23+plate_offset} v(xdut.xpump.m9)={8.72*14/23+plate_offset}
