@@ -3,7 +3,6 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/oriva.toml
-KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 BLOCKS := $(wildcard blocks/*.spice)
 
 .PHONY: all build cosim stress test logic-bench reset-test signoff typical power-order crossings clean
@@ -25,12 +24,23 @@ build/cosim/oriva_cal_short.vvp: rtl/oriva_cal.sv benches/cosim/oriva_cal_cosim.
 	iverilog -g2012 -Poriva_cal_cosim.START_WAIT=40 -Poriva_cal_cosim.BIT_WAIT=12 -o $@ $^
 
 # Stress measures for every device of the top level
-stress: build/stress/top.inc
+# Plan from the netlists that the top testbench simulates. The pump is read from its extraction once
+# that exists, and the interface buffers always from the kit's layout.
+PUMP_NETLIST ?= $(firstword $(wildcard build/extracted/pump.spice) blocks/pump.spice)
+BUFFER_NETLIST := build/extracted/sky130_fd_sc_hd__buf_2.spice
+STRESS_NETLISTS := $(filter-out blocks/pump.spice,$(BLOCKS)) $(PUMP_NETLIST) $(BUFFER_NETLIST)
 
-build/stress/top.inc: scripts/stress.py $(BLOCKS)
+stress: build/stress/top.inc build/stress/top_saves.inc
+
+build/stress/top_saves.inc: build/stress/top.inc
+
+build/stress/top.inc: scripts/stress.py $(STRESS_NETLISTS)
 	$(PYTHON) scripts/stress.py plan --top oriva --instance xdut \
 	  --nodes "vdda vdd18 0 vref vout cal_strobe cal_done cal_trim4 cal_trim3 cal_trim2 cal_trim1 cal_trim0 cal_cmp cal_ready" \
-	  --out $@ $(BLOCKS) $(KIT_CELLS)
+	  --out $@ --saves build/stress/top_saves.inc $(STRESS_NETLISTS)
+
+$(BUFFER_NETLIST):
+	$(SIGNOFF) extract $(CONFIG) sky130_fd_sc_hd__buf_2
 
 # Logic testbenches in Icarus
 logic-bench:

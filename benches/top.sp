@@ -26,7 +26,7 @@ rload vout 0 800k
 xdut vdda vdd18 0 vref vout cal_strobe cal_done cal_trim4 cal_trim3 cal_trim2 cal_trim1 cal_trim0 cal_cmp cal_ready oriva
 
 * Trim search RTL through Icarus
-* The RTL is built with a 40-cycle start wait and 12-cycle bit waits, which keeps the run to about 25 minutes a corner.
+* The RTL is built with a 40-cycle start wait and 12-cycle bit waits, which keeps the run to 150 us.
 * The input bridge has one threshold, because a band would pass X and 0-X-1 counts as two clock edges.
 ain [clk rst_n cal_ready cal_cmp] [d_clk d_rst_n d_ready d_cmp] cal_in
 .model cal_in adc_bridge in_low={vdd18/2} in_high={vdd18/2}
@@ -50,8 +50,10 @@ cready_pin cal_ready 0 20f
 
 .control
 set num_threads=1
-* Keep every node, because the stress measures read every device terminal
-save all
+* Save only what the figures and the stress measures read
+save vout cal_done cal_trim4 cal_trim3 cal_trim2 cal_trim1 cal_trim0 xdut.strobe xdut.clk vdda#branch vvdd18#branch
+save xdut.cmp xdut.xbuf_cmp.a_27_47 cal_cmp
+.include ../build/stress/top_saves.inc
 tran 5n $&tend
 
 * Calibration end and output
@@ -102,6 +104,17 @@ let clock_half = vdda_level/2
 meas tran clock_span trig v(xdut.clk) val=$&clock_half td=$&window_start rise=1 targ v(xdut.clk) val=$&clock_half td=$&window_start rise=51
 let fclk_mhz = 50/clock_span/1e6
 print fclk_mhz
+
+* Time points before reset release, up to DONE and after it
+let time_points = length(time)
+let points_before_reset = mean(time lt 12u)*time_points
+let points_before_done = mean(time lt tdone)*time_points
+print time_points points_before_reset points_before_done
+
+* Comparator buffer peaks and their moments
+meas tran buffer_gate_peak max v(xdut.xbuf_cmp.a_27_47)
+meas tran buffer_output_dip min v(cal_cmp)
+meas tran comparator_output_peak max v(xdut.cmp)
 
 * Device stress over the whole run
 .include ../build/stress/top.inc

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Device voltage stress: plan the ngspice measures, then judge them against the ratings."""
+"""Device voltage stress"""
 
 import argparse
+from dataclasses import dataclass
 import re
 import sys
 from pathlib import Path
@@ -30,6 +31,18 @@ GROUNDS = {"0", "gnd", "vss"}
 
 class StressError(Exception):
     pass
+
+
+@dataclass
+class Worst:
+    share: float
+    where: tuple
+    well: float
+    plates: float
+    forward_startup: float
+    forward_startup_device: str
+    forward_settled: float
+    forward_settled_device: str
 
 
 def read_subcircuits(paths):
@@ -117,10 +130,14 @@ def measures(path, kind, polarity, terminals):
         forward = f"st_s-{v['b']}" if polarity == "p" else f"{v['b']}-st_s"
         drain_forward = f"st_d-{v['b']}" if polarity == "p" else f"{v['b']}-st_d"
         lines.append(f"let st_bs = vecmax({reverse})")
-        lines.append(f"let st_fwd = vecmax({forward})")
-        lines.append(f"let st_fwdd = vecmax({drain_forward})")
-        lines.append("let st_fwd = (st_fwd gt st_fwdd)*st_fwd + (st_fwd le st_fwdd)*st_fwdd")
-        fields += ["bs", "fwd"]
+
+        # Split forward bias into start-up and the settled window
+        lines.append(f"let st_fwdsource = {forward}")
+        lines.append(f"let st_fwddrain = {drain_forward}")
+        lines.append("let st_fwdworst = (st_fwdsource gt st_fwddrain)*st_fwdsource + (st_fwdsource le st_fwddrain)*st_fwddrain")
+        lines.append("let st_fwd = vecmax(st_fwdworst*(1-st_settled))")
+        lines.append("let st_fwdl = vecmax(st_fwdworst*st_settled)")
+        fields += ["bs", "fwd", "fwdl"]
         if kind == "hv" and polarity == "p":
             lines.append(f"let st_well = vecmax({v['b']})")
             fields.append("well")
@@ -135,6 +152,11 @@ def measures(path, kind, polarity, terminals):
     values = " ".join(f"{name} $&st_{name}" for name in fields)
     label = kind + polarity if kind in ("hv", "lv") else kind
     lines.append(f'echo "{path} {label} {values}" >> stress.txt')
+
+    # A let on a missing node keeps the old vector without stopping, so drop every vector here.
+    # A node that the simulation lacks then leaves an empty field, which the judge refuses.
+    made = sorted({line.split()[1] for line in lines if line.startswith("let ")})
+    lines.append("unlet " + " ".join(made))
     return lines
 
 
@@ -146,13 +168,25 @@ def plan(arguments):
     nodes = arguments.nodes.lower().split() if arguments.nodes else ["0" if port in GROUNDS else port for port in subcircuits[top][0]]
     devices = []
     flatten(subcircuits, top, arguments.instance.lower(), nodes, devices)
-    lines = ["* Device stress measures, written by scripts/stress.py plan", "echo stress > stress.txt"]
+    lines = [
+        "* Device stress measures, written by scripts/stress.py plan",
+        "echo stress > stress.txt",
+        f"let st_settled = time ge (vecmax(time) - {arguments.settled})",
+    ]
     for device in devices:
         lines += measures(*device)
+    lines.append("unlet st_settled")
     lines.append(f'echo "devices {len(devices)}" >> stress.txt')
     Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
     Path(arguments.out).write_text("\n".join(lines) + "\n")
     print(f"stress plan: {len(devices)} devices into {arguments.out}")
+
+    # List every node that the measures read, for a bench that saves no more
+    if arguments.saves:
+        nodes = sorted({node for *_, terminals in devices for node in terminals.values() if node != "0"})
+        groups = [nodes[start:start + 40] for start in range(0, len(nodes), 40)]
+        Path(arguments.saves).write_text("".join("save " + " ".join(group) + "\n" for group in groups))
+        print(f"stress plan: {len(nodes)} nodes into {arguments.saves}")
 
 
 def read_results(text):
@@ -177,7 +211,7 @@ def read_results(text):
                 raise StressError(f"{path}: {name} is not a number: {value}") from None
             if fields[name] != fields[name]:
                 raise StressError(f"{path}: {name} is not a number: {value}")
-        expected = set(LIMITS[kind]) | ({"bs", "fwd"} if kind[:2] in ("hv", "lv") else set())
+        expected = set(LIMITS[kind]) | ({"bs", "fwd", "fwdl"} if kind[:2] in ("hv", "lv") else set())
         if set(fields) != expected:
             raise StressError(f"{path}: fields {sorted(fields)} where {sorted(expected)} were expected")
         results.append((path, kind, fields))
@@ -187,13 +221,19 @@ def read_results(text):
 
 
 def worst(results):
-    """(share of rating in %, device, field), plus the worst well, plate and forward figures."""
+    """Worst share of a rating in %, its device and field, and the worst well, plate and forward figures."""
     share, where = -1.0, ("", "")
-    well = plates = forward = 0.0
+    well = plates = startup = settled = 0.0
+    startup_device = settled_device = ""
     for path, kind, fields in results:
         for name, value in fields.items():
             if name == "fwd":
-                forward = max(forward, value)
+                if value > startup:
+                    startup, startup_device = value, path
+                continue
+            if name == "fwdl":
+                if value > settled:
+                    settled, settled_device = value, path
                 continue
             limit = LIMITS[kind].get(name, LV_ANY_PAIR if name == "bs" else None)
             if value / limit * 100 > share:
@@ -204,19 +244,23 @@ def worst(results):
                 plates = max(plates, value)
     if share < 0:
         raise StressError("no device was measured")
-    return share, where, well, plates, forward
+    return Worst(share, where, well, plates, startup, startup_device, settled, settled_device)
 
 
 def judge(arguments):
     path = Path(arguments.results)
     if not path.is_file():
         raise StressError(f"{path} is missing, so the stress measures did not run")
-    share, (device, name), well, plates, forward = worst(read_results(path.read_text()))
-    print(f"stress worst device: {device} {name}")
-    print(f"stress_pct = {share:.3f}")
-    print(f"well_max_v = {well:.4f}")
-    print(f"cap_plates_max_v = {plates:.4f}")
-    print(f"forward_bias_mv = {forward * 1000:.1f}")
+    found = worst(read_results(path.read_text()))
+    print(f"stress worst device: {found.where[0]} {found.where[1]}")
+    print(f"stress forward start-up device: {found.forward_startup_device or 'none'}")
+    print(f"stress forward settled device: {found.forward_settled_device or 'none'}")
+    print(f"stress_pct = {found.share:.3f}")
+    print(f"well_max_v = {found.well:.4f}")
+    print(f"cap_plates_max_v = {found.plates:.4f}")
+    print(f"forward_bias_mv = {max(found.forward_startup, found.forward_settled) * 1000:.1f}")
+    print(f"forward_startup_mv = {found.forward_startup * 1000:.1f}")
+    print(f"forward_settled_mv = {found.forward_settled * 1000:.1f}")
 
 
 def main(argv=None):
@@ -227,6 +271,8 @@ def main(argv=None):
     planner.add_argument("--instance", required=True, help="the top cell's instance name in the bench")
     planner.add_argument("--nodes", help="the bench's nodes on the top cell's ports, in order (default: the port names, ground as 0)")
     planner.add_argument("--out", required=True)
+    planner.add_argument("--saves", help="also write ngspice save commands for the nodes that the measures read")
+    planner.add_argument("--settled", default="20u", help="the last stretch of the run whose forward bias counts as settled (default: 20u)")
     planner.add_argument("netlist", nargs="+")
     judging = commands.add_parser("judge", help="read stress.txt and print the worst share of a rating")
     judging.add_argument("results")
