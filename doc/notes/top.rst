@@ -1,0 +1,118 @@
+Top testbench
+=============
+
+Design
+------
+
+The ``top`` testbench runs the whole of ORIVA from power-up through
+calibration. Every analog block is simulated as transistors, and the search
+RTL runs in Icarus through d_cosim behind the ``sky130_fd_sc_hd__buf_2``
+interface cells. The RTL is built with a 40-cycle start wait and 12-cycle bit
+waits (``build/cosim/oriva_cal_short.vvp``), so a run lasts 150 us. VDDA and
+VDD18 ramp from 1 us to 11 us through 1 Ohm, VREF is fed through 10 kOhm, RST_N
+is released at 12 us and VOUT is loaded by 800 kOhm.
+
+You run it at one corner with ``signoff sim signoff/oriva.toml top --corner tt``
+(or ``make typical``). The power-up order is changed with ``--at
+vdda_delay=200u --at tend=350u`` or ``--at vdd18_delay=200u --at tend=350u``,
+which ``make power-order`` runs at tt and ff_hot.
+
+The interface buffers are simulated from the kit's layout, extracted with
+capacitance only, because the kit's standard-cell SPICE has no junction areas
+and its internal nodes then overshoot the rails. The ``[[cell]]`` entry of
+``sky130_fd_sc_hd__buf_2`` in ``signoff/oriva.toml`` selects that netlist.
+
+Figures
+-------
+
+=========================== ==========================================================
+Figure                      Definition
+=========================== ==========================================================
+vout_error_mv               mean VOUT over the last 20 us, against 8.00 V
+cal_done                    1 when DONE is high at the end of the run
+final_code                  TRIM[4:0] at the end of the run
+strobes_after_done          strobes counted from 0.5 us after DONE
+code_changes_after_done     trim bits that move after DONE
+idd_ua                      VDDA plus VDD18 current, from 20 us after DONE to the end
+fclk_mhz                    pump clock over 50 periods in the last 20 us
+stress_pct                  worst terminal voltage of any device over the whole run,
+                            as a share of its rating (the ratings row)
+well_max_v                  highest n-well voltage of any 5 V PMOS
+cap_plates_max_v            highest voltage across any MIM capacitor
+forward_startup_mv          worst forward bias of a MOS source or drain junction before
+                            the last 20 us
+forward_settled_mv          the same over the last 20 us, at most 400 mV
+time_points                 transient time points, also counted before reset release
+                            and before DONE
+=========================== ==========================================================
+
+Stress measures
+---------------
+
+``scripts/stress.py plan`` writes one block of ngspice measures for every kit
+device below the top cell, and ``scripts/stress.py judge`` reads the lines that
+they leave in ``stress.txt``. The plan must come from the netlists that the
+bench simulates. ``make stress`` therefore reads the pump from
+``build/extracted/pump.spice`` once that file exists (make variable
+``PUMP_NETLIST``), and the interface buffers from
+``build/extracted/sky130_fd_sc_hd__buf_2.spice``, which ``signoff extract``
+writes. Note that the extracted pump also needs its ``layout`` key in the
+models configuration, or the bench still simulates the schematic and every
+renamed node fails.
+
+A ``let`` on a node that does not exist prints an error and keeps the old
+vector, so the measures drop their vectors after each device. A missing node
+then leaves an empty field, and the judge fails on the garbled line. The test
+``test_missing_node_fails`` plans from ``tests/cases/stress_stack.spice`` and
+simulates ``tests/cases/stress_stack_extracted.spice``, whose middle net is
+renamed as an extraction renames it.
+
+Run time
+--------
+
+The plan allows 12 minutes a corner. Before this study a run took 23 to 26
+minutes (``signoff sim``, ``save all``, ``tran 5n 150u``, reltol 5e-3, bypass,
+default charge tolerance). Every attempt below was timed on a 20 us slice at
+tt: the deck that ``signoff sim signoff/oriva.toml top --corner tt --at
+tend=20u`` writes, run again with ``ngspice -b`` with one change each. These
+slices use the pump with the middle-plate bias string unless noted. The
+machine was shared, so CPU times can move by about 10 %.
+
+================================== ======== =========== =============================
+Attempt (20 us at tt)              CPU (s)  time points Result
+================================== ======== =========== =============================
+reference, ``save all``            90       8198        mean VOUT 11.50 V
+save only the 346 measured nodes   93       8198        identical figures, kept
+``set xtrtol=7``                   79       4763        mean VOUT 32.8 V, rejected
+``method=gear``                    25       4364        pump never starts, rejected
+maximum step 20 ns                 > 259    n/a         stopped unfinished, slower
+KLU solver                         > 259    n/a         stopped unfinished, slower
+``tran 2n``                        254      17846       mean VOUT 4.71 V
+pump before the repair, ``tran 5n`` 298     27384       mean VOUT 1.53 V
+================================== ======== =========== =============================
+
+XSPICE lowers ``trtol`` from 7 to 1 for the whole circuit whenever an ``A``
+device is present. Restoring 7 halves the time points but lets the output run
+away, so the run stays at ``trtol`` 1. No attempt brought the run under the
+12 minutes, and the run-time item stays open.
+
+Failures
+--------
+
+Pump with the middle-plate string diverges at a 5 ns step
+   With the repaired pump (middle plates tied to a res_xhigh_po string from
+   vpump) and ``tran 5n``, vpump reads 7.85 V at 8 us, 25.7 V at 12 us and
+   30.7 V at 16 us at tt, and VOUT 27.0 V at 20 us. With ``tran 1n`` the
+   same deck reads 0.42 V at 8 us, as the pump before the repair does at
+   ``tran 5n`` (0.45 V at 8 us, VOUT 5.0 V at 20 us). A full run at ff_hot
+   (``signoff sim signoff/oriva.toml top --corner ff_hot``, 8 min 39 s of CPU,
+   50632 time points) ended with a mean VOUT of 56.6 V, code 0 and no pump
+   clock in the last 20 us, so none of its figures can be used. The result of
+   the start-up therefore depends on the time step with this pump, and the
+   top testbench is not valid on it until the cause is found in the pump.
+
+Open
+----
+
+The ratings at each corner, the forward-bias figures and the power-order runs
+on the repaired pump could not be taken, because of the failure above.
