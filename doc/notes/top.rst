@@ -111,8 +111,64 @@ Pump with the middle-plate string diverges at a 5 ns step
    the start-up therefore depends on the time step with this pump, and the
    top testbench is not valid on it until the cause is found in the pump.
 
+Results on the pump before the repair
+-------------------------------------
+
+Because the repaired pump diverges (see Failures), the figures below were taken
+on the pump schematic as it was before the middle-plate string was added
+(``blocks/pump.spice`` at the commit before the repair), with every other block
+as it is now and the interface buffers extracted. The deck is the one that
+``signoff sim signoff/oriva.toml top --corner tt`` and ``--corner ff_hot``
+write, with the old pump put into its cells and the stress plan made again from
+that pump, run with ``ngspice -b``. ss_cold was not run.
+
+============================ ============= =============
+Figure                       tt            ff_hot
+============================ ============= =============
+CPU time                     15 min 17 s   15 min 50 s
+time points                  101222        104617
+final_code                   9             5
+vout_error_mv                12.8          17.6
+idd_ua                       228.5         240.4
+fclk_mhz                     11.06         11.00
+stress_pct                   101.34        106.25
+worst device                 xbuf_cmp.x0   xbuf_cmp.x0
+well_max_v                   11.15         11.20
+cap_plates_max_v             4.51          4.56
+forward_startup_mv           782.8         630.9
+forward_settled_mv           715.7         583.8
+============================ ============= =============
+
+A full run now takes about 15.5 minutes of CPU, against the 23 to 26 minutes
+recorded before. The saved node list, the extracted buffers and the trim DAC
+and bias changes that came with the pump repair all lie between the two, and
+the 20 us slice showed no gain from the node list alone, so the share of each
+is not known. The run is still above the 12 minutes of the plan.
+
+The worst device at both corners is the output PMOS (``x0``) of the extracted
+``sky130_fd_sc_hd__buf_2`` behind the comparator, across gate and drain. Its
+gate node ``a_27_47`` peaks at 1.902 V (tt) and 1.980 V (ff_hot), and its
+output dips to -0.075 V and -0.096 V during the bit decisions. The extraction
+alone moved ff_hot from 107.6 % to 106.3 % and left tt at 101.3 %.
+
+Forward bias
+------------
+
+The worst forward bias at both corners and in both windows is on the drain
+junction of the stacked PMOS devices of the pump's clock NOR gates
+(``xpump.xmpa1``, ``xmpa2``, ``xmpb1``, ``xmpb2``, node ``astack`` or
+``bstack`` above ``vdrv``). Their series node floats while both devices are
+off and is kicked above the well at every clock edge, so the peak stays in the
+settled loop (715.7 mV at tt, 583.8 mV at ff_hot) and the ``forward_settled``
+row is not met. The next worst device, the well switch ``xmsb2``, reads
+353.5 mV (tt) and 371.1 mV (ff_hot) settled. The duration of the start-up
+peaks and the current that they carry were not measured.
+
 Open
 ----
 
-The ratings at each corner, the forward-bias figures and the power-order runs
-on the repaired pump could not be taken, because of the failure above.
+The following were not run: ss_cold, the power-order runs (``make
+power-order``, 350 us a run), and every top run on the repaired pump after the
+failure above. The run time is still above 12 minutes a corner. The settled
+forward bias of the pump's NOR stacks is above 400 mV, and the ratings row
+fails at tt and ff_hot on the comparator's interface buffer.
