@@ -24,9 +24,9 @@ build/cosim/oriva_cal_short.vvp: rtl/oriva_cal.sv benches/cosim/oriva_cal_cosim.
 	iverilog -g2012 -Poriva_cal_cosim.START_WAIT=40 -Poriva_cal_cosim.BIT_WAIT=12 -o $@ $^
 
 # Stress measures for every device of the top level
-# Plan from the netlists that the top testbench simulates. The pump is read from its extraction once
-# that exists, and the interface buffers always from the kit's layout.
-PUMP_NETLIST ?= $(firstword $(wildcard build/extracted/pump.spice) blocks/pump.spice)
+# Plan from the netlists that the top testbench simulates: the pump from its extraction,
+# and the interface buffers from the kit's layout.
+PUMP_NETLIST := build/extracted/pump.spice
 BUFFER_NETLIST := build/extracted/sky130_fd_sc_hd__buf_2.spice
 STRESS_NETLISTS := $(filter-out blocks/pump.spice,$(BLOCKS)) $(PUMP_NETLIST) $(BUFFER_NETLIST)
 
