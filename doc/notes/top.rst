@@ -151,6 +151,14 @@ gate node ``a_27_47`` peaks at 1.902 V (tt) and 1.980 V (ff_hot), and its
 output dips to -0.075 V and -0.096 V during the bit decisions. The extraction
 alone moved ff_hot from 107.6 % to 106.3 % and left tt at 101.3 %.
 
+A longer channel on the comparator's output inverter (``xpbuf`` and ``xnbuf``,
+L 0.15 um to 0.5 um) was tried to slow the edge on ``cmp``, on the same decks.
+It gave 101.27 % at tt and 105.69 % at ff_hot (codes 9 and 5, VOUT error 13.4
+and 18.0 mV), and the gate peak and the output dip of the buffer still fall at
+the bit decisions (117.5 us). The edge of ``cmp`` is therefore not the cause,
+and the change was not kept. The cause of the overshoot in the whole circuit is
+still open.
+
 Forward bias
 ------------
 
