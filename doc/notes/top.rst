@@ -88,7 +88,7 @@ save only the 346 measured nodes   93       8198        identical figures, kept
 maximum step 20 ns                 > 259    n/a         stopped unfinished, slower
 KLU solver                         > 259    n/a         stopped unfinished, slower
 ``tran 2n``                        254      17846       mean VOUT 4.71 V
-pump before the repair, ``tran 5n`` 298     27384       mean VOUT 1.53 V
+old pump, ``tran 5n``              298      27384       mean VOUT 1.53 V
 ================================== ======== =========== =============================
 
 XSPICE lowers ``trtol`` from 7 to 1 for the whole circuit whenever an ``A``
