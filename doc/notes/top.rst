@@ -88,7 +88,7 @@ save only the 346 measured nodes   93       8198        identical figures, kept
 maximum step 20 ns                 > 259    n/a         stopped unfinished, slower
 KLU solver                         > 259    n/a         stopped unfinished, slower
 ``tran 2n``                        254      17846       mean VOUT 4.71 V
-pump before the repair, ``tran 5n`` 298     27384       mean VOUT 1.53 V
+old pump, ``tran 5n``              298      27384       mean VOUT 1.53 V
 ================================== ======== =========== =============================
 
 XSPICE lowers ``trtol`` from 7 to 1 for the whole circuit whenever an ``A``
@@ -150,6 +150,14 @@ The worst device at both corners is the output PMOS (``x0``) of the extracted
 gate node ``a_27_47`` peaks at 1.902 V (tt) and 1.980 V (ff_hot), and its
 output dips to -0.075 V and -0.096 V during the bit decisions. The extraction
 alone moved ff_hot from 107.6 % to 106.3 % and left tt at 101.3 %.
+
+A longer channel on the comparator's output inverter (``xpbuf`` and ``xnbuf``,
+L 0.15 um to 0.5 um) was tried to slow the edge on ``cmp``, on the same decks.
+It gave 101.27 % at tt and 105.69 % at ff_hot (codes 9 and 5, VOUT error 13.4
+and 18.0 mV), and the gate peak and the output dip of the buffer still fall at
+the bit decisions (117.5 us). The edge of ``cmp`` is therefore not the cause,
+and the change was not kept. The cause of the overshoot in the whole circuit is
+still open.
 
 Forward bias
 ------------
