@@ -133,3 +133,78 @@ Second review
      - serious
      - The ``drvreg`` bench measures the margin at every supply where the loop regulates (3.3 V, 3.6 V and the corner's own when at least 3.2 V) and fails when a crossing is missing.
      - Run: worst margin 66.5 deg (``drvreg``), with the locked ``drvreg_stability`` row.
+
+Review of the first circuit and of the plan for corners, mismatch and the pump layout
+------------------------------------------------------------------------------------
+
+The first circuit was reviewed once it ran as a whole (L1 to L7), and the plan for its corners, mismatch runs and pump layout was reviewed before that work (P1 to P5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - L1
+     - The loop benches ran at reltol 3e-3 with device bypass, and at ss_cold VOUT wandered by tens of millivolts within one reference level.
+     - serious
+     - Every loop bench runs without bypass, at a tolerance chosen by halving it once: step at 5e-4, ripple at 2e-4, headroom at 2e-3. Each stops with an error when VOUT leaves 7 to 9 V, so a runaway gives no figure.
+     - Tolerance study in the loop note (``step``, ``ripple``, ``headroom`` at ss_cold, two tolerances each). L1_STATUS
+   * - L2
+     - The loop benches ran at code 12 at every corner, while calibration picks other codes, so at ss_cold the loop sat about 120 mV below 8 V.
+     - serious
+     - The loop fixture takes the code that the top run's search ended on at the corner's supply (17 at 3.0 V, 9 at 3.3 V, 5 at 3.6 V), with 60 us a level in ``step``.
+     - ``step``, ``ripple`` and ``headroom`` at the three corners (loop note). L2_STATUS
+   * - L3
+     - The interface buffer behind the comparator exceeded its rating (107.6 % at ff_hot), because the kit's cell netlist has no junction areas.
+     - serious
+     - The interface buffers are simulated from the kit's layout, extracted (``parasitics = "c"``). A slower comparator output inverter was tried and not kept.
+     - ``top`` ratings row. Not met: 106.3 % at ff_hot and 101.3 % at tt on a run with the pump before its middle-plate ties (top note), so the row stays pending. L3_STATUS
+   * - L4
+     - The middle plates of the stacked pump capacitors had no DC path, and the global simulator shunt hid it (7.9 V across one half in the loop fixture).
+     - serious
+     - Each middle plate m4 to m9 is tied through 2.1 MOhm to its own tap of a 24 MOhm res_xhigh_po string from vpump. The global shunt is removed from both configurations, and the loop fixture starts every middle plate at its split.
+     - Every bench of ``signoff/oriva.toml`` runs without the shunt (loop note). L4_STATUS
+   * - L5
+     - The top bench took 23 to 26 minutes a corner.
+     - serious
+     - Only the nodes that the figures and the stress measures read are saved. Five other changes were tried and rejected (top note).
+     - CPU time of each ``top`` corner. Not met (pending). L5_STATUS
+   * - L6
+     - Forward junction bias was reported over the whole run only.
+     - minor
+     - The stress judge prints ``forward_startup_mv`` and ``forward_settled_mv`` (last 20 us), and an own row holds the settled figure to 400 mV.
+     - Own row ``forward_settled`` (``top``). Not met: the floating series node of the stacked PMOS in the pump's clock NOR gates is kicked above its well at every clock edge (top note, pending). L6_STATUS
+   * - L7
+     - The power-order runs were made at tt only.
+     - serious
+     - None yet.
+     - ``make power-order`` at tt and ff_hot. Not run on this circuit (pending).
+   * - P1
+     - Stress measures planned from the schematic name nets that the extracted pump lacks, and ngspice keeps the previous device's values.
+     - serious
+     - The plan is made from the netlists that each bench simulates (the extracted pump and the extracted interface buffer), and the measure vectors are dropped after each device, so a missing node leaves a garbled line that the judge refuses.
+     - ``test_missing_node_fails`` in ``tests/test_stress.py`` plans from a stack and simulates a renamed copy of it, and must fail. Passes in ``make test``.
+   * - P2
+     - The kit's MIM generator clamps a plate to 30 um a side, so the 31.5 um halves would have been drawn 4.8 % small.
+     - serious
+     - Each 2 pF half of stages 4 to 9 is two plates in parallel, 22.4 um below and 22.0 um above (the stacking rules need the upper plate smaller), the same in schematic and layout.
+     - LVS of the drawn pump (``signoff run signoff/pump.toml``). Match, area 57,897 um2 (pump note).
+   * - P3
+     - The end-well couplers rested on a 20 fF well estimate, and the extracted well could move diode 1 past 0.4 V of forward bias.
+     - serious
+     - On the extracted pump the couplers are 9.5 fF and 11 fF and the first n-well is drawn 50 um2 larger.
+     - ``pumpstress`` at the three corners: diodes 1 and 10 at most 0.264 V settled and 0.279 V at 4 MHz, both edges (pump note).
+   * - P4
+     - The divider's feed-forward pair had a floating middle plate.
+     - serious
+     - ``cmid`` is tied through 2 MOhm to u17 of the upper leg.
+     - ``divratio`` at the three corners: 0.15001 at 8 V, cmid at 4.61 V (divider note).
+   * - P5
+     - The trim step had about 1 mV of margin at 20 seeds at ff_hot.
+     - serious
+     - The DAC unit is 4 um by 16 um (four times the area) and the DAC bias sink is 0.95 of a unit, so the nominal step fell from 43.1 to 40.6 mV at ff_hot.
+     - ``trim_step`` at 20 seeds: at most 42.6, 42.1 and 44.1 mV at tt, ss_cold and ff_hot (``signoff sim signoff/oriva.toml trimstep --corner C``). P5_STATUS

@@ -14,7 +14,6 @@ DOC = Path("doc/crossings.rst")
 
 # Bench, block and the figures worth a column
 BENCHES = [
-    ("pumpchar", "pump", ["i_near_ua", "ro_mohm", "voc_v", "f_settle_mhz", "fwd_max_v", "mos_max_v", "mim_max_v", "top_node_peak_v"]),
     ("drvreg", "drvreg", ["phase_margin_deg", "vdrv_v", "vdrv_heavy_v", "iq_ua"]),
     ("filterac", "filter", ["plate_max_v", "pole_khz", "vout_v"]),
     ("divratio", "divider", ["ratio", "ratio_7v6", "ratio_8v4"]),
@@ -24,6 +23,7 @@ BENCHES = [
     ("daclin", "tdac", ["i_unit_ua", "max_step_ua", "min_step_ua", "code_vdd18_off"]),
     ("compoffset", "comp", ["offset_mv", "hysteresis_mv", "kickback_mv", "idle_ua", "device_max_v"]),
     ("trimstep", "tdac with the loop gain", ["step_mv"]),
+    ("pumpchar", "pump", ["i_near_ua", "ro_mohm", "voc_v", "f_settle_mhz", "fwd_max_v", "mos_max_v", "mim_max_v", "top_node_peak_v"]),
 ]
 
 FIGURES = re.compile(r"^(\w+) (\w+)( mismatch)?: (.*)$")

@@ -55,7 +55,7 @@ The ratio at 8.0 V, the divider current and the middle plate are taken from one 
 
 The ratio read 0.15000 before the tie, with the global shunt of 1e12 Ohm on every node. At tt with a relative tolerance of 1e-7, the shunt alone lowers the ratio by 1.4e-5 and the tie lowers it by 0.2e-5, so without the shunt the ratio reads 1.2e-5 higher (0.6 mV lower at VOUT). Both are far inside the divider's error budget.
 
-With 10 mismatch samples at tt (``--samples 10``) the ratio has a sigma of 0.000262, which is 0.175 % against the 0.2 % budget. The samples ranged from 0.14927 to 0.15004 and their mean was 0.14979. A sigma from 10 samples is uncertain by about 25 %, so the margin is not proven. The Pelgrom estimate from the kit's body mismatch coefficient (0.475 % per unit) gives 0.18 %.
+With 20 mismatch seeds at each corner (``signoff sim signoff/oriva.toml divratio --corner C --samples 20``, one run a corner, before the cmid tie) the ratio has a sigma of 0.000278 at tt, ss_cold and ff_hot alike, which is 0.185 % against the 0.2 % budget, or 14.8 mV sigma at VOUT against the 16 mV budgeted. The seeds ranged from 0.14927 to 0.15046 at tt and ss_cold and to 0.15047 at ff_hot, so the worst seed leaves VOUT 39 mV high. The Pelgrom estimate from the kit's body mismatch coefficient (0.475 % per unit) gives 0.18 %.
 
 Every node voltage of the operating point at tt lies between 0 and 8.0 V, so the false operating point of hundreds of volts that res_xhigh_po can give was not seen here. Only the operating point was checked, not a transient.
 
