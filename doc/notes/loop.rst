@@ -1,7 +1,104 @@
 Regulation loop and top level
 =============================
 
-The top level ``oriva`` wires the blocks as the block diagram in the README shows, with the logic ports of the search behind ``sky130_fd_sc_hd__buf_2`` cells on VDD18. Three testbenches run the closed loop at a fixed code (``benches/loop_fixture.inc``, code 12 with DONE high), started near the settled point: ``step`` (10 mV up and down on VREF), ``ripple`` and ``headroom``. The ``top`` testbench runs the whole circuit from power-up through calibration with the search RTL in Icarus. ``trimstep`` holds the control current at its code-12 value with a DC servo on vfb and steps the code through all 32 values.
+The top level ``oriva`` wires the blocks as the block diagram in the README shows, with the logic ports of the search behind ``sky130_fd_sc_hd__buf_2`` cells on VDD18. The ``top`` testbench runs the whole circuit from power-up through calibration with the search RTL in Icarus. ``trimstep`` holds the control current at its code-12 value with a DC servo on vfb and steps the code through all 32 values.
+
+Loop testbenches
+----------------
+
+Three testbenches run the closed loop on transistors at a frozen code with DONE high. They share ``benches/loop_fixture.inc``, which starts the loop near its settled point by ``.ic``: VOUT at 8.0 V, vpump at 8.72 V, vfb at 1.2 V and the pump nodes on a straight line between them. Each middle plate of a stacked MIM pair starts at the tap that its tie holds it to, which is its capacitive split (filter 4.4 V and 4.0 V, divider 4.6 V, pump m4 to m9 at 9/23 to 14/23 of 8.72 V). The fixture picks the code from the corner's supply, because that is the code that the search in the top testbench ended on at that corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply
+     - Corner
+     - Code
+   * - 3.0 V
+     - ss_cold
+     - 17
+   * - 3.3 V
+     - tt
+     - 9
+   * - 3.6 V
+     - ff_hot
+     - 5
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - What it does
+     - Figure
+   * - step
+     - VREF steps 10 mV up at 60 us and back at 120 us, 180 us in all. Each level is averaged over its last 5 us.
+     - overshoot_pct, the worse of the two steps against its own size
+   * - ripple
+     - Runs 34 us at a fixed VREF and takes the worst peak to peak of eight single clock periods between 30 us and 34 us.
+     - ripple_mv
+   * - headroom
+     - Runs the loop beside a second bias, controller, DAC and VCO with vfb pulled to ground, at the same code, and compares the two clocks over 30 periods after 30 us.
+     - headroom_pct
+
+Every loop testbench runs without device bypass and stops with an error when VOUT leaves 7 V to 9 V, so that a runaway can never give a figure.
+
+Tolerance study
+~~~~~~~~~~~~~~~
+
+Each testbench was run at ss_cold at two relative tolerances a factor of two apart, with everything else equal (pump as before its middle-plate ties, global shunt of 1e12 Ohm present). The chosen tolerance is the looser one of a pair whose figure moved by less than 5 % of the step (step) or of the figure (ripple, headroom). CPU time is the one-thread analysis time, or the wall time where ngspice did not print it (within 2 % of the CPU time by ``ps``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Options
+     - Figure
+     - CPU time
+     - Run
+   * - step
+     - reltol=1e-3, bypass=0
+     - 5.19 % (step 48.7 mV, levels 7.9811, 8.0298, 7.9763 V)
+     - about 640 s
+     - ``--corner ss_cold --at reltol_run=1e-3``
+   * - step
+     - reltol=5e-4, bypass=0
+     - 1.59 % (step 52.1 mV, levels 7.9860, 8.0382, 7.9861 V)
+     - about 1480 s
+     - ``--corner ss_cold --at reltol_run=5e-4``
+   * - step
+     - reltol=2.5e-4, bypass=0
+     - none, stopped by the 30 minute time-out
+     - over 1800 s
+     - ``--corner ss_cold --at reltol_run=2.5e-4``
+   * - ripple
+     - reltol=2e-4, bypass=0
+     - 0.0517 mV
+     - 585 s
+     - ``--corner ss_cold``, deck at 2e-4
+   * - ripple
+     - reltol=1e-4, bypass=0
+     - 0.0505 mV
+     - 900 s
+     - ``--corner ss_cold --at reltol_run=1e-4``
+   * - headroom
+     - reltol=2e-3, bypass=0
+     - 73.24 %
+     - 365 s
+     - ``--corner ss_cold``, deck at 2e-3
+   * - headroom
+     - reltol=1e-3, bypass=0
+     - 73.01 %
+     - 1065 s
+     - ``--corner ss_cold --at reltol_run=1e-3``
+
+Halving the step testbench's tolerance from 1e-3 to 5e-4 moved the overshoot by 1.7 mV, 3.3 % of the step, so step runs at 1e-3. Note that the settled levels moved by 5 to 10 mV between the two runs and the step itself by 3.5 mV (7 %), so absolute levels from this testbench are good to about 10 mV only. 5e-4 costs about 25 minutes a run and 2.5e-4 more than 30, which CI cannot carry. ripple runs at 2e-4 (2.4 % of the figure between the pair) and headroom at 2e-3 (0.3 %).
+
+Results
+~~~~~~~
+
+The table gives the figures of the loop testbenches at the tolerances above, without the global shunt and with the divider's middle-plate tie. The pump in these runs is the schematic as it was before its middle-plate ties, because with the ties every loop run diverges (see the open failures). The runs were made by ngspice on decks built from the testbenches and the corner headers that signoff writes, with only the pump subcircuit exchanged.
+
+RESULTS_TABLE
 
 Failures
 --------
@@ -24,11 +121,20 @@ Controller range
 Top run time
    The top run costs 6 to 9 ms a time point with about 330 MOS devices and 145 poly resistors, and the pump edges need about 30 points a clock period at the default charge tolerance. The search RTL in the top run is therefore built with a 40-cycle start wait and 12-cycle bit waits (``build/cosim/oriva_cal_short.vvp``), which brings the run to 150 us. The product default stays at 128 and 32 cycles. At 12 us, a bit wait is still four loop time constants at the slow corner.
 
+Slow wander at ss_cold
+   At ss_cold and code 12, with a relative tolerance of 3e-3 and device bypass, VOUT wandered by about 10 mV within one reference level, the up step read 29 mV of the expected 50 mV, and overshoot read 28.6 %. Two runs that differed only in bypass parted by 13 mV. Cause: numerical. The tolerance study above shows the settled levels still moving by 5 to 10 mV between 1e-3 and 5e-4 without bypass, and 3e-3 with bypass is looser again. The fixture also ran code 12 at every corner, whose settled point at ss_cold lies about 0.34 V below the 8.0 V start. Fix: no bypass, the tolerances above, and the calibrated code of each corner. Overshoot at ss_cold now reads 5.19 % at 1e-3 and 1.59 % at 5e-4. Code 12 was not rerun at the new tolerance, so the share of each cause is not known.
+
+Ripple window held the loop's settling
+   The ripple testbench took the peak to peak over the last 4 us. At ss_cold the loop is still settling from its start there, and the window read 0.41 mV at both 2e-4 and 1e-4, eight times the ripple of one clock period (0.05 mV). Fix: the figure is the worst of eight single clock periods, and the 4 us span is still printed (span_pp_mv).
+
+Global simulator shunt
+   signoff/oriva.toml carried rshunt=1e12 so that the floating middle plates had a DC path. Every middle plate now has a tie of its own, and the shunt is removed. It was not harmless: at tt the divider ratio read 1.4e-5 lower with it than without it.
+
 Open failures
 -------------
 
 Interface buffer behind the comparator
    The ``sky130_fd_sc_hd__buf_2`` that carries the comparator decision to the search sees 2.10 V between gate and drain at ff_hot (107.6 % of 1.95 V) and 1.98 V at tt, although the same comparator and buffer alone, strobed at ff_hot with 20 fF on each side, stay at 1.92 V. Adding 20 fF of estimated wire load on the comparator output and on the buffer output, and 0.5 ns edges on the search outputs, did not help (the worst was 2.06 V before and 2.10 V after). The moment and the cause in the whole circuit are not found yet, so the ratings row stays pending.
 
-Slow wander at ss_cold
-   At ss_cold and code 12, VOUT does not settle in the step testbench. With 30 us a level it rose by 8 mV over the 90 us run, and the down step read 19 % of overshoot. With 60 us a level the up step reads only 29 mV of the expected 50 mV and 28.6 % of overshoot, and two runs that differ only in device bypass part by 13 mV at the same instant. The output therefore wanders by about 10 mV on a time scale of tens of microseconds at this corner, while tt and ff_hot settle and read 1.9 % and 2.5 %. Whether this is a slow mode of the loop, a beat in the pump or a numerical effect is not found yet, so the overshoot row stays pending.
+Runaway with the pump's middle-plate ties
+   With the pump's middle-plate ties merged, every loop run diverged after 17 to 26 us: at ss_cold the pump tap tap14 jumped in one time point from 5.6 V to -313 V and then to -1020 V, m9 followed to kilovolts, and VOUT rose to 60 V at ss_cold and 254 V at ff_hot. It happened with and without the global shunt, and at relative tolerances of 1e-3 and 5e-4. The tie string uses sky130_fd_pr__res_xhigh_po_0p35, whose body resistance is scaled by 1 - 1e-3 abs(V) - 1e-4 V^2/l^2 and turns negative near 1 kV across a segment, so once a Newton step lands far enough out the false solution holds itself. The filter and divider ties of res_xhigh_po w=0.69 did not do this in any run. The cause in the pump is not fixed here. Before this guard was added, signoff judged the ff_hot run as met with 3.8 % of overshoot on a 254 V output, because the figure is a ratio.
