@@ -6,7 +6,7 @@ ORIVA loop step response to a 10 mV reference step
 vref vref_source 0 pwl(0 1.2 60u 1.2 60.1u 1.21 120u 1.21 120.1u 1.2)
 
 * Tolerance from the study in the loop note, without device bypass
-.param reltol_run=1e-3
+.param reltol_run=5e-4
 .csparam reltol_run={reltol_run}
 .options bypass=0
 

@@ -91,14 +91,56 @@ Each testbench was run at ss_cold at two relative tolerances a factor of two apa
      - 1065 s
      - ``--corner ss_cold --at reltol_run=1e-3``
 
-Halving the step testbench's tolerance from 1e-3 to 5e-4 moved the overshoot by 1.7 mV, 3.3 % of the step, so step runs at 1e-3. Note that the settled levels moved by 5 to 10 mV between the two runs and the step itself by 3.5 mV (7 %), so absolute levels from this testbench are good to about 10 mV only. 5e-4 costs about 25 minutes a run and 2.5e-4 more than 30, which CI cannot carry. ripple runs at 2e-4 (2.4 % of the figure between the pair) and headroom at 2e-3 (0.3 %).
+Halving the step testbench's tolerance from 1e-3 to 5e-4 moved the overshoot by 1.7 mV, 3.3 % of the step, which passed the rule. The settled levels, however, moved by 5 to 10 mV and the step itself by 3.5 mV (7 %). A later 1e-3 run at ss_cold, in the final circuit, read 34.7 % on the down step, because the end level sat 15 mV above the start level, so 1e-3 is not enough at this corner and step now runs at 5e-4. The pair that would prove 5e-4 could not be run, because 2.5e-4 exceeds the 30 minute time-out, and a 5e-4 run costs about 25 minutes of CPU, more than the 10 minutes aimed at. ripple runs at 2e-4 (2.4 % of the figure between the pair) and headroom at 2e-3 (0.3 %).
 
 Results
 ~~~~~~~
 
 The table gives the figures of the loop testbenches at the tolerances above, without the global shunt and with the divider's middle-plate tie. The pump in these runs is the schematic as it was before its middle-plate ties, because with the ties every loop run diverges (see the open failures). The runs were made by ngspice on decks built from the testbenches and the corner headers that signoff writes, with only the pump subcircuit exchanged.
 
-RESULTS_TABLE
+Results are from the schematic at the calibrated code of each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Overshoot, worse step (limit 15 %)
+     - 5.27 % (1)
+     - 34.7 % at 1e-3 (2), 5e-4 run below
+     - 2.04 %
+   * - Step at VOUT, up
+     - 76.1 mV (1)
+     - 55.4 mV at 1e-3
+     - 72.7 mV
+   * - Ripple, worst single period (limit 2 mV)
+     - 0.107 mV
+     - 0.052 mV
+     - 0.157 mV
+   * - Peak to peak over 30 to 34 us
+     - 0.127 mV
+     - 0.396 mV
+     - 0.160 mV
+   * - Settled clock
+     - 11.12 MHz
+     - 13.84 MHz
+     - 11.04 MHz
+   * - VCO headroom (limit 30 %, ss_cold)
+     -
+     - 72.3 % (fmax 49.86 MHz)
+     -
+   * - CPU time of the runs (step, ripple, headroom)
+     - 823 s, 590 s
+     - 703 s, 723 s, 517 s
+     - 667 s, 566 s
+
+(1) From ``signoff sim signoff/oriva.toml step --corner tt --at reltol_run=1e-3`` before the pump and divider ties, with the global shunt. No tt step run with the final circuit was made.
+
+(2) At 1e-3 the down step's end level sat 15 mV above the start level, which is the numerical wander and not the loop (see the tolerance study).
+
+STEP_SS_5E4
 
 Failures
 --------
@@ -128,7 +170,10 @@ Ripple window held the loop's settling
    The ripple testbench took the peak to peak over the last 4 us. At ss_cold the loop is still settling from its start there, and the window read 0.41 mV at both 2e-4 and 1e-4, eight times the ripple of one clock period (0.05 mV). Fix: the figure is the worst of eight single clock periods, and the 4 us span is still printed (span_pp_mv).
 
 Global simulator shunt
-   signoff/oriva.toml carried rshunt=1e12 so that the floating middle plates had a DC path. Every middle plate now has a tie of its own, and the shunt is removed. It was not harmless: at tt the divider ratio read 1.4e-5 lower with it than without it.
+   signoff/oriva.toml carried rshunt=1e12 so that the floating middle plates had a DC path. Every middle plate now has a tie of its own, and the shunt is removed. It was not harmless: at tt the divider ratio read 1.4e-5 lower with it than without it. Without the shunt, ``signoff sim signoff/oriva.toml trimstep bias drvreg vcocurve gmctrl compoffset daclin filterac pumpchar --corner tt --samples 0`` reported no singular matrix. bias, drvreg, gmctrl and trimstep still go through dynamic gmin stepping at their operating point. The figures agree with those recorded with the shunt: bias start-up 5.96 us and phase margin 86.3 deg, drvreg 66.7 deg, VCO 3.07, 10.65, 24.12 and 42.14 MHz at 2, 6.5, 15 and 27 uA, controller Gm 81.0 uS, filter pole 156.7 kHz and plate 4.39 V, pump 11.48 uA and 0.825 MOhm. The trim step read 38.80 mV with the shunt and 38.80 mV without it (the same run with rshunt=1e12 added by hand). No node was found that still needs a DC path. divratio is refused by signoff (see the divider note) and was run by hand, and the top testbench was not run.
+
+Slow tail of the pump's plate ties
+   The planned comparison of a step run with the pump plates started on their taps and 0.3 V off them (``--at plate_offset=0.3``) was not made, because with the ties every loop run diverges. The ties' own time constant is about 8 us, from the pump note.
 
 Open failures
 -------------
@@ -137,4 +182,4 @@ Interface buffer behind the comparator
    The ``sky130_fd_sc_hd__buf_2`` that carries the comparator decision to the search sees 2.10 V between gate and drain at ff_hot (107.6 % of 1.95 V) and 1.98 V at tt, although the same comparator and buffer alone, strobed at ff_hot with 20 fF on each side, stay at 1.92 V. Adding 20 fF of estimated wire load on the comparator output and on the buffer output, and 0.5 ns edges on the search outputs, did not help (the worst was 2.06 V before and 2.10 V after). The moment and the cause in the whole circuit are not found yet, so the ratings row stays pending.
 
 Runaway with the pump's middle-plate ties
-   With the pump's middle-plate ties merged, every loop run diverged after 17 to 26 us: at ss_cold the pump tap tap14 jumped in one time point from 5.6 V to -313 V and then to -1020 V, m9 followed to kilovolts, and VOUT rose to 60 V at ss_cold and 254 V at ff_hot. It happened with and without the global shunt, and at relative tolerances of 1e-3 and 5e-4. The tie string uses sky130_fd_pr__res_xhigh_po_0p35, whose body resistance is scaled by 1 - 1e-3 abs(V) - 1e-4 V^2/l^2 and turns negative near 1 kV across a segment, so once a Newton step lands far enough out the false solution holds itself. The filter and divider ties of res_xhigh_po w=0.69 did not do this in any run. The cause in the pump is not fixed here. Before this guard was added, signoff judged the ff_hot run as met with 3.8 % of overshoot on a 254 V output, because the figure is a ratio.
+   With the pump's middle-plate ties, every loop run that was made diverged after 17 to 26 us (step at ss_cold and ff_hot, and three 25 to 70 us runs at ss_cold): at ss_cold the pump tap tap14 jumped in one time point from 5.6 V to -313 V and then to -1020 V, m9 followed to kilovolts, and VOUT rose to 60 V at ss_cold and 254 V at ff_hot. It happened with and without the global shunt, and at relative tolerances of 1e-3 and 5e-4. The tie string uses sky130_fd_pr__res_xhigh_po_0p35, whose body resistance is scaled by 1 - 1e-3 abs(V) - 1e-4 V^2/l^2 and turns negative near 1 kV across a segment, so once a Newton step lands far enough out the false solution holds itself. The filter and divider ties of res_xhigh_po w=0.69 did not do this in any run. The pump schematic is not changed here, so the step, ripple and headroom rows now stop with an error until the tie string is mended. Before the 7 V to 9 V guard was added, signoff judged the ff_hot run as met with 3.8 % of overshoot on a 254 V output, because the figure is a ratio.
