@@ -45,7 +45,7 @@ Every loop testbench runs without device bypass and stops with an error when VOU
 Tolerance study
 ~~~~~~~~~~~~~~~
 
-Each testbench was run at ss_cold at two relative tolerances a factor of two apart, with everything else equal (pump as before its middle-plate ties, global shunt of 1e12 Ohm present). The chosen tolerance is the looser one of a pair whose figure moved by less than 5 % of the step (step) or of the figure (ripple, headroom). CPU time is the one-thread analysis time, or the wall time where ngspice did not print it (within 2 % of the CPU time by ``ps``).
+Each testbench was run at ss_cold at two relative tolerances a factor of two apart, with everything else equal (pump as before its middle-plate ties, global shunt of 1e12 Ohm present, and for the step pair also the divider before its tie). Runs named by their options are ``signoff sim signoff/oriva.toml BENCH`` with those options, and the others are ngspice on a copy of the signoff deck with only the tolerance changed. The chosen tolerance is the looser one of a pair whose figure moved by less than 5 % of the step (step) or of the figure (ripple, headroom). CPU time is the one-thread analysis time, or the wall time where ngspice did not print it (within 2 % of the CPU time by ``ps``).
 
 .. list-table::
    :header-rows: 1
@@ -74,7 +74,7 @@ Each testbench was run at ss_cold at two relative tolerances a factor of two apa
      - reltol=2e-4, bypass=0
      - 0.0517 mV
      - 585 s
-     - ``--corner ss_cold``, deck at 2e-4
+     - copy of the 1e-4 run at 2e-4
    * - ripple
      - reltol=1e-4, bypass=0
      - 0.0505 mV
@@ -84,7 +84,7 @@ Each testbench was run at ss_cold at two relative tolerances a factor of two apa
      - reltol=2e-3, bypass=0
      - 73.24 %
      - 365 s
-     - ``--corner ss_cold``, deck at 2e-3
+     - copy of the 1e-3 run at 2e-3
    * - headroom
      - reltol=1e-3, bypass=0
      - 73.01 %
