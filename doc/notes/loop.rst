@@ -109,11 +109,11 @@ Results are from the schematic at the calibrated code of each corner.
      - ff_hot
    * - Overshoot, worse step (limit 15 %)
      - 5.27 % (1)
-     - 34.7 % at 1e-3 (2), 5e-4 run below
+     - 1.31 % at 5e-4, 34.7 % at 1e-3 (2)
      - 2.04 %
    * - Step at VOUT, up
      - 76.1 mV (1)
-     - 55.4 mV at 1e-3
+     - 52.0 mV at 5e-4
      - 72.7 mV
    * - Ripple, worst single period (limit 2 mV)
      - 0.107 mV
@@ -133,14 +133,14 @@ Results are from the schematic at the calibrated code of each corner.
      -
    * - CPU time of the runs (step, ripple, headroom)
      - 823 s, 590 s
-     - 703 s, 723 s, 517 s
+     - 1846 s, 723 s, 517 s
      - 667 s, 566 s
 
 (1) From ``signoff sim signoff/oriva.toml step --corner tt --at reltol_run=1e-3`` before the pump and divider ties, with the global shunt. No tt step run with the final circuit was made.
 
 (2) At 1e-3 the down step's end level sat 15 mV above the start level, which is the numerical wander and not the loop (see the tolerance study).
 
-STEP_SS_5E4
+At ss_cold and 5e-4 the levels were 7.9821, 8.0341 and 7.9817 V, so the end level returned to the start level within 0.4 mV. That run took 1846 s of CPU on a shared machine, which is at the 30 minute time-out of a signoff run, so the step row at ss_cold may time out in CI. The tt and ff_hot step figures are at 1e-3 and were not rerun at 5e-4.
 
 Failures
 --------
