@@ -46,7 +46,8 @@ cready_pin cal_ready 0 20f
 
 * A relative tolerance of 5e-3 cuts the time points of the pump edges by three. The charge
 * tolerance stays at its default, because a looser one let the drivers' floating stack nodes run to -9 V.
-.options reltol=5e-3 bypass=1
+* Device bypass is off, because with the extracted pump and bypass the start-up ran away to 47 V at tt.
+.options reltol=5e-3 bypass=0
 
 .control
 set num_threads=1
