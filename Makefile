@@ -58,6 +58,7 @@ test:
 
 signoff: build
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/pump.toml
 
 # Power-up and calibration at typical, with its results
 typical: build

@@ -88,8 +88,8 @@ First review
    * - DR15
      - Floating middle plates make the operating point singular.
      - minor
-     - Benches use the simulator's shunt option (``rshunt``).
-     - Every bench starts without a singular matrix. Run: every testbench starts with ``rshunt=1e12`` and none reports a singular matrix.
+     - Benches first used the simulator's shunt option (``rshunt``). Every middle plate now has a tie of kit resistors (L4, P4), and the shunt is removed.
+     - Every bench starts without a singular matrix. Run: every testbench of ``signoff/oriva.toml`` at tt without the shunt, none singular (loop note).
    * - DR16
      - 0.2 % of ratio is 16 mV at VOUT, not 14.
      - minor
@@ -111,8 +111,8 @@ Second review
    * - R1
      - The middle plates of the stacked MIM pairs have no DC path, so leakage sets the split in continuous use and one half of C_f can exceed 5.0 V.
      - serious
-     - The filter ties the middle plates of C_o and C_f through 2 MOhm to a 16 MOhm string of their own from VOUT. A first try tied them to the feedback divider, which shifted VOUT by more than 100 mV during calibration (see the loop note). The stacked pump capacitors are not biased yet.
-     - Own row ``filter_plate_split`` (``filterac``): at most 4.42 V across any half at every corner. The pump pairs stay open (pending).
+     - The filter ties the middle plates of C_o and C_f through 2 MOhm to a 16 MOhm string of their own from VOUT. A first try tied them to the feedback divider, which shifted VOUT by more than 100 mV during calibration (see the loop note). The stacked pump capacitors are tied as in L4.
+     - Own row ``filter_plate_split`` (``filterac``): at most 4.42 V across any half at every corner. The pump pairs are covered under L4.
    * - R2
      - The trim range runs out at slow and cold with low MIM capacitance and a slow VCO.
      - serious
@@ -127,7 +127,7 @@ Second review
      - No configuration runs DRC and LVS on the drawn pump.
      - serious
      - A configuration of kind analog for the pump, with the planted layout fault in it.
-     - Not built yet: the pump is not drawn (pending).
+     - ``signoff/pump.toml``, kind analog, with the planted fault ``well_tied_upstream`` (every diode's well tied to its upstream node), caught by LVS. Run: SIGNOFF PASS, DRC clean, LVS match, ``pumpstress`` at most 83.4 % of the ratings (``signoff run signoff/pump.toml``).
    * - R5
      - The drvreg phase margin has no unity-gain crossing at ss_cold, where the pass device is fully on.
      - serious
@@ -152,32 +152,32 @@ The first circuit was reviewed once it ran as a whole (L1 to L7), and the plan f
      - The loop benches ran at reltol 3e-3 with device bypass, and at ss_cold VOUT wandered by tens of millivolts within one reference level.
      - serious
      - Every loop bench runs without bypass, at a tolerance chosen by halving it once: step at 5e-4, ripple at 2e-4, headroom at 2e-3. Each stops with an error when VOUT leaves 7 to 9 V, so a runaway gives no figure.
-     - Tolerance study in the loop note (``step``, ``ripple``, ``headroom`` at ss_cold, two tolerances each). L1_STATUS
+     - Tolerance study in the loop note (``step``, ``ripple``, ``headroom`` at ss_cold, two tolerances each). Run: overshoot 9.3 % at ss_cold on the extracted pump (``signoff sim signoff/oriva.toml step --corner ss_cold`` at 1e-3); on the pump before its ties 1.31 % at ss_cold (5e-4), 5.27 % at tt and 2.04 % at ff_hot (loop note). The run that halves 5e-4 does not finish in 30 minutes (pending).
    * - L2
      - The loop benches ran at code 12 at every corner, while calibration picks other codes, so at ss_cold the loop sat about 120 mV below 8 V.
      - serious
      - The loop fixture takes the code that the top run's search ended on at the corner's supply (17 at 3.0 V, 9 at 3.3 V, 5 at 3.6 V), with 60 us a level in ``step``.
-     - ``step``, ``ripple`` and ``headroom`` at the three corners (loop note). L2_STATUS
+     - ``step``, ``ripple`` and ``headroom`` at the three corners (loop note). The codes predate the recentred DAC, and at ss_cold code 17 now settles at 7.916 V (pending).
    * - L3
      - The interface buffer behind the comparator exceeded its rating (107.6 % at ff_hot), because the kit's cell netlist has no junction areas.
      - serious
      - The interface buffers are simulated from the kit's layout, extracted (``parasitics = "c"``). A slower comparator output inverter was tried and not kept.
-     - ``top`` ratings row. Not met: 106.3 % at ff_hot and 101.3 % at tt on a run with the pump before its middle-plate ties (top note), so the row stays pending. L3_STATUS
+     - ``top`` ratings row. Not met: 106.3 % at ff_hot and 101.3 % at tt on a run with the pump before its middle-plate ties (top note), so the row stays pending.
    * - L4
      - The middle plates of the stacked pump capacitors had no DC path, and the global simulator shunt hid it (7.9 V across one half in the loop fixture).
      - serious
      - Each middle plate m4 to m9 is tied through 2.1 MOhm to its own tap of a 24 MOhm res_xhigh_po string from vpump. The global shunt is removed from both configurations, and the loop fixture starts every middle plate at its split.
-     - Every bench of ``signoff/oriva.toml`` runs without the shunt (loop note). L4_STATUS
+     - Every bench of ``signoff/oriva.toml`` runs without the shunt (loop note). No node needed the shunt. The ties can hold a false solution of the kit's res_xhigh_po model: every loop run on the pump schematic ran away, and the top testbench on the extracted pump reached 47 V at tt with device bypass (pending). The check for a slow tail from the ties was not run.
    * - L5
      - The top bench took 23 to 26 minutes a corner.
      - serious
      - Only the nodes that the figures and the stress measures read are saved. Five other changes were tried and rejected (top note).
-     - CPU time of each ``top`` corner. Not met (pending). L5_STATUS
+     - CPU time of each ``top`` corner. Not met (pending). About 15.5 minutes a corner on the pump before its ties, and more than 45 minutes on the extracted pump.
    * - L6
      - Forward junction bias was reported over the whole run only.
      - minor
      - The stress judge prints ``forward_startup_mv`` and ``forward_settled_mv`` (last 20 us), and an own row holds the settled figure to 400 mV.
-     - Own row ``forward_settled`` (``top``). Not met: the floating series node of the stacked PMOS in the pump's clock NOR gates is kicked above its well at every clock edge (top note, pending). L6_STATUS
+     - Own row ``forward_settled`` (``top``). Not met: the floating series node of the stacked PMOS in the pump's clock NOR gates is kicked above its well at every clock edge (top note, pending).
    * - L7
      - The power-order runs were made at tt only.
      - serious
@@ -207,4 +207,4 @@ The first circuit was reviewed once it ran as a whole (L1 to L7), and the plan f
      - The trim step had about 1 mV of margin at 20 seeds at ff_hot.
      - serious
      - The DAC unit is 4 um by 16 um (four times the area) and the DAC bias sink is 0.95 of a unit, so the nominal step fell from 43.1 to 40.6 mV at ff_hot.
-     - ``trim_step`` at 20 seeds: at most 42.6, 42.1 and 44.1 mV at tt, ss_cold and ff_hot (``signoff sim signoff/oriva.toml trimstep --corner C``). P5_STATUS
+     - ``trim_step`` at 20 seeds: at most 42.6, 42.1 and 44.1 mV at tt, ss_cold and ff_hot (``signoff sim signoff/oriva.toml trimstep --corner C``). At the five crossings at most 45.1 mV (ff_hot_low_vdd, Crossings document).

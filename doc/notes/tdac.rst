@@ -46,37 +46,50 @@ Results
 -------
 
 Testbench ``daclin`` (the bias block on ``ib_dac``, ``itrim`` into a 5 V NMOS
-diode of W = 4 um, L = 2 um, codes stepped every 2 us, VDD18 held at 0 V for the
+diode of W = 4 um, L = 2 um, codes stepped every 4 us, VDD18 held at 0 V for the
 first 30 us). Currents are in uA. Compliance is the drop of the full-scale
 current (code 31, done high, bench sink of 1.92 uA) from 0.6 V to 1.3 V at
-``itrim``.
+``itrim``. Nominal figures come from ``signoff sim signoff/oriva.toml daclin
+--corner tt,ss_cold,ff_hot --samples 0``.
 
 ============================ ======= ======= =======
 Figure                       tt      ss_cold ff_hot
 ============================ ======= ======= =======
-code 0, done low             1.962   1.759   2.226
-code 1                       2.452   2.198   2.782
-code 15                      9.296   8.330   10.543
-code 16                      9.782   8.766   11.095
-code 31                      17.091  15.317  19.383
-code 0, done high            2.192   1.966   2.485
-code 31, done high           17.320  15.523  19.641
-i_unit_ua                    0.488   0.437   0.553
-max_step_ua                  0.490   0.439   0.556
-min_step_ua                  0.487   0.436   0.552
-round cell (unit fraction)   0.47    0.47    0.47
+code 0, done low             1.894   1.746   2.107
+code 1                       2.367   2.183   2.633
+code 15                      8.972   8.274   9.980
+code 16                      9.442   8.707   10.502
+code 31                      16.498  15.214  18.351
+code 0, done high            2.113   1.950   2.348
+code 31, done high           16.717  15.418  18.592
+i_unit_ua                    0.471   0.434   0.524
+max_step_ua                  0.474   0.437   0.528
+min_step_ua                  0.470   0.433   0.522
+round cell (unit fraction)   0.46    0.47    0.46
 code with VDD18 at 0 V       0       0       0
-compliance, 0.6 to 1.3 V (%) 1.08    1.21    0.97
+compliance, 0.6 to 1.3 V (%) 1.04    1.16    0.93
 ============================ ======= ======= =======
 
-The unit moves by -10 % and +13 % with the res_high_po corner, as intended,
-because the controller's transconductance moves with the same resistor. The
-largest step stays within 0.6 % of the unit at every corner. These runs have no
-mismatch, so the steps show the systematic error only. A mismatch run of
-``daclin`` was not made.
+With 20 mismatch seeds at each corner (``--corner C --samples 20``, one run a
+corner) the unit current has a sigma of 1.9 % (0.0088, 0.0092 and 0.0085 uA
+at tt, ss_cold and ff_hot), which scales every step alike. The largest step
+reaches 1.08 units and the smallest 0.89 units over the seeds, and the round
+cell stays at 0.46 to 0.48 units. The trim step at VOUT over 20 seeds
+(``signoff sim signoff/oriva.toml trimstep --corner C``) is at most 42.6,
+42.1 and 44.1 mV at tt, ss_cold and ff_hot, and at most 45.1 mV at the
+crossings (Crossings document), against 50 mV.
 
 Failures met
 ------------
+
+With W = 2 um, L = 8 um units the largest step of 20 seeds at ff_hot reached
+49.3 mV against the 50 mV limit. The unit was made four times larger at the
+same W/L and the DAC bias sink 0.95 of a unit, which gave 44.1 mV.
+
+With the larger units, a step every 2 us in ``daclin`` read a 10 % spread of
+the steps and a round cell of 0.37 units, because the 7.6 pF of unit gates on
+``ib_dac`` had not settled. The testbench now gives each code 4 us, and the
+steps agree within 1 %.
 
 The first netlist named the diode node ``pb`` and never joined it to ``ib_dac``,
 so the bias sink pulled its own pin to -1.9 kV in the operating point. The node
@@ -91,9 +104,6 @@ comparator use Gear integration, which gives the operating-point value.
 Not run
 -------
 
-No mismatch run of ``daclin`` was made, and the crossings named in the
-specification (slow and cold, fast and hot at low supply, passives against
-transistors) were not run. The switching of the level shifters at VDD18 =
-1.71 V with VDDA = 3.6 V was not run as its own case. The ss_cold run covers
-1.71 V inputs at VDDA = 3.0 V and the ff_hot run covers VDDA = 3.6 V with 1.89 V
-inputs.
+The switching of the level shifters at VDD18 = 1.71 V with VDDA = 3.6 V was not
+run as its own case. The ss_cold run covers 1.71 V inputs at VDDA = 3.0 V and
+the ff_hot run covers VDDA = 3.6 V with 1.89 V inputs.

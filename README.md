@@ -44,38 +44,29 @@ RST_N must stay low until VDDA and VREF have settled. The search is also held wh
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) with the kit's models. `signoff sim signoff/oriva.toml BENCH --corner CORNER` reruns any testbench at one corner. The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -20 C, high R and C) and ff_hot (ff, 3.6 V, 85 C, low R and C).
+Figures come from the kit's models, on the schematic except where the pump is drawn. The pump is drawn and extracted (`layout/pump.tcl`, capacitance only), and every testbench of `signoff/oriva.toml` simulates its extracted netlist. `signoff sim signoff/oriva.toml BENCH --corner CORNER` reruns any testbench at one corner. The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -20 C, high R and C) and ff_hot (ff, 3.6 V, 85 C, low R and C).
 
-Figures from one `signoff run signoff/oriva.toml` on a clean clone of the commit that added this table (all schematic). The top testbench runs the whole circuit from power-up through calibration, with the search RTL in Icarus.
+![Pump layout](doc/pump_layout.png)
 
-| Figure | Limit | tt | ss_cold | ff_hot | Testbench |
+The drawn pump (`signoff run signoff/pump.toml`, SIGNOFF PASS) has zero DRC errors in the kit's KLayout deck and in Magic's full rules, matches its schematic in LVS, and covers 57,897 um2 (about 578 by 100 um). Its planted fault, every diode's well tied to its upstream node, is caught by LVS.
+
+| Figure | Limit | tt | ss_cold | ff_hot | Source, run |
 |---|---|---|---|---|---|
-| Output error after calibration | at most 100 mV | 2.5 mV | 14.5 mV | 0.6 mV | top |
-| Final trim code | 2 to 29 | 9 | 17 | 5 | top |
-| Calibration done, strobes and code changes after DONE | 1, 0, 0 | 1, 0, 0 | 1, 0, 0 | 1, 0, 0 | top |
-| Supply current after calibration (VDDA and VDD18) | at most 600 uA | 229 uA | 234 uA | 242 uA | top |
-| Efficiency (stretch) | at least 10 % | 10.6 % | 11.4 % | 9.3 % | top |
-| Worst device voltage against its rating | at most 100 % | 101.3 % (missed) | 94.9 % | 107.6 % (missed) | top |
-| Worst n-well to substrate | 16 V | 11.17 V | 11.04 V | 11.36 V | top |
-| Worst capacitor plate voltage | 5.0 V | 4.52 V | 4.50 V | 4.58 V | top |
-| Settled pump clock | 8 to 21 MHz | 11.1 MHz | 13.8 MHz | 11.1 MHz | top |
-| Ripple at VOUT, peak to peak | at most 2 mV | 0.10 mV | 0.19 mV | 0.14 mV | ripple |
-| Overshoot, worse of a +10 mV and a -10 mV VREF step | at most 15 % | 1.9 % | 28.6 % (missed) | 2.5 % | step (1) |
-| VCO headroom at the settled point | at least 30 % | | 69.1 % | | headroom |
-| Largest trim step at VOUT | at most 50 mV | 40.3 mV | 38.3 mV | 43.1 mV | trimstep |
-| Bias start-up to 90 % | at most 50 us | 6.0 us | 7.2 us | 4.9 us | bias |
-| Bias VREF/R_u loop phase margin | at least 45 deg | 86.3 deg | 92.5 deg | 78.0 deg | bias |
-| Driver regulator phase margin | at least 45 deg | 66.7 deg | 66.5 deg | 66.5 deg | drvreg |
-| VDDA at which ready rises | 2.8 to 2.98 V | 2.93 V | 2.92 V | 2.93 V | bias |
-| Filter capacitor half, steady state | at most 5.0 V | 4.38 V | 4.37 V | 4.42 V | filterac |
+| Pump device voltage against its rating, from power-up, settled and at 4 MHz | at most 100 % | 83.1 % | 83.1 % | 83.4 % | extracted pump, `pumpstress` in `signoff run signoff/pump.toml` |
+| Ripple at VOUT, worst single clock period | at most 2 mV | 0.100 mV | | | extracted pump, `signoff sim ... ripple --corner tt` |
+| Overshoot, worse of a +10 mV and a -10 mV VREF step | at most 15 % | | 9.3 % (1) | | extracted pump, `signoff sim ... step --corner ss_cold` |
+| Largest trim step at VOUT, 20 mismatch seeds | at most 50 mV | 42.6 mV | 42.1 mV | 44.1 mV | schematic, `signoff sim ... trimstep --corner CORNER` |
+| Filter capacitor half, steady state | at most 5.0 V | 4.39 V | 4.36 V | 4.42 V | schematic, `filterac` |
+| Comparator offset sigma, 20 seeds | 2 mV budget | 1.15 mV | 1.01 mV | 1.35 mV | schematic, `compoffset --samples 20` |
+| Divider ratio sigma at 8 V, 20 seeds | 0.2 % budget | 0.185 % | 0.185 % | 0.185 % | schematic, `divratio --samples 20` |
 
-(1) From `signoff sim signoff/oriva.toml step` at each corner after the sign-off run, once the testbench gave each level 60 us instead of 30 us. The sign-off run with 30 us read 2.8 %, 19.0 % and 3.4 %.
+(1) At a relative tolerance of 1e-3. The testbench now runs at 5e-4, as the loop note explains.
 
-The logic testbench (21,109 checks, 0 failures) and the reset test (0 unknown outputs in 2,019 samples) pass, and the flow gives 498.7 ns of setup slack, 0.165 ns of hold slack and no routing violation. The top run took 23 to 26 minutes a corner. Its search RTL is built with a 40-cycle start wait and 12-cycle bit waits to keep it that short, while the product default is 128 and 32 cycles.
+The crossings of process, supply, temperature and passives are recorded in `doc/crossings.rst` (`make crossings`), where every row that a block's testbench carries is met, the trim step reaching at most 45.1 mV.
 
-The two missed rows are on the pending list with what is known of their cause. The model rows (trimmed error, model agreement) and the noise estimate are not built yet.
+The top testbench, which runs the whole circuit from power-up through calibration with the search RTL in Icarus, ran away to 47 V at tt on the extracted pump with device bypass, and now runs without bypass. The last figures of the whole circuit that calibrated normally are those of the pump before its middle-plate ties (top note): codes 9 and 5 at tt and ff_hot, output errors of 12.8 and 17.6 mV, 228.5 uA at tt, and 101.3 % and 106.3 % of the ratings on the interface buffer behind the comparator. These figures are not of the present circuit.
 
-Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`, which CI prints.
+Rows that are not met yet, parts that are not built yet and the known hazards are listed in `signoff/pending`, which CI prints. The Python model, the noise estimate and the datasheet are not built yet.
 
 ## Running it
 
@@ -88,7 +79,7 @@ make build
 make typical
 ```
 
-Run the measurement tests and the whole sign-off, as CI does:
+Build the pump layout from source (`make layout`, part of `make build`, which needs Magic), then run the measurement tests and the whole sign-off on both configurations, as CI does:
 
 ```
 make test
@@ -107,4 +98,5 @@ make signoff
 | `scripts/` | the device stress measurement |
 | `signoff/` | the sign-off configuration, its locked limits and the pending list |
 | `tests/` | tests of the measurement code, their cases and the planted faults |
-| `doc/` | design review table and design notes |
+| `layout/` | the pump layout script and its plot |
+| `doc/` | design review table, design notes and the crossing runs |
