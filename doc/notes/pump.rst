@@ -263,3 +263,21 @@ Start-up from 0 V was not simulated with the pump alone. It needs the whole
 loop and belongs to the top testbench. Stress was checked only at the settled
 point and at the 4 MHz light-load point above. The loaded pump was not run at
 each corner's own settled clock.
+
+Open failures
+-------------
+
+**The middle-plate ties can hold a false solution.** The kit's res_xhigh_po
+model lowers its resistance with the voltage across a segment, and the value
+turns negative near 1 kV. Every loop run on the pump schematic with the ties
+ran away after 17 to 26 us (a tap jumped from 5.6 V to -313 V in one time
+point, loop note), and the top testbench on the extracted pump reached 47 V at
+tt with device bypass (top note). The extracted pump did not run away in
+``pumpstress``, ``ripple`` or ``step``. A tie made of a resistor without this
+voltage coefficient would need several millimetres of res_high_po, so the
+ties stay as drawn and the hazard is listed as open.
+
+**The settled clock leaves its window at one crossing.** At ff, 3.6 V, 85 C
+with high resistors and capacitors the settled clock for 12 uA is 7.41 MHz
+(pumpchar, Crossings document), below the plan's 8 MHz.
+

@@ -172,6 +172,16 @@ row is not met. The next worst device, the well switch ``xmsb2``, reads
 353.5 mV (tt) and 371.1 mV (ff_hot) settled. The duration of the start-up
 peaks and the current that they carry were not measured.
 
+Extracted pump with device bypass
+   Once every testbench simulated the extracted pump, a full top run at tt
+   (``signoff sim signoff/oriva.toml top --corner tt``, reltol 5e-3 with
+   bypass) ended with a mean VOUT of 47.7 V and code 0, and the ss_cold and
+   ff_hot runs had not finished after 45 minutes of CPU. The same extracted
+   pump gave sane figures in ``ripple`` (tt), ``step`` (ss_cold) and
+   ``pumpstress`` (every corner), which run without bypass. The top testbench
+   now runs without bypass too. Whether that is enough is shown only by the
+   next sign-off run.
+
 Open
 ----
 
