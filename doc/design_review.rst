@@ -167,7 +167,7 @@ The first circuit was reviewed once it ran as a whole (L1 to L7), and the plan f
      - The middle plates of the stacked pump capacitors had no DC path, and the global simulator shunt hid it (7.9 V across one half in the loop fixture).
      - serious
      - Each middle plate m4 to m9 is tied through 2.1 MOhm to its own tap of a 24 MOhm res_xhigh_po string from vpump. The global shunt is removed from both configurations, and the loop fixture starts every middle plate at its split.
-     - Every bench of ``signoff/oriva.toml`` runs without the shunt (loop note). No node needed the shunt. The ties can hold a false solution of the kit's res_xhigh_po model: every loop run on the pump schematic ran away, and the top testbench on the extracted pump reached 47 V at tt with device bypass (pending). The check for a slow tail from the ties was not run.
+     - Every bench of ``signoff/oriva.toml`` runs without the shunt (loop note). No node needed the shunt. The ties can hold a false solution of the kit's res_xhigh_po model: every loop run on the pump schematic ran away, and in a clean-clone CI run the top testbench ran away at every corner, ``step`` at tt and ss_cold and ``headroom`` at ss_cold (pending). The ties must be redesigned. The check for a slow tail from the ties was not run.
    * - L5
      - The top bench took 23 to 26 minutes a corner.
      - serious

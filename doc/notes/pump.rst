@@ -272,8 +272,9 @@ model lowers its resistance with the voltage across a segment, and the value
 turns negative near 1 kV. Every loop run on the pump schematic with the ties
 ran away after 17 to 26 us (a tap jumped from 5.6 V to -313 V in one time
 point, loop note), and the top testbench on the extracted pump reached 47 V at
-tt with device bypass (top note). The extracted pump did not run away in
-``pumpstress``, ``ripple`` or ``step``. A tie made of a resistor without this
+tt with device bypass (top note). In a clean-clone CI run without bypass the
+top testbench ran away at every corner, and ``step`` and ``headroom`` at some
+corners. The extracted pump did not run away in ``pumpstress`` or ``ripple``. A tie made of a resistor without this
 voltage coefficient would need several millimetres of res_high_po, so the
 ties stay as drawn and the hazard is listed as open.
 

@@ -179,8 +179,11 @@ Extracted pump with device bypass
    ff_hot runs had not finished after 45 minutes of CPU. The same extracted
    pump gave sane figures in ``ripple`` (tt), ``step`` (ss_cold) and
    ``pumpstress`` (every corner), which run without bypass. The top testbench
-   now runs without bypass too. Whether that is enough is shown only by the
-   next sign-off run.
+   now runs without bypass too, which was not enough: in a clean-clone CI run
+   the top runs ended with a mean VOUT of 28.6 V (tt), 340 V (ss_cold) and
+   318 V (ff_hot), code 0 and no pump clock at the end. The cause is the
+   middle-plate ties of the pump (pump note), and every top row stays open
+   until they are mended.
 
 Open
 ----

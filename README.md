@@ -64,7 +64,7 @@ The drawn pump (`signoff run signoff/pump.toml`, SIGNOFF PASS) has zero DRC erro
 
 The crossings of process, supply, temperature and passives are recorded in `doc/crossings.rst` (`make crossings`), where every row that a block's testbench carries is met, the trim step reaching at most 45.1 mV.
 
-The top testbench, which runs the whole circuit from power-up through calibration with the search RTL in Icarus, ran away to 47 V at tt on the extracted pump with device bypass, and now runs without bypass. The last figures of the whole circuit that calibrated normally are those of the pump before its middle-plate ties (top note): codes 9 and 5 at tt and ff_hot, output errors of 12.8 and 17.6 mV, 228.5 uA at tt, and 101.3 % and 106.3 % of the ratings on the interface buffer behind the comparator. These figures are not of the present circuit.
+The top testbench, which runs the whole circuit from power-up through calibration with the search RTL in Icarus, ran away at every corner on the extracted pump, with device bypass (47 V at tt in `signoff sim`) and without it (28.6 V, 340 V and 318 V at tt, ss_cold and ff_hot in a clean-clone CI run). The step testbench at its chosen tolerance ran away at tt and ss_cold in the same run, and the headroom testbench at ss_cold. The cause is the res_xhigh_po ties of the pump's middle plates (pump note), so those rows are open until the ties are mended. The last figures of the whole circuit that calibrated normally are those of the pump before its middle-plate ties (top note): codes 9 and 5 at tt and ff_hot, output errors of 12.8 and 17.6 mV, 228.5 uA at tt, and 101.3 % and 106.3 % of the ratings on the interface buffer behind the comparator. These figures are not of the present circuit.
 
 Rows that are not met yet, parts that are not built yet and the known hazards are listed in `signoff/pending`, which CI prints. The Python model, the noise estimate and the datasheet are not built yet.
 
