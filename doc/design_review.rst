@@ -167,12 +167,12 @@ The first circuit was reviewed once it ran as a whole (L1 to L7), and the plan f
      - The middle plates of the stacked pump capacitors had no DC path, and the global simulator shunt hid it (7.9 V across one half in the loop fixture).
      - serious
      - Each middle plate m4 to m9 is tied through 2.1 MOhm to its own tap of a 24 MOhm res_xhigh_po string from vpump. The global shunt is removed from both configurations, and the loop fixture starts every middle plate at its split.
-     - Every bench of ``signoff/oriva.toml`` runs without the shunt (loop note). No node needed the shunt. The ties can hold a false solution of the kit's res_xhigh_po model: every loop run on the pump schematic ran away, and in a clean-clone CI run the top testbench ran away at every corner, ``step`` at tt and ss_cold and ``headroom`` at ss_cold (pending). The ties must be redesigned. The check for a slow tail from the ties was not run.
+     - Every bench of ``signoff/oriva.toml`` runs without the shunt (loop note). No node needed the shunt. The ties can hold a false solution of the kit's res_xhigh_po model: every loop run on the pump schematic ran away, and in a clean-clone CI run the top testbench ran away at every corner, ``step`` at tt and ss_cold and ``headroom`` at ss_cold, while ``step`` at ff_hot reached its 60 minute time-out (pending). The ties must be redesigned. The check for a slow tail from the ties was not run.
    * - L5
      - The top bench took 23 to 26 minutes a corner.
      - serious
      - Only the nodes that the figures and the stress measures read are saved. Five other changes were tried and rejected (top note).
-     - CPU time of each ``top`` corner. Not met (pending). About 15.5 minutes a corner on the pump before its ties, and more than 45 minutes on the extracted pump.
+     - CPU time of each ``top`` corner. Not met (pending). About 15.5 minutes a corner on the pump before its ties. On the extracted pump the runs with bypass had not finished after 45 minutes, and the runs without it took 24 to 30 minutes while running away (clean-clone CI run).
    * - L6
      - Forward junction bias was reported over the whole run only.
      - minor

@@ -53,7 +53,7 @@ The drawn pump (`signoff run signoff/pump.toml`, SIGNOFF PASS) has zero DRC erro
 | Figure | Limit | tt | ss_cold | ff_hot | Source, run |
 |---|---|---|---|---|---|
 | Pump device voltage against its rating, from power-up, settled and at 4 MHz | at most 100 % | 83.1 % | 83.1 % | 83.4 % | extracted pump, `pumpstress` in `signoff run signoff/pump.toml` |
-| Ripple at VOUT, worst single clock period | at most 2 mV | 0.100 mV | | | extracted pump, `signoff sim ... ripple --corner tt` |
+| Ripple at VOUT, worst single clock period | at most 2 mV | 0.100 mV | 0.044 mV | 0.152 mV | extracted pump, `ripple` in a clean-clone `.ci/run` |
 | Overshoot, worse of a +10 mV and a -10 mV VREF step | at most 15 % | | 9.3 % (1) | | extracted pump, `signoff sim ... step --corner ss_cold` |
 | Largest trim step at VOUT, 20 mismatch seeds | at most 50 mV | 42.6 mV | 42.1 mV | 44.1 mV | schematic, `signoff sim ... trimstep --corner CORNER` |
 | Filter capacitor half, steady state | at most 5.0 V | 4.39 V | 4.36 V | 4.42 V | schematic, `filterac` |
