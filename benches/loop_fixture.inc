@@ -41,13 +41,14 @@ xdut vdda vdd18 0 vref vout cal_strobe cal_done cal_trim4 cal_trim3 cal_trim2 ca
 .ic v(xdut.xpump.n4)={vbottom+4*rise} v(xdut.xpump.n5)={vbottom+5*rise} v(xdut.xpump.n6)={vbottom+6*rise}
 .ic v(xdut.xpump.n7)={vbottom+7*rise} v(xdut.xpump.n8)={vbottom+8*rise} v(xdut.xpump.n9)={vbottom+9*rise}
 
-* Start the middle plates of the stacked pairs at their capacitive split
-* Each plate starts at the tap that its tie holds it to, so no tie current flows at the start.
-* Every tap is placed at the capacitive split of its pair, within 40 mV for the reservoir.
-* plate_offset moves the pump plates off their taps, to show how fast the ties relax.
+* Start the middle plates of the stacked pairs at their settled level
+* Each pump plate starts at the mean of the node that its tie holds it to (plate 9 between
+* n3 and n5), so no tie current flows at the start. The filter plates start at their taps,
+* which sit at the capacitive split of each pair, within 40 mV for the reservoir.
+* plate_offset moves the pump plates off their ties, to show how fast the ties relax.
 .param plate_offset=0
 .ic v(xdut.xfilter.reservoir_mid)={8.0*11/20} v(xdut.xfilter.output_mid)={8.0*10/20}
 .ic v(xdut.xdivider.cmid)={(8.0+1.2)/2}
-.ic v(xdut.xpump.m4)={8.72*9/23+plate_offset} v(xdut.xpump.m5)={8.72*10/23+plate_offset}
-.ic v(xdut.xpump.m6)={8.72*11/23+plate_offset} v(xdut.xpump.m7)={8.72*12/23+plate_offset}
-.ic v(xdut.xpump.m8)={8.72*13/23+plate_offset} v(xdut.xpump.m9)={8.72*14/23+plate_offset}
+.ic v(xdut.xpump.m4)={vbottom+2*rise+plate_offset} v(xdut.xpump.m5)={vbottom+3*rise+plate_offset}
+.ic v(xdut.xpump.m6)={vbottom+2*rise+plate_offset} v(xdut.xpump.m7)={vbottom+3*rise+plate_offset}
+.ic v(xdut.xpump.m8)={vbottom+4*rise+plate_offset} v(xdut.xpump.m9)={vbottom+4*rise+plate_offset}

@@ -49,19 +49,19 @@ rhold_fast hold_fast vpump_fast 100
 
 * Start near the settled node voltages
 * Phase A is high at time zero, so odd nodes start one half swing up. Every middle plate
-* starts halfway between its plates, which is the charge it keeps after power-up.
+* starts at the node that its tie holds it to, on the same phase.
 .ic v(xload.n1)={vbottom+1*rise+swing} v(xload.n2)={vbottom+2*rise-swing} v(xload.n3)={vbottom+3*rise+swing} v(xload.n4)={vbottom+4*rise-swing} v(xload.n5)={vbottom+5*rise+swing}
-+ v(xload.n6)={vbottom+6*rise-swing} v(xload.n7)={vbottom+7*rise+swing} v(xload.n8)={vbottom+8*rise-swing} v(xload.n9)={vbottom+9*rise+swing} v(xload.m4)={(vbottom+4*rise-swing)/2}
-+ v(xload.m5)={(vbottom+5*rise+swing+vdrive)/2} v(xload.m6)={(vbottom+6*rise-swing)/2} v(xload.m7)={(vbottom+7*rise+swing+vdrive)/2} v(xload.m8)={(vbottom+8*rise-swing)/2} v(xload.m9)={(vbottom+9*rise+swing+vdrive)/2}
++ v(xload.n6)={vbottom+6*rise-swing} v(xload.n7)={vbottom+7*rise+swing} v(xload.n8)={vbottom+8*rise-swing} v(xload.n9)={vbottom+9*rise+swing} v(xload.m4)={vbottom+2*rise-swing}
++ v(xload.m5)={vbottom+3*rise+swing} v(xload.m6)={vbottom+2*rise-swing} v(xload.m7)={vbottom+3*rise+swing} v(xload.m8)={vbottom+4*rise-swing} v(xload.m9)={vbottom+4*rise+swing}
 .ic v(xnear.n1)={vbottom+1*rise+swing} v(xnear.n2)={vbottom+2*rise-swing} v(xnear.n3)={vbottom+3*rise+swing} v(xnear.n4)={vbottom+4*rise-swing} v(xnear.n5)={vbottom+5*rise+swing}
-+ v(xnear.n6)={vbottom+6*rise-swing} v(xnear.n7)={vbottom+7*rise+swing} v(xnear.n8)={vbottom+8*rise-swing} v(xnear.n9)={vbottom+9*rise+swing} v(xnear.m4)={(vbottom+4*rise-swing)/2}
-+ v(xnear.m5)={(vbottom+5*rise+swing+vdrive)/2} v(xnear.m6)={(vbottom+6*rise-swing)/2} v(xnear.m7)={(vbottom+7*rise+swing+vdrive)/2} v(xnear.m8)={(vbottom+8*rise-swing)/2} v(xnear.m9)={(vbottom+9*rise+swing+vdrive)/2}
++ v(xnear.n6)={vbottom+6*rise-swing} v(xnear.n7)={vbottom+7*rise+swing} v(xnear.n8)={vbottom+8*rise-swing} v(xnear.n9)={vbottom+9*rise+swing} v(xnear.m4)={vbottom+2*rise-swing}
++ v(xnear.m5)={vbottom+3*rise+swing} v(xnear.m6)={vbottom+2*rise-swing} v(xnear.m7)={vbottom+3*rise+swing} v(xnear.m8)={vbottom+4*rise-swing} v(xnear.m9)={vbottom+4*rise+swing}
 .ic v(xlow.n1)={vbottom+1*rise_low+swing} v(xlow.n2)={vbottom+2*rise_low-swing} v(xlow.n3)={vbottom+3*rise_low+swing} v(xlow.n4)={vbottom+4*rise_low-swing} v(xlow.n5)={vbottom+5*rise_low+swing}
-+ v(xlow.n6)={vbottom+6*rise_low-swing} v(xlow.n7)={vbottom+7*rise_low+swing} v(xlow.n8)={vbottom+8*rise_low-swing} v(xlow.n9)={vbottom+9*rise_low+swing} v(xlow.m4)={(vbottom+4*rise_low-swing)/2}
-+ v(xlow.m5)={(vbottom+5*rise_low+swing+vdrive)/2} v(xlow.m6)={(vbottom+6*rise_low-swing)/2} v(xlow.m7)={(vbottom+7*rise_low+swing+vdrive)/2} v(xlow.m8)={(vbottom+8*rise_low-swing)/2} v(xlow.m9)={(vbottom+9*rise_low+swing+vdrive)/2}
++ v(xlow.n6)={vbottom+6*rise_low-swing} v(xlow.n7)={vbottom+7*rise_low+swing} v(xlow.n8)={vbottom+8*rise_low-swing} v(xlow.n9)={vbottom+9*rise_low+swing} v(xlow.m4)={vbottom+2*rise_low-swing}
++ v(xlow.m5)={vbottom+3*rise_low+swing} v(xlow.m6)={vbottom+2*rise_low-swing} v(xlow.m7)={vbottom+3*rise_low+swing} v(xlow.m8)={vbottom+4*rise_low-swing} v(xlow.m9)={vbottom+4*rise_low+swing}
 .ic v(xfast.n1)={vbottom+1*rise+swing} v(xfast.n2)={vbottom+2*rise-swing} v(xfast.n3)={vbottom+3*rise+swing} v(xfast.n4)={vbottom+4*rise-swing} v(xfast.n5)={vbottom+5*rise+swing}
-+ v(xfast.n6)={vbottom+6*rise-swing} v(xfast.n7)={vbottom+7*rise+swing} v(xfast.n8)={vbottom+8*rise-swing} v(xfast.n9)={vbottom+9*rise+swing} v(xfast.m4)={(vbottom+4*rise-swing)/2}
-+ v(xfast.m5)={(vbottom+5*rise+swing+vdrive)/2} v(xfast.m6)={(vbottom+6*rise-swing)/2} v(xfast.m7)={(vbottom+7*rise+swing+vdrive)/2} v(xfast.m8)={(vbottom+8*rise-swing)/2} v(xfast.m9)={(vbottom+9*rise+swing+vdrive)/2}
++ v(xfast.n6)={vbottom+6*rise-swing} v(xfast.n7)={vbottom+7*rise+swing} v(xfast.n8)={vbottom+8*rise-swing} v(xfast.n9)={vbottom+9*rise+swing} v(xfast.m4)={vbottom+2*rise-swing}
++ v(xfast.m5)={vbottom+3*rise+swing} v(xfast.m6)={vbottom+2*rise-swing} v(xfast.m7)={vbottom+3*rise+swing} v(xfast.m8)={vbottom+4*rise-swing} v(xfast.m9)={vbottom+4*rise+swing}
 .ic v(vpump_load)=8.72 v(vout)=8.0 v(xfilter.reservoir_mid)=4.0 v(xfilter.output_mid)=4.0
 
 .control

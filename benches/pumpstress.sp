@@ -62,15 +62,15 @@ rload_light vout_light 0 3.2meg
 .ic v(xdut.xsettled.n1)={vbottom+1*rise+swing} v(xdut.xsettled.n2)={vbottom+2*rise-swing} v(xdut.xsettled.n3)={vbottom+3*rise+swing}
 + v(xdut.xsettled.n4)={vbottom+4*rise-swing} v(xdut.xsettled.n5)={vbottom+5*rise+swing} v(xdut.xsettled.n6)={vbottom+6*rise-swing}
 + v(xdut.xsettled.n7)={vbottom+7*rise+swing} v(xdut.xsettled.n8)={vbottom+8*rise-swing} v(xdut.xsettled.n9)={vbottom+9*rise+swing}
-+ v(xdut.xsettled.m4)={(vbottom+4*rise-swing)/2} v(xdut.xsettled.m5)={(vbottom+5*rise+swing+vdrive)/2}
-+ v(xdut.xsettled.m6)={(vbottom+6*rise-swing)/2} v(xdut.xsettled.m7)={(vbottom+7*rise+swing+vdrive)/2}
-+ v(xdut.xsettled.m8)={(vbottom+8*rise-swing)/2} v(xdut.xsettled.m9)={(vbottom+9*rise+swing+vdrive)/2}
++ v(xdut.xsettled.m4)={vbottom+2*rise-swing} v(xdut.xsettled.m5)={vbottom+3*rise+swing}
++ v(xdut.xsettled.m6)={vbottom+2*rise-swing} v(xdut.xsettled.m7)={vbottom+3*rise+swing}
++ v(xdut.xsettled.m8)={vbottom+4*rise-swing} v(xdut.xsettled.m9)={vbottom+4*rise+swing}
 .ic v(xdut.xlight.n1)={vbottom+1*rise+swing} v(xdut.xlight.n2)={vbottom+2*rise-swing} v(xdut.xlight.n3)={vbottom+3*rise+swing}
 + v(xdut.xlight.n4)={vbottom+4*rise-swing} v(xdut.xlight.n5)={vbottom+5*rise+swing} v(xdut.xlight.n6)={vbottom+6*rise-swing}
 + v(xdut.xlight.n7)={vbottom+7*rise+swing} v(xdut.xlight.n8)={vbottom+8*rise-swing} v(xdut.xlight.n9)={vbottom+9*rise+swing}
-+ v(xdut.xlight.m4)={(vbottom+4*rise-swing)/2} v(xdut.xlight.m5)={(vbottom+5*rise+swing+vdrive)/2}
-+ v(xdut.xlight.m6)={(vbottom+6*rise-swing)/2} v(xdut.xlight.m7)={(vbottom+7*rise+swing+vdrive)/2}
-+ v(xdut.xlight.m8)={(vbottom+8*rise-swing)/2} v(xdut.xlight.m9)={(vbottom+9*rise+swing+vdrive)/2}
++ v(xdut.xlight.m4)={vbottom+2*rise-swing} v(xdut.xlight.m5)={vbottom+3*rise+swing}
++ v(xdut.xlight.m6)={vbottom+2*rise-swing} v(xdut.xlight.m7)={vbottom+3*rise+swing}
++ v(xdut.xlight.m8)={vbottom+4*rise-swing} v(xdut.xlight.m9)={vbottom+4*rise+swing}
 * Start the divider's feed-forward middle plates at their split, since they have no DC path here
 .ic v(xdivider_start.cmid)=0 v(xdivider_settled.cmid)=4.6 v(xdivider_light.cmid)=4.6
 .ic v(vpump_settled)=8.72 v(vout_settled)=8.0 v(xfilter_settled.reservoir_mid)=4.36 v(xfilter_settled.output_mid)=4.0

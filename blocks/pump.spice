@@ -91,46 +91,51 @@ xc9lb m9 pha sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 xc9ua n9 m9 sky130_fd_pr__cap_mim_m3_2 w=22.0 l=22.0
 xc9ub n9 m9 sky130_fd_pr__cap_mim_m3_2 w=22.0 l=22.0
 
-* Bias the middle plates from a string on vpump
+* Tie each middle plate to a pump node of its own phase
 * The middle plates have no other DC path, and leakage of the two dielectrics would set
-* their split in silicon. Tap k+5 of 23 sits at the mean of node k and its phase, so each
-* half holds its capacitive share. The string draws about 0.36 uA from vpump.
-xrs1 tap1 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=141.5  ; 1.04 MOhm per segment
-xrs2 tap2 tap1 vss sky130_fd_pr__res_xhigh_po_0p35 l=141.5
-xrs3 tap3 tap2 vss sky130_fd_pr__res_xhigh_po_0p35 l=141.5
-xrs4 tap4 tap3 vss sky130_fd_pr__res_xhigh_po_0p35 l=141.5
-xrs5 tap5 tap4 vss sky130_fd_pr__res_xhigh_po_0p35 l=141.5
-xrs6 tap6 tap5 vss sky130_fd_pr__res_xhigh_po_0p35 l=141.5
-xrs7 tap7 tap6 vss sky130_fd_pr__res_xhigh_po_0p35 l=141.5
-xrs8 tap8 tap7 vss sky130_fd_pr__res_xhigh_po_0p35 l=141.5
-xrs9 tap9 tap8 vss sky130_fd_pr__res_xhigh_po_0p35 l=141.5
-xrs10 tap10 tap9 vss sky130_fd_pr__res_xhigh_po_0p35 l=141.5
-xrs11 tap11 tap10 vss sky130_fd_pr__res_xhigh_po_0p35 l=141.5
-xrs12 tap12 tap11 vss sky130_fd_pr__res_xhigh_po_0p35 l=141.5
-xrs13 tap13 tap12 vss sky130_fd_pr__res_xhigh_po_0p35 l=141.5
-xrs14 tap14 tap13 vss sky130_fd_pr__res_xhigh_po_0p35 l=141.5
-xrs15 tap15 tap14 vss sky130_fd_pr__res_xhigh_po_0p35 l=141.5
-xrs16 tap16 tap15 vss sky130_fd_pr__res_xhigh_po_0p35 l=141.5
-xrs17 tap17 tap16 vss sky130_fd_pr__res_xhigh_po_0p35 l=141.5
-xrs18 tap18 tap17 vss sky130_fd_pr__res_xhigh_po_0p35 l=141.5
-xrs19 tap19 tap18 vss sky130_fd_pr__res_xhigh_po_0p35 l=141.5
-xrs20 tap20 tap19 vss sky130_fd_pr__res_xhigh_po_0p35 l=141.5
-xrs21 tap21 tap20 vss sky130_fd_pr__res_xhigh_po_0p35 l=141.5
-xrs22 tap22 tap21 vss sky130_fd_pr__res_xhigh_po_0p35 l=141.5
-xrs23 vpump tap22 vss sky130_fd_pr__res_xhigh_po_0p35 l=141.5
-
-* Tie each middle plate to its tap
-xrt4a m4 tie4 vss sky130_fd_pr__res_xhigh_po_0p35 l=141.5  ; 2.1 MOhm, no DC current, 8 us against the plates
-xrt4b tie4 tap9 vss sky130_fd_pr__res_xhigh_po_0p35 l=141.5
-xrt5a m5 tie5 vss sky130_fd_pr__res_xhigh_po_0p35 l=141.5
-xrt5b tie5 tap10 vss sky130_fd_pr__res_xhigh_po_0p35 l=141.5
-xrt6a m6 tie6 vss sky130_fd_pr__res_xhigh_po_0p35 l=141.5
-xrt6b tie6 tap11 vss sky130_fd_pr__res_xhigh_po_0p35 l=141.5
-xrt7a m7 tie7 vss sky130_fd_pr__res_xhigh_po_0p35 l=141.5
-xrt7b tie7 tap12 vss sky130_fd_pr__res_xhigh_po_0p35 l=141.5
-xrt8a m8 tie8 vss sky130_fd_pr__res_xhigh_po_0p35 l=141.5
-xrt8b tie8 tap13 vss sky130_fd_pr__res_xhigh_po_0p35 l=141.5
-xrt9a m9 tie9 vss sky130_fd_pr__res_xhigh_po_0p35 l=141.5
-xrt9b tie9 tap14 vss sky130_fd_pr__res_xhigh_po_0p35 l=141.5
+* their split in silicon. Each plate is tied to a lower node that swings with the same
+* clock phase, near the plate's capacitive share, so the tie carries no DC current and
+* only the small swing difference between the plate and that node. Plate 9 sits between
+* n3 and n5 through two equal ties (0.8 uA from n5 to n3), since no single node of its
+* phase lies near its share.
+* The ties are res_high_po, whose model keeps its resistance above 99 % of the zero-bias
+* value at any voltage. The res_xhigh_po model falls to zero resistance near 1 kV, and a
+* string of it on these plates held a false solution in the loop testbenches.
+* Each tie is five 158 kOhm bars in series, 790 kOhm and about 6 us against the plates.
+xrt4a m4 t4_1 vss sky130_fd_pr__res_high_po_0p35 l=141.5  ; 158 kOhm bar
+xrt4b t4_1 t4_2 vss sky130_fd_pr__res_high_po_0p35 l=141.5
+xrt4c t4_2 t4_3 vss sky130_fd_pr__res_high_po_0p35 l=141.5
+xrt4d t4_3 t4_4 vss sky130_fd_pr__res_high_po_0p35 l=141.5
+xrt4e t4_4 n2 vss sky130_fd_pr__res_high_po_0p35 l=141.5
+xrt5a m5 t5_1 vss sky130_fd_pr__res_high_po_0p35 l=141.5
+xrt5b t5_1 t5_2 vss sky130_fd_pr__res_high_po_0p35 l=141.5
+xrt5c t5_2 t5_3 vss sky130_fd_pr__res_high_po_0p35 l=141.5
+xrt5d t5_3 t5_4 vss sky130_fd_pr__res_high_po_0p35 l=141.5
+xrt5e t5_4 n3 vss sky130_fd_pr__res_high_po_0p35 l=141.5
+xrt6a m6 t6_1 vss sky130_fd_pr__res_high_po_0p35 l=141.5
+xrt6b t6_1 t6_2 vss sky130_fd_pr__res_high_po_0p35 l=141.5
+xrt6c t6_2 t6_3 vss sky130_fd_pr__res_high_po_0p35 l=141.5
+xrt6d t6_3 t6_4 vss sky130_fd_pr__res_high_po_0p35 l=141.5
+xrt6e t6_4 n2 vss sky130_fd_pr__res_high_po_0p35 l=141.5
+xrt7a m7 t7_1 vss sky130_fd_pr__res_high_po_0p35 l=141.5
+xrt7b t7_1 t7_2 vss sky130_fd_pr__res_high_po_0p35 l=141.5
+xrt7c t7_2 t7_3 vss sky130_fd_pr__res_high_po_0p35 l=141.5
+xrt7d t7_3 t7_4 vss sky130_fd_pr__res_high_po_0p35 l=141.5
+xrt7e t7_4 n3 vss sky130_fd_pr__res_high_po_0p35 l=141.5
+xrt8a m8 t8_1 vss sky130_fd_pr__res_high_po_0p35 l=141.5
+xrt8b t8_1 t8_2 vss sky130_fd_pr__res_high_po_0p35 l=141.5
+xrt8c t8_2 t8_3 vss sky130_fd_pr__res_high_po_0p35 l=141.5
+xrt8d t8_3 t8_4 vss sky130_fd_pr__res_high_po_0p35 l=141.5
+xrt8e t8_4 n4 vss sky130_fd_pr__res_high_po_0p35 l=141.5
+xrt9a m9 t9_1 vss sky130_fd_pr__res_high_po_0p35 l=141.5
+xrt9b t9_1 t9_2 vss sky130_fd_pr__res_high_po_0p35 l=141.5
+xrt9c t9_2 t9_3 vss sky130_fd_pr__res_high_po_0p35 l=141.5
+xrt9d t9_3 t9_4 vss sky130_fd_pr__res_high_po_0p35 l=141.5
+xrt9e t9_4 n3 vss sky130_fd_pr__res_high_po_0p35 l=141.5
+xru9a m9 u9_1 vss sky130_fd_pr__res_high_po_0p35 l=141.5
+xru9b u9_1 u9_2 vss sky130_fd_pr__res_high_po_0p35 l=141.5
+xru9c u9_2 u9_3 vss sky130_fd_pr__res_high_po_0p35 l=141.5
+xru9d u9_3 u9_4 vss sky130_fd_pr__res_high_po_0p35 l=141.5
+xru9e u9_4 n5 vss sky130_fd_pr__res_high_po_0p35 l=141.5
 
 .ends pump

@@ -268,9 +268,12 @@ vwire m4 [expr {$x10 - 0.7}] -9.0 $t_odd 0.8
 via3 [expr {$x10 - 0.7}] $t_odd
 track_add n9 $t_odd [expr {$x10 - 0.7}]
 
-# Bias string and ties
+# Middle-plate ties
 
-set res [magic::gencell_makecell sky130::sky130_fd_pr__res_xhigh_po_0p35 l 141.5]
+# Each tie is five res_high_po bars joined in a serpentine, stacked in one block.
+# Ties of the row B plates end on the right at their plate and on the left at their node;
+# ties of the row A plates the other way round.
+set res [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 141.5]
 set xc 420.0
 set bar0 -37.4
 set bar_pitch 2.2
@@ -278,42 +281,17 @@ set pad 72.8
 set jump 71.75
 proc bar_y {j} { global bar0 bar_pitch; return [expr {$bar0 + $j * $bar_pitch}] }
 
-# Stack ties for m4, m6, m8 below the string and for m5, m7, m9 above it
-set bars {xrt4b xrt4a xrt6b xrt6a xrt8b xrt8a}
-for {set i 1} {$i <= 23} {incr i} { lappend bars xrs$i }
-lappend bars xrt5a xrt5b xrt7a xrt7b xrt9a xrt9b
-set j 0
-foreach name $bars {
-    place $res $name $xc [bar_y $j] 90
-    incr j
-}
-
 # Join bars at one end
 proc jumper {j side} {
     global xc jump
     vwire m1 [expr {$xc + $side * $jump}] [bar_y $j] [bar_y [expr {$j + 1}]] 0.3
 }
-for {set i 1} {$i <= 22} {incr i} {
-    jumper [expr {5 + $i}] [expr {$i % 2 ? 1 : -1}]
-}
-foreach j {0 2 4} { jumper $j -1 }
-foreach j {29 31 33} { jumper $j 1 }
 
-# Run a stub from a bar end or a junction out to an m2 via
+# Run a stub from a bar end out to an m2 via
 proc stub {y side x_from x_to} {
     global xc
     hwire m1 [expr {$xc + $side * $x_from}] [expr {$xc + $side * $x_to}] $y 0.3
     via1 [expr {$xc + $side * $x_to}] $y
-}
-
-# Carry taps 9 to 14 to their ties
-foreach tap {9 11 13 10 12 14} target {0 2 4 30 32 34} offset {2.2 3.7 5.2 2.2 3.7 5.2} {
-    set side [expr {$tap % 2 ? 1 : -1}]
-    set yj [expr {([bar_y [expr {5 + $tap}]] + [bar_y [expr {6 + $tap}]]) / 2.0}]
-    set xv [expr {$pad + $offset}]
-    stub $yj $side $jump $xv
-    stub [bar_y $target] $side $pad $xv
-    vwire m2 [expr {$xc + $side * $xv}] $yj [bar_y $target] 0.3
 }
 
 # Bring an m3 line down to a bar end
@@ -326,26 +304,80 @@ proc line_to_bar {j side offset y_line} {
     vwire m3 $x [bar_y $j] $y_line 0.5
 }
 
-# Middle plates to their ties, row B on the right and row A on the left
-foreach k {4 6 8 5 7 9} y_line {-44.5 -46.0 -47.5 44.5 46.0 47.5} j {1 3 5 29 31 33} xv {9.5 11.0 12.5 12.5 11.0 9.5} {
-    set side [expr {$k % 2 ? -1 : 1}]
-    set cy [expr {$k % 2 ? $row_a : $row_b}]
-    set riser_x [expr {[node_x $k] - 19.5}]
-    set bar_edge [expr {$cy + ($k % 2 ? 13.8 : -13.8)}]
-    vwire m4 $riser_x $bar_edge $y_line 1.0
-    via3 $riser_x $y_line
-    line_to_bar $j $side $xv $y_line
-    hwire m3 [expr {$riser_x - 0.25}] [expr {$xc + $side * ($pad + $xv)}] $y_line 0.5
+# Bring an m3 line to a bar end on an m2 riser, across the m3 lines of the plates
+proc riser_to_bar {j side offset y_line} {
+    global xc pad
+    set xv [expr {$pad + $offset}]
+    set x [expr {$xc + $side * $xv}]
+    stub [bar_y $j] $side $pad $xv
+    vwire m2 $x [bar_y $j] $y_line 0.3
+    via2 $x $y_line
+    return $x
 }
 
-# Top of the string to vpump, bottom to vss
-set vpump_x [expr {$xc + $pad + 14.0}]
-line_to_bar 28 1 14.0 $t_even
+# Ties: plate, its node, first bar, plate line, offset of the plate line, offset of the node riser
+set ties {
+    4 n2  0 -44.5  9.5 2.2
+    6 n2  5 -46.0 11.0 3.7
+    8 n4 10 -47.5 12.5 5.2
+    5 n3 15  44.5 12.5 2.2
+    7 n3 20  46.0 11.0 3.7
+    9 n3 25  47.5  9.5 5.2
+    9 n5 30  47.5  8.0 6.7
+}
+set node_line [dict create n2 -49.0 n4 -50.5 n3 49.0 n5 50.5]
+set node_riser [dict create n2 88.0 n4 141.0 n3 132.0 n5 203.0]
+set node_far [dict create]
+
+foreach {k node j0 y_line xv xn} $ties {
+    # Place the bars, the plate end first
+    set names {a b c d e}
+    set prefix [expr {$node eq "n5" ? "xru$k" : "xrt$k"}]
+    for {set i 0} {$i < 5} {incr i} {
+        set j [expr {$k % 2 ? $j0 + 4 - $i : $j0 + $i}]
+        place $res $prefix[lindex $names $i] $xc [bar_y $j] 90
+    }
+    jumper $j0 -1
+    jumper [expr {$j0 + 1}] 1
+    jumper [expr {$j0 + 2}] -1
+    jumper [expr {$j0 + 3}] 1
+
+    # Plate end on an m3 line to the plate's riser, node end on an m2 riser to the node's line
+    set riser_x [expr {[node_x $k] - 19.5}]
+    if {$k % 2} {
+        set cy $row_a
+        set bar_edge [expr {$cy + 13.8}]
+        line_to_bar [expr {$j0 + 4}] -1 $xv $y_line
+        hwire m3 [expr {$riser_x - 0.25}] [expr {$xc - ($pad + $xv)}] $y_line 0.5
+        set x_node [riser_to_bar $j0 1 $xn [dict get $node_line $node]]
+    } else {
+        set cy $row_b
+        set bar_edge [expr {$cy - 13.8}]
+        line_to_bar $j0 1 $xv $y_line
+        hwire m3 [expr {$riser_x - 0.25}] [expr {$xc + ($pad + $xv)}] $y_line 0.5
+        set x_node [riser_to_bar [expr {$j0 + 4}] -1 $xn [dict get $node_line $node]]
+    }
+    vwire m4 $riser_x $bar_edge $y_line 1.0
+    via3 $riser_x $y_line
+    dict lappend node_far $node $x_node
+}
+
+# Carry each tied node from its track to its line on an m2 riser
+foreach node {n2 n4 n3 n5} {
+    set x [dict get $node_riser $node]
+    set y [dict get $node_line $node]
+    set ty [node_track [string range $node 1 end]]
+    vwire m2 $x $ty $y 0.3
+    via2 $x $ty
+    via2 $x $y
+    track_add $node $ty $x
+    set xs [dict get $node_far $node]
+    hwire m3 [expr {[tcl::mathfunc::min {*}$xs $x] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs $x] + 0.3}] $y 0.5
+}
+
+# Output port beside the last diode
+set vpump_x 330.0
 track_add vpump $t_even $vpump_x
-set vss_x [expr {$xc - $pad - 14.0}]
-stub [bar_y 6] -1 $pad [expr {$pad + 14.0}]
-vwire m2 $vss_x [bar_y 6] -52.0 0.3
-via2 $vss_x -52.0
 
 # Two-phase driver
 
@@ -420,7 +452,7 @@ foreach key {A:pha B:phb} side {1 -1} {
 # Take vss on m4 down to its rail
 via3 -64.5 -52.0
 vwire m4 -64.5 [dtrack_y $dtrack_b vss -1] -52.0 0.8
-hwire m3 -64.8 [expr {$vss_x + 0.2}] -52.0 0.6
+hwire m3 -64.8 -59.4 -52.0 0.6
 
 # Run vdda in from the west
 track_add vdda $t_even 25.0
@@ -434,7 +466,7 @@ foreach key [dict keys $tracks] {
 port_label vdda m3 25.4 $t_even
 port_label vdrv m4 -63.0 0.0
 port_label clk m4 -66.0 0.0
-port_label vpump m3 $vpump_x 15.0
+port_label vpump m3 $vpump_x $t_even
 port_label vss m3 -60.0 -52.0
 
 # Write

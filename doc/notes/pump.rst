@@ -15,13 +15,19 @@ is two plates in parallel, 22.4 um for the cap_mim_m3_1 below and 22.0 um for
 the cap_mim_m3_2 above (2.04 pF and 1.97 pF, 1.00 pF in series). The bottom
 plates of odd nodes are on phase A and those of even nodes on phase B.
 
-Each middle plate is held at its capacitive share by a res_xhigh_po string of
-23 equal segments (1.04 MOhm each, 24 MOhm in all) from vpump to vss. Middle
-plate k is tied to tap k+5 through two further segments (2.1 MOhm), so at
-vpump = 8.72 V the taps sit at 3.41 V to 5.31 V, the mean of node k and its
-phase. The string draws 0.36 uA from vpump and the ties carry no DC current.
-The tie and the two 2 pF halves form an 8 us time constant, which leaves the
-plate coupling at the clock unchanged.
+Each middle plate is tied to a lower pump node of its own clock phase, whose
+mean lies near the plate's capacitive share: m4 and m6 to n2, m5 and m7 to n3,
+m8 to n4, and m9 through two equal ties to n3 and to n5, since no single node
+of its phase lies near its share. Each tie is five res_high_po bars of 158 kOhm
+in series (790 kOhm). The plate and its tie node swing together with the
+clock, so a tie carries only the small difference of the two swings, and no
+DC current except the 0.8 uA that flows from n5 to n3 through the two ties of
+m9. A tie and the plate's 8 pF form a 6 us time constant.
+
+The ties are res_high_po because its model keeps the resistance above 99 % of
+its zero-bias value at any voltage. The first ties, a res_xhigh_po string from
+vpump with taps at each plate's share, could hold a false solution of that
+model (see the design failures below).
 
 The clock is split by two cross-coupled NOR gates on vdrv and buffered by two
 inverters per phase (final stage 8 um NMOS and 16 um PMOS). The non-overlap is
@@ -123,7 +129,7 @@ The block measures 578 um by 100 um, and LVS reports an area of 57,897 um2
 .. image:: ../pump_layout.png
 
 The floorplan runs from west to east: the two-phase driver, the diode row
-with the capacitor rows above and below it, and the bias string.
+with the capacitor rows above and below it, and the block of middle-plate ties.
 
 The ten stages sit in stage order on a 30 um pitch. Each stage holds the diode
 between its two bulk switches in one n-well, and the three guard rings are
@@ -139,7 +145,7 @@ stacked pair the cap_mim_m3_2 plate is mirrored and placed 2.125 um to the
 west of the cap_mim_m3_1 plate under it, so that its contact lies inside the
 lower contact (cap2m.8) and it keeps 1.34 um from the lower plate's bottom
 tab (cap2m.11). The middle plates (metal 4) are joined on the outer side of
-the row, and their ties run on metal 3 to the bias string. The top plates of
+the row, and their ties run on metal 3 to the tie block. The top plates of
 the stacked pairs (metal 5) are joined on the diode side.
 
 The driver places the phase A devices above the centre line and the mirrored
@@ -147,9 +153,12 @@ phase B devices below it. Its nets run on metal 3 tracks and cross between
 the two halves on metal 4. The two phases leave the driver at the same point
 of each half and drop to their buses along mirrored paths of equal length.
 
-The bias string and its ties are 35 horizontal res_xhigh_po bars of 141.5 um,
-each in its own guard ring, joined end to end on metal 1. The ties of the
-phase B plates sit below the string and those of phase A above it.
+The seven ties are 35 horizontal res_high_po bars of 141.5 um, each in its own
+guard ring, joined five at a time into serpentines on metal 1. The ties of the
+phase B plates sit in the lower part of the block and those of phase A in the
+upper part. Each tie's plate end runs on metal 3 to its plate's riser, and its
+node end rises on metal 2 to a metal 3 line that runs above (n3, n5) or below
+(n2, n4) the capacitor rows to a metal 2 riser from that node's track.
 
 Every port (vdda, vdrv, clk, vpump, vss) is labelled on metal in the top cell.
 
