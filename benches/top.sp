@@ -44,10 +44,13 @@ cready_pin cal_ready 0 20f
 .csparam vdda_level={vdd}
 .csparam vdd18_half={vdd18/2}
 
-* A relative tolerance of 5e-3 cuts the time points of the pump edges by three. The charge
+* A relative tolerance of 1e-3. At 5e-3, which cut the time points of the pump edges by three, the
+* trapezoidal rule rang on the 0.4 ns steps across the edge of the comparator's interface buffer and
+* put 101 % (tt) and 106 % (ff_hot) of the rating on it; on the cmpstress testbench halving 1e-3
+* moved the worst device by at most 0.7 points (comparator note). The charge
 * tolerance stays at its default, because a looser one let the drivers' floating stack nodes run to -9 V.
 * Device bypass is off, because with the extracted pump and bypass the start-up ran away to 47 V at tt.
-.options reltol=5e-3 bypass=0
+.options reltol=1e-3 bypass=0
 
 .control
 set num_threads=1

@@ -143,6 +143,58 @@ through gate-drain capacitance:
   -0.16 V through the gate of its long PMOS, which put 1.96 V across the output
   inverter in some samples at tt. 18 fF of MIM on ``q`` and ``qb`` fixed this.
 
+Ratings at the interface buffer
+-------------------------------
+
+The top testbench put its worst device voltage on the ``sky130_fd_sc_hd__buf_2``
+behind the comparator (``xbuf_cmp``): its gate node ``a_27_47`` at 2.00 V and
+its output at -0.10 V at ff_hot, 106.3 % of the 1.95 V rating (101.3 % at tt).
+
+Testbench ``cmpstress`` keeps what surrounds the comparator in the top level:
+the bias block, the comparator, the trim DAC, the gmctrl input and the divider
+on ``vfb``, all nine interface buffers extracted from the kit's layout with
+their wire loads, and the search RTL in d_cosim as in the top testbench, with
+VDDA and VDD18 through 1 Ohm. VOUT is a source behind 100 Ohm and 40 pF that
+steps between the decisions, so that ``vfb`` sits +5, -5, +1, +3 and -1 mV
+about VREF and the comparator output rises, falls, rises on a small input,
+holds, and falls on a small input at the LSB, as in the top runs. Its stress
+measure is planned by ``make stress`` from the front-end cell of the bench.
+
+At the top testbench's reltol of 5e-3 the bench reproduces the top figures,
+and the peak falls at the LSB decision (117.5 us). The transient there steps
+about 0.4 ns across an edge whose nodes settle in tens of ps: ``a_27_47`` goes
+1.38, 1.89, 1.76, 1.80 V and ``cal_cmp`` 0.23, -0.08, 0.06, -0.03 V on
+successive points, the point-to-point sign change of trapezoidal ringing. The
+rail stays at 1.800 V. The overshoot is numerical. Worst device voltage
+against its rating, ``signoff sim signoff/oriva.toml cmpstress --corner C
+--at reltol_run=R`` (schematic blocks, buffers extracted):
+
+====== ===================== ======= ============================
+reltol tt                    ss_cold ff_hot
+====== ===================== ======= ============================
+5e-3   100.95 (buffer)       95.52   106.26 (buffer)
+2e-3   95.97                 90.40   99.16
+1e-3   94.25                 89.89   99.07
+5e-4   94.36                 90.61   99.03
+1e-4   94.55                 90.75   99.07
+====== ===================== ======= ============================
+
+tt also read 95.34 at 2.5e-3, 94.48 at 2.5e-4, 94.44 at 2e-4 and 94.56 at
+5e-5. Halving 1e-3 moves the figure by at most 0.72 points (ss_cold), so the
+top testbench now runs at reltol 1e-3 (its options line only). At 1e-3 the
+buffer's gate node peaks at 1.838 V (tt), 1.753 V (ss_cold) and 1.920 V
+(ff_hot), about 30 to 45 mV above VDD18 from the gate-drain coupling of the
+rising ``cmp`` edge on a small input (91.5 us), and the worst device at
+ff_hot is ``xpsr_q`` of the ratioed latch (gate to source, ``q`` below
+ground) at 99.07 %, the buffer at 98.4 %. The bench's default is now 1e-3,
+and ``signoff sim signoff/oriva.toml cmpstress --corner C`` at each corner
+gave the same figures as the 1e-3 row, with code 9 and about 27,800 time
+points.
+
+The cost of 1e-3 in the top testbench was not measured, because the top
+testbench runs away on the present pump; 5e-3 had been chosen because it cut
+the time points of the pump edges by three.
+
 Open
 ----
 
@@ -150,3 +202,8 @@ The idle current is about 2.6 uA at tt and 3.0 uA at ff_hot, above the 2 uA
 that the supply budget gives the comparator and logic after calibration. The
 second stage could run at a quarter of the first-stage current with larger
 loads, at the cost of resistor area.
+
+At ff_hot the comparator's worst device is 0.9 % below its rating on the
+cmpstress testbench without mismatch, and one compoffset sample read 1.937 V
+(99.3 %), so mismatch may take it over. It was not run with mismatch on the
+cmpstress testbench.

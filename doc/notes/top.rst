@@ -156,8 +156,10 @@ L 0.15 um to 0.5 um) was tried to slow the edge on ``cmp``, on the same decks.
 It gave 101.27 % at tt and 105.69 % at ff_hot (codes 9 and 5, VOUT error 13.4
 and 18.0 mV), and the gate peak and the output dip of the buffer still fall at
 the bit decisions (117.5 us). The edge of ``cmp`` is therefore not the cause,
-and the change was not kept. The cause of the overshoot in the whole circuit is
-still open.
+and the change was not kept. The cause was later found to be numerical: at
+reltol 5e-3 the trapezoidal rule rings on the buffer's edge (comparator note,
+Ratings at the interface buffer), and the top testbench now runs at 1e-3. No top
+run at 1e-3 was made.
 
 Forward bias
 ------------
