@@ -204,6 +204,9 @@ second stage could run at a quarter of the first-stage current with larger
 loads, at the cost of resistor area.
 
 At ff_hot the comparator's worst device is 0.9 % below its rating on the
-cmpstress testbench without mismatch, and one compoffset sample read 1.937 V
-(99.3 %), so mismatch may take it over. It was not run with mismatch on the
-cmpstress testbench.
+cmpstress testbench without mismatch. With 20 mismatch seeds (``signoff sim
+signoff/oriva.toml cmpstress --corner ff_hot --samples 20``, reltol 1e-3) it
+read 98.46 to 99.40 %, mostly ``xpsr_q``, and the buffer at most 98.62 %. The
+divider's mismatch moved ``vfb`` by up to 9 mV in those seeds, so not every
+seed made the small-input decisions, and one (code 0) never switched the
+buffer. The margin is under 1 %; tt and ss_cold were not run with mismatch.
