@@ -183,10 +183,11 @@ tt also read 95.34 at 2.5e-3, 94.48 at 2.5e-4, 94.44 at 2e-4 and 94.56 at
 5e-5. Halving 1e-3 moves the figure by at most 0.72 points (ss_cold), so the
 top testbench now runs at reltol 1e-3 (its options line only). At 1e-3 the
 buffer's gate node peaks at 1.838 V (tt), 1.753 V (ss_cold) and 1.920 V
-(ff_hot), about 30 to 45 mV above VDD18 from the gate-drain coupling of the
-rising ``cmp`` edge on a small input (91.5 us), and the worst device at
-ff_hot is ``xpsr_q`` of the ratioed latch (gate to source, ``q`` below
-ground) at 99.07 %, the buffer at 98.4 %. The bench's default is now 1e-3,
+(ff_hot), 30 to 45 mV above VDD18, at the rising ``cmp`` edge on the small
+input (91.5 us). That peak holds from 1e-3 down to 1e-4, so it is real; its
+waveform was not examined. The worst device at ff_hot is ``xpsr_q`` of the
+ratioed latch (gate to source, ``qb`` a little below ground) at 99.07 %, the
+buffer at 98.4 %. The bench's default is now 1e-3,
 and ``signoff sim signoff/oriva.toml cmpstress --corner C`` at each corner
 gave the same figures as the 1e-3 row, with code 9 and about 27,800 time
 points.
