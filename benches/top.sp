@@ -44,13 +44,16 @@ cready_pin cal_ready 0 20f
 .csparam vdda_level={vdd}
 .csparam vdd18_half={vdd18/2}
 
-* A relative tolerance of 1e-3. At 5e-3, which cut the time points of the pump edges by three, the
-* trapezoidal rule rang on the 0.4 ns steps across the edge of the comparator's interface buffer and
-* put 101 % (tt) and 106 % (ff_hot) of the rating on it; on the cmpstress testbench halving 1e-3
-* moved the worst device by at most 0.7 points (comparator note). The charge
-* tolerance stays at its default, because a looser one let the drivers' floating stack nodes run to -9 V.
+* A relative tolerance of 5e-3, which cuts the time points of the pump edges by three.
+* At 5e-3 the trapezoidal rule rings on the 0.4 ns steps across the edge of the comparator's
+* interface buffer and puts 101 % (tt) and 106 % (ff_hot) of the rating on it; the cmpstress
+* testbench reads 94.3 %, 89.9 % and 99.1 % at 1e-3 (comparator note). A top run at 1e-3 would
+* take about three times as long, and Gear integration at 5e-3 left the whole circuit without
+* a clock (VOUT 2 mV at tt), so the ratings row of this testbench stays open.
+* The charge tolerance stays at its default, because a looser one let the drivers' floating
+* stack nodes run to -9 V.
 * Device bypass is off, because with the extracted pump and bypass the start-up ran away to 47 V at tt.
-.options reltol=1e-3 bypass=0
+.options reltol=5e-3 bypass=0
 
 .control
 set num_threads=1

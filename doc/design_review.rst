@@ -156,23 +156,23 @@ The first circuit was reviewed once it ran as a whole (L1 to L7), and the plan f
    * - L2
      - The loop benches ran at code 12 at every corner, while calibration picks other codes, so at ss_cold the loop sat about 120 mV below 8 V.
      - serious
-     - The loop fixture takes the code that the top run's search ended on at the corner's supply (17 at 3.0 V, 9 at 3.3 V, 5 at 3.6 V), with 60 us a level in ``step``.
-     - ``step``, ``ripple`` and ``headroom`` at the three corners (loop note). The codes predate the recentred DAC, and at ss_cold code 17 now settles at 7.916 V (pending).
+     - The loop fixture takes the code that the top run's search ends on at tt (11) and ff_hot (6, 3.6 V), and at ss_cold (3.0 V) code 24, the code nearest 8.00 V between the settled levels of codes 17 and 28, because the top run's short bit waits end on 28 before the output settles there (top note). Each level of ``step`` lasts 60 us.
+     - ``step`` at the three corners on the extracted pump: levels 7.998 V (tt, code 11), 8.006 V (ss_cold, code 24) and 7.987 V (ff_hot, code 6) (loop note). The search's short waits at ss_cold are listed as open (top_search_waits).
    * - L3
      - The interface buffer behind the comparator exceeded its rating (107.6 % at ff_hot), because the kit's cell netlist has no junction areas.
      - serious
      - The interface buffers are simulated from the kit's layout, extracted (``parasitics = "c"``). A slower comparator output inverter was tried and not kept.
-     - ``top`` ratings row. Not met: 106.3 % at ff_hot and 101.3 % at tt on a run with the pump before its middle-plate ties (top note), so the row stays pending.
+     - ``top`` ratings row. Not met: 101.8 % at tt and 107.2 % at ff_hot on the extracted pump with its node ties. The overshoot is trapezoidal ringing at the top testbench's 5e-3; the cmpstress testbench reads 94.3 %, 89.9 % and 99.1 % at 1e-3 (comparator note). Gear integration and trapezoidal damping were tried and not kept (top note), so the row stays pending.
    * - L4
      - The middle plates of the stacked pump capacitors had no DC path, and the global simulator shunt hid it (7.9 V across one half in the loop fixture).
      - serious
-     - Each middle plate m4 to m9 is tied through 2.1 MOhm to its own tap of a 24 MOhm res_xhigh_po string from vpump. The global shunt is removed from both configurations, and the loop fixture starts every middle plate at its split.
-     - Every bench of ``signoff/oriva.toml`` runs without the shunt (loop note). No node needed the shunt. The ties can hold a false solution of the kit's res_xhigh_po model: every loop run on the pump schematic ran away, and in a clean-clone CI run the top testbench ran away at every corner, ``step`` at tt and ss_cold and ``headroom`` at ss_cold, while ``step`` at ff_hot reached its 60 minute time-out (pending). The ties must be redesigned. The check for a slow tail from the ties was not run.
+     - Each middle plate is tied through 790 kOhm of res_high_po to a lower pump node of its own phase near its share (m4 and m6 to n2, m5 and m7 to n3, m8 to n4, m9 to both n3 and n5). The first ties, a res_xhigh_po string from vpump, held a false solution of that model and are gone (pump note). The global shunt is removed from both configurations, and every bench starts each plate at its tie node.
+     - Every bench of ``signoff/oriva.toml`` runs without the shunt, and no loop run on the new ties left 7 to 9 V: ``top``, ``step``, ``ripple`` at three corners and ``headroom`` at ss_cold (top and loop notes). ``pumpstress`` at tt: 83.7 % of the ratings. The ties relax with about 6 us, far shorter than the filter's 240 us; a run that starts the plates off their ties (``plate_offset``) was not made.
    * - L5
      - The top bench took 23 to 26 minutes a corner.
      - serious
      - Only the nodes that the figures and the stress measures read are saved. Five other changes were tried and rejected (top note).
-     - CPU time of each ``top`` corner. Not met (pending). About 15.5 minutes a corner on the pump before its ties. On the extracted pump the runs with bypass had not finished after 45 minutes, and the runs without it took 24 to 30 minutes while running away (clean-clone CI run).
+     - Wall time of each ``top`` corner on the extracted pump: 24 min (tt), 33 min (ss_cold), under 47 min (ff_hot), nine runs sharing eight cores. Not met (pending).
    * - L6
      - Forward junction bias was reported over the whole run only.
      - minor
@@ -192,7 +192,7 @@ The first circuit was reviewed once it ran as a whole (L1 to L7), and the plan f
      - The kit's MIM generator clamps a plate to 30 um a side, so the 31.5 um halves would have been drawn 4.8 % small.
      - serious
      - Each 2 pF half of stages 4 to 9 is two plates in parallel, 22.4 um below and 22.0 um above (the stacking rules need the upper plate smaller), the same in schematic and layout.
-     - LVS of the drawn pump (``signoff run signoff/pump.toml``). Match, area 57,897 um2 (pump note).
+     - LVS of the drawn pump (``signoff run signoff/pump.toml``). Match, area 59,461 um2 (pump note).
    * - P3
      - The end-well couplers rested on a 20 fF well estimate, and the extracted well could move diode 1 past 0.4 V of forward bias.
      - serious

@@ -6,7 +6,7 @@ The top level ``oriva`` wires the blocks as the block diagram in the README show
 Loop testbenches
 ----------------
 
-Three testbenches run the closed loop on transistors at a frozen code with DONE high. They share ``benches/loop_fixture.inc``, which starts the loop near its settled point by ``.ic``: VOUT at 8.0 V, vpump at 8.72 V, vfb at 1.2 V and the pump nodes on a straight line between them. Each middle plate of a stacked MIM pair starts at the tap that its tie holds it to, which is its capacitive split (filter 4.4 V and 4.0 V, divider 4.6 V, pump m4 to m9 at 9/23 to 14/23 of 8.72 V). The fixture picks the code from the corner's supply, because that is the code that the search in the top testbench ended on at that corner.
+Three testbenches run the closed loop on transistors at a frozen code with DONE high. They share ``benches/loop_fixture.inc``, which starts the loop near its settled point by ``.ic``: VOUT at 8.0 V, vpump at 8.72 V, vfb at 1.2 V and the pump nodes on a straight line between them. Each middle plate of a stacked MIM pair starts where its tie holds it: the filter plates at their taps (4.4 V and 4.0 V), the divider plate at 4.6 V, and each pump plate at the starting level of the pump node that it is tied to (plate 9 between n3 and n5). The fixture picks the code from the corner's supply: at tt and ff_hot the code that the search in the top testbench ends on, and at ss_cold code 24, the code nearest 8.00 V between the settled levels of codes 17 and 28, because the top testbench's short bit waits end on 28 there before the output settles (top note).
 
 .. list-table::
    :header-rows: 1
@@ -16,13 +16,13 @@ Three testbenches run the closed loop on transistors at a frozen code with DONE 
      - Code
    * - 3.0 V
      - ss_cold
-     - 17
+     - 24
    * - 3.3 V
      - tt
-     - 9
+     - 11
    * - 3.6 V
      - ff_hot
-     - 5
+     - 6
 
 .. list-table::
    :header-rows: 1

@@ -123,7 +123,7 @@ Layout
 The pump is drawn by ``layout/pump.tcl``, a Magic script that places the
 kit's device generators and wires them (``make layout``, which writes
 ``build/layout/pump.gds``). ``make pump-plot`` draws ``doc/pump_layout.png``.
-The block measures 578 um by 100 um, and LVS reports an area of 57,897 um2
+The block measures 576 um by 103 um, and LVS reports an area of 59,461 um2
 (``signoff run signoff/pump.toml --only drc,lvs,pex``).
 
 .. image:: ../pump_layout.png
@@ -276,18 +276,28 @@ each corner's own settled clock.
 Open failures
 -------------
 
-**The middle-plate ties can hold a false solution.** The kit's res_xhigh_po
-model lowers its resistance with the voltage across a segment, and the value
-turns negative near 1 kV. Every loop run on the pump schematic with the ties
-ran away after 17 to 26 us (a tap jumped from 5.6 V to -313 V in one time
-point, loop note), and the top testbench on the extracted pump reached 47 V at
-tt with device bypass (top note). In a clean-clone CI run without bypass the
-top testbench ran away at every corner, and ``step`` and ``headroom`` at some
-corners. The extracted pump did not run away in ``pumpstress`` or ``ripple``. A tie made of a resistor without this
-voltage coefficient would need several millimetres of res_high_po, so the
-ties stay as drawn and the hazard is listed as open.
+**The first middle-plate ties held a false solution.** The first ties were a
+24 MOhm res_xhigh_po string of 23 segments from vpump, each plate tied through
+2.1 MOhm to a tap at its share. The kit's res_xhigh_po model scales its body
+resistance by 1 - 1e-3 abs(V) - 1e-4 V^2/l^2, which reaches zero near 1 kV
+across a segment; past that the current flows into the node and drives it
+further. Every loop run on the pump schematic with that string ran away after
+17 to 26 us (the tap node of plate 9, about 10 fF, jumped from 5.6 V to -313 V
+in one time point, loop note), and in a clean-clone CI run the top testbench
+ran away at every corner. Fix: the ties now run from each plate to a lower
+pump node of its own phase through res_high_po, whose model stays above 99 %
+of its resistance at any voltage, and the string is gone. Each tie ends on two
+nodes of at least 1 pF. Runs on the extracted pump with the new ties: ``top``
+at three corners, ``step`` and ``ripple`` at three corners, ``headroom`` at
+ss_cold and ``pumpstress`` at tt, none of which left 7 to 9 V at VOUT (top and
+loop notes). In a fixed-clock run of the schematic (10.5 MHz, 20 us, plates
+started at their tie nodes) every capacitor half stays at or below 3.99 V at
+tt and 4.22 V at ff with a 3.6 V supply. ``pumpchar`` at tt now reads 11.24 uA
+at 8.72 V and 10.5 MHz and a settled clock of 11.61 MHz for 12 uA.
 
 **The settled clock leaves its window at one crossing.** At ff, 3.6 V, 85 C
 with high resistors and capacitors the settled clock for 12 uA is 7.41 MHz
-(pumpchar, Crossings document), below the plan's 8 MHz.
+(pumpchar, Crossings document), below the plan's 8 MHz, and 7.58 MHz with the
+node ties (``signoff sim benches/crossings/crossings.toml pumpchar --corner
+ff_rc_high``).
 

@@ -187,6 +187,58 @@ Extracted pump with device bypass
    middle-plate ties of the pump (pump note), and every top row stays open
    until they are mended.
 
+Results on the extracted pump with its node ties
+------------------------------------------------
+
+With the middle plates tied to pump nodes through res_high_po (pump note), the
+top testbench runs to the end at every corner on the extracted pump
+(``signoff sim signoff/oriva.toml top --corner C -j 1``, reltol 5e-3, no
+bypass, nine runs sharing eight cores, so the wall times are upper bounds of
+the CPU time).
+
+============================ ============= ============= =============
+Figure                       tt            ss_cold       ff_hot
+============================ ============= ============= =============
+wall time                    24 min        33 min        under 47 min
+time points                  124720
+final_code                   11            28            6
+vout_error_mv                4.6           71.1          10.5
+idd_ua                       261.6         302.5         272.0
+efficiency_pct               9.31          8.92          8.20
+fclk_mhz                     12.25         18.83
+stress_pct                   101.76        95.20         107.19
+forward_settled_mv           428.2         444.0         296.4
+============================ ============= ============= =============
+
+Every row of the testbench is met except ``ratings`` at tt and ff_hot (the
+interface buffer behind the comparator, see below) and ``forward_settled`` at
+tt and ss_cold (the NOR stack node of the pump's driver, device ``xmpb2``).
+The stretch row ``efficiency`` reads 9.31 % at tt: the extracted pump's wiring
+capacitance and the ties raise the settled clock.
+
+At ss_cold the search ends on code 28, 71 mV above 8.00 V. The 12-cycle bit
+waits of the short search build are shorter than the loop's settling at
+ss_cold: at code 24 the output is still rising when bit 2 is decided, so the
+bit is kept. The step testbench puts codes 17 and 28 at 7.853 V and 8.071 V,
+so code 24 lies within about 10 mV of 8.00 V. A run with the product's waits
+(128 and 32 cycles) at ss_cold is listed below.
+
+Ratings at the top testbench's tolerance
+   The buffer's overshoot is trapezoidal ringing at reltol 5e-3 (comparator
+   note). Three settings were tried against it:
+
+   - Gear integration at 5e-3 (``method=gear``): 98.8 % at ff_hot on the
+     cmpstress testbench with the same time points, but the whole top
+     testbench at tt then never started its clock (VOUT 2 mV, code 31), so it
+     was not kept.
+   - Trapezoidal damping on cmpstress at ff_hot, 5e-3: 103.1 % at
+     ``xmu=0.45`` and 100.1 % at ``xmu=0.4``.
+   - reltol 1e-3 on cmpstress (comparator note): 94.3 %, 89.9 % and 99.1 % at tt,
+     ss_cold and ff_hot, but the top testbench would take about three times as
+     long as at 5e-3, beyond the CI budget.
+
+   The row stays open with these figures.
+
 Open
 ----
 

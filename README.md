@@ -48,7 +48,7 @@ Figures come from the kit's models, on the schematic except where the pump is dr
 
 ![Pump layout](doc/pump_layout.png)
 
-The drawn pump (`signoff run signoff/pump.toml`, SIGNOFF PASS) has zero DRC errors in the kit's KLayout deck and in Magic's full rules, matches its schematic in LVS, and covers 57,897 um2 (about 578 by 100 um). Its planted fault, every diode's well tied to its upstream node, is caught by LVS.
+The drawn pump (`signoff run signoff/pump.toml`, SIGNOFF PASS) has zero DRC errors in the kit's KLayout deck and in Magic's full rules, matches its schematic in LVS, and covers 59,461 um2 (about 576 by 103 um). Its planted fault, every diode's well tied to its upstream node, is caught by LVS.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source, run |
 |---|---|---|---|---|---|
