@@ -287,6 +287,45 @@ corners. The extracted pump did not run away in ``pumpstress`` or ``ripple``. A 
 voltage coefficient would need several millimetres of res_high_po, so the
 ties stay as drawn and the hazard is listed as open.
 
+**The top testbench steps over the driver's clock edges.** The top testbench
+at tt reads 428.2 mV of settled forward bias at xmpb2 (430 mV at xmpb1, 406 mV
+at xmpa1 and xmpa2): the stack node ``bstack`` (``astack``) sits above vdrv
+after a clock edge. This is a time-step artefact, not a property of the gate.
+The VCO's edges set no breakpoints, and with ``tran 5n`` the step before an
+edge is up to 5 ns, so one step carries clk across its whole edge and the NOR
+gates through their whole transition. The node starts that step at vdrv with
+both PMOS on and ends it with both off, so the discharge into b0 through the
+output-side PMOS, which in the gate comes before a0 or b0 turns it off, is
+never computed. In the last 20 us at tt (the top testbench with a waveform dump added, build only), 204 of
+244 falling clk edges had no time point between 0.3 V and 3.0 V, and these
+gave up to 0.43 V; the three edges with two or more points gave at most 0.07 V.
+
+A short deck outside the benches reproduces it: the extracted pump clocked by
+the VCO at a fixed control current (12.1, 14.3 and 10.7 MHz at tt, ss_cold and
+ff_hot), the drvreg on vdrv, the filter, the divider and 800 kOhm, started near
+its settled nodes, 6 us measured after 6 us. With the top testbench's
+``reltol=5e-3`` and ``tran 5n``, astack and bstack read 0.63/0.39 V, 0.87/0.89 V
+and 0.49/0.55 V above vdrv, and 0.53 V at tt with the default reltol. With a
+0.2 ns maximum step they read 0.10/0.07 V, 0.10/0.07 V and 0.08/0.06 V. With
+resolved steps, the largest figure among the driver nodes measured is b0 at 0.26 V below vss, and the end
+diodes read at most 0.25 V (the deck measured its nodes directly, not through
+the stress plan). Edits of the extracted netlist in the stepped deck did not
+help: 10 fF or 20 fF from each stack node to vdrv gave 0.74 to 0.91 V, and the
+series pair swapped gave 0.44 to 0.92 V, since the figure is the integration
+error of a step across the edge. The driver is left as drawn. The fix belongs to
+the testbench: a maximum step near 0.2 ns where the settled forward bias is
+measured. The stepped runs also misread the diodes: the worst forward bias of
+diodes 1, 5 and 10 reads 0.04 V, 0.30 V and 0.08 V at tt, ss_cold and ff_hot
+against 0.22 V, 0.21 V and 0.25 V resolved.
+
+The start-up peak of the same top run (530 mV at xmni, the clk inverter's
+NMOS) comes from clkb below vss between 6.03 us and 6.45 us, while VDDA is
+still at 1.66 V to 1.80 V and vdrv at 0.65 V to 1.02 V: clk swings to VDDA
+while the inverter's supply is too low to hold clkb. clkb goes below -0.4 V in
+eight episodes, the three longest lasting 21 to 34 ns (98 ns in all). These
+figures come from the same coarse steps, and the junction current was not
+measured.
+
 **The settled clock leaves its window at one crossing.** At ff, 3.6 V, 85 C
 with high resistors and capacitors the settled clock for 12 uA is 7.41 MHz
 (pumpchar, Crossings document), below the plan's 8 MHz.
