@@ -288,7 +288,7 @@ voltage coefficient would need several millimetres of res_high_po, so the
 ties stay as drawn and the hazard is listed as open.
 
 **The top testbench steps over the driver's clock edges.** The top testbench
-at tt reads 428.2 mV of settled forward bias at xmpb2 (430 mV at xmpb1, 406 mV
+at tt reads 428.2 mV of settled forward bias at xmpb2 (the same at xmpb1, 406 mV
 at xmpa1 and xmpa2): the stack node ``bstack`` (``astack``) sits above vdrv
 after a clock edge. This is a time-step artefact, not a property of the gate.
 The VCO's edges set no breakpoints, and with ``tran 5n`` the step before an
