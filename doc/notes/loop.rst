@@ -93,6 +93,54 @@ Each testbench was run at ss_cold at two relative tolerances a factor of two apa
 
 Halving the step testbench's tolerance from 1e-3 to 5e-4 moved the overshoot by 1.7 mV, 3.3 % of the step, which passed the rule. The settled levels, however, moved by 5 to 10 mV and the step itself by 3.5 mV (7 %). A later 1e-3 run at ss_cold, in the final circuit, read 34.7 % on the down step, because the end level sat 15 mV above the start level, so 1e-3 is not enough at this corner and step now runs at 5e-4. The pair that would prove 5e-4 could not be run, because 2.5e-4 exceeds the 30 minute time-out, and a 5e-4 run costs about 25 minutes of CPU, more than the 10 minutes aimed at. ripple runs at 2e-4 (2.4 % of the figure between the pair) and headroom at 2e-3 (0.3 %).
 
+Results on the extracted pump with its node ties
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Runs of ``signoff sim signoff/oriva.toml BENCH --corner C -j 1`` on the extracted
+pump with its middle plates tied to pump nodes (pump note), at the codes of the
+fixture (24, 11 and 6). Times are ngspice's analysis time with up to eleven runs
+sharing eight cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Overshoot at 5e-4, worse step (limit 15 %)
+     - 0.60 %
+     - 1.13 %
+     - 0.95 %
+   * - Levels at 5e-4 (start, up, end)
+     - 7.9978, 8.0747, 7.9976 V
+     - 8.0064, 8.0496, 8.0067 V
+     - 7.9872, 8.0602, 7.9870 V
+   * - Overshoot at 1e-3
+     - 5.46 %
+     - 19.48 %
+     -
+   * - Ripple, worst single period (limit 2 mV)
+     - 0.086 mV
+     - 0.044 mV
+     - 0.139 mV
+   * - Settled clock (ripple)
+     - 12.30 MHz
+     - 17.72 MHz
+     - 11.79 MHz
+   * - VCO headroom (limit 30 %, ss_cold)
+     -
+     - 67.0 % (fmax 53.75 MHz)
+     -
+   * - Analysis time (step at 5e-4, ripple, headroom)
+     - 1822 s, 913 s
+     - 3524 s, 1302 s, 814 s
+     - 1536 s, 869 s
+
+At 1e-3 the step testbench misses at ss_cold, so it stays at 5e-4; the run
+that halves 5e-4 was not made. The up step at ss_cold is 43 mV against 77 mV
+at tt, because the loop gain at ss_cold is lower.
+
 Results
 ~~~~~~~
 

@@ -257,25 +257,6 @@ At diode 1 the same value moved the fault to the falling edge (0.59 V), and
 its settled point, and the peak-to-peak value over one period read 2.3 mV.
 The testbench now removes the linear drift over that period.
 
-Not run
--------
-
-The pumpchar table above predates the repairs. One pumpchar run on the
-present schematic at tt (``signoff sim signoff/oriva.toml pumpchar --corner
-tt``) gave 11.82 uA at 8.72 V and a settled clock of 10.73 MHz, with 0.79 V of
-forward well bias, because the schematic no longer carries any well
-capacitance. Judge the wells on the extracted pump only. pumpchar was not run
-on the extracted pump, and not at ss_cold or ff_hot on the present schematic.
-
-
-Start-up from 0 V was not simulated with the pump alone. It needs the whole
-loop and belongs to the top testbench. Stress was checked only at the settled
-point and at the 4 MHz light-load point above. The loaded pump was not run at
-each corner's own settled clock.
-
-Open failures
--------------
-
 **The first middle-plate ties held a false solution.** The first ties were a
 24 MOhm res_xhigh_po string of 23 segments from vpump, each plate tied through
 2.1 MOhm to a tap at its share. The kit's res_xhigh_po model scales its body
@@ -294,6 +275,24 @@ loop notes). In a fixed-clock run of the schematic (10.5 MHz, 20 us, plates
 started at their tie nodes) every capacitor half stays at or below 3.99 V at
 tt and 4.22 V at ff with a 3.6 V supply. ``pumpchar`` at tt now reads 11.24 uA
 at 8.72 V and 10.5 MHz and a settled clock of 11.61 MHz for 12 uA.
+
+Not run
+-------
+
+The pumpchar table above predates the repairs. One pumpchar run on the
+present schematic at tt (``signoff sim signoff/oriva.toml pumpchar --corner
+tt``) gave 11.82 uA at 8.72 V and a settled clock of 10.73 MHz, with 0.79 V of
+forward well bias, because the schematic no longer carries any well
+capacitance. Judge the wells on the extracted pump only. pumpchar was run on the extracted pump at tt only (see the first failure above), and not at ss_cold or ff_hot on the present schematic.
+
+
+Start-up from 0 V was not simulated with the pump alone. It needs the whole
+loop and belongs to the top testbench. Stress was checked only at the settled
+point and at the 4 MHz light-load point above. The loaded pump was not run at
+each corner's own settled clock.
+
+Open failures
+-------------
 
 **The top testbench steps over the driver's clock edges.** The top testbench
 at tt reads 428.2 mV of settled forward bias at xmpb2 (the same at xmpb1, 406 mV

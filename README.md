@@ -48,23 +48,27 @@ Figures come from the kit's models, on the schematic except where the pump is dr
 
 ![Pump layout](doc/pump_layout.png)
 
-The drawn pump (`signoff run signoff/pump.toml`, SIGNOFF PASS) has zero DRC errors in the kit's KLayout deck and in Magic's full rules, matches its schematic in LVS, and covers 59,461 um2 (about 576 by 103 um). Its planted fault, every diode's well tied to its upstream node, is caught by LVS.
+The drawn pump (`signoff run signoff/pump.toml --only drc,lvs,pex`, all three passed) has zero DRC errors in the kit's KLayout deck and in Magic's full rules, matches its schematic in LVS, and covers 59,461 um2 (about 576 by 103 um). Its planted fault, every diode's well tied to its upstream node, is caught by LVS.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source, run |
 |---|---|---|---|---|---|
-| Pump device voltage against its rating, from power-up, settled and at 4 MHz | at most 100 % | 83.1 % | 83.1 % | 83.4 % | extracted pump, `pumpstress` in `signoff run signoff/pump.toml` |
-| Ripple at VOUT, worst single clock period | at most 2 mV | 0.100 mV | 0.044 mV | 0.152 mV | extracted pump, `ripple` in a clean-clone `.ci/run` |
-| Overshoot, worse of a +10 mV and a -10 mV VREF step | at most 15 % | | 9.3 % (1) | | extracted pump, `signoff sim ... step --corner ss_cold` |
+| Pump device voltage against its rating, from power-up, settled and at 4 MHz | at most 100 % | 83.7 % | | | extracted pump, `signoff sim signoff/pump.toml pumpstress --corner tt` |
+| Output error after power-up and calibration | at most 100 mV | 4.6 mV (code 11) | 71.1 mV (code 28) | 10.5 mV (code 6) | extracted pump, `signoff sim ... top --corner CORNER` |
+| Supply current after calibration | at most 600 uA at tt | 261.6 uA | 302.5 uA | 272.0 uA | extracted pump, `top` |
+| Device voltage against its rating, whole circuit | at most 100 % | 101.8 % (1) | 95.2 % | 107.2 % (1) | extracted pump, `top` |
+| Ripple at VOUT, worst single clock period | at most 2 mV | 0.086 mV | 0.044 mV | 0.139 mV | extracted pump, `ripple` |
+| Overshoot, worse of a +10 mV and a -10 mV VREF step | at most 15 % | 0.60 % | 1.13 % | 0.95 % | extracted pump, `step` |
+| VCO headroom at 3.0 V | at least 30 % | | 67.0 % | | extracted pump, `headroom` |
 | Largest trim step at VOUT, 20 mismatch seeds | at most 50 mV | 42.6 mV | 42.1 mV | 44.1 mV | schematic, `signoff sim ... trimstep --corner CORNER` |
 | Filter capacitor half, steady state | at most 5.0 V | 4.39 V | 4.36 V | 4.42 V | schematic, `filterac` |
 | Comparator offset sigma, 20 seeds | 2 mV budget | 1.15 mV | 1.01 mV | 1.35 mV | schematic, `compoffset --samples 20` |
 | Divider ratio sigma at 8 V, 20 seeds | 0.2 % budget | 0.185 % | 0.185 % | 0.185 % | schematic, `divratio --samples 20` |
 
-(1) At a relative tolerance of 1e-3. The testbench now runs at 5e-4, as the loop note explains.
+(1) The interface buffer behind the comparator, from trapezoidal ringing at the top testbench's reltol of 5e-3; the reduced `cmpstress` testbench reads 94.3 %, 89.9 % and 99.1 % at 1e-3 (comparator note). The row stays open.
 
 The crossings of process, supply, temperature and passives are recorded in `doc/crossings.rst` (`make crossings`), where every row that a block's testbench carries is met, the trim step reaching at most 45.1 mV.
 
-The top testbench, which runs the whole circuit from power-up through calibration with the search RTL in Icarus, ran away at every corner on the extracted pump, with device bypass (47 V at tt in `signoff sim`) and without it (28.6 V, 340 V and 318 V at tt, ss_cold and ff_hot in a clean-clone CI run). The step testbench at its chosen tolerance ran away at tt and ss_cold in the same run, and the headroom testbench at ss_cold. The cause is the res_xhigh_po ties of the pump's middle plates (pump note), so those rows are open until the ties are mended. The last figures of the whole circuit that calibrated normally are those of the pump before its middle-plate ties (top note): codes 9 and 5 at tt and ff_hot, output errors of 12.8 and 17.6 mV, 228.5 uA at tt, and 101.3 % and 106.3 % of the ratings on the interface buffer behind the comparator. These figures are not of the present circuit.
+The top testbench runs the whole circuit from power-up through calibration with the search RTL in Icarus, on the extracted pump. Its runs above were made with the middle plates of the pump tied to pump nodes of their own phase; the first ties, a res_xhigh_po string, let the loop run away (pump note). At ss_cold the short bit waits of the testbench's search build end on code 28, and the settled forward bias of the driver's stack nodes is a time-step artefact of the testbench (top and pump notes); both are listed in `signoff/pending`.
 
 Rows that are not met yet, parts that are not built yet and the known hazards are listed in `signoff/pending`, which CI prints. The Python model, the noise estimate and the datasheet are not built yet.
 
