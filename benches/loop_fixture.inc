@@ -5,8 +5,8 @@
 
 * Pick the code that calibration reaches at this supply's corner
 * At tt and ff_hot (3.6 V) these are the codes that the top testbench's search ends on. At ss_cold
-* (3.0 V) its 12-cycle bit waits end at code 28 before the output settles, and 24 is the code
-* nearest 8.00 V between the settled levels of codes 17 (7.853 V) and 28 (8.071 V).
+* (3.0 V) the search ends on code 28 at 8.071 V, while this fixture puts code 24 at 8.006 V; the
+* cause of the difference is open, and ss_cold runs code 24, the code nearest 8.00 V here.
 .param code={vdd < 3.15 ? 24 : (vdd > 3.45 ? 6 : 11)}
 .param code4={floor(code/16)} code3={floor(code/8)-2*floor(code/16)} code2={floor(code/4)-2*floor(code/8)}
 .param code1={floor(code/2)-2*floor(code/4)} code0={code-2*floor(code/2)}

@@ -156,8 +156,8 @@ The first circuit was reviewed once it ran as a whole (L1 to L7), and the plan f
    * - L2
      - The loop benches ran at code 12 at every corner, while calibration picks other codes, so at ss_cold the loop sat about 120 mV below 8 V.
      - serious
-     - The loop fixture takes the code that the top run's search ends on at tt (11) and ff_hot (6, 3.6 V), and at ss_cold (3.0 V) code 24, the code nearest 8.00 V between the settled levels of codes 17 and 28, because the top run's short bit waits end on 28 before the output settles there (top note). Each level of ``step`` lasts 60 us.
-     - ``step`` at the three corners on the extracted pump: levels 7.998 V (tt, code 11), 8.006 V (ss_cold, code 24) and 7.987 V (ff_hot, code 6) (loop note). The search's short waits at ss_cold are listed as open (top_search_waits).
+     - The loop fixture takes the code that the top run's search ends on at tt (11) and ff_hot (6, 3.6 V), and at ss_cold (3.0 V) code 24, the code nearest 8.00 V in the fixture (8.006 V). Each level of ``step`` lasts 60 us.
+     - ``step`` at the three corners on the extracted pump: levels 7.998 V (tt, code 11), 8.006 V (ss_cold, code 24) and 7.987 V (ff_hot, code 6) (loop note). At ss_cold the search ends on code 28 at 8.071 V, with its short waits and with the product's, so the ss_cold benches do not run the calibrated code; the cause is open (pending).
    * - L3
      - The interface buffer behind the comparator exceeded its rating (107.6 % at ff_hot), because the kit's cell netlist has no junction areas.
      - serious
@@ -181,8 +181,8 @@ The first circuit was reviewed once it ran as a whole (L1 to L7), and the plan f
    * - L7
      - The power-order runs were made at tt only.
      - serious
-     - None yet.
-     - ``make power-order`` at tt and ff_hot. Not run on this circuit (pending).
+     - None needed at ff_hot so far.
+     - ``make power-order`` runs at ff_hot on the node-tied pump (``signoff sim signoff/oriva.toml top --corner ff_hot --at vdda_delay=200u --at tend=350u``, and the same with ``vdd18_delay``): code 6 in both, 10.3 mV and 10.1 mV from 8.00 V, calibration done, no strobe or code change after DONE. The tt runs were not made on this circuit (pending).
    * - P1
      - Stress measures planned from the schematic name nets that the extracted pump lacks, and ngspice keeps the previous device's values.
      - serious

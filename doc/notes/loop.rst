@@ -6,7 +6,7 @@ The top level ``oriva`` wires the blocks as the block diagram in the README show
 Loop testbenches
 ----------------
 
-Three testbenches run the closed loop on transistors at a frozen code with DONE high. They share ``benches/loop_fixture.inc``, which starts the loop near its settled point by ``.ic``: VOUT at 8.0 V, vpump at 8.72 V, vfb at 1.2 V and the pump nodes on a straight line between them. Each middle plate of a stacked MIM pair starts where its tie holds it: the filter plates at their taps (4.4 V and 4.0 V), the divider plate at 4.6 V, and each pump plate at the starting level of the pump node that it is tied to (plate 9 between n3 and n5). The fixture picks the code from the corner's supply: at tt and ff_hot the code that the search in the top testbench ends on, and at ss_cold code 24, the code nearest 8.00 V between the settled levels of codes 17 and 28, because the top testbench's short bit waits end on 28 there before the output settles (top note).
+Three testbenches run the closed loop on transistors at a frozen code with DONE high. They share ``benches/loop_fixture.inc``, which starts the loop near its settled point by ``.ic``: VOUT at 8.0 V, vpump at 8.72 V, vfb at 1.2 V and the pump nodes on a straight line between them. Each middle plate of a stacked MIM pair starts where its tie holds it: the filter plates at their taps (4.4 V and 4.0 V), the divider plate at 4.6 V, and each pump plate at the starting level of the pump node that it is tied to (plate 9 between n3 and n5). The fixture picks the code from the corner's supply: at tt and ff_hot the code that the search in the top testbench ends on, and at ss_cold code 24, the code nearest 8.00 V in this fixture. The search in the top testbench ends on code 28 at ss_cold, with its short waits and with the product's, at 8.071 V; the cause of the difference is open (top note).
 
 .. list-table::
    :header-rows: 1

@@ -216,12 +216,12 @@ tt and ss_cold (the NOR stack node of the pump's driver, device ``xmpb2``).
 The stretch row ``efficiency`` reads 9.31 % at tt: the extracted pump's wiring
 capacitance and the ties raise the settled clock.
 
-At ss_cold the search ends on code 28, 71 mV above 8.00 V. The 12-cycle bit
-waits of the short search build are shorter than the loop's settling at
-ss_cold: at code 24 the output is still rising when bit 2 is decided, so the
-bit is kept. The step testbench puts codes 17 and 28 at 7.853 V and 8.071 V,
-so code 24 lies within about 10 mV of 8.00 V. A run with the product's waits
-(128 and 32 cycles) at ss_cold is listed below.
+At ss_cold the search ends on code 28, 71 mV above 8.00 V. A run with the
+product's waits (128 and 32 cycles, 330 us; ngspice on a copy of the signoff
+deck with ``build/cosim/oriva_cal.vvp``) also ends on code 28 at 8.071 V, so
+the short waits are not the cause. The loop fixture, where DONE is high from
+the start, puts code 24 at 8.006 V and code 17 at 7.853 V. The cause of the
+difference is not found; it is listed as open (``loop_codes``).
 
 Ratings at the top testbench's tolerance
    The buffer's overshoot is trapezoidal ringing at reltol 5e-3 (comparator
@@ -242,8 +242,12 @@ Ratings at the top testbench's tolerance
 Open
 ----
 
-The following were not run: ss_cold, the power-order runs (``make
-power-order``, 350 us a run), and every top run on the repaired pump after the
-failure above. The run time is still above 12 minutes a corner. The settled
-forward bias of the pump's NOR stacks is above 400 mV, and the ratings row
-fails at tt and ff_hot on the comparator's interface buffer.
+The power-order runs (``make power-order``, 350 us a run) were made at ff_hot
+on the node-tied pump: with VDDA 200 us late the search ends on code 6 at
+10.3 mV from 8.00 V, and with VDD18 200 us late on code 6 at 10.1 mV, with
+calibration done and no strobe or code change after DONE in both. The tt pair
+was not run on this circuit. The run time is still above 12 minutes a corner.
+The settled forward bias of the driver's stack nodes reads above 400 mV at tt
+and ss_cold from the testbench's coarse steps across the clock edges (pump
+note), and the ratings row fails at tt and ff_hot on the comparator's
+interface buffer from trapezoidal ringing at 5e-3 (above).

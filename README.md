@@ -68,7 +68,7 @@ The drawn pump (`signoff run signoff/pump.toml --only drc,lvs,pex`, all three pa
 
 The crossings of process, supply, temperature and passives are recorded in `doc/crossings.rst` (`make crossings`), where every row that a block's testbench carries is met, the trim step reaching at most 45.1 mV.
 
-The top testbench runs the whole circuit from power-up through calibration with the search RTL in Icarus, on the extracted pump. Its runs above were made with the middle plates of the pump tied to pump nodes of their own phase; the first ties, a res_xhigh_po string, let the loop run away (pump note). At ss_cold the short bit waits of the testbench's search build end on code 28, and the settled forward bias of the driver's stack nodes is a time-step artefact of the testbench (top and pump notes); both are listed in `signoff/pending`.
+The top testbench runs the whole circuit from power-up through calibration with the search RTL in Icarus, on the extracted pump. Its runs above were made with the middle plates of the pump tied to pump nodes of their own phase; the first ties, a res_xhigh_po string, let the loop run away (pump note). At ss_cold the search ends on code 28, 71 mV high, with the short and with the product's waits, and the settled forward bias of the driver's stack nodes is a time-step artefact of the testbench (top and pump notes); both are listed in `signoff/pending`.
 
 Rows that are not met yet, parts that are not built yet and the known hazards are listed in `signoff/pending`, which CI prints. The Python model, the noise estimate and the datasheet are not built yet.
 
