@@ -48,12 +48,12 @@ Figures come from the kit's models, on the schematic except where the pump is dr
 
 ![Pump layout](doc/pump_layout.png)
 
-The drawn pump (`signoff run signoff/pump.toml --only drc,lvs,pex`, all three passed) has zero DRC errors in the kit's KLayout deck and in Magic's full rules, matches its schematic in LVS, and covers 59,461 um2 (about 576 by 103 um). Its planted fault, every diode's well tied to its upstream node, is caught by LVS.
+The drawn pump (`signoff run signoff/pump.toml` in a clean-clone `.ci/run`, SIGNOFF PASS) has zero DRC errors in the kit's KLayout deck and in Magic's full rules, matches its schematic in LVS, and covers 59,461 um2 (about 576 by 103 um). Its planted fault, every diode's well tied to its upstream node, is caught by LVS.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source, run |
 |---|---|---|---|---|---|
-| Pump device voltage against its rating, from power-up, settled and at 4 MHz | at most 100 % | 83.7 % | | | extracted pump, `signoff sim signoff/pump.toml pumpstress --corner tt` |
-| Output error after power-up and calibration | at most 100 mV | 4.6 mV (code 11) | 71.1 mV (code 28) | 10.5 mV (code 6) | extracted pump, `signoff sim ... top --corner CORNER` |
+| Pump device voltage against its rating, from power-up, settled and at 4 MHz | at most 100 % | 83.7 % | 85.4 % | 85.7 % | extracted pump, `pumpstress` in a clean-clone `.ci/run` (`signoff run signoff/pump.toml`, SIGNOFF PASS) |
+| Output error after power-up and calibration | at most 100 mV | 4.6 mV (code 11) | 71.1 mV (code 28) | 10.5 mV (code 6) | extracted pump, `signoff sim ... top --corner CORNER`, and the same in a clean-clone `.ci/run` |
 | Supply current after calibration | at most 600 uA at tt | 261.6 uA | 302.5 uA | 272.0 uA | extracted pump, `top` |
 | Device voltage against its rating, whole circuit | at most 100 % | 101.8 % (1) | 95.2 % | 107.2 % (1) | extracted pump, `top` |
 | Ripple at VOUT, worst single clock period | at most 2 mV | 0.086 mV | 0.044 mV | 0.139 mV | extracted pump, `ripple` |
