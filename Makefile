@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/oriva.toml
 BLOCKS := $(wildcard blocks/*.spice)
 
-.PHONY: all build cosim stress test logic-bench reset-test signoff typical power-order crossings clean layout pump-stress pump-plot
+.PHONY: loop-snapshot all build cosim stress test logic-bench reset-test signoff typical power-order crossings clean layout pump-stress pump-plot
 
 all: build
 
@@ -81,6 +81,16 @@ power-order: build
 CROSSING_CORES ?= 2
 crossings: build
 	$(PYTHON) scripts/crossings.py -j $(CROSSING_CORES)
+
+# Settled start of the loop testbenches, outside CI
+# Each corner runs from the present snapshot until it settles again, and the last point is kept.
+SNAPSHOT_CORNERS := tt ss_cold ff_hot
+loop-snapshot: build
+	for corner in $(SNAPSHOT_CORNERS); do \
+	  $(SIGNOFF) sim benches/snapshot/snapshot.toml loopsnap --corner $$corner -j 1 --out build/snapshot/$$corner & \
+	done; wait
+	$(PYTHON) scripts/loop_snapshot.py --out benches/loop_snapshot.inc \
+	  $(foreach corner,$(SNAPSHOT_CORNERS),--$(corner) build/snapshot/$(corner)/spec/loopsnap/$(corner)/snapshot.raw)
 
 # Pump layout from the kit's device generators
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -36,11 +36,16 @@ cready_copy ready_copy 0 5f
 .options bypass=0
 .csparam vdda_level={vdd}
 
+* The loop starts settled from its snapshot, and the second VCO needs a few microseconds to start
+.param settle=10u
+.csparam settle={settle}
+.csparam run_end={settle+3u}
+
 .control
 set num_threads=1
 option reltol=$&reltol_run
 save vout xdut.clk clk_copy
-tran 5n 35u
+tran 5n $&run_end
 
 * Void the run when VOUT leaves 7 V to 9 V
 * A false solution of the kit's res_xhigh_po model can send the loop to hundreds of volts, and the
@@ -51,8 +56,8 @@ let vout_in_range = (vout_highest lt 9)*(vout_lowest gt 7)
 
 * Settled clock and the maximum, each over 30 periods
 let clock_half = vdda_level/2
-meas tran settled_span trig v(xdut.clk) val=$&clock_half td=30u rise=1 targ v(xdut.clk) val=$&clock_half td=30u rise=31
-meas tran maximum_span trig v(clk_copy) val=$&clock_half td=30u rise=1 targ v(clk_copy) val=$&clock_half td=30u rise=31
+meas tran settled_span trig v(xdut.clk) val=$&clock_half td=$&settle rise=1 targ v(xdut.clk) val=$&clock_half td=$&settle rise=31
+meas tran maximum_span trig v(clk_copy) val=$&clock_half td=$&settle rise=1 targ v(clk_copy) val=$&clock_half td=$&settle rise=31
 let fclk_mhz = 30/settled_span/1e6
 let fmax_mhz = 30/maximum_span/1e6
 let headroom_pct = 100*(1 - fclk_mhz/fmax_mhz)/vout_in_range

@@ -34,23 +34,7 @@ cready cal_ready 0 5f
 
 xdut vdda vdd18 0 vref vout cal_strobe cal_done cal_trim4 cal_trim3 cal_trim2 cal_trim1 cal_trim0 cal_cmp cal_ready oriva
 
-* Start near the settled point
-* Pump nodes sit near a straight line from VDDA - 1.1 V to the output, and the drivers start at their mean.
-.param vbottom={vdd-1.1}
-.param rise={(8.72-vbottom)/10}
-.ic v(vout)=8.0 v(xdut.vpump)=8.72 v(xdut.vfb)=1.2
-.ic v(xdut.xpump.n1)={vbottom+1*rise} v(xdut.xpump.n2)={vbottom+2*rise} v(xdut.xpump.n3)={vbottom+3*rise}
-.ic v(xdut.xpump.n4)={vbottom+4*rise} v(xdut.xpump.n5)={vbottom+5*rise} v(xdut.xpump.n6)={vbottom+6*rise}
-.ic v(xdut.xpump.n7)={vbottom+7*rise} v(xdut.xpump.n8)={vbottom+8*rise} v(xdut.xpump.n9)={vbottom+9*rise}
-
-* Start the middle plates of the stacked pairs at their settled level
-* Each pump plate starts at the mean of the node that its tie holds it to (plate 9 between
-* n3 and n5), so no tie current flows at the start. The filter plates start at their taps,
-* which sit at the capacitive split of each pair, within 40 mV for the reservoir.
-* plate_offset moves the pump plates off their ties, to show how fast the ties relax.
-.param plate_offset=0
-.ic v(xdut.xfilter.reservoir_mid)={8.0*11/20} v(xdut.xfilter.output_mid)={8.0*10/20}
-.ic v(xdut.xdivider.cmid)={(8.0+1.2)/2}
-.ic v(xdut.xpump.m4)={vbottom+2*rise+plate_offset} v(xdut.xpump.m5)={vbottom+3*rise+plate_offset}
-.ic v(xdut.xpump.m6)={vbottom+2*rise+plate_offset} v(xdut.xpump.m7)={vbottom+3*rise+plate_offset}
-.ic v(xdut.xpump.m8)={vbottom+4*rise+plate_offset} v(xdut.xpump.m9)={vbottom+4*rise+plate_offset}
+* Start at the settled point
+* The node voltages come from the end of a settled run at each corner (make loop-snapshot), so
+* the testbenches need no time to settle from a rough start.
+.include loop_snapshot.inc

@@ -10,11 +10,16 @@ vref vref_source 0 1.2
 
 .csparam vdda_level={vdd}
 
+* Settle briefly from the snapshot, then take 4 us of ripple
+.param settle=4u
+.csparam settle={settle}
+.csparam span_end={settle+4u}
+
 .control
 set num_threads=1
 option reltol=$&reltol_run
 save vout xdut.clk
-tran 0.5n 34u
+tran 0.5n $&span_end
 
 * Void the run when VOUT leaves 7 V to 9 V
 * A false solution of the kit's res_xhigh_po model can send the loop to hundreds of volts, and the
@@ -25,17 +30,17 @@ let vout_in_range = (vout_highest lt 9)*(vout_lowest gt 7)
 
 * Clock period over 30 periods
 let clock_half = vdda_level/2
-meas tran clock_span trig v(xdut.clk) val=$&clock_half td=30u rise=1 targ v(xdut.clk) val=$&clock_half td=30u rise=31
+meas tran clock_span trig v(xdut.clk) val=$&clock_half td=$&settle rise=1 targ v(xdut.clk) val=$&clock_half td=$&settle rise=31
 let clock_period = clock_span/30
 let fclk_mhz = 1/clock_period/1e6
 
-* Take the worst peak to peak of eight single clock periods between 30 us and 34 us
-* A window of one period holds the whole ripple but almost none of the loop's own settling,
-* which at ss_cold still moves the output by a few tenths of a millivolt over 4 us.
+* Take the worst peak to peak of eight single clock periods over the last 4 us
+* A window of one period holds the whole ripple but almost none of what is left of the loop's
+* own settling.
 let window_index = 0
 let ripple_worst = 0
 repeat 8
-  let window_start = 30u + window_index*0.5u
+  let window_start = settle + window_index*0.5u
   let window_end = window_start + clock_period
   meas tran window_pp pp v(vout) from=$&window_start to=$&window_end
   let ripple_worst = (window_pp gt ripple_worst)*window_pp + (window_pp le ripple_worst)*ripple_worst
@@ -44,7 +49,7 @@ end
 let ripple_mv = 1000*ripple_worst/vout_in_range
 
 * Peak to peak over the whole 4 us, settling included
-meas tran span_pp pp v(vout) from=30u to=34u
+meas tran span_pp pp v(vout) from=$&settle to=$&span_end
 let span_pp_mv = 1000*span_pp
 print ripple_mv span_pp_mv fclk_mhz
 rusage time traniter tranpoints

@@ -1,9 +1,18 @@
 ORIVA loop step response to a 10 mV reference step
 .include loop_fixture.inc
 
-* Reference stepping up 10 mV at 60 us and back at 120 us
-* Each level gets 60 us, because at ss_cold the loop settles with a time constant near 10 us.
-vref vref_source 0 pwl(0 1.2 60u 1.2 60.1u 1.21 120u 1.21 120.1u 1.2)
+* Reference stepping up 10 mV after 10 us and back one level later
+* The loop starts from its settled snapshot, so the first level only needs a window to average.
+* Each later level lasts about eight closed-loop time constants of its corner (loop note).
+.param start=10u
+.param level={vdd < 3.15 ? 40u : 25u}
+vref vref_source 0 pwl(0 1.2 {start} 1.2 {start+0.1u} 1.21 {start+level} 1.21 {start+level+0.1u} 1.2)
+.csparam start={start}
+.csparam up_end={start+level}
+.csparam down_end={start+2*level}
+.csparam start_from={start-5u}
+.csparam up_from={start+level-5u}
+.csparam down_from={start+2*level-5u}
 
 * Tolerance from the study in the loop note, without device bypass
 .param reltol_run=5e-4
@@ -14,7 +23,7 @@ vref vref_source 0 pwl(0 1.2 60u 1.2 60.1u 1.21 120u 1.21 120.1u 1.2)
 set num_threads=1
 option reltol=$&reltol_run
 save vout xdut.vfb xdut.clk
-tran 5n 180u
+tran 5n $&down_end
 
 * Void the run when VOUT leaves 7 V to 9 V
 * A false solution of the kit's res_xhigh_po model can send the loop to hundreds of volts, and the
@@ -24,11 +33,11 @@ meas tran vout_lowest min v(vout)
 let vout_in_range = (vout_highest lt 9)*(vout_lowest gt 7)
 
 * Settled levels before, between and after the steps
-meas tran level_start avg v(vout) from=55u to=60u
-meas tran level_high avg v(vout) from=115u to=120u
-meas tran level_end avg v(vout) from=175u to=180u
-meas tran peak max v(vout) from=60u to=120u
-meas tran trough min v(vout) from=120u to=180u
+meas tran level_start avg v(vout) from=$&start_from to=$&start
+meas tran level_high avg v(vout) from=$&up_from to=$&up_end
+meas tran level_end avg v(vout) from=$&down_from to=$&down_end
+meas tran peak max v(vout) from=$&start to=$&up_end
+meas tran trough min v(vout) from=$&up_end to=$&down_end
 
 * Overshoot of each step against its own size
 let overshoot_up_pct = 100*(peak - level_high)/(level_high - level_start)
