@@ -6,7 +6,9 @@ The top level ``oriva`` wires the blocks as the block diagram in the README show
 Loop testbenches
 ----------------
 
-Three testbenches run the closed loop on transistors at a frozen code with DONE high. They share ``benches/loop_fixture.inc``, which starts the loop near its settled point by ``.ic``: VOUT at 8.0 V, vpump at 8.72 V, vfb at 1.2 V and the pump nodes on a straight line between them. Each middle plate of a stacked MIM pair starts where its tie holds it: the filter plates at their taps (4.4 V and 4.0 V), the divider plate at 4.6 V, and each pump plate at the starting level of the pump node that it is tied to (plate 9 between n3 and n5). The fixture picks the code from the corner's supply: at tt and ff_hot the code that the search in the top testbench ends on, and at ss_cold code 24, the code nearest 8.00 V in this fixture. The search in the top testbench ends on code 28 at ss_cold, with its short waits and with the product's, at 8.071 V; the cause of the difference is open (top note).
+Three testbenches run the closed loop on transistors at a frozen code with DONE high. They share ``benches/loop_fixture.inc``, which picks the code from the corner's supply: at tt and ff_hot the code that the search in the top testbench ends on, and at ss_cold code 24, the code nearest 8.00 V in this fixture. The search in the top testbench ends on code 28 at ss_cold, with its short waits and with the product's, at 8.071 V; the cause of the difference is open (top note).
+
+The fixture starts every node of the circuit from a settled snapshot, ``benches/loop_snapshot.inc``. ``make loop-snapshot`` runs the fixture at each corner for 120 us at reltol 5e-4 (``benches/loopsnap.sp`` through ``benches/snapshot/snapshot.toml``, outside CI), keeps the last time point of every node, and writes one ``.ic`` line a node with the three corner values picked by VDDA. Each run starts from the snapshot before it, so running the target again after a circuit change moves the snapshot to the new settled point. The circuit has no inductors and its MOS models are quasi-static, so the node voltages hold the whole state except the devices' internal body nodes, which follow within a few nanoseconds. The first snapshot was made from the earlier rough start (VOUT at 8.0 V, vpump at 8.72 V, the pump nodes on a straight line between them and each middle plate at its tie), which took about 60 us to settle at ss_cold.
 
 .. list-table::
    :header-rows: 1
@@ -14,15 +16,25 @@ Three testbenches run the closed loop on transistors at a frozen code with DONE 
    * - Supply
      - Corner
      - Code
+     - VOUT of the snapshot
+     - Snapshot run time
    * - 3.0 V
      - ss_cold
      - 24
+     - 8.0067 V
+     - 3617 s
    * - 3.3 V
      - tt
      - 11
+     - 7.9974 V
+     - 2303 s
    * - 3.6 V
      - ff_hot
      - 6
+     - 7.9866 V
+     - 1933 s
+
+The run times are ngspice's analysis time of ``make loop-snapshot`` with six to eight runs sharing eight cores.
 
 .. list-table::
    :header-rows: 1
@@ -31,13 +43,13 @@ Three testbenches run the closed loop on transistors at a frozen code with DONE 
      - What it does
      - Figure
    * - step
-     - VREF steps 10 mV up at 60 us and back at 120 us, 180 us in all. Each level is averaged over its last 5 us.
+     - VREF steps 10 mV up at 10 us and back one level later. A level lasts 40 us at ss_cold and 25 us at tt and ff_hot, and each is averaged over its last 5 us.
      - overshoot_pct, the worse of the two steps against its own size
    * - ripple
-     - Runs 34 us at a fixed VREF and takes the worst peak to peak of eight single clock periods between 30 us and 34 us.
+     - Runs 8 us at a fixed VREF and takes the worst peak to peak of eight single clock periods over the last 4 us.
      - ripple_mv
    * - headroom
-     - Runs the loop beside a second bias, controller, DAC and VCO with vfb pulled to ground, at the same code, and compares the two clocks over 30 periods after 30 us.
+     - Runs the loop beside a second bias, controller, DAC and VCO with vfb pulled to ground, at the same code, and compares the two clocks over 30 periods after 10 us.
      - headroom_pct
 
 Every loop testbench runs without device bypass and stops with an error when VOUT leaves 7 V to 9 V, so that a runaway can never give a figure.
