@@ -27,8 +27,9 @@ vtrim0 cal_trim0 0 {code0*vdd18}
 vdone cal_done 0 {vdd18}
 vstrobe cal_strobe 0 0
 
-* Output load, 10 uA at 8.00 V, and the logic inputs
-rload vout 0 800k
+* Output load, 10 uA at 8.00 V unless set, and the logic inputs
+.param load_ohm=800k
+rload vout 0 {load_ohm}
 ccmp cal_cmp 0 5f
 cready cal_ready 0 5f
 

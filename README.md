@@ -60,6 +60,7 @@ The drawn pump (`signoff run signoff/pump.toml` in a clean-clone `.ci/run`, SIGN
 | Overshoot, worse of a +10 mV and a -10 mV VREF step | at most 15 % | 0.60 % | 1.13 % | 0.95 % | extracted pump, `step` |
 | VCO headroom at 3.0 V | at least 30 % | | 67.0 % | | extracted pump, `headroom` |
 | Largest trim step at VOUT, 20 mismatch seeds | at most 50 mV | 42.6 mV | 42.1 mV | 44.1 mV | schematic, `signoff sim ... trimstep --corner CORNER` |
+| Output noise, 10 Hz to 10 kHz (stretch) | at most 300 uV rms at tt | 199.8 uV rms | | | schematic with a linear pump and VCO, a `.noise` estimate, `noise` (noise note) |
 | Filter capacitor half, steady state | at most 5.0 V | 4.39 V | 4.36 V | 4.42 V | schematic, `filterac` |
 | Comparator offset sigma, 20 seeds | 2 mV budget | 1.15 mV | 1.01 mV | 1.35 mV | schematic, `compoffset --samples 20` |
 | Divider ratio sigma at 8 V, 20 seeds | 0.2 % budget | 0.185 % | 0.185 % | 0.185 % | schematic, `divratio --samples 20` |
@@ -70,7 +71,7 @@ The crossings of process, supply, temperature and passives are recorded in `doc/
 
 The top testbench runs the whole circuit from power-up through calibration with the search RTL in Icarus, on the extracted pump. Its runs above were made with the middle plates of the pump tied to pump nodes of their own phase; the first ties, a res_xhigh_po string, let the loop run away (pump note). At ss_cold the search ends on code 28, 71 mV high, with the short and with the product's waits, and the settled forward bias of the driver's stack nodes is a time-step artefact of the testbench (top and pump notes); both are listed in `signoff/pending`.
 
-Rows that are not met yet, parts that are not built yet and the known hazards are listed in `signoff/pending`, which CI prints. The Python model, the noise estimate and the datasheet are not built yet.
+Rows that are not met yet, parts that are not built yet and the known hazards are listed in `signoff/pending`, which CI prints. The Python model and the datasheet are not built yet.
 
 ## Running it
 
