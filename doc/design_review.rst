@@ -84,7 +84,7 @@ First review
      - Light load loses regulation below about 5.5 uA at ff_hot.
      - minor
      - f_min below 4 MHz, lowest load stated in the datasheet.
-     - Load sweep make target. Not built yet (pending).
+     - ``make load-sweep`` (Load sweep document, loop note). Run: regulated down to 9, 10 and 8 uA at tt, ss_cold and ff_hot on the extracted pump. The output band, not the clock floor, ends regulation: VOUT rises by 45 to 129 mV per uA below 10 uA, and the clock still runs evenly at no load. The datasheet is not written yet (pending).
    * - DR15
      - Floating middle plates make the operating point singular.
      - minor

@@ -70,6 +70,23 @@ def lowest_regulated(points):
     return lowest
 
 
+def band_edge(points, band_mv=100.0):
+    """Load at which VOUT crosses the band between the lowest regulated load and the next, or None.
+
+    The crossing is interpolated linearly in the VOUT error, so it is an estimate between two runs.
+    """
+    lowest = lowest_regulated(points)
+    lighter = [load for load in points if lowest is not None and load < lowest]
+    if not lighter:
+        return None
+    inside, outside = points[lowest], points[max(lighter)]
+    if not isinstance(outside, dict) or abs(outside["vout_error_mv"]) <= band_mv:
+        return None
+    edge = band_mv if outside["vout_error_mv"] > 0 else -band_mv
+    share = (edge - inside["vout_error_mv"]) / (outside["vout_error_mv"] - inside["vout_error_mv"])
+    return lowest + share * (max(lighter) - lowest)
+
+
 def run(cores):
     """Run every corner and load through signoff, streaming its output; return exit code and text."""
     values = ",".join(f"{load_ohm(load_ua):.6g}" for load_ua in LOADS_UA)
@@ -123,7 +140,9 @@ def write_doc(results, command_line, code):
         "---------------------",
         "",
         "The lowest load is the lightest one reached from 10 uA downwards before the first load that is",
-        "not regulated. The swept loads are " + ", ".join(f"{load}" for load in LOADS_UA) + " uA.",
+        "not regulated. The swept loads are " + ", ".join(f"{load}" for load in LOADS_UA) + " uA. Where the next",
+        "lighter load misses the output band, the load at which VOUT leaves the band is interpolated linearly in",
+        "the VOUT error between the two runs. It is an estimate and no run was made there.",
         "",
     ]
     summary, failures = [], []
@@ -132,8 +151,10 @@ def write_doc(results, command_line, code):
         missing = [load for load in LOADS_UA if load not in points]
         failures += [f"- {corner}, {load} uA: no result in the output" for load in missing]
         lowest = lowest_regulated(points) if points else None
-        summary.append([corner, "none" if lowest is None else f"{lowest} uA"])
-    parts.append(table(["Corner", "Lowest regulated load"], summary))
+        edge = band_edge(points) if points else None
+        summary.append([corner, "none" if lowest is None else f"{lowest} uA",
+                        "not found" if edge is None else f"{edge:.1f} uA"])
+    parts.append(table(["Corner", "Lowest regulated load", "VOUT leaves the band, interpolated"], summary))
 
     for corner in CORNERS:
         points = results.get(corner, {})

@@ -44,6 +44,23 @@ def test_no_points_fails():
         load_sweep.lowest_regulated({})
 
 
+def test_band_edge_interpolates_the_error():
+    points = {10: {"regulated": 1.0, "vout_error_mv": 40.0}, 9: {"regulated": 0.0, "vout_error_mv": 160.0}}
+    assert load_sweep.band_edge(points) == pytest.approx(9.5)
+
+
+def test_band_edge_follows_a_low_output():
+    points = {10: {"regulated": 1.0, "vout_error_mv": -20.0}, 8: {"regulated": 0.0, "vout_error_mv": -120.0}}
+    assert load_sweep.band_edge(points) == pytest.approx(8.4)
+
+
+def test_band_edge_needs_a_band_miss():
+    clock_miss = {10: {"regulated": 1.0, "vout_error_mv": 10.0}, 9: {"regulated": 0.0, "vout_error_mv": 50.0}}
+    no_figures = {10: {"regulated": 1.0, "vout_error_mv": 10.0}, 9: "ngspice: Error"}
+    assert load_sweep.band_edge(clock_miss) is None
+    assert load_sweep.band_edge(no_figures) is None
+
+
 def test_parse_reads_every_corner_and_load():
     text = "\n".join([
         line("tt", 10, 8.004, 1),

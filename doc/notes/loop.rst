@@ -226,6 +226,9 @@ Slow tail of the pump's plate ties
 Open failures
 -------------
 
+Light load leaves the output band
+   ``make load-sweep`` runs the ``loadsweep`` testbench, the loop fixture for 40 us at a set load resistor (reltol 1e-3, no bypass), at 10, 9, 8, 7, 6, 4, 2 and 0 uA at tt, ss_cold and ff_hot, and writes the Load sweep document. The loop regulates down to 9 uA at tt, 10 uA at ss_cold and 8 uA at ff_hot. Linear interpolation of the output error puts the band edge near 8.5, 9.2 and 7.6 uA. Below that VOUT rises by about 64, 129 and 45 mV per uA, which is R_o divided by one plus the loop gain of a proportional loop, and at no load it stands 526, 959 and 386 mV high. The pump clock keeps running evenly at every load, down to 2.0 to 2.3 MHz at no load, so the VCO's floor, which the first review expected to end regulation near 5.5 uA at ff_hot, is never reached. A separate check at tt, ss_cold and ff_hot (bias, controller, DAC at the corner's code and VCO, with vfb held 0.4 V above VREF through 510 kOhm, run with ngspice outside the testbenches) left ictl at 0.06 to 0.10 V with no clock edge, so the clock's floor is a stopped clock. The tolerance of 1e-3 follows from the step study above, whose settled levels moved by 5 to 10 mV when it was halved, against 50 mV or more per uA of load. The drift between the last two 5 us windows is at most 4.8 mV (ss_cold, 8 uA). Loads above 10 uA were not swept. No fix is made here: the lowest regulated load must be stated in the datasheet as 10 uA over the corners, and a wider load range needs more loop gain.
+
 Interface buffer behind the comparator
    The ``sky130_fd_sc_hd__buf_2`` that carries the comparator decision to the search sees 2.10 V between gate and drain at ff_hot (107.6 % of 1.95 V) and 1.98 V at tt, although the same comparator and buffer alone, strobed at ff_hot with 20 fF on each side, stay at 1.92 V. Adding 20 fF of estimated wire load on the comparator output and on the buffer output, and 0.5 ns edges on the search outputs, did not help (the worst was 2.06 V before and 2.10 V after). The moment and the cause in the whole circuit are not found yet, so the ratings row stays pending.
 

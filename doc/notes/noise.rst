@@ -3,7 +3,7 @@ Output noise
 
 The output noise of ORIVA is an estimate from ``.noise``. ngspice has no periodic noise analysis and its devices are silent in transient, so the ``noise`` testbench linearises the loop at its settled point and replaces the two clocked parts, the pump and the VCO's ring, with a linear stand-in. Every other block is its schematic, with the kit's device and resistor noise: bias, controller, trim DAC at the corner's code with DONE high, comparator with its strobe idle, driver regulator, filter and divider. The figure is the integrated noise at VOUT from 10 Hz to 10 kHz.
 
-You run it with ``signoff sim signoff/oriva.toml noise --corner tt``. It takes about 25 s.
+You run it with ``signoff sim signoff/oriva.toml noise --corner tt``. It takes about 30 s.
 
 Model of the estimate
 ---------------------

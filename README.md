@@ -91,7 +91,7 @@ make test
 make signoff
 ```
 
-`make power-order` runs the top testbench with VDDA and with VDD18 200 us late, at tt and ff_hot.
+`make power-order` runs the top testbench with VDDA and with VDD18 200 us late, at tt and ff_hot. `make load-sweep` runs the closed loop at output loads from 10 uA down to none at tt, ss_cold and ff_hot, two runs at a time for about 70 minutes, and writes `doc/load_sweep.rst`. The loop keeps VOUT within 8.00 V +/- 100 mV down to 9 uA at tt, 10 uA at ss_cold and 8 uA at ff_hot, so you must load ORIVA with at least 10 uA (loop note).
 
 ## Layout of the repository
 
