@@ -35,23 +35,32 @@ let clock_period = clock_span/30
 let fclk_mhz = 1/clock_period/1e6
 
 * Take the worst peak to peak of eight single clock periods over the last 4 us
-* A window of one period holds the whole ripple but almost none of what is left of the loop's
-* own settling.
+* The loop at this tolerance settles a few millivolts away from the snapshot, which was made at
+* 5e-4, so each period has the straight line through its two ends taken out before its peak to
+* peak. The worst period without that correction is printed too.
 let window_index = 0
 let ripple_worst = 0
+let ripple_raw_worst = 0
 repeat 8
   let window_start = settle + window_index*0.5u
   let window_end = window_start + clock_period
-  meas tran window_pp pp v(vout) from=$&window_start to=$&window_end
+  meas tran window_first find v(vout) at=$&window_start
+  meas tran window_last find v(vout) at=$&window_end
+  let window_slope = (window_last - window_first)/clock_period
+  let vout_detrended = v(vout) - window_slope*time
+  meas tran window_pp pp vout_detrended from=$&window_start to=$&window_end
+  meas tran window_raw_pp pp v(vout) from=$&window_start to=$&window_end
   let ripple_worst = (window_pp gt ripple_worst)*window_pp + (window_pp le ripple_worst)*ripple_worst
+  let ripple_raw_worst = (window_raw_pp gt ripple_raw_worst)*window_raw_pp + (window_raw_pp le ripple_raw_worst)*ripple_raw_worst
   let window_index = window_index + 1
 end
 let ripple_mv = 1000*ripple_worst/vout_in_range
+let ripple_raw_mv = 1000*ripple_raw_worst
 
 * Peak to peak over the whole 4 us, settling included
 meas tran span_pp pp v(vout) from=$&settle to=$&span_end
 let span_pp_mv = 1000*span_pp
-print ripple_mv span_pp_mv fclk_mhz
+print ripple_mv ripple_raw_mv span_pp_mv fclk_mhz
 rusage time traniter tranpoints
 .endc
 .end

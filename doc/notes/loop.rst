@@ -105,8 +105,61 @@ Each testbench was run at ss_cold at two relative tolerances a factor of two apa
 
 Halving the step testbench's tolerance from 1e-3 to 5e-4 moved the overshoot by 1.7 mV, 3.3 % of the step, which passed the rule. The settled levels, however, moved by 5 to 10 mV and the step itself by 3.5 mV (7 %). A later 1e-3 run at ss_cold, in the final circuit, read 34.7 % on the down step, because the end level sat 15 mV above the start level, so 1e-3 is not enough at this corner and step now runs at 5e-4. The pair that would prove 5e-4 could not be run, because 2.5e-4 exceeds the 30 minute time-out, and a 5e-4 run costs about 25 minutes of CPU, more than the 10 minutes aimed at. ripple runs at 2e-4 (2.4 % of the figure between the pair) and headroom at 2e-3 (0.3 %).
 
-Results on the extracted pump with its node ties
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Results from the settled snapshot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Runs of ``signoff sim signoff/oriva.toml BENCH --corner C -j 1`` on the extracted pump, started from the snapshot, at the testbenches' own settings unless a parameter is given. Times are ngspice's analysis time with eight to eleven runs sharing eight cores, so they are upper bounds of a run's CPU time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Overshoot, worse step (limit 15 %)
+     - 0.53 %
+     - 0.33 %
+     - 0.33 %
+   * - Levels (start, up, end)
+     - 7.9978, 8.0740, 7.9973 V
+     - 8.0071, 8.0498, 8.0075 V
+     - 7.9872, 8.0604, 7.9867 V
+   * - Step run time
+     - 1491 s (60 us)
+     - 2831 s (90 us)
+     - 1319 s (60 us)
+   * - Overshoot with 40 us levels (``--at level=40u``)
+     - 0.48 %, levels 7.9978, 8.0740, 7.9969 V
+     -
+     -
+   * - Ripple, worst single period (limit 2 mV)
+     - 0.086 mV
+     - 0.029 mV
+     - 0.139 mV
+   * - Ripple without the straight-line correction
+     - 0.147 mV
+     - 0.038 mV
+     - 0.182 mV
+   * - Settled clock (ripple)
+     - 12.38 MHz
+     - 17.71 MHz
+     - 11.82 MHz
+   * - Ripple run time
+     - 324 s
+     - 309 s
+     - 255 s
+   * - VCO headroom (limit 30 %, ss_cold)
+     -
+     - 66.8 % (fclk 17.61 MHz, fmax 53.11 MHz), 609 s
+     -
+
+The levels agree with those of the earlier runs from the rough start (below) within 0.7 mV, and at tt the up level is the same with 25 us and 40 us levels, so 25 us is long enough there. At ss_cold the loop is overdamped and the up level of a 40 us level may still be about 1 mV short of its end value (4 % of the 43 mV step), which lowers the printed step and leaves the overshoot figure near zero. A longer run at ss_cold that would show the end value was made with ngspice outside signoff and without signoff's compatibility mode, so it simulated a different circuit and is not used.
+
+The ripple testbench runs at 2e-4, and the loop at that tolerance settles a few millivolts away from the snapshot made at 5e-4, so VOUT still moves by up to 3.4 mV over the 4 us window at tt. Within one clock period that drift adds up to 0.06 mV to the peak to peak, which the straight line through each period's ends takes out. The eight periods then agree within 1 uV at tt.
+
+Earlier results from the rough start
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Runs of ``signoff sim signoff/oriva.toml BENCH --corner C -j 1`` on the extracted
 pump with its middle plates tied to pump nodes (pump note), at the codes of the
