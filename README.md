@@ -56,9 +56,9 @@ The drawn pump (`signoff run signoff/pump.toml` in a clean-clone `.ci/run`, SIGN
 | Output error after power-up and calibration | at most 100 mV | 4.6 mV (code 11) | 71.1 mV (code 28) | 10.5 mV (code 6) | extracted pump, `signoff sim ... top --corner CORNER`, and the same in a clean-clone `.ci/run` |
 | Supply current after calibration | at most 600 uA at tt | 261.6 uA | 302.5 uA | 272.0 uA | extracted pump, `top` |
 | Device voltage against its rating, whole circuit | at most 100 % | 101.8 % (1) | 95.2 % | 107.2 % (1) | extracted pump, `top` |
-| Ripple at VOUT, worst single clock period | at most 2 mV | 0.086 mV | 0.044 mV | 0.139 mV | extracted pump, `ripple` |
-| Overshoot, worse of a +10 mV and a -10 mV VREF step | at most 15 % | 0.60 % | 1.13 % | 0.95 % | extracted pump, `step` |
-| VCO headroom at 3.0 V | at least 30 % | | 67.0 % | | extracted pump, `headroom` |
+| Ripple at VOUT, worst single clock period | at most 2 mV | 0.086 mV | 0.029 mV | 0.139 mV | extracted pump, `signoff sim ... ripple --corner CORNER` from the settled snapshot (loop note) |
+| Overshoot, worse of a +10 mV and a -10 mV VREF step | at most 15 % | 0.53 % | 0.33 % | 0.33 % | extracted pump, `signoff sim ... step --corner CORNER` from the settled snapshot (loop note) |
+| VCO headroom at 3.0 V | at least 30 % | | 66.8 % | | extracted pump, `signoff sim ... headroom --corner ss_cold` from the settled snapshot |
 | Largest trim step at VOUT, 20 mismatch seeds | at most 50 mV | 42.6 mV | 42.1 mV | 44.1 mV | schematic, `signoff sim ... trimstep --corner CORNER` |
 | Output noise, 10 Hz to 10 kHz (stretch) | at most 300 uV rms at tt | 199.8 uV rms | | | schematic with a linear pump and VCO, a `.noise` estimate, `noise` (noise note) |
 | Filter capacitor half, steady state | at most 5.0 V | 4.39 V | 4.36 V | 4.42 V | schematic, `filterac` |
@@ -68,6 +68,8 @@ The drawn pump (`signoff run signoff/pump.toml` in a clean-clone `.ci/run`, SIGN
 (1) The interface buffer behind the comparator, from trapezoidal ringing at the top testbench's reltol of 5e-3; the reduced `cmpstress` testbench reads 94.3 %, 89.9 % and 99.1 % at 1e-3 (comparator note). The row stays open.
 
 The crossings of process, supply, temperature and passives are recorded in `doc/crossings.rst` (`make crossings`), where every row that a block's testbench carries is met, the trim step reaching at most 45.1 mV.
+
+The loop testbenches (`step`, `ripple`, `headroom`) start every node from a settled snapshot of the loop at each corner, which `make loop-snapshot` writes to `benches/loop_snapshot.inc` (loop note). Run it again after any change to the circuit.
 
 The top testbench runs the whole circuit from power-up through calibration with the search RTL in Icarus, on the extracted pump. Its runs above were made with the middle plates of the pump tied to pump nodes of their own phase; the first ties, a res_xhigh_po string, let the loop run away (pump note). At ss_cold the search ends on code 28, 71 mV high, with the short and with the product's waits, and the settled forward bias of the driver's stack nodes is a time-step artefact of the testbench (top and pump notes); both are listed in `signoff/pending`.
 
