@@ -156,7 +156,7 @@ The first circuit was reviewed once it ran as a whole (L1 to L7), and the plan f
    * - L2
      - The loop benches ran at code 12 at every corner, while calibration picks other codes, so at ss_cold the loop sat about 120 mV below 8 V.
      - serious
-     - The loop fixture takes the code that the top run's search ends on at tt (11) and ff_hot (6, 3.6 V), and at ss_cold (3.0 V) code 24, the code nearest 8.00 V in the fixture (8.006 V). Each level of ``step`` lasts 60 us.
+     - The loop fixture takes the code that the top run's search ends on at tt (11) and ff_hot (6, 3.6 V), and at ss_cold (3.0 V) code 24, the code nearest 8.00 V in the fixture (8.006 V). Each level of ``step`` lasts 40 us at ss_cold and 25 us at tt and ff_hot, from a settled snapshot.
      - ``step`` at the three corners on the extracted pump: levels 7.998 V (tt, code 11), 8.006 V (ss_cold, code 24) and 7.987 V (ff_hot, code 6) (loop note). At ss_cold the search ends on code 28 at 8.071 V, with its short waits and with the product's, so the ss_cold benches do not run the calibrated code; the cause is open (pending).
    * - L3
      - The interface buffer behind the comparator exceeded its rating (107.6 % at ff_hot), because the kit's cell netlist has no junction areas.
@@ -172,7 +172,7 @@ The first circuit was reviewed once it ran as a whole (L1 to L7), and the plan f
      - The top bench took 23 to 26 minutes a corner.
      - serious
      - Only the nodes that the figures and the stress measures read are saved. Five other changes were tried and rejected (top note).
-     - Wall time of each ``top`` corner on the extracted pump: 24 min (tt), 33 min (ss_cold), under 47 min (ff_hot), nine runs sharing eight cores. Not met (pending).
+     - Wall time of each ``top`` corner on the extracted pump: 24 min (tt), 33 min (ss_cold), under 47 min (ff_hot), nine runs sharing eight cores. Not met (pending). The loop testbenches now start from a settled snapshot of every node (``make loop-snapshot``), which cut ``step`` from 180 us to 60 us (tt, ff_hot) and 90 us (ss_cold), ``ripple`` from 34 us to 8 us and ``headroom`` from 35 us to 13 us (loop note).
    * - L6
      - Forward junction bias was reported over the whole run only.
      - minor
