@@ -152,7 +152,7 @@ The first circuit was reviewed once it ran as a whole (L1 to L7), and the plan f
      - The loop benches ran at reltol 3e-3 with device bypass, and at ss_cold VOUT wandered by tens of millivolts within one reference level.
      - serious
      - Every loop bench runs without bypass, at a tolerance chosen by halving it once: step at 5e-4, ripple at 2e-4, headroom at 2e-3. Each stops with an error when VOUT leaves 7 to 9 V, so a runaway gives no figure.
-     - Tolerance study in the loop note (``step``, ``ripple``, ``headroom`` at ss_cold, two tolerances each). Run: overshoot 9.3 % at ss_cold on the extracted pump (``signoff sim signoff/oriva.toml step --corner ss_cold`` at 1e-3); on the pump before its ties 1.31 % at ss_cold (5e-4), 5.27 % at tt and 2.04 % at ff_hot (loop note). The run that halves 5e-4 does not finish in 30 minutes (pending).
+     - Tolerance study in the loop note (``step``, ``ripple``, ``headroom`` at ss_cold, two tolerances each). Run: overshoot 9.3 % at ss_cold on the extracted pump (``signoff sim signoff/oriva.toml step --corner ss_cold`` at 1e-3); on the pump before its ties 1.31 % at ss_cold (5e-4), 5.27 % at tt and 2.04 % at ff_hot (loop note). From the settled snapshot at ss_cold, 5e-4 read 0.33 % and the halved 2.5e-4 read 0.72 %, 0.4 % of the step apart (loop note).
    * - L2
      - The loop benches ran at code 12 at every corner, while calibration picks other codes, so at ss_cold the loop sat about 120 mV below 8 V.
      - serious
