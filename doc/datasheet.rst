@@ -1,0 +1,144 @@
+ORIVA datasheet
+===============
+
+ORIVA is an 8.00 V bias generator on SKY130 for the drive and detection electrodes of a capacitive MEMS gyroscope interface. A nine-stage Dickson pump is clocked by a current-controlled ring VCO inside a proportional loop. The output is filtered, divided by 6.667 and compared with the 1.200 V reference by a transconductance controller, whose current sets the VCO frequency, so the pump clock is never gated and no tone falls below the pump frequency. A proportional loop leaves a static error that moves with process, supply and load. At start-up a 5-bit successive-approximation search adds a trim current to the controller until the divided output matches the reference, then freezes the code and stops the comparator clock.
+
+Every figure in this datasheet names the run that made it. The analog blocks are transistor-level subcircuits on the kit's devices, and the pump is drawn and extracted (capacitance only). Figures marked model come from the Python model in ``model/``, whose parameters come from block simulations of the same corner and mismatch seed.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Minimum
+     - Typical
+     - Maximum
+     - Unit
+   * - VDDA, analog supply
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+   * - VDD18, core supply
+     - 1.71
+     - 1.80
+     - 1.89
+     - V
+   * - Junction temperature
+     - -20
+     - 27
+     - 85
+     - C
+   * - VREF, from a source of at most 10 kOhm
+     -
+     - 1.200
+     -
+     - V
+   * - CLK, calibration clock
+     -
+     - 1
+     -
+     - MHz
+   * - Load current at VOUT, besides the feedback divider
+     - 10
+     - 10
+     -
+     - uA
+
+The specification holds its rows at a 10 uA load. Below that load the proportional loop lets VOUT rise, and VOUT stays within 8.00 V +/- 100 mV only down to 9 uA at tt, 10 uA at ss_cold and 8 uA at ff_hot (Load sweep document, ``make load-sweep``). You must therefore load ORIVA with at least 10 uA over the corners.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+     - Description
+   * - VDDA
+     - supply
+     - 3.0 to 3.6 V
+     - analog rail, 5 V devices
+   * - VDD18
+     - supply
+     - 1.71 to 1.89 V
+     - core rail for the comparator and the logic
+   * - VSS
+     - supply
+     - 0 V
+     - ground and substrate
+   * - VREF
+     - input
+     - 1.200 V
+     - reference, gates only
+   * - CLK
+     - input
+     - VDD18
+     - calibration clock, 1 MHz
+   * - RST_N
+     - input
+     - VDD18
+     - active-low reset, a calibration starts on its release
+   * - VOUT
+     - output
+     - 8.00 V
+     - filtered high-voltage output
+   * - DONE
+     - output
+     - VDD18
+     - high once the trim code is frozen
+   * - TRIM[4:0]
+     - output
+     - VDD18
+     - frozen trim code
+
+Calibration sequence
+--------------------
+
+RST_N must stay low until VDDA and VREF have settled. The search is also held while the internal ready flag is low, which needs the bias current up and VDDA above about 2.93 V (``bias`` testbench, 2.8 to 2.98 V at every corner), so a calibration never runs on a supply that is still ramping.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - CLK cycles
+     - Time at 1 MHz
+   * - Code held at 01100 while the pump settles
+     - 128
+     - 128 us
+   * - Each bit from the MSB: set, wait, one strobe, keep the bit while vfb is at or below VREF
+     - 5 x 32
+     - 160 us
+   * - DONE rises, the half-LSB round cell switches on, the code freezes and the strobe stops
+     -
+     - 293 us after release in all, with the reset synchroniser
+
+After DONE the loop runs on its own. The comparator draws no strobe current and the code never changes again until the next reset (``top`` testbench rows ``strobes_after_done`` and ``code_changes_after_done``).
+
+Performance
+-----------
+
+The table below holds every row of the specification and the project's own rows, with the worst figure of each corner. It is generated from the sign-off run that it names.
+
+.. include:: datasheet_table.rst
+
+Rows that are not met yet are listed with their best figure and their reason in ``signoff/pending``, which CI prints. At the time of this run these are the device ratings of the whole circuit (the comparator's interface buffer, from the trapezoidal ringing of the top testbench's tolerance, comparator note) and the settled forward bias of the pump driver's stack nodes (a time-step artefact of the same testbench, pump note).
+
+Typical curves
+--------------
+
+The curves are drawn by ``scripts/curves.py`` from runs that ``make curves`` makes outside CI.
+
+CURVES_PLACEHOLDER
+
+Layout
+------
+
+.. image:: pump_layout.png
+   :alt: Pump layout
+
+The pump is drawn by ``layout/pump.tcl`` from the kit's device generators and covers 59,461 um2 (about 576 by 103 um). It has zero DRC errors and matches its schematic in LVS (``signoff run signoff/pump.toml``). The other blocks are not drawn yet.
