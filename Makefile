@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/oriva.toml
 BLOCKS := $(wildcard blocks/*.spice)
 
-.PHONY: loop-snapshot all build cosim stress test logic-bench reset-test signoff typical power-order crossings clean layout pump-stress pump-plot
+.PHONY: curves loop-snapshot all build cosim stress test logic-bench reset-test signoff typical power-order crossings clean layout pump-stress pump-plot
 
 all: build
 
@@ -91,6 +91,61 @@ loop-snapshot: build
 	done; wait
 	$(PYTHON) scripts/loop_snapshot.py --out benches/loop_snapshot.inc \
 	  $(foreach corner,$(SNAPSHOT_CORNERS),--$(corner) build/snapshot/$(corner)/spec/loopsnap/$(corner)/snapshot.raw)
+
+# Datasheet curves, outside CI
+# Each run has a folder of its own under build/curves, and scripts/curves.py draws doc/curves from
+# them. A curve whose run is missing (the noise bench and the model bench, until they exist) fails
+# the target after the others are drawn.
+CURVES := build/curves
+CURVE_STEP_CORNERS ?= tt ss_cold ff_hot
+RIPPLE_SETTLE_US := 8
+RIPPLE_SPAN_US := 32
+MODEL_SEEDS := 20
+CURVE_CORES ?= 2
+LOOP_DECKS := benches/loop_fixture.inc benches/loop_snapshot.inc $(BLOCKS)
+
+NOISE_RUN := $(if $(wildcard benches/noise.sp),$(CURVES)/noise/done)
+MODEL_RUN := $(if $(shell grep -s '^name = "model"' $(CONFIG)),$(CURVES)/model/done)
+
+curves: $(CURVES)/top/done $(foreach corner,$(CURVE_STEP_CORNERS),$(CURVES)/step_$(corner)/done) \
+  $(CURVES)/ripple/done $(NOISE_RUN) $(MODEL_RUN)
+	@$(if $(NOISE_RUN),,echo "curves: benches/noise.sp does not exist, so the noise curve has no run")
+	@$(if $(MODEL_RUN),,echo "curves: $(CONFIG) has no model bench, so the error histograms have no run")
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) scripts/curves.py --out doc/curves \
+	  --top $(CURVES)/top --label "top=top testbench, tt, extracted pump, short search waits" \
+	  $(foreach corner,$(CURVE_STEP_CORNERS),--step $(corner)=$(CURVES)/step_$(corner)) \
+	  --label "step=step testbench, extracted pump" \
+	  --ripple $(CURVES)/ripple --ripple-settle $(RIPPLE_SETTLE_US)e-6 \
+	  --label "ripple=ripple testbench, tt, extracted pump" \
+	  --noise $(CURVES)/noise --label "noise=noise testbench, tt, schematic, .noise estimate" \
+	  --model $(CURVES)/model --model-seeds $(MODEL_SEEDS) --label "model=model bench, $(MODEL_SEEDS) seeds"
+
+# Run one bench for a curve: signoff sim, then the raw file that its curve reads
+# signoff sim exits 1 when a row is missed (top misses the open ratings row at tt), so the run
+# counts once its waveforms are written, and the script checks them.
+define curve_run
+	$(SIGNOFF) sim $(CONFIG) $(1) -j 1 --out $(@D) || echo "curves: signoff sim $(firstword $(1)) exited $$?"
+	@find $(@D) -name $(2) | grep -q . || { echo "curves: $(@D) holds no $(2), so the run failed"; exit 1; }
+	touch $@
+endef
+
+$(CURVES)/top/done: benches/top.sp $(BLOCKS) | build
+	$(call curve_run,top --corner tt --at waves=1,top_waves.raw)
+
+$(CURVES)/step_%/done: benches/step.sp $(LOOP_DECKS) | build
+	$(call curve_run,step --corner $* --at waves=1,step_waves.raw)
+
+$(CURVES)/ripple/done: benches/ripple.sp $(LOOP_DECKS) | build
+	$(call curve_run,ripple --corner tt --at waves=1 --at settle=$(RIPPLE_SETTLE_US)u --at span=$(RIPPLE_SPAN_US)u,ripple_waves.raw)
+
+$(CURVES)/noise/done: $(wildcard benches/noise.sp) $(BLOCKS) | build
+	$(call curve_run,noise --corner tt --at waves=1,noise_waves.raw)
+
+$(CURVES)/model/done: $(wildcard model/*.py benches/model/*.sp) $(BLOCKS) | build
+	$(SIGNOFF) sim $(CONFIG) model --samples $(MODEL_SEEDS) -j $(CURVE_CORES) --out $(@D) || echo "curves: signoff sim model exited $$?"
+	@test -s $(@D)/spec/values.csv || { echo "curves: $(@D) holds no spec/values.csv, so the run failed"; exit 1; }
+	touch $@
 
 # Pump layout from the kit's device generators
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -11,9 +11,15 @@ vref vref_source 0 1.2
 .csparam vdda_level={vdd}
 
 * Settle briefly from the snapshot, then take 4 us of ripple
+* The datasheet spectrum sets a longer span for its frequency resolution.
 .param settle=4u
+.param span=4u
 .csparam settle={settle}
-.csparam span_end={settle+4u}
+.csparam span_end={settle+span}
+
+* Waveforms for the datasheet curves (make curves), off in CI
+.param waves=0
+.csparam waves={waves}
 
 .control
 set num_threads=1
@@ -48,10 +54,17 @@ repeat 8
 end
 let ripple_mv = 1000*ripple_worst/vout_in_range
 
-* Peak to peak over the whole 4 us, settling included
+* Peak to peak over the whole span, settling included
 meas tran span_pp pp v(vout) from=$&settle to=$&span_end
 let span_pp_mv = 1000*span_pp
 print ripple_mv span_pp_mv fclk_mhz
+
+* Write the curve vectors when asked
+if waves > 0
+  set filetype=ascii
+  write ripple_waves.raw vout xdut.clk
+end
+
 rusage time traniter tranpoints
 .endc
 .end

@@ -19,10 +19,17 @@ vref vref_source 0 pwl(0 1.2 {start} 1.2 {start+0.1u} 1.21 {start+level} 1.21 {s
 .csparam reltol_run={reltol_run}
 .options bypass=0
 
+* Waveforms for the datasheet curves (make curves), off in CI
+.param waves=0
+.csparam waves={waves}
+
 .control
 set num_threads=1
 option reltol=$&reltol_run
 save vout xdut.vfb xdut.clk
+if waves > 0
+  save vref
+end
 tran 5n $&down_end
 
 * Void the run when VOUT leaves 7 V to 9 V
@@ -45,6 +52,13 @@ let overshoot_down_pct = 100*(level_end - trough)/(level_high - level_end)
 let step_up_mv = 1000*(level_high - level_start)
 let overshoot_pct = ((overshoot_up_pct gt overshoot_down_pct)*overshoot_up_pct + (overshoot_up_pct le overshoot_down_pct)*overshoot_down_pct)/vout_in_range
 print level_start level_high level_end step_up_mv overshoot_up_pct overshoot_down_pct overshoot_pct
+
+* Write the curve vectors when asked
+if waves > 0
+  set filetype=ascii
+  write step_waves.raw vout vref
+end
+
 rusage time traniter tranpoints
 .endc
 .end

@@ -7,6 +7,9 @@ ORIVA power-up and calibration
 .param vdd18_delay=0
 .param tend=150u
 
+* Waveforms for the datasheet curves (make curves), off in CI
+.param waves=0
+
 * Supplies and reference
 vdda vdda_source 0 pwl(0 0 {1u+vdda_delay} 0 {11u+vdda_delay} {vdd})
 rvdda vdda_source vdda 1
@@ -43,6 +46,7 @@ cready_pin cal_ready 0 20f
 .csparam vdd18_level={vdd18}
 .csparam vdda_level={vdd}
 .csparam vdd18_half={vdd18/2}
+.csparam waves={waves}
 
 * A relative tolerance of 5e-3, which cuts the time points of the pump edges by three.
 * At 5e-3 the trapezoidal rule rings on the 0.4 ns steps across the edge of the comparator's
@@ -62,6 +66,12 @@ save vout cal_done cal_trim4 cal_trim3 cal_trim2 cal_trim1 cal_trim0 xdut.strobe
 save xdut.cmp xdut.xbuf_cmp.a_27_47 cal_cmp
 .include ../build/stress/top_saves.inc
 tran 5n $&tend
+
+* Write the curve vectors when asked
+if waves > 0
+  set filetype=ascii
+  write top_waves.raw vout cal_done cal_trim4 cal_trim3 cal_trim2 cal_trim1 cal_trim0
+end
 
 * Calibration end and output
 meas tran tdone when v(cal_done)=$&vdd18_half rise=1

@@ -92,6 +92,8 @@ make signoff
 
 `make power-order` runs the top testbench with VDDA and with VDD18 200 us late, at tt and ff_hot.
 
+`make curves` runs the testbenches behind the datasheet's curves outside CI, each in its own folder under `build/curves/`, and draws the PNGs of `doc/curves/` from them with `scripts/curves.py`, which needs matplotlib (the target installs it with pip when it is missing). The top, step and ripple testbenches write their waveforms as ASCII raw files only when they are run with `--at waves=1`, so CI runs them as before, and `--at span=` lengthens the ripple window for the spectrum. The noise curve reads `noise_waves.raw` (the noise1 plot with `onoise_spectrum`), and the error histograms read `spec/values.csv` of the model bench at 20 seeds. A curve whose run is missing fails the target after the others are drawn.
+
 ## Layout of the repository
 
 | Folder | Contents |
