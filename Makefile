@@ -98,8 +98,8 @@ loop-snapshot: build
 # the target after the others are drawn.
 CURVES := build/curves
 CURVE_STEP_CORNERS ?= tt ss_cold ff_hot
-RIPPLE_SETTLE_US := 8
-RIPPLE_SPAN_US := 32
+RIPPLE_SETTLE_US := 30
+RIPPLE_SPAN_US := 20
 MODEL_SEEDS := 20
 CURVE_CORES ?= 2
 LOOP_DECKS := benches/loop_fixture.inc benches/loop_snapshot.inc $(BLOCKS)

@@ -12,6 +12,8 @@ import numpy as np
 PUMP_CLOCK_SHARE = 0.9
 RESAMPLE_STEP = 0.5e-9
 CALIBRATION_INSET_US = 45
+TONE_PROMINENCE = 10 ** (20 / 20)
+TONE_REACH = 12
 ERROR_ROWS = [("untrimmed_error", "Before trim"), ("trimmed_error", "After trim")]
 ERROR_CORNERS = ["tt", "ss_cold", "ff_hot"]
 WIDTH_IN, HEIGHT_IN, DPI = 6.0, 3.5, 100
@@ -236,6 +238,25 @@ def largest_tone(frequency, amplitude, low, high):
     return frequency[index], amplitude[index]
 
 
+def tones(frequency, amplitude, low, high, prominence=TONE_PROMINENCE, reach=TONE_REACH):
+    """[(frequency, amplitude)] of the peaks between low and high that stand prominence times
+    over the median of their neighbours, largest first.
+
+    The neighbours lie from 4 to reach bins on either side, past the Hann window's main lobe,
+    so a smooth continuum such as the tail of the loop's settling holds no tone.
+    """
+    found = []
+    for index in np.nonzero((frequency >= low) & (frequency <= high))[0]:
+        if index < reach or index + reach >= len(amplitude):
+            continue
+        if amplitude[index] < amplitude[index - 1] or amplitude[index] < amplitude[index + 1]:
+            continue
+        neighbours = np.concatenate([amplitude[index - reach:index - 3], amplitude[index + 4:index + reach + 1]])
+        if amplitude[index] >= prominence * np.median(neighbours):
+            found.append((frequency[index], amplitude[index]))
+    return sorted(found, key=lambda tone: -tone[1])
+
+
 def step_edges(time, reference):
     """(up, down) times at which the reference crosses the middle of its step."""
     middle = (reference.min() + reference.max()) / 2
@@ -370,28 +391,38 @@ def draw_ripple(path, out, label, settle):
     fclk = clock_frequency(time, clock, (clock.max() + clock.min()) / 2)
     frequency, amplitude = spectrum(time, vout, RESAMPLE_STEP)
     resolution = frequency[1]
-    tone_frequency, tone = largest_tone(frequency, amplitude, 4 * resolution, PUMP_CLOCK_SHARE * fclk)
     clock_frequency_bin, clock_tone = largest_tone(frequency, amplitude, 0.95 * fclk, 1.05 * fclk)
+    tone_floor = frequency[TONE_REACH]
+    below = tones(frequency, amplitude, tone_floor, PUMP_CLOCK_SHARE * fclk)
     print(f"curves: span {(time[-1] - time[0]) * 1e6:.1f} us, bin {resolution / 1e3:.1f} kHz, "
-          f"pump clock {fclk / 1e6:.3f} MHz", flush=True)
-    print(f"curves: largest tone below {PUMP_CLOCK_SHARE:.0%} of the clock: {tone * 1e6:.3g} uV "
-          f"at {tone_frequency / 1e3:.1f} kHz; at the clock: {clock_tone * 1e6:.3g} uV "
-          f"at {clock_frequency_bin / 1e6:.3f} MHz", flush=True)
+          f"pump clock {fclk / 1e6:.3f} MHz, {clock_tone * 1e6:.3g} uV at {clock_frequency_bin / 1e6:.3f} MHz",
+          flush=True)
+    print(f"curves: tones from {tone_floor / 1e3:.0f} kHz to {PUMP_CLOCK_SHARE:.0%} of the clock standing 20 dB "
+          "over their neighbours: "
+          + (", ".join(f"{tone * 1e6:.3g} uV at {where / 1e3:.1f} kHz" for where, tone in below[:5]) or "none"),
+          flush=True)
+    for low, high in ((2 * resolution, tone_floor), (tone_floor, PUMP_CLOCK_SHARE * fclk)):
+        where, largest = largest_tone(frequency, amplitude, low, high)
+        print(f"curves: largest bin from {low / 1e3:.0f} kHz to {high / 1e3:.0f} kHz: "
+              f"{largest * 1e6:.3g} uV at {where / 1e3:.1f} kHz", flush=True)
 
-    # Draw the spectrum up to four clock harmonics
+    # Draw the spectrum from the first bin to past the fourth clock harmonic
     figure, axis = new_figure()
     shown = (frequency > 0) & (frequency <= 4.5 * fclk)
-    axis.semilogy(frequency[shown] / 1e6, amplitude[shown] * 1e6, color="tab:blue", linewidth=0.6)
+    axis.loglog(frequency[shown] / 1e6, amplitude[shown] * 1e6, color="tab:blue", linewidth=0.6)
     axis.axvline(fclk / 1e6, color="tab:red", linestyle="--", linewidth=0.8,
                  label=f"pump clock {fclk / 1e6:.2f} MHz, {clock_tone * 1e6:.3g} uV")
-    axis.plot(tone_frequency / 1e6, tone * 1e6, marker="v", color="tab:green", linestyle="none",
-              label=f"largest below {PUMP_CLOCK_SHARE:.0%} of clock: {tone * 1e6:.2g} uV "
-                    f"at {tone_frequency / 1e6:.2f} MHz")
+    if below:
+        axis.plot([where / 1e6 for where, _ in below], [tone * 1e6 for _, tone in below], marker="v",
+                  color="tab:green", linestyle="none", label="tones 20 dB over their neighbours")
+    else:
+        axis.plot([], [], linestyle="none",
+                  label=f"no tone from {tone_floor / 1e3:.0f} kHz to the clock stands 20 dB over its neighbours")
     axis.set_xlabel("Frequency (MHz)")
     axis.set_ylabel("VOUT amplitude (uV peak)")
     axis.set_title(f"Output spectrum, {label}, Hann window, {resolution / 1e3:.0f} kHz bins")
-    axis.grid(True, which="both", linewidth=0.3)
-    axis.legend(loc="upper right")
+    axis.grid(True, which="major", linewidth=0.3)
+    axis.legend(loc="upper left")
     figure.tight_layout()
     save(figure, out)
 
@@ -452,7 +483,7 @@ def main():
     parser.add_argument("--step", action="append", default=[], metavar="CORNER=PATH",
                         help="step_waves.raw of one corner, or its run folder")
     parser.add_argument("--ripple", help="ripple_waves.raw, or its run folder")
-    parser.add_argument("--ripple-settle", type=float, default=8e-6,
+    parser.add_argument("--ripple-settle", type=float, default=30e-6,
                         help="time before which the ripple run is left out of the spectrum (s)")
     parser.add_argument("--noise", help="noise_waves.raw or a CSV of frequency_hz and density_v_per_rthz")
     parser.add_argument("--model", help="values.csv of a model run with samples, or its run folder")
@@ -462,7 +493,7 @@ def main():
     args = parser.parse_args()
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    labels = dict(item.split("=", 1) for item in args.label)
+    labels = {name: text for name, _, text in (item.partition("=") for item in args.label)}
 
     # Draw each curve, and keep going past one that cannot be drawn
     steps = []
@@ -470,24 +501,26 @@ def main():
         corner, _, path = item.partition("=")
         steps.append((corner, path))
     curves = [
-        ("top", args.top, lambda: draw_top(args.top, out / "powerup.png", labels.get("top", "tt"))),
-        ("step", steps, lambda: draw_step(steps, out / "step.png", labels.get("step", "extracted pump"))),
-        ("ripple", args.ripple, lambda: draw_ripple(args.ripple, out / "ripple_spectrum.png",
-                                                    labels.get("ripple", "tt"), args.ripple_settle)),
-        ("noise", args.noise, lambda: draw_noise(args.noise, out / "noise.png", labels.get("noise", "tt"))),
-        ("model", args.model, lambda: draw_errors(args.model, out / "error_histogram.png",
-                                                  labels.get("model", "model"), args.model_seeds)),
+        ("top", args.top, "powerup.png",
+         lambda png: draw_top(args.top, png, labels.get("top", "tt"))),
+        ("step", steps, "step.png",
+         lambda png: draw_step(steps, png, labels.get("step", "extracted pump"))),
+        ("ripple", args.ripple, "ripple_spectrum.png",
+         lambda png: draw_ripple(args.ripple, png, labels.get("ripple", "tt"), args.ripple_settle)),
+        ("noise", args.noise, "noise.png",
+         lambda png: draw_noise(args.noise, png, labels.get("noise", "tt"))),
+        ("model", args.model, "error_histogram.png",
+         lambda png: draw_errors(args.model, png, labels.get("model", "model"), args.model_seeds)),
     ]
     failed = []
-    for name, source, draw in curves:
-        if not source:
-            print(f"curves: {name}: FAILED, no input given", flush=True)
-            failed.append(name)
-            continue
+    for name, source, png, draw in curves:
         try:
-            draw()
+            if not source:
+                raise CurveError("no input given")
+            draw(out / png)
         except CurveError as error:
-            print(f"curves: {name}: FAILED, {error}", flush=True)
+            kept = f" ({out / png} is left as it was)" if (out / png).exists() else ""
+            print(f"curves: {name}: FAILED, {error}{kept}", flush=True)
             failed.append(name)
     if failed:
         sys.exit(f"curves: not drawn: {', '.join(failed)}")

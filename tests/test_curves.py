@@ -75,6 +75,42 @@ def test_tone_below_the_clock_is_found_whichever_is_larger(below, clock):
     assert found == pytest.approx(below, rel=0.05)
 
 
+def settling_record(seed):
+    """20 us of VOUT still settling by 1 mV with a 5 us time constant, over 1 uV rms of white noise."""
+    time = np.arange(0, 20e-6, 0.5e-9)
+    noise = np.random.default_rng(seed).normal(0, 1e-6, len(time))
+    return time, 8.0 + 1e-3 * np.exp(-time / 5e-6) + noise
+
+
+def test_settling_alone_holds_no_tone():
+    print("curves: a settling tail over white noise holds no tone above 600 kHz")
+    time, values = settling_record(4)
+    frequency, amplitude = curves.spectrum(time, values, curves.RESAMPLE_STEP)
+    assert curves.tones(frequency, amplitude, frequency[curves.TONE_REACH], 11e6) == []
+
+
+@pytest.mark.parametrize("first, second", [(0.6e-6, 0.3e-6), (0.3e-6, 0.6e-6)])
+def test_tones_in_a_settling_record_are_found_largest_first(first, second):
+    print(f"curves: {first * 1e6:.1f} uV at 3 MHz and {second * 1e6:.1f} uV at 6.15 MHz in a settling record")
+    time, values = settling_record(5)
+    values = values + first * np.sin(2 * math.pi * 3e6 * time) + second * np.sin(2 * math.pi * 6.15e6 * time)
+    frequency, amplitude = curves.spectrum(time, values, curves.RESAMPLE_STEP)
+    found = curves.tones(frequency, amplitude, frequency[curves.TONE_REACH], 11e6)
+    assert len(found) == 2
+    larger, smaller = sorted([(3e6, first), (6.15e6, second)], key=lambda tone: -tone[1])
+    assert found[0][0] == pytest.approx(larger[0], abs=frequency[1])
+    assert found[0][1] == pytest.approx(larger[1], rel=0.2)
+    assert found[1][0] == pytest.approx(smaller[0], abs=frequency[1])
+
+
+def test_tone_under_the_prominence_is_not_counted():
+    print("curves: a 3 MHz sine at the white-noise level is no tone")
+    time, values = settling_record(6)
+    values = values + 0.01e-6 * np.sin(2 * math.pi * 3e6 * time)
+    frequency, amplitude = curves.spectrum(time, values, curves.RESAMPLE_STEP)
+    assert curves.tones(frequency, amplitude, frequency[curves.TONE_REACH], 11e6) == []
+
+
 def test_spectrum_of_too_short_a_run_fails():
     print("curves: 4 ns of waveform cannot be transformed")
     time = np.linspace(0, 4e-9, 9)
