@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/oriva.toml
 BLOCKS := $(wildcard blocks/*.spice)
 
-.PHONY: all build cosim stress test logic-bench reset-test signoff typical power-order crossings clean layout pump-stress pump-plot
+.PHONY: all build cosim stress test logic-bench reset-test signoff typical power-order crossings trim-range clean layout pump-stress pump-plot
 
 all: build
 
@@ -81,6 +81,10 @@ power-order: build
 CROSSING_CORES ?= 2
 crossings: build
 	$(PYTHON) scripts/crossings.py -j $(CROSSING_CORES)
+
+# Model's trim range at the slow crossings, outside CI
+trim-range: build
+	$(PYTHON) model/trim_range.py -j $(CROSSING_CORES)
 
 # Pump layout from the kit's device generators
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

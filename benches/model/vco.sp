@@ -1,0 +1,60 @@
+VCO frequency at four control currents
+
+* Supply with a power-up ramp
+vsup vsup 0 pwl(0 0 0.3u {vdd})
+rsup vsup vdda 10
+vhalf vhalf 0 {vdd/2}
+
+* Control current behind a high source impedance
+iin 0 ictl dc 4u
+rin ictl 0 100meg
+
+xdut vdda ictl clk 0 vco
+
+* Pump clock input and its wiring
+cclk_in clk 0 10f
+cw_clk clk 0 40f
+
+.control
+set num_threads=1
+save clk vhalf
+
+* Ten periods after 1 us at each current
+* A failed measure keeps its old value, so both edges are cleared before every run.
+alter iin dc = 4u
+tran 2n 3.6u
+let t1 = 0
+let t2 = 0
+meas tran t1 when v(clk)=v(vhalf) rise=1 td=1u
+meas tran t2 when v(clk)=v(vhalf) rise=11 td=1u
+let f4_mhz = 10/(t2 - t1)/1e6*(t1 gt 0)*(t2 gt t1)
+print f4_mhz
+
+alter iin dc = 9u
+tran 1n 2.3u
+let t1 = 0
+let t2 = 0
+meas tran t1 when v(clk)=v(vhalf) rise=1 td=1u
+meas tran t2 when v(clk)=v(vhalf) rise=11 td=1u
+let f9_mhz = 10/(t2 - t1)/1e6*(t1 gt 0)*(t2 gt t1)
+print f9_mhz
+
+alter iin dc = 16u
+tran 0.5n 1.9u
+let t1 = 0
+let t2 = 0
+meas tran t1 when v(clk)=v(vhalf) rise=1 td=1u
+meas tran t2 when v(clk)=v(vhalf) rise=11 td=1u
+let f16_mhz = 10/(t2 - t1)/1e6*(t1 gt 0)*(t2 gt t1)
+print f16_mhz
+
+alter iin dc = 30u
+tran 0.25n 1.6u
+let t1 = 0
+let t2 = 0
+meas tran t1 when v(clk)=v(vhalf) rise=1 td=1u
+meas tran t2 when v(clk)=v(vhalf) rise=11 td=1u
+let f30_mhz = 10/(t2 - t1)/1e6*(t1 gt 0)*(t2 gt t1)
+print f30_mhz
+.endc
+.end
