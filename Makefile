@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/oriva.toml
 BLOCKS := $(wildcard blocks/*.spice)
 
-.PHONY: all build cosim stress test logic-bench reset-test signoff typical power-order crossings load-sweep loop-snapshot curves clean layout pump-stress pump-plot
+.PHONY: all build cosim stress test logic-bench reset-test signoff typical power-order crossings load-sweep loop-snapshot curves trim-range clean layout pump-stress pump-plot
 
 all: build
 
@@ -151,6 +151,10 @@ $(CURVES)/model/done: $(wildcard model/*.py benches/model/*.sp) $(BLOCKS) | buil
 	$(SIGNOFF) sim $(CONFIG) model --samples $(MODEL_SEEDS) -j $(CURVE_CORES) --out $(@D) || echo "curves: signoff sim model exited $$?"
 	@test -s $(@D)/spec/values.csv || { echo "curves: $(@D) holds no spec/values.csv, so the run failed"; exit 1; }
 	touch $@
+
+# Model's trim range at the slow crossings, outside CI
+trim-range: build
+	$(PYTHON) model/trim_range.py -j $(CROSSING_CORES)
 
 # Pump layout from the kit's device generators
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
