@@ -182,7 +182,7 @@ The first circuit was reviewed once it ran as a whole (L1 to L7), and the plan f
      - The power-order runs were made at tt only.
      - serious
      - None needed at ff_hot so far.
-     - ``make power-order`` runs at ff_hot on the node-tied pump (``signoff sim signoff/oriva.toml top --corner ff_hot --at vdda_delay=200u --at tend=350u``, and the same with ``vdd18_delay``): code 6 in both, 10.3 mV and 10.1 mV from 8.00 V, calibration done, no strobe or code change after DONE. The tt runs were not made on this circuit (pending).
+     - ``make power-order`` runs at ff_hot on the node-tied pump (``signoff sim signoff/oriva.toml top --corner ff_hot --at vdda_delay=200u --at tend=350u``, and the same with ``vdd18_delay``): code 6 in both, 10.3 mV and 10.1 mV from 8.00 V, calibration done, no strobe or code change after DONE. At tt: code 11 in both, 3.1 mV (late VDDA) and 4.7 mV (late VDD18) from 8.00 V, with the same checks met.
    * - P1
      - Stress measures planned from the schematic name nets that the extracted pump lacks, and ngspice keeps the previous device's values.
      - serious

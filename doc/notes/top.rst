@@ -245,8 +245,10 @@ Open
 The power-order runs (``make power-order``, 350 us a run) were made at ff_hot
 on the node-tied pump: with VDDA 200 us late the search ends on code 6 at
 10.3 mV from 8.00 V, and with VDD18 200 us late on code 6 at 10.1 mV, with
-calibration done and no strobe or code change after DONE in both. The tt pair
-was not run on this circuit. The run time is still above 12 minutes a corner.
+calibration done and no strobe or code change after DONE in both. At tt, with VDDA 200 us late the search ends on code 11 at 3.1 mV from 8.00 V,
+and with VDD18 200 us late on code 11 at 4.7 mV, again with calibration done and no strobe or
+code change after DONE (``signoff sim signoff/oriva.toml top --corner tt --at vdda_delay=200u --at tend=350u``,
+and the same with ``vdd18_delay``). The run time is still above 12 minutes a corner.
 The settled forward bias of the driver's stack nodes reads above 400 mV at tt
 and ss_cold from the testbench's coarse steps across the clock edges (pump
 note), and the ratings row fails at tt and ff_hot on the comparator's
