@@ -59,6 +59,8 @@ The drawn pump (`signoff run signoff/pump.toml` in a clean-clone `.ci/run`, SIGN
 | Ripple at VOUT, worst single clock period | at most 2 mV | 0.086 mV | 0.029 mV | 0.139 mV | extracted pump, `signoff sim ... ripple --corner CORNER` from the settled snapshot (loop note) |
 | Overshoot, worse of a +10 mV and a -10 mV VREF step | at most 15 % | 0.53 % | 0.33 % | 0.33 % | extracted pump, `signoff sim ... step --corner CORNER` from the settled snapshot (loop note) |
 | VCO headroom at 3.0 V | at least 30 % | | 66.8 % | | extracted pump, `signoff sim ... headroom --corner ss_cold` from the settled snapshot |
+| Output error after calibration, worst seed (model) | at most 100 mV | 20.2 mV | 28.4 mV | 2.3 mV | model on block runs of the same corner and seed, `signoff sim ... model --corner CORNER --samples 2` (model note) |
+| Model's settled clock against the transistor loop | at most 20 % | 0.13 % | 0.69 % | 0.17 % | model and extracted pump, `signoff sim ... agree --corner CORNER` |
 | Largest trim step at VOUT, 20 mismatch seeds | at most 50 mV | 42.6 mV | 42.1 mV | 44.1 mV | schematic, `signoff sim ... trimstep --corner CORNER` |
 | Output noise, 10 Hz to 10 kHz (stretch) | at most 300 uV rms at tt | 199.8 uV rms | | | schematic with a linear pump and VCO, a `.noise` estimate, `noise` (noise note) |
 | Filter capacitor half, steady state | at most 5.0 V | 4.39 V | 4.36 V | 4.42 V | schematic, `filterac` |
@@ -73,7 +75,7 @@ The loop testbenches (`step`, `ripple`, `headroom`) start every node from a sett
 
 The top testbench runs the whole circuit from power-up through calibration with the search RTL in Icarus, on the extracted pump. Its runs above were made with the middle plates of the pump tied to pump nodes of their own phase; the first ties, a res_xhigh_po string, let the loop run away (pump note). At ss_cold the search ends on code 28, 71 mV high, with the short and with the product's waits, and the settled forward bias of the driver's stack nodes is a time-step artefact of the testbench (top and pump notes); both are listed in `signoff/pending`.
 
-Rows that are not met yet, parts that are not built yet and the known hazards are listed in `signoff/pending`, which CI prints. The Python model and the datasheet are not built yet.
+Rows that are not met yet, parts that are not built yet and the known hazards are listed in `signoff/pending`, which CI prints. The Python model is in `model/` and the datasheet in `doc/datasheet.rst`.
 
 ## Running it
 
