@@ -134,6 +134,10 @@ cw_clk_copy clk_copy 0 40f ; wire load estimate
 
 .csparam clock_half={vdd/2}
 
+* Output density for the datasheet curves (make curves), off in CI
+.param waves=0
+.csparam waves={waves}
+
 .control
 set num_threads=1
 set sqrnoise
@@ -208,8 +212,9 @@ let simulator_v2 = onoise_total
 * The DAC switches and the level shifters' pull-downs sit at a few millivolts of Vds,
 * where the kit's model can give negative thermal noise. They are summed and printed,
 * and left out of the figure.
+set switches = ( xtdac.xnsw0 xtdac.xnsw1 xtdac.xnsw2 xtdac.xnsw3 xtdac.xnsw4 xtdac.xnoff xtdac.xnswr xtdac.xndn0 xtdac.xndn1 xtdac.xndn2 xtdac.xndn3 xtdac.xndn4 xtdac.xndnr xtdac.xninv0 xtdac.xninv1 xtdac.xninv2 xtdac.xninv3 xtdac.xninv4 xtdac.xninvr xbias.xcore.xntap )
 let switch_v2 = 0
-foreach device xtdac.xnsw0 xtdac.xnsw1 xtdac.xnsw2 xtdac.xnsw3 xtdac.xnsw4 xtdac.xnoff xtdac.xnswr xtdac.xndn0 xtdac.xndn1 xtdac.xndn2 xtdac.xndn3 xtdac.xndn4 xtdac.xndnr xtdac.xninv0 xtdac.xninv1 xtdac.xninv2 xtdac.xninv3 xtdac.xninv4 xtdac.xninvr xbias.xcore.xntap
+foreach device $switches
   let switch_v2 = switch_v2 + onoise_total.m.{$device}.msky130_fd_pr__nfet_g5v0d10v5.id
 end
 
@@ -225,6 +230,23 @@ let switch_uv2 = switch_v2*1e12
 let tail_uv = sqrt(tail_v2)*1e6
 let vout_noise_uv = sqrt(vout_noise_v2)*1e6
 print simulator_uv switch_uv2 tail_uv vout_noise_uv
+
+* Write the output density when asked
+* It is corrected as the figure is, with the switches' thermal entries taken out and the ring's
+* tail noise added. The spectrum is the plot before the integrated one.
+if waves > 0
+  setplot previous
+  let switch_density = 0*onoise_spectrum
+  foreach device $switches
+    let switch_density = switch_density + onoise.m.{$device}.msky130_fd_pr__nfet_g5v0d10v5.id
+  end
+  let diode_density = onoise.m.xvco.xmni1.msky130_fd_pr__nfet_g5v0d10v5 + onoise.m.xvco.xmni2.msky130_fd_pr__nfet_g5v0d10v5
+  let vout_density = sqrt(onoise_spectrum - switch_density + diode_density/2)
+  settype voltage-density vout_density
+  set filetype=ascii
+  write noise_waves.raw vout_density
+end
+
 rusage time
 .endc
 .end

@@ -100,17 +100,22 @@ def vector(vectors, name, path):
 
 
 def read_noise(path):
-    """(frequency in Hz, density in V/rtHz) from a .noise raw file or a CSV of the two."""
+    """(frequency in Hz, density in V/rtHz) from a .noise raw file or a CSV of the two.
+
+    A raw file gives vout_density, the noise testbench's corrected density, or else the
+    simulator's onoise_spectrum, squared or not as its type says.
+    """
     path = Path(path)
     if path.suffix == ".csv":
         frequency, density = read_noise_csv(path)
     else:
         vectors, kinds = read_raw(path)
-        if "frequency" not in vectors or "onoise_spectrum" not in vectors:
-            raise CurveError(f"{path}: needs the vectors frequency and onoise_spectrum")
+        name = "vout_density" if "vout_density" in vectors else "onoise_spectrum"
+        if "frequency" not in vectors or name not in vectors:
+            raise CurveError(f"{path}: needs the vectors frequency and vout_density or onoise_spectrum")
         frequency = vectors["frequency"]
-        density = vectors["onoise_spectrum"]
-        kind = kinds["onoise_spectrum"]
+        density = vectors[name]
+        kind = kinds[name]
         if kind == "voltage^2-density":
             density = np.sqrt(np.clip(density, 0, None))
         elif kind != "voltage-density":
@@ -432,12 +437,15 @@ def draw_noise(path, out, label):
     print(f"curves: noise from {path}", flush=True)
     frequency, density = read_noise(path)
     band = (frequency >= 10) & (frequency <= 10e3)
-    if np.count_nonzero(band) >= 2:
-        total = math.sqrt(np.trapezoid(density[band] ** 2, frequency[band]))
-        print(f"curves: {total * 1e6:.1f} uV rms from 10 Hz to 10 kHz by trapezoid", flush=True)
+    if np.count_nonzero(band) < 2:
+        raise CurveError(f"{path}: fewer than two frequencies from 10 Hz to 10 kHz")
+    total = math.sqrt(np.trapezoid(density[band] ** 2, frequency[band]))
+    print(f"curves: {total * 1e6:.1f} uV rms from 10 Hz to 10 kHz by trapezoid", flush=True)
 
     figure, axis = new_figure()
-    axis.loglog(frequency, density * 1e9, color="tab:blue", linewidth=0.8)
+    axis.loglog(frequency, density * 1e9, color="tab:blue", linewidth=0.8,
+                label=f"{total * 1e6:.0f} uV rms from 10 Hz to 10 kHz")
+    axis.legend(loc="upper right")
     axis.set_xlabel("Frequency (Hz)")
     axis.set_ylabel("VOUT noise (nV/rtHz)")
     axis.set_title(f"Output noise density, {label}")

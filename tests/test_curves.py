@@ -304,6 +304,16 @@ def test_samples_of_a_signoff_run():
         curves.check_samples(samples, "trim_step", ["tt", "ss_cold", "ff_hot"], 2)
 
 
+def test_samples_of_a_model_run():
+    print("curves: trimmed and untrimmed error at tt, two seeds, from a signoff sim values.csv of the model bench")
+    trimmed = curves.read_samples(CASES / "values_model.csv", "trimmed_error")
+    untrimmed = curves.read_samples(CASES / "values_model.csv", "untrimmed_error")
+    assert trimmed == {"tt": [20.2301, 9.50478]}
+    assert untrimmed == {"tt": [69.2636, 42.4692]}
+    with pytest.raises(curves.CurveError):
+        curves.check_samples(trimmed, "trimmed_error", curves.ERROR_CORNERS, 2)
+
+
 def test_row_that_is_absent_fails():
     print("curves: values.csv of trimstep holds no trimmed_error")
     with pytest.raises(curves.CurveError):
