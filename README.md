@@ -95,7 +95,7 @@ make signoff
 
 `make power-order` runs the top testbench with VDDA and with VDD18 200 us late, at tt and ff_hot. `make load-sweep` runs the closed loop at output loads from 10 uA down to none at tt, ss_cold and ff_hot, two runs at a time for about 70 minutes, and writes `doc/load_sweep.rst`. The loop keeps VOUT within 8.00 V +/- 100 mV down to 9 uA at tt, 10 uA at ss_cold and 8 uA at ff_hot, so you must load ORIVA with at least 10 uA (loop note).
 
-`make curves` runs the testbenches behind the datasheet's curves outside CI, each in its own folder under `build/curves/`, and draws the PNGs of `doc/curves/` from them with `scripts/curves.py`, which needs matplotlib (the target installs it with pip when it is missing). The top, step and ripple testbenches write their waveforms as ASCII raw files only when they are run with `--at waves=1`, so CI runs them as before, and `--at span=` lengthens the ripple window for the spectrum. The noise curve reads `noise_waves.raw` (the noise1 plot with `onoise_spectrum`), and the error histograms read `spec/values.csv` of the model bench at 20 seeds. A curve whose run is missing fails the target after the others are drawn.
+`make curves` runs the testbenches behind the datasheet's curves outside CI, each in its own folder under `build/curves/`, and draws the PNGs of `doc/curves/` from them with `scripts/curves.py`, which needs matplotlib (the target installs it with pip when it is missing). The top, step and ripple testbenches write their waveforms as ASCII raw files only when they are run with `--at waves=1`, so CI runs them as before, and `--at span=` lengthens the ripple window for the spectrum. The noise testbench writes `noise_waves.raw` with `--at waves=1`, its output density corrected as its figure is, and the error histograms read `spec/values.csv` of the model bench at 20 seeds. A curve whose run is missing fails the target after the others are drawn.
 
 ## Layout of the repository
 
