@@ -474,11 +474,11 @@ def draw_errors(path, out, label, seeds):
             axis.hist(corner_values, bins=edges, histtype="step", linewidth=1.0,
                       color=CORNER_COLOURS[corner], label=corner)
         axis.set_title(title)
-        axis.set_xlabel("Output error (mV)")
+        axis.set_xlabel("|VOUT - 8.00 V| (mV)")
         axis.yaxis.get_major_locator().set_params(integer=True)
         axis.grid(True, linewidth=0.3)
     axes[0].set_ylabel(f"Seeds of {seeds}")
-    axes[0].legend(loc="upper right")
+    axes[0].legend(loc="upper center")
     figure.suptitle(f"Output error over mismatch seeds, {label}", fontsize=8)
     figure.tight_layout()
     save(figure, out)
