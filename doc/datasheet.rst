@@ -133,7 +133,22 @@ Typical curves
 
 The curves are drawn by ``scripts/curves.py`` from runs that ``make curves`` makes outside CI.
 
-CURVES_PLACEHOLDER
+.. image:: curves/powerup.png
+   :alt: Power-up and calibration at tt
+
+Power-up and calibration at tt (``top`` testbench with ``waves=1``, extracted pump, with the testbench's shorter search waits of 40 and 12 cycles). VOUT reaches 8 V about 45 us after the supplies, the search tries each bit and DONE rises on code 11.
+
+.. image:: curves/step.png
+   :alt: Response to a 10 mV reference step
+
+Response of VOUT to VREF stepping 10 mV up and back (``step`` testbench with ``waves=1``, extracted pump, from the settled snapshot). The loop is well damped at every corner, and the overshoot stays below 1 % of the step.
+
+.. image:: curves/ripple_spectrum.png
+   :alt: Output spectrum at tt
+
+Spectrum of VOUT at tt over 20 us after 30 us of settling (``ripple`` testbench with ``waves=1``, extracted pump, Hann window). The largest line is the pump clock at 12.3 MHz with about 43 uV, and no tone between 600 kHz and the clock stands 20 dB above its neighbours. The rise below 600 kHz is the loop's remaining settling within the 20 us window, which a window of this length cannot resolve into lines.
+
+The output noise density and the error histograms over the mismatch seeds are drawn by the same script (``--noise`` and ``--model``), but their runs were not made for this datasheet. The integrated noise from 10 Hz to 10 kHz is 199.8 uV rms at tt (``noise`` testbench, schematic, a .noise estimate, noise note).
 
 Layout
 ------
