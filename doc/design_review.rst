@@ -19,7 +19,7 @@ First review
      - An always-on half-LSB current shifts trials and result alike, so the error stays between -1 LSB and 0 and the worst of 20 seeds reached 116 mV.
      - serious
      - The round cell is switched on by DONE, after the search.
-     - Logic bench sweeping the untrimmed offset over one LSB, and the model's 20-seed histogram. Not built yet (pending).
+     - Logic bench sweeping the untrimmed offset over one LSB, and the model's 20-seed histogram. The model's test sweeps the comparator offset over one LSB in 20 steps and the error stays within half an LSB of the search's aim (``tests/test_model.py``). Over 20 seeds the error after calibration is -32.8 to +30.5 mV at tt, -20.1 to +28.3 mV at ss_cold and -35.7 to +19.7 mV at ff_hot (``signoff sim signoff/oriva.toml model --corner C --samples 20``, model note). The logic bench sweep was not checked here.
    * - DR2
      - The res_xhigh_po substrate coefficient shifts the ratio to 0.15028, 15 mV at VOUT that the trim cannot remove.
      - serious
@@ -49,7 +49,7 @@ First review
      - The trim range was centred wrongly and nearly ran out at ss_cold.
      - serious
      - Offset current recentred, budget with VCO, bias and offset spreads.
-     - Model's final code at every corner and seed (pending), ``top`` prints ``final_code``. Run on transistors: final codes 9, 17 and 5 at tt, ss_cold and ff_hot (``top``). The model is not built.
+     - Model's final code at every corner and seed, own row ``trim_code_range`` (2 to 29), ``top`` prints ``final_code``. Model: codes 9 to 12, 21 to 24 and 4 to 7 at tt, ss_cold and ff_hot over 20 seeds (``signoff sim signoff/oriva.toml model --corner C --samples 20``). On transistors the ``top`` runs end on 11, 28 and 6.
    * - DR8
      - The loop table understated crossover, and ff_hot overshoot had no margin against Kcv.
      - serious
@@ -94,7 +94,7 @@ First review
      - 0.2 % of ratio is 16 mV at VOUT, not 14.
      - minor
      - Budget corrected.
-     - Model error budget (pending).
+     - The model takes each seed's ratio from the divider itself instead of a budget line: sigma 0.16 % over 20 seeds, 13 mV at VOUT (model note).
 
 Second review
 -------------
@@ -117,7 +117,7 @@ Second review
      - The trim range runs out at slow and cold with low MIM capacitance and a slow VCO.
      - serious
      - Not fixed. The range is to be recomputed in the model at each crossing with Kcv at +/-30 % and the MIM both ways.
-     - Still open (pending): the model is not built. On transistors, final codes 9, 17 and 5 at tt, ss_cold and ff_hot (``top``).
+     - Confirmed by the model (Trim range document, ``make trim-range``), still open (pending). At ss_rc_low (ss, 3.0 V, -20 C, low resistors and MIM) the search ends on code 31 without mismatch, 19 of 20 seeds end above 29, and with the VCO 20 % slow up to code 43.3 would be needed and the output stays up to 157 mV low. At ss_cold (high MIM) every case ends between 17 and 29. The pump there needs a clock near 29 MHz (model note). The DAC was not changed.
    * - R3
      - Calibration can finish and freeze while VDDA is still ramping, if RST_N is tied high.
      - serious

@@ -21,8 +21,8 @@ REQUIRED = {
        for part in ("re", "im")],
     "vco": ["f4_mhz", "f9_mhz", "f16_mhz", "f30_mhz"],
     "comp": ["threshold_mv", "window_edge_mv"],
-    "pump": ["slow_mhz", "fast_mhz", "slow_near_ua", "slow_low_ua", "fast_near_ua", "fast_low_ua",
-             "slow_drive_ua", "drive_step_v"],
+    "pump": ["slow_mhz", "middle_mhz", "fast_mhz", "slow_near_ua", "slow_low_ua", "middle_near_ua",
+             "middle_low_ua", "fast_near_ua", "fast_low_ua", "slow_drive_ua", "drive_step_v"],
 }
 VCO_CURRENTS = (4e-6, 9e-6, 16e-6, 30e-6)
 DIVIDER_POINTS = ("1k", "3k", "10k", "30k", "100k", "300k", "1meg", "3meg", "10meg")
@@ -115,10 +115,11 @@ def build(figures):
     if comp["threshold_mv"] >= comp["window_edge_mv"] * 0.99 or comp["threshold_mv"] <= -comp["window_edge_mv"] * 0.99:
         raise BenchError(f"comparator threshold {comp['threshold_mv']} mV sits at the edge of its search window")
 
+    clocks = ("slow", "middle", "fast")
     model_pump = Pump.from_held_outputs(
-        (pump["slow_mhz"] * mhz, pump["fast_mhz"] * mhz),
-        (pump["slow_near_ua"] * ua, pump["fast_near_ua"] * ua),
-        (pump["slow_low_ua"] * ua, pump["fast_low_ua"] * ua),
+        tuple(pump[f"{clock}_mhz"] * mhz for clock in clocks),
+        tuple(pump[f"{clock}_near_ua"] * ua for clock in clocks),
+        tuple(pump[f"{clock}_low_ua"] * ua for clock in clocks),
         drive=(pump["drive_step_v"], pump["slow_drive_ua"] * ua),
     )
     model_filter = Filter(passives["reservoir_pf"] * 1e-12, passives["filter_r_kohm"] * 1e3,

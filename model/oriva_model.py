@@ -27,8 +27,9 @@ def output_resistance(stages, clock, capacitance):
 def pump_gain(load, stages, clock, capacitance):
     """dV/df of the pump output at a fixed load, I_L N / (f^2 C).
 
-    The reference paper writes the same slope for the drop across R_o with a minus sign,
-    so the output rises with the clock and this gain is positive.
+    Equation (2) of "On-Chip Charge-Pump with Continuous Frequency Regulation for Precision
+    High-Voltage Generation" gives the same slope for the drop across R_o, with a minus sign.
+    The output rises with the clock, so this gain is positive.
     """
     return load * stages / (clock**2 * capacitance)
 
@@ -45,11 +46,11 @@ def delay_polynomials(delay):
 
 @dataclass
 class Pump:
-    """Thevenin source V_oc behind R_o = N / (f C), characterised at two clocks.
+    """Thevenin source V_oc behind R_o = N / (f C), characterised at a few clocks.
 
     The effective stage capacitance C and V_oc are taken at each clock, interpolated
-    linearly between them and extrapolated up to half their span beyond either clock
-    (and never below half the slower clock), and held beyond that.
+    linearly between them and extrapolated by half the outer spans beyond the first and
+    last clock (never below half the first clock), and held beyond that.
     """
 
     clocks: tuple
@@ -62,7 +63,7 @@ class Pump:
     def from_held_outputs(cls, clocks, near, low, near_level=8.72, low_level=7.72, drive=None, stages=STAGES):
         """Build from the currents of pumps held at two output levels at each clock.
 
-        drive, if given, is (rail step, current at the slower clock and the near level with
+        drive, if given, is (rail step, current at the first clock and the near level with
         the driver rail raised by that step), for dV_oc / dvdrv.
         """
         open_circuit, capacitance = [], []
@@ -78,15 +79,21 @@ class Pump:
             drive_slope = (current - near[0]) * stages / (clocks[0] * capacitance[0]) / step
         return cls(tuple(clocks), tuple(open_circuit), tuple(capacitance), drive_slope, stages)
 
+    def __post_init__(self):
+        if len(self.clocks) < 2 or np.any(np.diff(self.clocks) <= 0):
+            raise ValueError("pump clocks must be two or more, rising")
+
     def reach(self):
-        """Clocks between which C and V_oc follow their line."""
-        low, high = self.clocks
-        return max(low - 0.5 * (high - low), 0.5 * low), high + 0.5 * (high - low)
+        """Clocks between which C and V_oc follow their lines."""
+        clocks = self.clocks
+        return (max(clocks[0] - 0.5 * (clocks[1] - clocks[0]), 0.5 * clocks[0]),
+                clocks[-1] + 0.5 * (clocks[-1] - clocks[-2]))
 
     def _at(self, values, clock):
-        low, high = self.clocks
+        clocks = self.clocks
         clock = min(max(clock, self.reach()[0]), self.reach()[1])
-        return values[0] + (clock - low) / (high - low) * (values[1] - values[0])
+        k = min(max(int(np.searchsorted(clocks, clock)) - 1, 0), len(clocks) - 2)
+        return values[k] + (clock - clocks[k]) / (clocks[k + 1] - clocks[k]) * (values[k + 1] - values[k])
 
     def stage_capacitance(self, clock):
         return self._at(self.capacitance, clock)

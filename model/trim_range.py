@@ -4,6 +4,7 @@
 import argparse
 import json
 import subprocess
+import textwrap
 import sys
 from dataclasses import replace
 from pathlib import Path
@@ -25,17 +26,22 @@ GM_FACTORS = (0.7, 1.0, 1.3)
 LOWEST, HIGHEST = 2, 29
 
 
-def simulate(corner, samples, cores):
+def simulate(corner, samples, cores, reuse=False):
     """Run the model bench at one corner; return the parameter files of its runs."""
     out = OUT / f"{corner}_{samples}"
+    expected = max(samples, 1)
+    files = sorted((out / "spec" / "model").glob("*/parameters.json"))
+    if reuse and len(files) == expected:
+        print(f"trim range: reusing the {expected} runs in {out}", flush=True)
+        return files
     command = ["signoff", "sim", str(CONFIG), "model", "--corner", corner, "--samples", str(samples),
                "-j", str(cores), "--out", str(out)]
     print("trim range: " + " ".join(command), flush=True)
     done = subprocess.run(command, capture_output=True, text=True)
     print(done.stdout.strip(), flush=True)
+    # A missed row still leaves every run's parameters, and only a run that failed leaves none
     files = sorted((out / "spec" / "model").glob("*/parameters.json"))
-    expected = max(samples, 1)
-    if done.returncode != 0 or len(files) != expected:
+    if len(files) != expected:
         raise SystemExit(f"trim range: {corner} gave {len(files)} of {expected} runs (exit {done.returncode})")
     return files
 
@@ -48,16 +54,27 @@ def varied(parameters, speed, gm):
     return model
 
 
+def code_needed(model):
+    """Code, on a DAC extended past 31 with its mean step, whose output is exactly the target."""
+    dac = model.dac
+    vout = model.target
+    current = model.required(vout) - model.controller.current(model.divider.ratio * vout, model.vref)
+    unit = sum(dac.bits) / 31
+    return (current - dac.offset) / unit
+
+
 def sweep(files):
-    """Final code, trimmed and untrimmed error of every run at every knob setting."""
+    """Final code, code needed, trimmed and untrimmed error of every run at every knob setting."""
     results = {}
     for speed in VCO_SPEEDS:
         for gm in GM_FACTORS:
             rows = []
             for path in files:
-                calibration = varied(json.loads(path.read_text())["model"], speed, gm).calibrate()
+                model = varied(json.loads(path.read_text())["model"], speed, gm)
+                calibration = model.calibrate()
                 rows.append((calibration.final_code, (calibration.settled.vout - 8.0) * 1e3,
-                             (calibration.untrimmed.vout - 8.0) * 1e3))
+                             (calibration.untrimmed.vout - 8.0) * 1e3, code_needed(model),
+                             calibration.settled.clock / 1e6))
             results[(speed, gm)] = rows
     return results
 
@@ -74,31 +91,45 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("-j", type=int, default=2, help="cores for signoff sim")
     parser.add_argument("--samples", type=int, default=20, help="mismatch seeds at the low-MIM crossing")
+    parser.add_argument("--reuse", action="store_true", help="take complete runs already in build/trim_range")
     args = parser.parse_args()
 
-    nominal = {corner: sweep(simulate(corner, 0, args.j)) for corner, _ in CORNERS}
-    seeded = sweep(simulate("ss_rc_low", args.samples, args.j))
+    nominal = {corner: sweep(simulate(corner, 0, args.j, args.reuse)) for corner, _ in CORNERS}
+    seeded = sweep(simulate("ss_rc_low", args.samples, args.j, args.reuse))
 
     lines, worst = [], []
     for corner, _ in CORNERS:
         for (speed, gm), rows in nominal[corner].items():
-            code, error, untrimmed = rows[0]
+            code, error, untrimmed, needed, clock = rows[0]
             inside = LOWEST <= code <= HIGHEST
             worst.append(inside)
-            lines.append([corner, f"{speed:.1f}", f"{gm:.1f}", str(code), f"{error:+.1f}", f"{untrimmed:+.1f}",
-                          "yes" if inside else "no"])
+            lines.append([corner, f"{speed:.1f}", f"{gm:.1f}", str(code), f"{needed:.1f}", f"{error:+.1f}",
+                          f"{untrimmed:+.1f}", f"{clock:.1f}", "yes" if inside else "no"])
     seed_lines = []
     for (speed, gm), rows in seeded.items():
         codes = [row[0] for row in rows]
         errors = [abs(row[1]) for row in rows]
+        needed = [row[3] for row in rows]
         inside = all(LOWEST <= code <= HIGHEST for code in codes)
         worst.append(inside)
-        seed_lines.append([f"{speed:.1f}", f"{gm:.1f}", f"{min(codes)} to {max(codes)}", f"{max(errors):.1f}",
-                           "yes" if inside else "no"])
+        seed_lines.append([f"{speed:.1f}", f"{gm:.1f}", f"{min(codes)} to {max(codes)}",
+                           f"{min(needed):.1f} to {max(needed):.1f}", f"{max(errors):.1f}",
+                           f"{sum(LOWEST <= code <= HIGHEST for code in codes)} of {len(codes)}"])
 
     corner_rows = [[name, words] for name, words in CORNERS]
-    verdict = ("Every case ends between codes 2 and 29." if all(worst) else
-               "Some cases end outside codes 2 to 29; they are marked 'no' in the tables.")
+    if all(worst):
+        verdict = "Every case ends between codes 2 and 29."
+    else:
+        outside = [(rows[0][3], corner, speed, gm) for corner, _ in CORNERS
+                   for (speed, gm), rows in nominal[corner].items() if not LOWEST <= rows[0][0] <= HIGHEST]
+        needed, corner, speed, gm = max(outside, key=lambda case: (round(case[0], 1), -case[3]))
+        seeds_needed = max(row[3] for rows in seeded.values() for row in rows)
+        seeds_error = max(abs(row[1]) for rows in seeded.values() for row in rows)
+        verdict = (f"The trim range runs out. Without mismatch {len(outside)} of {len(lines)} cases end outside "
+                   f"codes 2 to 29, the worst at {corner} with the VCO at {speed:.1f} and Gm at {gm:.1f}, "
+                   f"which would need code {needed:.1f} for 8.00 V. With {args.samples} mismatch seeds at "
+                   f"ss_rc_low a code up to {seeds_needed:.1f} would be needed, and the trimmed error "
+                   f"reaches {seeds_error:.1f} mV.")
     parts = [
         "Trim range at the slow crossings",
         "================================",
@@ -113,7 +144,7 @@ def main():
         "frequency scaled at every current and the controller's Gm scaled. Kcv is their product, so",
         "0.8 and 0.7 give Kcv at 0.56 of its simulated value.",
         "",
-        verdict,
+        *textwrap.wrap(verdict, 100),
         "",
         "Corners",
         "-------",
@@ -123,13 +154,18 @@ def main():
         "----------------",
         "",
         "Errors are the settled output after calibration and at the reset code 01100, against 8.00 V.",
+        "The code for 8.00 V is where a DAC extended past 31 with its mean step would put the output",
+        "exactly on 8.00 V, so a figure above 31 says by how much the range runs out. The clock is the",
+        "settled clock after calibration. The extracted pump is characterised at 10, 16 and 25 MHz, and",
+        "its figures are extrapolated above 25 MHz (Loop and calibration model note).",
         "",
-        table(["Corner", "VCO speed", "Gm", "Final code", "Trimmed error (mV)", "Untrimmed error (mV)",
-               "Within 2 to 29"], lines),
+        table(["Corner", "VCO speed", "Gm", "Final code", "Code for 8.00 V", "Trimmed error (mV)",
+               "Untrimmed error (mV)", "Clock (MHz)", "Within 2 to 29"], lines),
         f"With {args.samples} mismatch seeds at ss_rc_low",
         "-" * len(f"With {args.samples} mismatch seeds at ss_rc_low"),
         "",
-        table(["VCO speed", "Gm", "Final codes", "Worst trimmed error (mV)", "Within 2 to 29"], seed_lines),
+        table(["VCO speed", "Gm", "Final codes", "Codes for 8.00 V", "Worst trimmed error (mV)",
+               "Seeds within 2 to 29"], seed_lines),
     ]
     DOC.write_text("\n".join(parts))
     print(f"trim range: wrote {DOC}; {verdict}")

@@ -103,6 +103,14 @@ def test_pump_from_held_outputs_in_both_orders():
     assert pump.stage_capacitance(10e6) == pytest.approx(0.9e-12)
     assert pump.resistance(20e6) == pytest.approx(0.5e6)
 
+    # Three clocks: C and V_oc follow the line of the span that holds the clock
+    pump = Pump((10e6, 20e6, 40e6), (18.0, 17.0, 15.0), (1.0e-12, 0.9e-12, 0.7e-12))
+    assert pump.stage_capacitance(15e6) == pytest.approx(0.95e-12)
+    assert pump.open_circuit_voltage(30e6) == pytest.approx(16.0)
+    assert pump.stage_capacitance(50e6) == pytest.approx(0.6e-12)
+    assert pump.stage_capacitance(200e6) == pytest.approx(0.5e-12)
+    assert pump.stage_capacitance(1e6) == pytest.approx(1.05e-12)
+
     # A pump that gives less current at the lower output has its held levels swapped
     with pytest.raises(ValueError):
         Pump.from_held_outputs((10e6, 20e6), (11e-6, 22e-6), (10e-6, 20e-6))

@@ -1,0 +1,401 @@
+Loop and calibration model
+==========================
+
+``model/oriva_model.py`` describes the regulation loop with the linear model of
+"On-Chip Charge-Pump with Continuous Frequency Regulation for Precision
+High-Voltage Generation" (Aaltonen and Halonen, section II), extended by the
+RC filter, the trim DAC and the start-up search. Every parameter comes from a
+short simulation of the blocks at the corner and mismatch seed of the run, so
+the model carries the calibration record that is too long for the transistor
+testbenches. It uses numpy and scipy only.
+
+Equations
+---------
+
+The pump is a Thevenin source V_oc behind
+
+    R_o = N / (f C),  N = 9,
+
+where C is the effective stage capacitance. Both V_oc and C are taken from the
+extracted pump at 10, 16 and 25 MHz and are interpolated linearly in f, because
+C falls as the clock rises (1.07, 0.99 and 0.84 pF at tt). Beyond the outer
+clocks they are extrapolated by half the outer span (5 to 29.5 MHz) and held
+outside that. V_oc also moves with the driver rail by dV_oc/dvdrv, and the rail
+follows VREF while the regulator is in control (dvdrv/dVREF = 2.58 at 3.3 V and
+3.6 V, 0.003 at 3.0 V, where the pass device is fully on).
+
+The output network is C_o at vpump, R_f, and C_f at VOUT with the load
+conductance G_L (the 800 kOhm electrode load, the divider and the filter's bias
+string). At a settled output
+
+    I_L = G_L VOUT,  vpump = VOUT + R_f I_L,  f = N I_L / (C (V_oc - vpump)),
+
+and the pump gain, the slope of the pump output against the clock at a fixed
+load, is I_L N / (f^2 C) when C and V_oc do not depend on f. The model takes
+the slope of the full Thevenin form instead, which is about two thirds of that.
+
+The control current into the VCO is
+
+    I = I_off + sum of the set bits + DONE x I_round + I_gm0 + Gm (VREF - beta VOUT),
+
+clipped to the controller's limits, where I_off, the bits and the round cell
+scale with VREF. The VCO frequency is piecewise linear in I through four
+measured points. The settled output at a code is the VOUT at which this current
+gives the clock that the pump needs, found by a bracketed root search.
+
+The small-signal loop at a settled point is
+
+    T(s) = Gm K_ico / (1 + s / w_v) x exp(-s / (2 f)) x g_p Z(s) x H_div(s),
+
+with K_ico the VCO slope, w_v the pole of the VCO input node, half a pump
+period of delay, g_p the pump's Norton transconductance dI/df into the network
+Z(s) of C_o, R_o, R_f, C_f and G_L, and H_div(s) the divider's measured
+transfer (interpolated in magnitude and phase between nine points from 1 kHz
+to 10 MHz). The reference reaches VOUT through Gm, through the DAC's share of
+VREF ahead of the VCO, and through the driver rail at vpump. The step response
+replaces H_div by a single pole with the divider's phase at crossover and the
+delay by its second-order Pade form.
+
+The calibration record follows the search RTL at 1 MHz. After the two-cycle
+ready synchroniser the code is held at 01100 for 128 cycles, then each bit from
+the MSB is tried for 32 cycles, the comparator decides on vfb - VREF against
+its offset at the strobe, and the bit is cleared one cycle later if vfb is
+above. After the LSB, DONE switches on the round cell and the code freezes. The
+record integrates the two large-signal states, vpump and VOUT, from 0 V at the
+release of reset with the pump current (V_oc - vpump) / R_o at the clock that
+the control current gives. The faster poles (divider, VCO input, pump delay)
+are left out of the record, because they settle in well under a microsecond.
+
+The model bench prints the trimmed error, the settled output after calibration
+at the frozen code with the round cell on, against 8.00 V, and the untrimmed
+error, the settled output at the reset code 01100 before any trim, against
+8.00 V. Each run also writes ``record.csv`` (the record) and
+``parameters.json`` (every block figure) in its run folder.
+
+Parameters
+----------
+
+Every deck is in ``benches/model/`` and is run by ngspice on the corner's
+header and the netlists that signoff supplies (the pump extracted, every other
+block its schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Deck
+     - Simulation
+   * - V_oc, C at 10, 16 and 25 MHz, dV_oc/dvdrv
+     - ``pump.sp``
+     - Seven extracted pumps, held at 8.72 V and 7.72 V through 100 Ohm at each clock, and one with the rail 50 mV up, 2 us transient started near the settled nodes, currents averaged over the second microsecond. The rail is the regulator's own output from ``control.sp``.
+   * - Gm, I_gm0, controller limits
+     - ``control.sp``
+     - Operating points of bias, gmctrl, tdac, VCO, comparator and drvreg as wired in the top level, vfb at VREF and 5 mV either side through 510 kOhm, and at 0.9 V and 1.5 V
+   * - I_off, five bits, I_round, dI_dac/dVREF
+     - ``control.sp``
+     - Operating points with one bit at a time, DONE alone, and VREF at 1.21 V at the reset code
+   * - w_v, tap load
+     - ``control.sp``
+     - Admittance of ictl and of vfb from AC analyses at the operating point
+   * - vdrv, dvdrv/dVREF
+     - ``control.sp``
+     - Regulator loaded with 24 kOhm (130 uA), VREF at 1.2 V and 1.21 V
+   * - beta, G_L, R_f, C_o, C_f, H_div
+     - ``passives.sp``
+     - Operating point with VOUT driven at 8.0 V through 1 kOhm into divider, load and filter, with the measured tap load on vfb; AC transfer of the divider and admittance of each filter capacitor
+   * - f(I) at 4, 9, 16 and 30 uA
+     - ``vco.sp``
+     - Ten periods after 1 us from a supply ramp, the input fed through 100 MOhm, clk loaded with 50 fF
+   * - Comparator offset
+     - ``comp.sp``
+     - Ten single decisions from the operating point, bisecting +/-10 mV about VREF, vfb through 510 kOhm and 0.4 pF, VREF through 10 kOhm
+
+A figure that a deck leaves out, prints twice with different values, or prints
+as anything but a finite number stops the bench with an error, and so does any
+ngspice error or a comparator threshold at the edge of its window.
+
+Running it
+----------
+
+You run the model at one corner and seed with::
+
+    signoff sim signoff/oriva.toml model --corner tt --samples 0 -j 1
+
+and the comparison with the transistor loop with::
+
+    signoff sim signoff/oriva.toml agree --corner tt -j 1
+
+``make test`` runs ``tests/test_model.py``, and ``make trim-range`` writes the
+Trim range document from the model at the slow crossings.
+
+Results
+-------
+
+Model bench, without mismatch (``signoff sim signoff/oriva.toml model
+--corner tt,ss_cold,ff_hot --samples 0 -j 2``, extracted pump):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Final code
+     - 10
+     - 22
+     - 6
+   * - Trimmed error
+     - 10.5 mV
+     - 6.4 mV
+     - 4.5 mV
+   * - Output at the reset code 01100
+     - 8.040 V
+     - 7.737 V
+     - 8.207 V
+   * - Settled clock
+     - 12.19 MHz
+     - 17.05 MHz
+     - 11.83 MHz
+   * - R_o at the settled clock
+     - 0.708 MOhm
+     - 0.508 MOhm
+     - 0.798 MOhm
+   * - Pump gain
+     - 0.481 V/MHz
+     - 0.182 V/MHz
+     - 0.611 V/MHz
+   * - Kcv at vfb
+     - 127 MHz/V
+     - 103 MHz/V
+     - 154 MHz/V
+   * - DC loop gain
+     - 4.17
+     - 1.50
+     - 5.95
+   * - Crossover, phase margin
+     - 26.8 kHz, 92.9 deg
+     - 7.9 kHz, 128 deg
+     - 41.6 kHz, 85.7 deg
+   * - Dominant and filter poles
+     - 6.8 kHz, 162 kHz
+     - 7.1 kHz, 133 kHz
+     - 7.3 kHz, 203 kHz
+   * - VCO input pole
+     - 21.4 MHz
+     - 21.6 MHz
+     - 21.9 MHz
+   * - VREF to VOUT at DC
+     - 7.65
+     - 4.52
+     - 7.29
+   * - Output step at the final code
+     - 32.8 mV
+     - 23.5 mV
+     - 36.9 mV
+   * - Overshoot on a VREF step
+     - 0 %
+     - 0 %
+     - 0 %
+   * - CPU time of the run
+     - 51 s
+     - 58 s
+     - 53 s
+
+Model bench with 20 mismatch seeds at each corner (``signoff sim
+signoff/oriva.toml model --corner tt,ss_cold,ff_hot --samples 20 -j 2``, 60
+runs in 25.9 minutes on two cores of a shared machine, so about 6.5 minutes on
+eight). The CPU time of a run grew from about 35 s to about 50 s as the machine
+filled with other runs. The rows
+``trimmed_error`` and the model's own ``trim_code_range`` are met at every seed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Trimmed error, worst (limit 100 mV)
+     - 32.8 mV
+     - 28.3 mV
+     - 35.7 mV
+   * - Trimmed error, mean and sigma
+     - 16.0 mV, 8.8 mV
+     - 9.5 mV, 7.6 mV
+     - 11.8 mV, 9.0 mV
+   * - Untrimmed error, range (printed)
+     - 6.7 to 91.6 mV
+     - 224.8 to 312.2 mV (low)
+     - 150.7 to 254.5 mV (high)
+   * - Final codes (2 to 29)
+     - 9 to 12
+     - 21 to 24
+     - 4 to 7
+   * - Settled clock
+     - 11.65 to 12.62 MHz
+     - 16.82 to 17.46 MHz
+     - 11.37 to 12.08 MHz
+   * - Comparator offset sigma
+     - 1.11 mV
+     - 0.99 mV
+     - 1.31 mV
+   * - Divider ratio sigma
+     - 0.16 %
+     - 0.16 %
+     - 0.16 %
+   * - DC loop gain
+     - 3.86 to 4.59
+     - 1.37 to 1.59
+     - 5.72 to 6.54
+   * - CPU time of a run, mean and worst
+     - 44 s, 49 s
+     - 51 s, 62 s
+     - 59 s, 68 s
+
+The comparator offset and the divider ratio match their own mismatch
+testbenches (``compoffset``: 1.15, 1.01 and 1.35 mV; ``divratio``: 0.185 %)
+within the spread of 20 samples, and the round cell keeps every seed's error
+within the truncation, offset and ratio terms of the plan's error budget.
+The worst seeds add the truncation, up to half a step after the round cell,
+to the ratio and offset terms. At ff_hot, sample 10 reads -35.7 mV from a ratio
+0.09 % high (-7 mV), a comparator offset of -1.59 mV (-11 mV) and the rest from
+the truncation, with a step of 37.5 mV.
+
+Agreement with the transistor loop
+----------------------------------
+
+The ``agree`` bench characterises the blocks without mismatch, runs the loop
+of ``benches/loop_fixture.inc`` on transistors (extracted pump) at the
+fixture's code from its start near the settled point for 11.5 us, and measures
+the clock over periods 1 to 30 and 31 to 60 after 6 us. The model is evaluated
+at the same code with DONE high. The figure is the later clock against the
+model's settled clock.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Code of the fixture
+     - 11
+     - 24
+     - 6
+   * - Clock, transistors, early and late span
+     - 12.70, 12.51 MHz
+     - 18.52, 18.41 MHz
+     - 12.00, 11.87 MHz
+   * - Clock, model
+     - 12.34 MHz
+     - 17.55 MHz
+     - 11.83 MHz
+   * - fclk_error_pct (limit 20 %)
+     - 1.41 %
+     - 4.70 %
+     - 0.39 %
+   * - VOUT, transistors (late span) and model
+     - 7.997, 8.022 V
+     - 7.962, 8.040 V
+     - 7.990, 8.005 V
+   * - CPU time, loop and whole run
+     - 123 s, 166 s
+     - 162 s, 208 s
+     - 128 s, 174 s
+
+The loop is still settling when the clock is measured. At tt the clock moved
+by 1.5 % between the two spans, and at ss_cold, where the crossover is near
+8 kHz, VOUT is still 78 mV below the model's level, which raises the
+transistor clock. Both differences are well inside the 20 % of the row, so the
+run is kept short.
+
+The tolerance was chosen by halving it once at tt, on a copy of the agree deck
+run 14 us with the clock taken over ten periods at eight points
+(``ngspice -b`` in the folder of ``signoff sim signoff/oriva.toml agree
+--corner tt``). reltol 2e-3 and 1e-3 gave 12.587 and 12.574 MHz at 8 us and
+12.393 and 12.388 MHz at 12.5 us, within 0.1 %, in 325 s and 396 s of
+analysis time. The agree deck runs at 2e-3 without device bypass.
+
+The model also reproduces the reference-to-output gain of the ``step``
+testbench: 7.63 against 7.69 at tt (77 mV at VOUT for 10 mV at VREF, loop
+note) and 4.52 against 4.32 at ss_cold, because it carries the driver rail's
+dependence on VREF, about a quarter of the step at tt.
+
+Findings
+--------
+
+Loop gain
+   The plan's loop table gives a loop gain of 16 at tt. The model gives 4.2,
+   because the pump's effective C and V_oc fall with the clock (a third of the
+   slope), the load divides the pump's Thevenin output by about two, and R_f
+   takes another 9 %. The ``step`` testbench's reference gain confirms the
+   model's figure. At ss_cold the loop gain is 1.4 to 1.6, so the static
+   error before trim is about 270 mV low there, and the search does the
+   whole correction.
+
+Divider transfer
+   With the feed-forward pair's middle plate tied to u17 through 2 MOhm, the
+   divider is a lag up to about 400 kHz (magnitude down 5 % and phase -3 deg
+   at 100 kHz) and only leads above it. At the crossovers here (7 to 44 kHz)
+   the divider costs about 2 deg. The margin is large at every corner, so
+   nothing was changed.
+
+Search at ss_cold
+   The model's search ends on code 22 at ss_cold (21 to 24 over the seeds),
+   where the top testbench ends on 28 (loop note). At code 24 the model's
+   output is 8.040 V, against 8.006 V in the loop fixture on transistors, so
+   the model's code scale at ss_cold sits about 1.5 codes from the transistors'
+   but does not explain the top testbench's 28.
+
+Trim range at the low-MIM crossing
+   At ss_rc_low (ss, 3.0 V, -20 C, low resistors and capacitors) the extracted
+   pump gives only 12.3 uA at 8.72 V with a 25 MHz clock, so the loop needs a
+   settled clock near 29 MHz, above the plan's window of 8 to 21 MHz, and the
+   pump gain falls to 0.02 V/MHz. The search then ends on code 31 without
+   mismatch (code 31.3 would put the output on 8.00 V), 19 of 20 seeds end
+   above 29, and with the VCO 20 % slow the output stays 94 to 118 mV low at
+   code 31 without mismatch and up to 157 mV low over the seeds, where up to
+   code 43 would be needed. The second review's case R2
+   is therefore confirmed, and the DAC range was not changed here (Trim range
+   document, ``make trim-range``). Because that clock lies beyond the pump's
+   25 MHz point, the deck was run once more on a copy with clocks of 29 and
+   33 MHz (``ngspice -b`` in the folder of ``signoff sim
+   benches/crossings/crossings.toml model --corner ss_rc_low --samples 0``):
+   12.92 and 13.34 uA at 8.72 V, against 12.75 and 14.29 uA from the model.
+   Near 29 MHz the model is within 1.4 %, on the weak side, and beyond its
+   reach (29.5 MHz) it is too strong.
+
+Planted fault
+-------------
+
+``tests/faults/divider_unit_missing.patch`` leaves one unit out of the lower
+leg of the output divider, a slip in the SPICE netlist. On a patched copy the
+model bench at tt without mismatch gives a ratio of 0.1282, code 26 and a
+calibrated output of 9.367 V, a trimmed error of 1367 mV, so the
+``trimmed_error`` row fails. The ``[[fault]]`` entry ``divider_unit_missing``
+reruns that row at every corner and seed.
+
+Tests
+-----
+
+``tests/test_model.py`` checks the model against the example system of Table I
+of the reference paper (settled clock 16.0 MHz, R_o 43.7 kOhm, pump gain 0.550
+V/MHz, loop gain 20.6, dominant pole 1.82 kHz, DC gain 7.63, crossover 29.2 kHz
+and 54.8 deg of margin from the paper's equations by hand), R_o and the pump
+gain against factors of two in N, f, C and I_L and their sign, the pump's
+Thevenin figures from held outputs in both orders, the start-up record against
+the static solution, the round cell against a comparator offset swept over one
+LSB in 20 steps (the error stays within half an LSB of the search's aim), and
+the bench's refusal of a missing, repeated or garbled figure, of a failed
+simulation and of a run outside signoff. Their inputs are in ``tests/cases``.
+
+Not covered
+-----------
+
+The model has no noise and no pump ripple, the comparator is a threshold
+without hysteresis or decision time, and the VCO has no upper limit beyond the
+controller's current limit (its 30 uA point is extrapolated linearly). The
+transistor clock in ``agree`` is taken before the loop has fully settled (see
+above). A sweep of Kcv against overshoot (design review DR8) was not run in the
+model.

@@ -54,6 +54,9 @@ The drawn pump (`signoff run signoff/pump.toml` in a clean-clone `.ci/run`, SIGN
 |---|---|---|---|---|---|
 | Pump device voltage against its rating, from power-up, settled and at 4 MHz | at most 100 % | 83.7 % | 85.4 % | 85.7 % | extracted pump, `pumpstress` in a clean-clone `.ci/run` (`signoff run signoff/pump.toml`, SIGNOFF PASS) |
 | Output error after power-up and calibration | at most 100 mV | 4.6 mV (code 11) | 71.1 mV (code 28) | 10.5 mV (code 6) | extracted pump, `signoff sim ... top --corner CORNER`, and the same in a clean-clone `.ci/run` |
+| Output error after calibration, worst of 20 mismatch seeds | at most 100 mV | 32.8 mV (codes 9 to 12) | 28.3 mV (codes 21 to 24) | 35.7 mV (codes 4 to 7) | model on block figures of the extracted pump and the schematic, `signoff sim ... model --corner CORNER --samples 20` |
+| Output error before trim, 20 seeds (printed) | none | 6.7 to 91.6 mV | 224.8 to 312.2 mV low | 150.7 to 254.5 mV high | model, as above |
+| Model's settled clock against the transistor loop | at most 20 % | 1.41 % | 4.70 % | 0.39 % | model and extracted pump, `signoff sim ... agree --corner CORNER` |
 | Supply current after calibration | at most 600 uA at tt | 261.6 uA | 302.5 uA | 272.0 uA | extracted pump, `top` |
 | Device voltage against its rating, whole circuit | at most 100 % | 101.8 % (1) | 95.2 % | 107.2 % (1) | extracted pump, `top` |
 | Ripple at VOUT, worst single clock period | at most 2 mV | 0.086 mV | 0.044 mV | 0.139 mV | extracted pump, `ripple` |
@@ -70,11 +73,13 @@ The crossings of process, supply, temperature and passives are recorded in `doc/
 
 The top testbench runs the whole circuit from power-up through calibration with the search RTL in Icarus, on the extracted pump. Its runs above were made with the middle plates of the pump tied to pump nodes of their own phase; the first ties, a res_xhigh_po string, let the loop run away (pump note). At ss_cold the search ends on code 28, 71 mV high, with the short and with the product's waits, and the settled forward bias of the driver's stack nodes is a time-step artefact of the testbench (top and pump notes); both are listed in `signoff/pending`.
 
-Rows that are not met yet, parts that are not built yet and the known hazards are listed in `signoff/pending`, which CI prints. The Python model, the noise estimate and the datasheet are not built yet.
+The Python model in `model/` carries the start-up and calibration record that is too long for the transistor testbenches. Each run simulates the blocks that it needs at its corner and mismatch seed and prints the output error after calibration (model note). At the slow, cold crossing with low MIM capacitance the model's search runs out of trim range (Trim range document).
+
+Rows that are not met yet, parts that are not built yet and the known hazards are listed in `signoff/pending`, which CI prints. The noise estimate and the datasheet are not built yet.
 
 ## Running it
 
-You need the machine's EDA tools (ngspice 45 with d_cosim, Icarus Verilog, the SKY130 kit under `$PDK_ROOT`) and `signoff`, the project's sign-off command, which is installed on the machine and is not part of this repository. Only a run that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the pending list.
+You need the machine's EDA tools (ngspice 45 with d_cosim, Icarus Verilog, the SKY130 kit under `$PDK_ROOT`), Python 3 with numpy, scipy and pytest, and `signoff`, the project's sign-off command, which is installed on the machine and is not part of this repository. Only a run that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the pending list.
 
 Set up and run a power-up and calibration at the typical corner, which prints the output error, the final code, the supply current and the device stress:
 
@@ -90,7 +95,7 @@ make test
 make signoff
 ```
 
-`make power-order` runs the top testbench with VDDA and with VDD18 200 us late, at tt and ff_hot.
+`make power-order` runs the top testbench with VDDA and with VDD18 200 us late, at tt and ff_hot. `make trim-range` reruns the model at the slow crossings and writes `doc/trim_range.rst`.
 
 ## Layout of the repository
 
@@ -100,6 +105,7 @@ make signoff
 | `rtl/` | the calibration search in SystemVerilog |
 | `benches/` | ngspice testbenches, and the d_cosim wrapper of the search |
 | `scripts/` | the device stress measurement |
+| `model/` | the Python model of the loop and the calibration, and its command testbenches |
 | `signoff/` | the sign-off configuration, its locked limits and the pending list |
 | `tests/` | tests of the measurement code, their cases and the planted faults |
 | `layout/` | the pump layout script and its plot |
