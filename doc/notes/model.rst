@@ -371,8 +371,8 @@ Planted fault
 
 ``tests/faults/divider_unit_missing.patch`` leaves one unit out of the lower
 leg of the output divider, a slip in the SPICE netlist. On a patched copy the
-model bench at tt without mismatch gives a ratio of 0.1282, code 26 and a
-calibrated output of 9.367 V, a trimmed error of 1367 mV, so the
+model bench at tt without mismatch gives a ratio of 0.1282, code 31 and a
+calibrated output of 9.325 V, a trimmed error of 1325 mV, so the
 ``trimmed_error`` row fails. The ``[[fault]]`` entry ``divider_unit_missing``
 reruns that row at every corner and seed.
 
