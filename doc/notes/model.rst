@@ -371,10 +371,15 @@ Planted fault
 
 ``tests/faults/divider_unit_missing.patch`` leaves one unit out of the lower
 leg of the output divider, a slip in the SPICE netlist. On a patched copy the
-model bench at tt without mismatch gives a ratio of 0.1282, code 31 and a
-calibrated output of 9.325 V, a trimmed error of 1325 mV, so the
+model bench without mismatch (``signoff sim signoff/oriva.toml model --corner
+tt,ss_cold,ff_hot --samples 0``) gives a ratio of 0.1282 and trimmed errors of
+1325, 623 and 1353 mV at tt, ss_cold and ff_hot (codes 31, 31 and 15), so the
 ``trimmed_error`` row fails. The ``[[fault]]`` entry ``divider_unit_missing``
-reruns that row at every corner and seed.
+reruns that row at every corner and seed. A ``signoff run signoff/oriva.toml
+--only faults -j 2`` was started and stopped after 55 minutes, because its
+clean reference run simulates every row of the configuration (it had finished
+the model's 60 runs and was in ``ripple``), so the fault check itself was not
+seen to finish.
 
 Tests
 -----
