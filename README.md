@@ -54,13 +54,14 @@ The drawn pump (`signoff run signoff/pump.toml` in a clean-clone `.ci/run`, SIGN
 |---|---|---|---|---|---|
 | Pump device voltage against its rating, from power-up, settled and at 4 MHz | at most 100 % | 83.7 % | 85.4 % | 85.7 % | extracted pump, `pumpstress` in a clean-clone `.ci/run` (`signoff run signoff/pump.toml`, SIGNOFF PASS) |
 | Output error after power-up and calibration | at most 100 mV | 4.6 mV (code 11) | 71.1 mV (code 28) | 10.5 mV (code 6) | extracted pump, `signoff sim ... top --corner CORNER`, and the same in a clean-clone `.ci/run` |
+| Output error after calibration, worst of 20 mismatch seeds | at most 100 mV | 32.8 mV (codes 9 to 12) | 28.3 mV (codes 21 to 24) | 35.7 mV (codes 4 to 7) | model on block figures of the extracted pump and the schematic, `signoff sim ... model --corner CORNER --samples 20` |
+| Output error before trim, 20 seeds (printed) | none | 6.7 to 91.6 mV | 224.8 to 312.2 mV low | 150.7 to 254.5 mV high | model, as above |
+| Model's settled clock against the transistor loop | at most 20 % | 1.41 % | 4.70 % | 0.39 % | model and extracted pump, `signoff sim ... agree --corner CORNER` |
 | Supply current after calibration | at most 600 uA at tt | 261.6 uA | 302.5 uA | 272.0 uA | extracted pump, `top` |
 | Device voltage against its rating, whole circuit | at most 100 % | 101.8 % (1) | 95.2 % | 107.2 % (1) | extracted pump, `top` |
 | Ripple at VOUT, worst single clock period | at most 2 mV | 0.086 mV | 0.029 mV | 0.139 mV | extracted pump, `signoff sim ... ripple --corner CORNER` from the settled snapshot (loop note) |
 | Overshoot, worse of a +10 mV and a -10 mV VREF step | at most 15 % | 0.53 % | 0.33 % | 0.33 % | extracted pump, `signoff sim ... step --corner CORNER` from the settled snapshot (loop note) |
 | VCO headroom at 3.0 V | at least 30 % | | 66.8 % | | extracted pump, `signoff sim ... headroom --corner ss_cold` from the settled snapshot |
-| Output error after calibration, worst seed (model) | at most 100 mV | 20.2 mV | 28.4 mV | 2.3 mV | model on block runs of the same corner and seed, `signoff sim ... model --corner CORNER --samples 2` (model note) |
-| Model's settled clock against the transistor loop | at most 20 % | 0.13 % | 0.69 % | 0.17 % | model and extracted pump, `signoff sim ... agree --corner CORNER` |
 | Largest trim step at VOUT, 20 mismatch seeds | at most 50 mV | 42.6 mV | 42.1 mV | 44.1 mV | schematic, `signoff sim ... trimstep --corner CORNER` |
 | Output noise, 10 Hz to 10 kHz (stretch) | at most 300 uV rms at tt | 199.8 uV rms | | | schematic with a linear pump and VCO, a `.noise` estimate, `noise` (noise note) |
 | Filter capacitor half, steady state | at most 5.0 V | 4.39 V | 4.36 V | 4.42 V | schematic, `filterac` |
@@ -75,11 +76,13 @@ The loop testbenches (`step`, `ripple`, `headroom`) start every node from a sett
 
 The top testbench runs the whole circuit from power-up through calibration with the search RTL in Icarus, on the extracted pump. Its runs above were made with the middle plates of the pump tied to pump nodes of their own phase; the first ties, a res_xhigh_po string, let the loop run away (pump note). At ss_cold the search ends on code 28, 71 mV high, with the short and with the product's waits, and the settled forward bias of the driver's stack nodes is a time-step artefact of the testbench (top and pump notes); both are listed in `signoff/pending`.
 
+The Python model in `model/` carries the start-up and calibration record that is too long for the transistor testbenches. Each run simulates the blocks that it needs at its corner and mismatch seed and prints the output error after calibration (model note). At the slow, cold crossing with low MIM capacitance the model's search runs out of trim range (Trim range document).
+
 Rows that are not met yet, parts that are not built yet and the known hazards are listed in `signoff/pending`, which CI prints. The Python model is in `model/` and the datasheet in `doc/datasheet.rst`.
 
 ## Running it
 
-You need the machine's EDA tools (ngspice 45 with d_cosim, Icarus Verilog, the SKY130 kit under `$PDK_ROOT`) and `signoff`, the project's sign-off command, which is installed on the machine and is not part of this repository. Only a run that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the pending list.
+You need the machine's EDA tools (ngspice 45 with d_cosim, Icarus Verilog, the SKY130 kit under `$PDK_ROOT`), Python 3 with numpy, scipy and pytest, and `signoff`, the project's sign-off command, which is installed on the machine and is not part of this repository. Only a run that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the pending list.
 
 Set up and run a power-up and calibration at the typical corner, which prints the output error, the final code, the supply current and the device stress:
 
@@ -99,6 +102,8 @@ make signoff
 
 `make curves` runs the testbenches behind the datasheet's curves outside CI, each in its own folder under `build/curves/`, and draws the PNGs of `doc/curves/` from them with `scripts/curves.py`, which needs matplotlib (the target installs it with pip when it is missing). The top, step and ripple testbenches write their waveforms as ASCII raw files only when they are run with `--at waves=1`, so CI runs them as before, and `--at span=` lengthens the ripple window for the spectrum. The noise testbench writes `noise_waves.raw` with `--at waves=1`, its output density corrected as its figure is, and the error histograms read `spec/values.csv` of the model bench at 20 seeds. A curve whose run is missing fails the target after the others are drawn.
 
+`make trim-range` reruns the model at the slow crossings and writes `doc/trim_range.rst`.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -107,6 +112,7 @@ make signoff
 | `rtl/` | the calibration search in SystemVerilog |
 | `benches/` | ngspice testbenches, and the d_cosim wrapper of the search |
 | `scripts/` | the device stress measurement |
+| `model/` | the Python model of the loop and the calibration, and its command testbenches |
 | `signoff/` | the sign-off configuration, its locked limits and the pending list |
 | `tests/` | tests of the measurement code, their cases and the planted faults |
 | `layout/` | the pump layout script and its plot |
