@@ -148,7 +148,15 @@ Response of VOUT to VREF stepping 10 mV up and back (``step`` testbench with ``w
 
 Spectrum of VOUT at tt over 20 us after 30 us of settling (``ripple`` testbench with ``waves=1``, extracted pump, Hann window). The largest line is the pump clock at 12.3 MHz with about 43 uV, and no tone between 600 kHz and the clock stands 20 dB above its neighbours. The rise below 600 kHz is the loop's remaining settling within the 20 us window, which a window of this length cannot resolve into lines.
 
-The output noise density and the error histograms over the mismatch seeds are drawn by the same script (``--noise`` and ``--model``), but their runs were not made for this datasheet. The integrated noise from 10 Hz to 10 kHz is 199.8 uV rms at tt (``noise`` testbench, schematic, a .noise estimate, noise note).
+.. image:: curves/noise.png
+   :alt: Output noise density at tt
+
+Output noise density at tt (``noise`` testbench with ``waves=1``, schematic with a linear stand-in for the pump and VCO, a .noise estimate). It falls from about 18 uV/rtHz at 10 Hz to about 1.1 uV/rtHz at 10 kHz and integrates to 199.8 uV rms from 10 Hz to 10 kHz.
+
+.. image:: curves/error_histogram.png
+   :alt: Output error before and after trim over 20 seeds
+
+Output error over 20 mismatch seeds at each corner, before trim (at the reset code 01100) and after calibration (``model`` bench, 20 seeds a corner). Every seed ends within 36 mV of 8.00 V after trim. These runs were made with the model before its pump was characterised at three clocks; the present model's figures are in the performance table and the model note.
 
 Layout
 ------
