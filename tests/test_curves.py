@@ -252,9 +252,12 @@ def test_find_input_needs_exactly_one(tmp_path):
 
 # Noise
 
-def test_resistor_noise_density():
+def test_resistor_noise_density(tmp_path):
     print("curves: 10 kOhm into 1 nF reads sqrt(4kTR) below its 15.9 kHz pole and falls past it")
-    frequency, density = curves.read_noise(CASES / "noise_resistor.raw")
+    deck = tmp_path / "noise_resistor.sp"
+    deck.write_text((CASES / "noise_resistor.sp").read_text())
+    subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, check=True, capture_output=True)
+    frequency, density = curves.read_noise(tmp_path / "noise_resistor.raw")
     thermal = math.sqrt(4 * BOLTZMANN * 300.15 * 10e3)
     assert frequency[0] == pytest.approx(10)
     assert density[0] == pytest.approx(thermal, rel=0.005)
