@@ -9,6 +9,9 @@ import sys
 from dataclasses import replace
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+from crossings import table  # noqa: E402
+
 from oriva_model import Oriva
 
 CONFIG = Path("benches/crossings/crossings.toml")
@@ -77,14 +80,6 @@ def sweep(files):
                              calibration.settled.clock / 1e6))
             results[(speed, gm)] = rows
     return results
-
-
-def table(header, lines):
-    text = [".. list-table::", "   :header-rows: 1", ""]
-    for line in [header] + lines:
-        text.append(f"   * - {line[0]}")
-        text += [f"     - {cell}" for cell in line[1:]]
-    return "\n".join(text) + "\n"
 
 
 def main():

@@ -7,6 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from crossings import table
+
 CONFIG = "benches/loadsweep/loadsweep.toml"
 BENCH = "loadsweep"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
@@ -103,15 +105,6 @@ def run(cores):
     OUT.mkdir(parents=True, exist_ok=True)
     (OUT / "signoff.log").write_text(f"command: {' '.join(command)}\n" + text)
     return process.returncode, text, " ".join(command)
-
-
-def table(header, lines):
-    """An RST list-table."""
-    text = [".. list-table::", "   :header-rows: 1", ""]
-    for line in [header] + lines:
-        text.append(f"   * - {line[0]}")
-        text += [f"     - {cell}" for cell in line[1:]]
-    return "\n".join(text) + "\n"
 
 
 def cell(value, digits):
