@@ -8,9 +8,13 @@ Pump device stress, extracted pump
 .param vdrive={min(vdd-0.05, 3.1)}
 .param flight=4e6
 
-* Take the settled clock of the corner from its supply
+* Take the settled clock of the corner from its supply: the top testbench settles at 12.2 MHz (tt),
+* 18.8 MHz (ss_cold) and 11.7 MHz (ff_hot), rounded to 12 and 20 MHz, whole multiples of the 4 MHz
+* light-load clock, so that every clock edge of the three pumps falls on an edge of the settled
+* clock and the run takes no extra time points for the others.
 * A ternary stands in for .if, which left the kit's model parameters undefined in ngspice.
-.param fsettled={vdd < 3.15 ? 14.4e6 : 10.5e6}
+.param fsettled={vdd < 3.15 ? 20e6 : 12e6}
+.param tstart={floor(3u*fsettled + 0.5)/fsettled}
 
 * Estimate the settled nodes, one drop below VDDA up to 0.35 V above the output
 .param vbottom={vdd-1.12} swing={0.47*vdrive} rise={(9.07-vbottom)/9}
@@ -37,8 +41,8 @@ vdrv vdrv_source 0 {vdrive}
 rdrv vdrv_source vdrv 2
 
 * Clock each pump through 2 kOhm with 1 ns edges
-* The power-up clock starts once the supplies are up, as the VCO would.
-vclk_start clk_start_source 0 pulse(0 {vdd} 3u 1n 1n {0.5/fsettled-1n} {1/fsettled})
+* The power-up clock starts once the supplies are up, as the VCO would, on a whole settled period.
+vclk_start clk_start_source 0 pulse(0 {vdd} {tstart} 1n 1n {0.5/fsettled-1n} {1/fsettled})
 rclk_start clk_start_source clk_start 2k
 vclk_settled clk_settled_source 0 pulse(0 {vdd} 0 1n 1n {0.5/fsettled-1n} {1/fsettled})
 rclk_settled clk_settled_source clk_settled 2k

@@ -167,7 +167,7 @@ The first circuit was reviewed once it ran as a whole (L1 to L7), and the plan f
      - The middle plates of the stacked pump capacitors had no DC path, and the global simulator shunt hid it (7.9 V across one half in the loop fixture).
      - serious
      - Each middle plate is tied through 790 kOhm of res_high_po to a lower pump node of its own phase near its share (m4 and m6 to n2, m5 and m7 to n3, m8 to n4, m9 to both n3 and n5). The first ties, a res_xhigh_po string from vpump, held a false solution of that model and are gone (pump note). The global shunt is removed from both configurations, and every bench starts each plate at its tie node.
-     - Every bench of ``signoff/oriva.toml`` runs without the shunt, and no loop run on the new ties left 7 to 9 V: ``top``, ``step``, ``ripple`` at three corners and ``headroom`` at ss_cold (top and loop notes). ``pumpstress`` at tt: 83.7 % of the ratings. The ties relax with about 6 us, far shorter than the filter's 240 us; a run that starts the plates off their ties (``plate_offset``) was not made.
+     - Every bench of ``signoff/oriva.toml`` runs without the shunt, and no loop run on the new ties left 7 to 9 V: ``top``, ``step``, ``ripple`` at three corners and ``headroom`` at ss_cold (top and loop notes). ``pumpstress`` at tt: 83.7 % of the ratings. The ties relax with about 6 us, far shorter than the filter's 240 us; a run that starts the plates off their ties was not made, and the loop testbenches now start every plate from the settled snapshot (loop note).
    * - L5
      - The top bench took 23 to 26 minutes a corner.
      - serious

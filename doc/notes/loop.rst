@@ -288,7 +288,7 @@ Global simulator shunt
    signoff/oriva.toml carried rshunt=1e12 so that the floating middle plates had a DC path. Every middle plate now has a tie of its own, and the shunt is removed. It was not harmless: at tt the divider ratio read 1.4e-5 lower with it than without it. Without the shunt, ``signoff sim signoff/oriva.toml trimstep bias drvreg vcocurve gmctrl compoffset daclin filterac pumpchar --corner tt --samples 0`` reported no singular matrix. bias, drvreg, gmctrl and trimstep still go through dynamic gmin stepping at their operating point. The figures agree with those recorded with the shunt: bias start-up 5.96 us and phase margin 86.3 deg, drvreg 66.7 deg, VCO 3.07, 10.65, 24.12 and 42.14 MHz at 2, 6.5, 15 and 27 uA, controller Gm 81.0 uS, filter pole 156.7 kHz and plate 4.39 V, pump 11.48 uA and 0.825 MOhm. The trim step read 38.80 mV with the shunt and 38.80 mV without it (the same run with rshunt=1e12 added by hand). No node was found that still needs a DC path. divratio is refused by signoff (see the divider note) and was run by hand, and the top testbench was not run.
 
 Slow tail of the pump's plate ties
-   The planned comparison of a step run with the pump plates started on their taps and 0.3 V off them (``--at plate_offset=0.3``) was not made, because with the ties every loop run diverges. The ties' own time constant is about 8 us, from the pump note.
+   A step run with the pump plates started 0.3 V off their taps was planned but never made, first because every loop run diverged with the early ties and then because the loop testbenches moved to the settled snapshot, which starts every plate where the settled loop holds it. The offset parameter went with the old start. The ties' own time constant is about 8 us, from the pump note, so a plate that started off its tie would settle within the 10 us before the step testbench's first level.
 
 Open failures
 -------------

@@ -174,40 +174,52 @@ capacitance reads about 4 % high.
 
 The pumpstress testbench runs three extracted pumps, each into its own filter,
 divider and load, for 30 us. The first starts from 0 V with its supplies
-ramped over 2 us and its clock started at 3 us. The second starts near its
-settled nodes at the corner's settled clock (10.5 MHz, or 14.4 MHz at
-ss_cold) with the 800 kOhm load. The third starts near its settled nodes at
+ramped over 2 us and its clock started after about 3 us. The second starts near its
+settled nodes at the corner's settled clock with the 800 kOhm load. The top
+testbench settles at 12.2 MHz (tt), 18.8 MHz (ss_cold) and 11.7 MHz (ff_hot),
+so the settled clock is 12 MHz, or 20 MHz at ss_cold. The third starts near its settled nodes at
 4 MHz with a light load of 3.2 MOhm, a quarter of the electrode current,
 which that clock can hold near 8 V. vdrv is min(VDDA - 50 mV, 3.1 V) behind
 2 Ohm, and every clock has 1 ns edges behind 2 kOhm. The stress measures come
 from ``scripts/stress.py`` over the whole run, and the forward bias of the
 end wells over the last 4 us. The table gives the results of
-``signoff sim signoff/pump.toml pumpstress --corner CORNER``.
+``signoff sim signoff/pump.toml pumpstress --corner CORNER -j 1``.
 
 =====================================  ==========  ==========  ==========
 Figure (pumpstress, extracted)         tt          ss_cold     ff_hot
 =====================================  ==========  ==========  ==========
-stress_pct                             83.07 %     83.08 %     83.37 %
-Top well                               10.79 V     10.68 V     10.80 V
-Worst capacitor half                   4.12 V      4.07 V      4.17 V
-Diode 1, rising edge (n1 - w1)         0.080 V     -0.026 V    0.141 V
-Diode 1, falling edge (vdda - w1)      0.250 V     0.227 V     0.244 V
-Diode 10, rising edge (n9 - w10)       0.197 V     0.116 V     0.264 V
-Diode 10, falling edge (vpump - w10)   0.144 V     0.067 V     0.144 V
-Diode 1 at light load, worst edge      0.268 V     0.243 V     0.246 V
-Diode 10 at light load, worst edge     0.225 V     0.210 V     0.279 V
-Forward bias over the power-up         0.467 V     0.558 V     0.367 V
-vout, settled pump                     7.78 V      7.79 V      7.77 V
+stress_pct                             83.71 %     86.00 %     85.72 %
+Top well                               10.80 V     10.68 V     10.81 V
+Worst capacitor half                   4.19 V      4.30 V      4.29 V
+Diode 1, rising edge (n1 - w1)         0.060 V     -0.024 V    0.122 V
+Diode 1, falling edge (vdda - w1)      0.212 V     0.201 V     0.200 V
+Diode 10, rising edge (n9 - w10)       0.184 V     0.092 V     0.222 V
+Diode 10, falling edge (vpump - w10)   0.100 V     -0.012 V    0.111 V
+Diode 1 at light load, worst edge      0.218 V     0.211 V     0.214 V
+Diode 10 at light load, worst edge     0.206 V     0.192 V     0.242 V
+Forward bias over the power-up         0.466 V     0.556 V     0.362 V
+vout, settled pump                     7.95 V      7.99 V      8.02 V
+vout, power-up pump at 30 us           5.19 V      5.53 V      5.54 V
 =====================================  ==========  ==========  ==========
 
-The worst device at tt and ss_cold is the top segment of the bias string,
-whose body sits 8.7 V above the substrate, and at ff_hot a lower MIM half of
-stage 9 at light load. Note that the forward bias during power-up exceeds
-0.4 V at tt (0.47 V, diodes 1 and 2) and ss_cold (0.56 V, diodes 1 and 4)
-while VDDA and the wells are still rising. The settled figures, which the
-specification bounds, stay below 0.28 V. The power-up pump reaches 5.0 V at
-vout in 30 us at ss_cold, so the run covers the start of power-up and the
-settled pumps, and not the whole approach in between.
+The worst device at every corner is a MIM half across its plates (extracted
+instance x15 of the light-load pump at tt, of the settled pump at ss_cold, and
+x70 of the light-load pump at ff_hot). Note that the forward bias during power-up exceeds
+0.4 V at tt (0.47 V) and ss_cold (0.56 V) while VDDA and the wells are still
+rising. The settled figures, which the specification bounds, stay below 0.25 V.
+The power-up pump reaches about 5.5 V at vout in 30 us, so the run covers the
+start of power-up and the settled pumps, and not the whole approach in between.
+
+Run time
+   Every clock edge of any of the three pumps sets time points for the whole
+   circuit. With the settled clock at 10.5 MHz (14.4 MHz at ss_cold), a power-up
+   clock started at 3 us and the light clock at 4 MHz, the edges of the three
+   clocks fell apart, and a run took 768 s at tt and 1223 s at ss_cold, with
+   three to five runs sharing the eight cores. With 12 and 20 MHz, whole multiples of 4 MHz, and the power-up clock
+   started on a whole settled period, every edge falls on an edge of the settled
+   clock, and a run takes 583 s (tt), 806 s (ss_cold) and 577 s (ff_hot), with
+   seven to eleven runs sharing the eight cores. The stress figure at tt is the same
+   in both runs (83.71 %).
 
 Failures and fixes
 ------------------
