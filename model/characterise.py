@@ -21,9 +21,11 @@ REQUIRED = {
        for part in ("re", "im")],
     "vco": ["f4_mhz", "f9_mhz", "f16_mhz", "f30_mhz"],
     "comp": ["threshold_mv", "window_edge_mv"],
-    "pump": ["slow_mhz", "middle_mhz", "fast_mhz", "slow_near_ua", "slow_low_ua", "middle_near_ua",
-             "middle_low_ua", "fast_near_ua", "fast_low_ua", "slow_drive_ua", "drive_step_v"],
+    "pump": ["fclk_mhz", "near_ua", "low_ua"],
+    "pump_rail": ["fclk_mhz", "near_ua", "low_ua", "up_ua", "drive_step_v"],
 }
+# Pump clocks, and the deck of each; only the slowest also steps the driver rail
+PUMP_CLOCKS = {"slow": (10e6, "pump_rail"), "middle": (16e6, "pump"), "fast": (25e6, "pump")}
 VCO_CURRENTS = (4e-6, 9e-6, 16e-6, 30e-6)
 DIVIDER_POINTS = ("1k", "3k", "10k", "30k", "100k", "300k", "1meg", "3meg", "10meg")
 
@@ -78,7 +80,7 @@ def inline(path, supplied):
     return lines
 
 
-def assemble(name, run_dir, header, netlist, params=None):
+def assemble(name, run_dir, header, netlist, params=None, label=None):
     """Write a deck of benches/model with the corner's header and netlist into the run folder."""
     lines = inline(DECKS / f"{name}.sp", subcircuits(netlist))
     top = [lines[0], f".include {header}", f".include {netlist}"]
@@ -87,24 +89,41 @@ def assemble(name, run_dir, header, netlist, params=None):
     if params:
         # Drop the deck's own defaults of the parameters set above
         body = [line for line in body if not any(re.match(rf"^\s*\.param\s+{key}\s*=", line) for key in params)]
-    deck = Path(run_dir) / f"{name}.sp"
+    deck = Path(run_dir) / f"{label or name}.sp"
     deck.write_text("\n".join(top + body) + "\n")
     return deck
 
 
-def simulate(name, run_dir, header, netlist, params=None, required=None):
-    """Run one deck in ngspice and return its figures."""
-    deck = assemble(name, run_dir, header, netlist, params)
-    print(f"model: simulating {name}", flush=True)
+def simulate(name, run_dir, header, netlist, params=None, required=None, label=None):
+    """Run one deck in ngspice and return its figures; label names the run's deck and log."""
+    label = label or name
+    deck = assemble(name, run_dir, header, netlist, params, label)
+    print(f"model: simulating {label}", flush=True)
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=run_dir, capture_output=True, text=True)
     log = done.stdout + done.stderr
-    (Path(run_dir) / f"{name}.log").write_text(log)
+    (Path(run_dir) / f"{label}.log").write_text(log)
     if done.returncode != 0:
-        raise BenchError(f"ngspice failed on {name} (exit {done.returncode}), see {name}.log")
+        raise BenchError(f"ngspice failed on {label} (exit {done.returncode}), see {label}.log")
     for line in log.splitlines():
         if re.match(r"^\s*(Error|ERROR)\b", line) or "simulation(s) aborted" in line:
-            raise BenchError(f"ngspice reported on {name}: {line.strip()}")
+            raise BenchError(f"ngspice reported on {label}: {line.strip()}")
     return parse(log, REQUIRED[name] if required is None else required)
+
+
+def characterise_pump(run_dir, header, netlist, rail):
+    """Held pump currents, one run per clock, so that no pump takes time steps at another clock's edges."""
+    figures = {}
+    for clock, (frequency, deck) in PUMP_CLOCKS.items():
+        run = simulate(deck, run_dir, header, netlist, {"fclk": frequency, "vdrive": rail}, label=f"pump_{clock}")
+        if abs(run["fclk_mhz"] * 1e6 - frequency) > 1e-6 * frequency:
+            raise BenchError(f"pump_{clock} ran at {run['fclk_mhz']} MHz instead of {frequency / 1e6:g} MHz")
+        figures[f"{clock}_mhz"] = run["fclk_mhz"]
+        figures[f"{clock}_near_ua"] = run["near_ua"]
+        figures[f"{clock}_low_ua"] = run["low_ua"]
+        if "up_ua" in run:
+            figures[f"{clock}_drive_ua"] = run["up_ua"]
+            figures["drive_step_v"] = run["drive_step_v"]
+    return figures
 
 
 def build(figures):
@@ -144,7 +163,7 @@ def characterise(run_dir, header, netlist):
     figures["passives"] = simulate("passives", run_dir, header, netlist, {"vfb_load": load})
     for name in ("vco", "comp"):
         figures[name] = simulate(name, run_dir, header, netlist)
-    figures["pump"] = simulate("pump", run_dir, header, netlist, {"vdrive": figures["control"]["vdrv_v"]})
+    figures["pump"] = characterise_pump(run_dir, header, netlist, figures["control"]["vdrv_v"])
     return build(figures), figures
 
 

@@ -14,6 +14,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 
+import characterise  # noqa: E402
 from characterise import REQUIRED, BenchError, parse  # noqa: E402
 from oriva_model import (  # noqa: E402
     Comparator, Controller, Dac, Divider, Filter, Oriva, Pump, Vco, output_resistance, pump_gain)
@@ -187,6 +188,41 @@ def test_repeated_figure_fails():
     with pytest.raises(BenchError, match="different"):
         parse(text, REQUIRED["vco"])
 
+
+
+def held_pump_runs(shift=0.0):
+    """A stand-in for the pump runs, which records each deck and its parameters."""
+    calls = []
+
+    def simulate(name, run_dir, header, netlist, params=None, required=None, label=None):
+        calls.append((name, label, params))
+        megahertz = params["fclk"] / 1e6 + shift
+        figures = {"fclk_mhz": megahertz, "near_ua": megahertz, "low_ua": megahertz + 1.0}
+        if name == "pump_rail":
+            figures.update(up_ua=megahertz + 0.5, drive_step_v=0.05)
+        return figures
+    return simulate, calls
+
+
+def test_pump_runs_fill_every_clock(monkeypatch):
+    print("model: one pump run per clock, the rail step in the slow run")
+    simulate, calls = held_pump_runs()
+    monkeypatch.setattr(characterise, "simulate", simulate)
+    figures = characterise.characterise_pump("run", "header", "netlist", 3.1)
+    assert [(name, label) for name, label, _ in calls] == [
+        ("pump_rail", "pump_slow"), ("pump", "pump_middle"), ("pump", "pump_fast")]
+    assert all(params["vdrive"] == 3.1 for _, _, params in calls)
+    assert figures == {"slow_mhz": 10.0, "slow_near_ua": 10.0, "slow_low_ua": 11.0, "slow_drive_ua": 10.5,
+                       "drive_step_v": 0.05, "middle_mhz": 16.0, "middle_near_ua": 16.0, "middle_low_ua": 17.0,
+                       "fast_mhz": 25.0, "fast_near_ua": 25.0, "fast_low_ua": 26.0}
+
+
+def test_pump_run_at_a_wrong_clock_fails(monkeypatch):
+    print("model: a pump run that reports another clock")
+    simulate, _ = held_pump_runs(shift=0.1)
+    monkeypatch.setattr(characterise, "simulate", simulate)
+    with pytest.raises(BenchError, match="instead of 10 MHz"):
+        characterise.characterise_pump("run", "header", "netlist", 3.1)
 
 def test_bench_fails_when_a_simulation_fails(tmp_path):
     print("model: the bench with a header that does not exist")

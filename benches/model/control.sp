@@ -50,6 +50,10 @@ cw_vdrv vdrv 0 100f
 iprobe_ictl 0 ictl dc 0 ac 0
 iprobe_vfb 0 vfb dc 0 ac 0
 
+* Start every operating point with gmin stepping. Plain Newton fails on this circuit at
+* every corner and only costs time before the same fallback.
+.option noopiter
+
 .csparam vdd18_level={vdd18}
 
 .control

@@ -86,8 +86,8 @@ block its schematic).
      - Deck
      - Simulation
    * - V_oc, C at 10, 16 and 25 MHz, dV_oc/dvdrv
-     - ``pump.sp``
-     - Seven extracted pumps, held at 8.72 V and 7.72 V through 100 Ohm at each clock, and one with the rail 50 mV up, 2 us transient started near the settled nodes, currents averaged over the second microsecond. The rail is the regulator's own output from ``control.sp``.
+     - ``pump.sp``, ``pump_rail.sp``
+     - One run at each clock with two extracted pumps held at 8.72 V and 7.72 V through 100 Ohm, and in the 10 MHz run a third held at 8.72 V on a rail 50 mV up. 2 us transient started near the settled nodes with the step capped at 1 ns, currents averaged over the second microsecond. The rail is the regulator's own output from ``control.sp``.
    * - Gm, I_gm0, controller limits
      - ``control.sp``
      - Operating points of bias, gmctrl, tdac, VCO, comparator and drvreg as wired in the top level, vfb at VREF and 5 mV either side through 510 kOhm, and at 0.9 V and 1.5 V
@@ -108,11 +108,23 @@ block its schematic).
      - Ten periods after 1 us from a supply ramp, the input fed through 100 MOhm, clk loaded with 50 fF
    * - Comparator offset
      - ``comp.sp``
-     - Ten single decisions from the operating point, bisecting +/-10 mV about VREF, vfb through 510 kOhm and 0.4 pF, VREF through 10 kOhm
+     - Ten single decisions from the operating point, each read 0.1 us after the strobe, bisecting +/-10 mV about VREF, vfb through 510 kOhm and 0.4 pF, VREF through 10 kOhm
+
+Each pump run holds only the pumps of its own clock. Every clock edge forces
+time points on the whole circuit, so in one deck with all three clocks each
+pump paid for the edges of the other two. At the same step cap the held
+currents read 0.001 to 0.06 % higher than in the single deck of seven pumps,
+as expected from the smaller drop on the supply (1 Ohm) and the rail
+(0.25 Ohm), which a run now shares only with the pumps of its own clock. The
+step cap of 1 ns equals the clock's edge time. Halving it to 0.5 ns moved the
+held currents by at most 0.056 % and the trimmed error by 0.15, 0.65 and
+0.06 mV at tt, ss_cold and ff_hot (the pump decks of the runs below, rerun
+with ``ngspice -b`` in their folders).
 
 A figure that a deck leaves out, prints twice with different values, or prints
 as anything but a finite number stops the bench with an error, and so does any
-ngspice error or a comparator threshold at the edge of its window.
+ngspice error, a pump run at another clock than requested, or a comparator
+threshold at the edge of its window.
 
 Running it
 ----------
@@ -132,7 +144,7 @@ Results
 -------
 
 Model bench, without mismatch (``signoff sim signoff/oriva.toml model
---corner tt,ss_cold,ff_hot --samples 0 -j 2``, extracted pump):
+--samples 0 --corner C -j 1`` at each corner, extracted pump):
 
 .. list-table::
    :header-rows: 1
@@ -146,25 +158,25 @@ Model bench, without mismatch (``signoff sim signoff/oriva.toml model
      - 22
      - 6
    * - Trimmed error
-     - 10.5 mV
-     - 6.4 mV
-     - 4.5 mV
+     - 10.2 mV
+     - 6.2 mV
+     - 4.7 mV
    * - Output at the reset code 01100
      - 8.040 V
      - 7.737 V
      - 8.207 V
    * - Settled clock
-     - 12.19 MHz
+     - 12.18 MHz
      - 17.05 MHz
-     - 11.83 MHz
+     - 11.82 MHz
    * - R_o at the settled clock
      - 0.708 MOhm
      - 0.508 MOhm
-     - 0.798 MOhm
+     - 0.799 MOhm
    * - Pump gain
-     - 0.481 V/MHz
-     - 0.182 V/MHz
-     - 0.611 V/MHz
+     - 0.482 V/MHz
+     - 0.183 V/MHz
+     - 0.612 V/MHz
    * - Kcv at vfb
      - 127 MHz/V
      - 103 MHz/V
@@ -186,7 +198,7 @@ Model bench, without mismatch (``signoff sim signoff/oriva.toml model
      - 21.6 MHz
      - 21.9 MHz
    * - VREF to VOUT at DC
-     - 7.65
+     - 7.64
      - 4.52
      - 7.29
    * - Output step at the final code
@@ -198,9 +210,9 @@ Model bench, without mismatch (``signoff sim signoff/oriva.toml model
      - 0 %
      - 0 %
    * - CPU time of the run
-     - 51 s
-     - 58 s
-     - 53 s
+     - 30 s
+     - 26 s
+     - 25 s
 
 Model bench with 20 mismatch seeds at each corner (``signoff sim
 signoff/oriva.toml model --corner tt,ss_cold,ff_hot --samples 20 -j 2``, 60
@@ -208,6 +220,8 @@ runs in 25.9 minutes on two cores of a shared machine, so about 6.5 minutes on
 eight). The CPU time of a run grew from about 35 s to about 50 s as the machine
 filled with other runs. The rows
 ``trimmed_error`` and the model's own ``trim_code_range`` are met at every seed.
+These seeds were run with the earlier single pump deck of seven pumps (see Run
+time below), which also sets their CPU times.
 
 .. list-table::
    :header-rows: 1
@@ -261,6 +275,70 @@ The worst seeds add the truncation, up to half a step after the round cell,
 to the ratio and offset terms. At ff_hot, sample 10 reads -35.7 mV from a ratio
 0.09 % high (-7 mV), a comparator offset of -1.59 mV (-11 mV) and the rest from
 the truncation, with a step of 37.5 mV.
+
+Run time
+--------
+
+The bench runs at every corner and seed in CI and again for the planted fault,
+so its run time is a large share of CI. The table compares nominal runs before
+and after the pump runs were split by clock (``signoff sim signoff/oriva.toml
+model --samples 0 --corner C -j 1``, two runs at a time on a shared machine
+with about five of its eight cores busy). The whole run is the bench's own
+``cpu_s``, and each deck's time is the wall time between its deck and its log
+in the run folder.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Before (tt, ss_cold, ff_hot)
+     - After (tt, ss_cold, ff_hot)
+   * - Whole run, CPU time
+     - 53.4, 50.6, 51.2 s
+     - 29.7, 25.5, 25.3 s
+   * - Pump
+     - 35.1, 34.3, 34.4 s
+     - 13.5, 11.7, 12.4 s (three runs)
+   * - VCO
+     - 7.4, 5.4, 5.5 s
+     - 5.6, 5.9, 5.0 s
+   * - Controller and DAC
+     - 5.2, 5.2, 5.1 s
+     - 5.6, 3.3, 3.9 s
+   * - Comparator
+     - 3.7, 3.8, 4.4 s
+     - 3.6, 3.1, 2.2 s
+   * - Passives
+     - 0.4, 0.4, 0.3 s
+     - 0.3, 0.3, 0.3 s
+
+Over the 120 runs of CI this saves about 50 CPU minutes. Every printed figure
+was compared between the two sets of runs. The final codes are the same (10,
+22 and 6), the trimmed error moved by -0.31, -0.11 and +0.21 mV, and the
+settled clock by at most 0.05 %. The VCO, comparator and passive figures are
+identical, and the controller figures agree within 3e-9 of their values, so
+every change comes from the pump currents (see Parameters). After the change,
+``signoff sim signoff/oriva.toml agree --corner tt -j 1`` gave 12.331 MHz from
+the model against 12.342 MHz from the transistors (``fclk_error_pct`` 0.09 %,
+fixture code 11, 173 s of CPU time). The transistor clock differs from the
+table under Agreement with the transistor loop, which comes from an earlier
+state of the loop fixture. The split of the pump runs does not touch the loop
+deck.
+
+Besides the pump split, the comparator reads its decision 0.1 us after the
+strobe instead of 0.8 us, and the controller and comparator decks start each
+operating point with gmin stepping, which plain Newton fell back to at every
+operating point anyway. On three mismatch seeds at tt (``--samples 3``) the
+comparator deck before and after the change gave the same thresholds (-0.322,
+0.674 and -0.498 mV).
+
+Two further cuts were tried and not kept. The VCO's step caps leave no margin,
+because doubling a cap lowered the frequency at tt by 0.16 to 0.7 %, and 0.1 % of
+the VCO frequency moves the trimmed error by 0.4 to 0.7 mV. The oscillation is
+steady 0.4 us after the supply ramp, but counting from 0.5 us instead of 1 us
+saved only 10 % of the VCO deck and moved the frequencies by up to 0.05 %.
+Taking the controller's paired operating points from DC sweeps saved nothing,
+because every sweep point fell back to gmin stepping as well.
 
 Agreement with the transistor loop
 ----------------------------------
