@@ -147,7 +147,7 @@ $(CURVES)/ripple/done: benches/ripple.sp $(LOOP_DECKS) | build
 $(CURVES)/noise/done: $(wildcard benches/noise.sp) $(BLOCKS) | build
 	$(call curve_run,noise --corner tt --at waves=1,noise_waves.raw)
 
-$(CURVES)/model/done: $(wildcard model/*.py benches/model/*.sp) $(BLOCKS) | build
+$(CURVES)/model/done: $(wildcard model/*.py benches/model/*.sp benches/model/*.inc) $(BLOCKS) | build
 	$(SIGNOFF) sim $(CONFIG) model --samples $(MODEL_SEEDS) -j $(CURVE_CORES) --out $(@D) || echo "curves: signoff sim model exited $$?"
 	@test -s $(@D)/spec/values.csv || { echo "curves: $(@D) holds no spec/values.csv, so the run failed"; exit 1; }
 	touch $@
