@@ -15,7 +15,8 @@ vref vref_source 0 pwl(0 1.2 {start} 1.2 {start+0.1u} 1.21 {start+level} 1.21 {s
 .csparam down_from={start+2*level-5u}
 
 * Tolerance from the study in the loop note, without device bypass
-.param reltol_run=5e-4
+* At ss_cold halving 1e-3 moved the overshoot by 8 % of the step, so that corner keeps 5e-4.
+.param reltol_run={vdd < 3.15 ? 5e-4 : 1e-3}
 .csparam reltol_run={reltol_run}
 .options bypass=0
 

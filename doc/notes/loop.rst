@@ -156,6 +156,8 @@ Runs of ``signoff sim signoff/oriva.toml BENCH --corner C -j 1`` on the extracte
 
 The step testbench's tolerance was halved once at ss_cold on this setup (``--at reltol_run=2.5e-4``, 3502 s, 274062 time points): overshoot 0.72 % against 0.33 % at 5e-4, levels 8.0079, 8.0489 and 8.0105 V, a step of 41.1 mV against 42.7 mV. The overshoot moved by 0.4 % of the step, within the 5 % of the tolerance rule, so 5e-4 stands. The end level at 2.5e-4 sits 3 mV above the start level, which is the drift towards the settled point of the tighter tolerance, as in the ripple testbench below.
 
+To shorten CI, the looser tolerance of 1e-3 was run at every corner on the same setup (``signoff sim signoff/oriva.toml step --corner C -j 1 --at reltol_run=1e-3``, with five to eleven runs sharing the eight cores). At tt it read 2.30 % against 0.53 % at 5e-4, a move of 1.8 % of the 77 mV step, in 376 s of CPU. At ff_hot it read 0.69 % against 0.33 %, 0.4 % of the 73 mV step, in 368 s. At ss_cold it read 8.17 % against 0.33 %, and the step itself shrank from 42.7 mV to 31.1 mV, so halving moved the figure by 8 % of the step, outside the rule. The step testbench therefore runs at 1e-3 at tt and ff_hot (picked by VDDA) and keeps 5e-4 at ss_cold. The 5e-4 runs at tt and ff_hot took about 30 minutes of wall time each in the clean-clone CI with up to fifteen runs sharing the cores.
+
 The levels agree with those of the earlier runs from the rough start (below) within 0.7 mV, and at tt the up level is the same with 25 us and 40 us levels, so 25 us is long enough there. At ss_cold the loop is overdamped and the up level of a 40 us level may still be about 1 mV short of its end value (4 % of the 43 mV step), which lowers the printed step and leaves the overshoot figure near zero. A longer run at ss_cold that would show the end value was made with ngspice outside signoff and without signoff's compatibility mode, so it simulated a different circuit and is not used.
 
 The ripple testbench runs at 2e-4, and the loop at that tolerance settles a few millivolts away from the snapshot made at 5e-4, so VOUT still moves by up to 3.4 mV over the 4 us window at tt. Within one clock period that drift adds up to 0.06 mV to the peak to peak, which the straight line through each period's ends takes out. The eight periods then agree within 1 uV at tt.
