@@ -152,7 +152,7 @@ $(CURVES)/model/done: $(wildcard model/*.py benches/model/*.sp) $(BLOCKS) | buil
 	@test -s $(@D)/spec/values.csv || { echo "curves: $(@D) holds no spec/values.csv, so the run failed"; exit 1; }
 	touch $@
 
-# Model's trim range at the slow crossings, outside CI
+# Model's trim range at every corner and crossing, with the changes studied, outside CI
 trim-range: build
 	$(PYTHON) model/trim_range.py -j $(CROSSING_CORES)
 

@@ -13,6 +13,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "scripts"))
 
 from characterise import REQUIRED, BenchError, parse  # noqa: E402
 from oriva_model import (  # noqa: E402
@@ -154,6 +155,34 @@ def test_round_cell_centres_the_truncation():
     print("model: errors in LSB", np.round(errors, 3))
     assert max(errors) <= 0.55 and min(errors) >= -0.55
     assert max(errors) - min(errors) > 0.5
+
+
+def test_what_if_changes_of_the_trim_range_study():
+    print("model: what-if changes of the trim range study on the tt figures")
+    from trim_range import Change, changed, code_needed
+
+    model = tt_model()
+    needed = code_needed(model)
+    assert changed(tt_model(), Change()).parameters() == model.parameters()
+
+    # Whole offset units move the code needed by exactly as many codes, either way
+    assert code_needed(changed(tt_model(), Change(offset_units=3))) == pytest.approx(needed - 3, abs=1e-6)
+    assert code_needed(changed(tt_model(), Change(offset_units=-2))) == pytest.approx(needed + 2, abs=1e-6)
+
+    # A unit twice as large doubles every DAC current and keeps its VREF sensitivity
+    doubled = changed(tt_model(), Change(unit_scale=2.0))
+    for code in (0, 12, 31):
+        assert doubled.dac.current(code, True) == pytest.approx(2 * model.dac.current(code, True))
+    assert doubled.dac.vref_sensitivity() == pytest.approx(model.dac.vref_sensitivity())
+    shifted = changed(tt_model(), Change(offset_units=5, unit_scale=0.5))
+    assert shifted.dac.vref_sensitivity() == pytest.approx(model.dac.vref_sensitivity())
+
+    # Gm scales alone, and the search's aim at vfb = VREF leaves the code needed where it was
+    for scale in (2.0, 4.0):
+        faster = changed(tt_model(), Change(gm_scale=scale))
+        assert faster.controller.gm == pytest.approx(scale * model.controller.gm)
+        assert faster.controller.offset == model.controller.offset
+        assert code_needed(faster) == pytest.approx(needed, abs=0.05)
 
 
 def log_text():
