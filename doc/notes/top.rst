@@ -220,8 +220,33 @@ At ss_cold the search ends on code 28, 71 mV above 8.00 V. A run with the
 product's waits (128 and 32 cycles, 330 us; ngspice on a copy of the signoff
 deck with ``build/cosim/oriva_cal.vvp``) also ends on code 28 at 8.071 V, so
 the short waits are not the cause. The loop fixture, where DONE is high from
-the start, puts code 24 at 8.006 V and code 17 at 7.853 V. The cause of the
-difference is not found; it is listed as open (``loop_codes``).
+the start, puts code 24 at 8.006 V and code 17 at 7.853 V. That run with the
+product's waits was made with ngspice outside signoff's compatibility mode, so
+it simulated a different circuit and does not count.
+
+A run with waveforms (``signoff sim signoff/oriva.toml top --corner ss_cold
+--at waves=1``, and the same deck with vfb and the plate nodes written out)
+shows that the output is still rising from power-up while the search runs.
+
+========== ========== ========== ==========
+Time (us)  Code       VOUT (V)   vfb (V)
+========== ========== ========== ==========
+52         12         7.383      1.107
+65         16         7.696      1.154
+78         24         7.882      1.182
+91         28         7.997      1.200
+104        30         8.060      1.209
+117        29         8.074      1.211
+150        28         8.070      1.211
+========== ========== ========== ==========
+
+The figures are 1 us averages ending at the given time, just before each
+decision. At the decision on code 28 vfb reads 1.1995 V, below VREF, although
+code 28 settles near 8.07 V, so the bit is kept. The 40-cycle start wait of
+the testbench leaves the first trials on a rising output at this corner, which
+most likely explains the four codes between the search and the fixture. A run
+of signoff's deck with the product's 128-cycle start wait has not finished
+yet, so the item stays open (``loop_codes``).
 
 Ratings at the top testbench's tolerance
    The buffer's overshoot is trapezoidal ringing at reltol 5e-3 (comparator
