@@ -41,6 +41,7 @@ cw_trim0 trim0 vss 20f
 .param vdd18=1.8
 .param tend=125u
 .param reltol_run=1e-3
+.param xmu_run=0.5
 
 * Supplies and reference, as in the top testbench
 vdda vdda_source 0 pwl(0 0 1u 0 11u {vdd})
@@ -89,14 +90,17 @@ cready_pin cal_ready 0 20f
 .csparam tend={tend}
 .csparam vdd18_half={vdd18/2}
 .csparam reltol_run={reltol_run}
+.csparam xmu_run={xmu_run}
 
 * The top testbench's options. At 5e-3 the trapezoidal rule rang on the buffer edges
 * (comparator note); halving 1e-3 moves the worst device by less than a point.
+* xmu_run is the trapezoidal damping factor, 0.5 (undamped) by default, so that the top
+* testbench's damped setting can be tried here (top note).
 .options bypass=0
 
 .control
 set num_threads=1
-option reltol=$&reltol_run
+option reltol=$&reltol_run xmu=$&xmu_run
 save all
 tran 5n $&tend
 

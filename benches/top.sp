@@ -49,15 +49,12 @@ cready_pin cal_ready 0 20f
 .csparam waves={waves}
 
 * A relative tolerance of 5e-3, which cuts the time points of the pump edges by three.
-* At 5e-3 the trapezoidal rule rings on the 0.4 ns steps across the edge of the comparator's
-* interface buffer and puts 101 % (tt) and 106 % (ff_hot) of the rating on it; the cmpstress
-* testbench reads 94.3 %, 89.9 % and 99.1 % at 1e-3 (comparator note). A top run at 1e-3 would
-* take about three times as long, and Gear integration at 5e-3 left the whole circuit without
-* a clock (VOUT 2 mV at tt), so the ratings row of this testbench stays open.
+* Damp the trapezoidal rule (xmu 0.35) to stop it ringing on the edge of the comparator's
+* interface buffer. At 0.3 the VCO never started at ff_hot, so no stronger damping is used.
 * The charge tolerance stays at its default, because a looser one let the drivers' floating
 * stack nodes run to -9 V.
 * Device bypass is off, because with the extracted pump and bypass the start-up ran away to 47 V at tt.
-.options reltol=5e-3 bypass=0
+.options reltol=5e-3 bypass=0 xmu=0.35
 
 .control
 set num_threads=1

@@ -180,8 +180,7 @@ reltol tt                    ss_cold ff_hot
 ====== ===================== ======= ============================
 
 tt also read 95.34 at 2.5e-3, 94.48 at 2.5e-4, 94.44 at 2e-4 and 94.56 at
-5e-5. Halving 1e-3 moves the figure by at most 0.72 points (ss_cold), so the
-top testbench now runs at reltol 1e-3 (its options line only). At 1e-3 the
+5e-5. Halving 1e-3 moves the figure by at most 0.72 points (ss_cold). At 1e-3 the
 buffer's gate node peaks at 1.838 V (tt), 1.753 V (ss_cold) and 1.920 V
 (ff_hot), 30 to 45 mV above VDD18, at the rising ``cmp`` edge on the small
 input (91.5 us). That peak holds from 1e-3 down to 1e-4, so it is real; its
@@ -192,9 +191,11 @@ and ``signoff sim signoff/oriva.toml cmpstress --corner C`` at each corner
 gave the same figures as the 1e-3 row, with code 9 and about 27,800 time
 points.
 
-The cost of 1e-3 in the top testbench was not measured, because the top
-testbench runs away on the present pump; 5e-3 had been chosen because it cut
-the time points of the pump edges by three.
+A top run at 1e-3 takes about three times as long as at 5e-3, so the top
+testbench stays at 5e-3 and damps the trapezoidal rule instead (``xmu`` 0.35,
+top note, Trapezoidal damping). You set the damping of this bench with ``--at
+xmu_run=X`` (0.5, undamped, by default). At 5e-3 and 0.35 it reads 94.39 % at
+tt and 98.53 % at ff_hot.
 
 Open
 ----

@@ -158,8 +158,8 @@ and 18.0 mV), and the gate peak and the output dip of the buffer still fall at
 the bit decisions (117.5 us). The edge of ``cmp`` is therefore not the cause,
 and the change was not kept. The cause was later found to be numerical: at
 reltol 5e-3 the trapezoidal rule rings on the buffer's edge (comparator note,
-Ratings at the interface buffer), and the top testbench now runs at 1e-3. No top
-run at 1e-3 was made.
+Ratings at the interface buffer). The top testbench stays at 5e-3 with a damped
+trapezoidal rule (see Ratings at the top testbench's tolerance).
 
 Forward bias
 ------------
@@ -225,19 +225,88 @@ difference is not found; it is listed as open (``loop_codes``).
 
 Ratings at the top testbench's tolerance
    The buffer's overshoot is trapezoidal ringing at reltol 5e-3 (comparator
-   note). Three settings were tried against it:
+   note). These settings were tried against it:
 
    - Gear integration at 5e-3 (``method=gear``): 98.8 % at ff_hot on the
      cmpstress testbench with the same time points, but the whole top
      testbench at tt then never started its clock (VOUT 2 mV, code 31), so it
      was not kept.
-   - Trapezoidal damping on cmpstress at ff_hot, 5e-3: 103.1 % at
-     ``xmu=0.45`` and 100.1 % at ``xmu=0.4``.
    - reltol 1e-3 on cmpstress (comparator note): 94.3 %, 89.9 % and 99.1 % at tt,
      ss_cold and ff_hot, but the top testbench would take about three times as
      long as at 5e-3, beyond the CI budget.
+   - Trapezoidal damping at 5e-3 (``xmu`` below its undamped 0.5), kept at
+     0.35 as described below.
 
-   The row stays open with these figures.
+Trapezoidal damping
+-------------------
+
+The top testbench runs at reltol 5e-3 with ``.options xmu=0.35``. The damping
+factor was first swept on the cmpstress testbench at 5e-3 (``signoff sim
+signoff/oriva.toml cmpstress --corner C -j 1 --at reltol_run=5e-3 --at
+xmu_run=X``, schematic blocks, buffers extracted). Each run took 92 to 116 s
+of CPU and about 27,300 time points, whatever the damping. The 0.5 row is the
+undamped 5e-3 row of the comparator note. The 0.45 and 0.4 runs were made at
+ff_hot only, and their peaks were not recorded.
+
+==== ====== ========== ============================ ================================
+xmu  tt (%) ff_hot (%) buffer gate peak and dip, tt buffer gate peak and dip, ff_hot
+==== ====== ========== ============================ ================================
+0.5  100.95 106.26
+0.45        103.1
+0.4         100.1
+0.35 94.39  98.53      1.826 V, -41 mV              1.907 V, -20 mV
+0.3  93.96  98.50      1.832 V, -27 mV              1.892 V, -25 mV
+0.2  94.20  98.63      1.802 V, -6 mV               1.893 V, -1 mV
+==== ====== ========== ============================ ================================
+
+From 0.35 down, the worst device at ff_hot is the comparator's ``xnregen_p``
+(drain or gate to bulk), no longer the buffer, and the figures lie within 0.6
+points of the undamped 1e-3 runs of the comparator note (94.25 % and 99.07 %).
+At 0.2 the buffer's gate peak and output dip shrink below those of the 1e-3 run
+(1.838 V and -21 mV at tt), so strong damping also removes part of the real
+overshoot. Note that the damped figures at ff_hot read 0.4 to 0.6 points below
+the 1e-3 run, not above it.
+
+The whole top testbench was then run with the damping in its options line
+(``signoff sim signoff/oriva.toml top --corner C -j 1``, extracted pump,
+schematic of the other blocks, buffers extracted, two or three runs sharing
+the machine). The undamped figures are those of the table in Results on the
+extracted pump with its node ties.
+
+============================ ========== ========== ========== ============== ==============
+Figure                       tt, 0.5    tt, 0.3    tt, 0.35   ff_hot, 0.5    ff_hot, 0.35
+============================ ========== ========== ========== ============== ==============
+CPU time                                29 min     26 min                    26 min
+time points                  124720     114720     111470                    116730
+final_code                   11         11         11         6              6
+vout_error_mv                4.6        8.6        5.4        10.5           7.1
+idd_ua                       261.6      263.8      262.0      272.0          267.6
+fclk_mhz                     12.25      12.56      12.43      11.72          11.90
+stress_pct                   101.76     94.09      94.31      107.19         99.23
+forward_settled_mv           428.2      463.8      457.5      296.4          329.0
+============================ ========== ========== ========== ============== ==============
+
+At ff_hot with ``xmu=0.3`` the VCO never started: the run ended after 4.5
+minutes of CPU and 32,696 time points with VOUT at 7 mV, code 31 and no clock
+in the last 20 us, as with Gear integration. The cause was not examined. Damped
+integration, like Gear, can hold an oscillator at its balanced point when the
+steps are long, which would explain it. At 0.35 the clock started at tt and
+ff_hot, so 0.35 was kept, with little room below it. ss_cold was not run with
+the damping.
+
+At 0.35 the code is the same at both corners, the output error moves by 0.8 mV
+(tt) and 3.4 mV (ff_hot), the clock by 1.4 % and 1.5 % and the current by
+under 2 %. These moves are of the size of a tolerance change in the loop
+testbenches (loop note). The settled forward bias on the pump's stack node
+rises by about 30 mV at both corners. That figure comes from the coarse steps
+across the clock edges (pump note) and moves with any change of the step.
+
+The worst device at 0.35 is the buffer's output PMOS (``xbuf_cmp.x0``, drain
+to source) at 94.31 % at tt, and the comparator's ``xn2inn`` (drain to bulk,
+``outp`` at 1.935 V) at 99.23 % at ff_hot, with the buffer's output PMOS at
+98.2 %. The ``outp`` peak was not examined, and no top run at 1e-3 was made to
+compare it. The margin at ff_hot is under 1 %, and the top testbench was not
+run with mismatch.
 
 Open
 ----
@@ -251,5 +320,5 @@ code change after DONE (``signoff sim signoff/oriva.toml top --corner tt --at vd
 and the same with ``vdd18_delay``). The run time is still above 12 minutes a corner.
 The settled forward bias of the driver's stack nodes reads above 400 mV at tt
 and ss_cold from the testbench's coarse steps across the clock edges (pump
-note), and the ratings row fails at tt and ff_hot on the comparator's
-interface buffer from trapezoidal ringing at 5e-3 (above).
+note). With the trapezoidal rule damped (``xmu`` 0.35) the ratings row reads
+94.31 % at tt and 99.23 % at ff_hot, so its margin at ff_hot is under 1 %.
