@@ -276,7 +276,7 @@ extracted pump with its node ties.
 ============================ ========== ========== ========== ============== ==============
 Figure                       tt, 0.5    tt, 0.3    tt, 0.35   ff_hot, 0.5    ff_hot, 0.35
 ============================ ========== ========== ========== ============== ==============
-CPU time                                29 min     26 min                    26 min
+CPU time                                29 min     25.5 min                  26 min
 time points                  124720     114720     111470                    116730
 final_code                   11         11         11         6              6
 vout_error_mv                4.6        8.6        5.4        10.5           7.1
@@ -286,7 +286,7 @@ stress_pct                   101.76     94.09      94.31      107.19         99.
 forward_settled_mv           428.2      463.8      457.5      296.4          329.0
 ============================ ========== ========== ========== ============== ==============
 
-At ff_hot with ``xmu=0.3`` the VCO never started: the run ended after 4.5
+At ff_hot with ``xmu=0.3`` the VCO never started. The run ended after 4.5
 minutes of CPU and 32,696 time points with VOUT at 7 mV, code 31 and no clock
 in the last 20 us, as with Gear integration. The cause was not examined. Damped
 integration, like Gear, can hold an oscillator at its balanced point when the
@@ -295,9 +295,9 @@ ff_hot, so 0.35 was kept, with little room below it. ss_cold was not run with
 the damping.
 
 At 0.35 the code is the same at both corners, the output error moves by 0.8 mV
-(tt) and 3.4 mV (ff_hot), the clock by 1.4 % and 1.5 % and the current by
-under 2 %. These moves are of the size of a tolerance change in the loop
-testbenches (loop note). The settled forward bias on the pump's stack node
+(tt) and 3.4 mV (ff_hot), the clock by 1.5 % and the current by under 2 %.
+These moves are of the size of a tolerance change in the loop testbenches
+(loop note). The settled forward bias on the pump's stack node
 rises by about 30 mV at both corners. That figure comes from the coarse steps
 across the clock edges (pump note) and moves with any change of the step.
 
