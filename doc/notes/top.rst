@@ -273,33 +273,36 @@ schematic of the other blocks, buffers extracted, two or three runs sharing
 the machine). The undamped figures are those of the table in Results on the
 extracted pump with its node ties.
 
-============================ ========== ========== ========== ============== ==============
-Figure                       tt, 0.5    tt, 0.3    tt, 0.35   ff_hot, 0.5    ff_hot, 0.35
-============================ ========== ========== ========== ============== ==============
-CPU time                                29 min     25.5 min                  26 min
-time points                  124720     114720     111470                    116730
-final_code                   11         11         11         6              6
-vout_error_mv                4.6        8.6        5.4        10.5           7.1
-idd_ua                       261.6      263.8      262.0      272.0          267.6
-fclk_mhz                     12.25      12.56      12.43      11.72          11.90
-stress_pct                   101.76     94.09      94.31      107.19         99.23
-forward_settled_mv           428.2      463.8      457.5      296.4          329.0
-============================ ========== ========== ========== ============== ==============
+================== ======= ======= ======== ============ ============= =========== ============
+Figure             tt, 0.5 tt, 0.3 tt, 0.35 ss_cold, 0.5 ss_cold, 0.35 ff_hot, 0.5 ff_hot, 0.35
+================== ======= ======= ======== ============ ============= =========== ============
+CPU time                   29 min  25.5 min              32 min                    26 min
+time points        124720  114720  111470                139640                    116730
+final_code         11      11      11       28           24            6           6
+vout_error_mv      4.6     8.6     5.4      71.1         1.5           10.5        7.1
+idd_ua             261.6   263.8   262.0    302.5        294.3         272.0       267.6
+fclk_mhz           12.25   12.56   12.43    18.83        17.90         11.72       11.90
+stress_pct         101.76  94.09   94.31    95.20        90.71         107.19      99.23
+forward_settled_mv 428.2   463.8   457.5    444.0        524.8         296.4       329.0
+================== ======= ======= ======== ============ ============= =========== ============
 
 At ff_hot with ``xmu=0.3`` the VCO never started. The run ended after 4.5
 minutes of CPU and 32,696 time points with VOUT at 7 mV, code 31 and no clock
 in the last 20 us, as with Gear integration. The cause was not examined. Damped
 integration, like Gear, can hold an oscillator at its balanced point when the
-steps are long, which would explain it. At 0.35 the clock started at tt and
-ff_hot, so 0.35 was kept, with little room below it. ss_cold was not run with
-the damping.
+steps are long, which would explain it. At 0.35 the clock started at every
+corner, so 0.35 was kept, with little room below it.
 
-At 0.35 the code is the same at both corners, the output error moves by 0.8 mV
+At 0.35 the code is the same at tt and ff_hot, the output error moves by 0.8 mV
 (tt) and 3.4 mV (ff_hot), the clock by 1.5 % and the current by under 2 %.
 These moves are of the size of a tolerance change in the loop testbenches
-(loop note). The settled forward bias on the pump's stack node
-rises by about 30 mV at both corners. That figure comes from the coarse steps
-across the clock edges (pump note) and moves with any change of the step.
+(loop note). At ss_cold the damping moved the search from code 28 (71.1 mV
+above 8.00 V) to code 24 (1.5 mV), which is the code that the loop fixture
+puts at 8.006 V (``loop_codes``). This suggests that the undamped ringing
+also swayed a decision at ss_cold, but no top run at 1e-3 was made to confirm
+it, so the move is not explained yet. The settled forward bias on the pump's
+stack node rises by 30 to 80 mV. That figure comes from the coarse steps across
+the clock edges (pump note) and moves with any change of the step.
 
 The worst device at 0.35 is the buffer's output PMOS (``xbuf_cmp.x0``, drain
 to source) at 94.31 % at tt, and the comparator's ``xn2inn`` (drain to bulk,
@@ -321,4 +324,5 @@ and the same with ``vdd18_delay``). The run time is still above 12 minutes a cor
 The settled forward bias of the driver's stack nodes reads above 400 mV at tt
 and ss_cold from the testbench's coarse steps across the clock edges (pump
 note). With the trapezoidal rule damped (``xmu`` 0.35) the ratings row reads
-94.31 % at tt and 99.23 % at ff_hot, so its margin at ff_hot is under 1 %.
+94.31 % at tt, 90.71 % at ss_cold and 99.23 % at ff_hot, so its margin at
+ff_hot is under 1 %.
