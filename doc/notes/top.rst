@@ -241,12 +241,15 @@ Time (us)  Code       VOUT (V)   vfb (V)
 ========== ========== ========== ==========
 
 The figures are 1 us averages ending at the given time, just before each
-decision. At the decision on code 28 vfb reads 1.1995 V, below VREF, although
-code 28 settles near 8.07 V, so the bit is kept. The 40-cycle start wait of
-the testbench leaves the first trials on a rising output at this corner, which
-most likely explains the four codes between the search and the fixture. A run
-of signoff's deck with the product's 128-cycle start wait has not finished
-yet, so the item stays open (``loop_codes``).
+decision, from the undamped run. At the decision on code 28 vfb reads
+1.1995 V, only 0.5 mV below VREF, although code 28 settles near 8.07 V, so
+the bit is kept. The 40-cycle start wait of the testbench leaves the first
+trials on a rising output at this corner, so the decision on code 28 is
+marginal, and the damped run below, which differs only in its integration,
+ends on code 24 at 1.5 mV from 8.00 V. Both causes are therefore likely, the
+rising output making the decision marginal and the numerics tipping it. A run
+of signoff's deck with the product's 128-cycle start wait (undamped) was not
+finished when this note was written (``loop_codes``).
 
 Ratings at the top testbench's tolerance
    The buffer's overshoot is trapezoidal ringing at reltol 5e-3 (comparator
