@@ -126,7 +126,7 @@ The table below holds every row of the specification and the project's own rows,
 
 .. include:: datasheet_table.rst
 
-Rows that are not met yet are listed with their best figure and their reason in ``signoff/pending``, which CI prints. At the time of this run these are the device ratings of the whole circuit (the comparator's interface buffer, from the trapezoidal ringing of the top testbench's tolerance, comparator note) and the settled forward bias of the pump driver's stack nodes (a time-step artefact of the same testbench, pump note).
+Rows that are not met yet are listed with their best figure and their reason in ``signoff/pending``, which CI prints. At the time of this run this is the settled forward bias of the pump driver's stack nodes, a time-step artefact of the top testbench (pump note). The device ratings of the whole circuit are met with a margin of 0.8 % at ff_hot, where the top testbench runs with a damped trapezoidal rule (top note). Rows prefixed pump come from the pump's own configuration, the drawn pump alone.
 
 Typical curves
 --------------
@@ -141,7 +141,7 @@ Power-up and calibration at tt (``top`` testbench with ``waves=1``, extracted pu
 .. image:: curves/step.png
    :alt: Response to a 10 mV reference step
 
-Response of VOUT to VREF stepping 10 mV up and back (``step`` testbench with ``waves=1``, extracted pump, from the settled snapshot). The loop is well damped at every corner, and the overshoot stays below 1 % of the step.
+Response of VOUT to VREF stepping 10 mV up and back (``step`` testbench with ``waves=1``, extracted pump, from the settled snapshot, at the relative tolerance of 5e-4 at every corner). The loop is well damped at every corner, and the overshoot stays below 1 % of the step. CI now runs tt and ff_hot at 1e-3, which reads 2.3 % and 0.7 % (loop note).
 
 .. image:: curves/ripple_spectrum.png
    :alt: Output spectrum at tt
@@ -156,7 +156,7 @@ Output noise density at tt (``noise`` testbench with ``waves=1``, schematic with
 .. image:: curves/error_histogram.png
    :alt: Output error before and after trim over 20 seeds
 
-Output error over 20 mismatch seeds at each corner, before trim (at the reset code 01100) and after calibration (``model`` bench, 20 seeds a corner). Every seed ends within 36 mV of 8.00 V after trim. These runs were made with the model before its pump was characterised at three clocks; the present model's figures are in the performance table and the model note.
+Output error over 20 mismatch seeds at each corner, before trim (at the reset code 01100) and after calibration (``model`` bench, 20 seeds a corner, from the clean-clone CI run of commit 9b82236 that the performance table names). Every seed ends within 36 mV of 8.00 V after trim.
 
 Layout
 ------

@@ -157,12 +157,12 @@ The first circuit was reviewed once it ran as a whole (L1 to L7), and the plan f
      - The loop benches ran at code 12 at every corner, while calibration picks other codes, so at ss_cold the loop sat about 120 mV below 8 V.
      - serious
      - The loop fixture takes the code that the top run's search ends on at tt (11) and ff_hot (6, 3.6 V), and at ss_cold (3.0 V) code 24, the code nearest 8.00 V in the fixture (8.006 V). Each level of ``step`` lasts 40 us at ss_cold and 25 us at tt and ff_hot, from a settled snapshot.
-     - ``step`` at the three corners on the extracted pump: levels 7.998 V (tt, code 11), 8.006 V (ss_cold, code 24) and 7.987 V (ff_hot, code 6) (loop note). At ss_cold the search ends on code 28 at 8.071 V, with its short waits and with the product's, so the ss_cold benches do not run the calibrated code; the cause is open (pending).
+     - ``step`` at the three corners on the extracted pump: levels 7.998 V (tt, code 11), 8.006 V (ss_cold, code 24) and 7.987 V (ff_hot, code 6) (loop note). Undamped, the top testbench's search at ss_cold ended on code 28 at 8.071 V, because its 40-cycle start wait leaves the output rising through the first trials; with the product's waits the same deck ends on code 24 (1.9 mV), and the damped top testbench of the clean-clone CI run of commit 9b82236 ends on 24 (1.5 mV), so the ss_cold benches run the calibrated code (top note).
    * - L3
      - The interface buffer behind the comparator exceeded its rating (107.6 % at ff_hot), because the kit's cell netlist has no junction areas.
      - serious
      - The interface buffers are simulated from the kit's layout, extracted (``parasitics = "c"``). A slower comparator output inverter was tried and not kept.
-     - ``top`` ratings row. Not met: 101.8 % at tt and 107.2 % at ff_hot on the extracted pump with its node ties. The overshoot is trapezoidal ringing at the top testbench's 5e-3; the cmpstress testbench reads 94.3 %, 89.9 % and 99.1 % at 1e-3 (comparator note). Gear integration and trapezoidal damping were tried and not kept (top note), so the row stays pending.
+     - ``top`` ratings row. Not met: 101.8 % at tt and 107.2 % at ff_hot on the extracted pump with its node ties. The overshoot is trapezoidal ringing at the top testbench's 5e-3; the cmpstress testbench reads 94.3 %, 89.9 % and 99.1 % at 1e-3 (comparator note). Gear integration at 5e-3 stopped the clock. The top testbench now runs with the trapezoidal rule damped (``xmu`` 0.35), and the row is met: 94.3 %, 90.7 % and 99.2 % in the clean-clone CI run of commit 9b82236 (top note). At ``xmu`` 0.3 the clock never started at ff_hot.
    * - L4
      - The middle plates of the stacked pump capacitors had no DC path, and the global simulator shunt hid it (7.9 V across one half in the loop fixture).
      - serious
@@ -172,7 +172,7 @@ The first circuit was reviewed once it ran as a whole (L1 to L7), and the plan f
      - The top bench took 23 to 26 minutes a corner.
      - serious
      - Only the nodes that the figures and the stress measures read are saved. Five other changes were tried and rejected (top note).
-     - Wall time of each ``top`` corner on the extracted pump: 24 min (tt), 33 min (ss_cold), under 47 min (ff_hot), nine runs sharing eight cores. Not met (pending). The loop testbenches now start from a settled snapshot of every node (``make loop-snapshot``), which cut ``step`` from 180 us to 60 us (tt, ff_hot) and 90 us (ss_cold), ``ripple`` from 34 us to 8 us and ``headroom`` from 35 us to 13 us (loop note).
+     - CPU time of each ``top`` corner on the extracted pump, damped: 25.5 min (tt), 32 min (ss_cold), 26 min (ff_hot). Not met (pending). The clean-clone CI run of commit 9b82236 took 60 min 43 s, with the pumpstress clocks on one edge grid, the model's pump runs split by clock and step at 1e-3 at tt and ff_hot (pump, model and loop notes). The loop testbenches now start from a settled snapshot of every node (``make loop-snapshot``), which cut ``step`` from 180 us to 60 us (tt, ff_hot) and 90 us (ss_cold), ``ripple`` from 34 us to 8 us and ``headroom`` from 35 us to 13 us (loop note).
    * - L6
      - Forward junction bias was reported over the whole run only.
      - minor

@@ -101,7 +101,10 @@ def table(configs_and_values, run):
         "   * - Row",
         "     - Limit",
     ] + [f"     - {corner}" for corner in CORNERS] + ["     - Margin", "     - Source"]
+    # Name the configuration of each row when there are several, since their row names can repeat
+    several = len(configs_and_values) > 1
     for config, values in configs_and_values:
+        prefix = f"{Path(config).stem}: " if several else ""
         for row in rows_of(config):
             figures, worst_margin = [], None
             for corner in CORNERS:
@@ -119,7 +122,7 @@ def table(configs_and_values, run):
                 figures = ["not run"] + [""] * (len(CORNERS) - 1)
             bench = row["figure"].split(".")[0]
             stretch = " (stretch)" if row.get("stretch") else ""
-            lines += [f"   * - {row['name']}{stretch}", f"     - {limit_text(row)}"]
+            lines += [f"   * - {prefix}{row['name']}{stretch}", f"     - {limit_text(row)}"]
             lines += [f"     - {figure}" for figure in figures]
             lines += [f"     - {'' if worst_margin is None else f'{worst_margin:.4g}'}",
                       f"     - {SOURCES.get(bench, 'schematic')}, ``{bench}``"]

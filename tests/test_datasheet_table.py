@@ -47,3 +47,16 @@ def test_garbled_value_fails(tmp_path):
 def test_unknown_corner_fails(tmp_path):
     with pytest.raises(ValueError):
         datasheet_table.read_values(write_values(tmp_path, ["ripple,nokit_corner,0.08,mV,schematic"]))
+
+
+def test_rows_of_several_configurations_carry_their_names(tmp_path):
+    limits = tmp_path / "nokit_limits.toml"
+    limits.write_text('[[spec]]\nname = "ratings"\nfigure = "stress.stress_pct"\nmax = 100\nunit = "%"\n')
+    configs = []
+    for name in ("first", "second"):
+        config = tmp_path / f"{name}.toml"
+        config.write_text(f'include = "{limits}"\n')
+        configs.append((str(config), {("ratings", "tt"): [90.0]}))
+    text = datasheet_table.table(configs, "a test run")
+    assert "* - first: ratings" in text and "* - second: ratings" in text
+    assert "* - ratings" in datasheet_table.table(configs[:1], "a test run")

@@ -247,9 +247,13 @@ the bit is kept. The 40-cycle start wait of the testbench leaves the first
 trials on a rising output at this corner, so the decision on code 28 is
 marginal, and the damped run below, which differs only in its integration,
 ends on code 24 at 1.5 mV from 8.00 V. Both causes are therefore likely, the
-rising output making the decision marginal and the numerics tipping it. A run
-of signoff's deck with the product's 128-cycle start wait (undamped) was not
-finished when this note was written (``loop_codes``).
+rising output making the decision marginal and the numerics tipping it. The same
+undamped deck with the product's waits (128 and 32 cycles, ``build/cosim/oriva_cal.vvp``
+in place of the short search, 330 us, run with ngspice in signoff's run folder and its
+compatibility mode) ends on code 24 at 1.9 mV from 8.00 V, with DONE at
+306.5 us. The loop fixture's code 24 is therefore the code that the product's
+calibration picks at ss_cold, and the clean-clone CI run of the damped
+testbench also ends on 24 (1.5 mV).
 
 Ratings at the top testbench's tolerance
    The buffer's overshoot is trapezoidal ringing at reltol 5e-3 (comparator

@@ -52,29 +52,30 @@ The drawn pump (`signoff run signoff/pump.toml` in a clean-clone `.ci/run`, SIGN
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source, run |
 |---|---|---|---|---|---|
-| Pump device voltage against its rating, from power-up, settled and at 4 MHz | at most 100 % | 83.7 % | 85.4 % | 85.7 % | extracted pump, `pumpstress` in a clean-clone `.ci/run` (`signoff run signoff/pump.toml`, SIGNOFF PASS) |
-| Output error after power-up and calibration | at most 100 mV | 4.6 mV (code 11) | 71.1 mV (code 28) | 10.5 mV (code 6) | extracted pump, `signoff sim ... top --corner CORNER`, and the same in a clean-clone `.ci/run` |
-| Output error after calibration, worst of 20 mismatch seeds | at most 100 mV | 32.8 mV (codes 9 to 12) | 28.3 mV (codes 21 to 24) | 35.7 mV (codes 4 to 7) | model on block figures of the extracted pump and the schematic, `signoff sim ... model --corner CORNER --samples 20` |
-| Output error before trim, 20 seeds (printed) | none | 6.7 to 91.6 mV | 224.8 to 312.2 mV low | 150.7 to 254.5 mV high | model, as above |
-| Model's settled clock against the transistor loop | at most 20 % | 1.41 % | 4.70 % | 0.39 % | model and extracted pump, `signoff sim ... agree --corner CORNER` |
-| Supply current after calibration | at most 600 uA at tt | 261.6 uA | 302.5 uA | 272.0 uA | extracted pump, `top` |
-| Device voltage against its rating, whole circuit | at most 100 % | 101.8 % (1) | 95.2 % | 107.2 % (1) | extracted pump, `top` |
-| Ripple at VOUT, worst single clock period | at most 2 mV | 0.086 mV | 0.029 mV | 0.139 mV | extracted pump, `signoff sim ... ripple --corner CORNER` from the settled snapshot (loop note) |
-| Overshoot, worse of a +10 mV and a -10 mV VREF step | at most 15 % | 0.53 % | 0.33 % | 0.33 % | extracted pump, `signoff sim ... step --corner CORNER` from the settled snapshot (loop note) |
-| VCO headroom at 3.0 V | at least 30 % | | 66.8 % | | extracted pump, `signoff sim ... headroom --corner ss_cold` from the settled snapshot |
-| Largest trim step at VOUT, 20 mismatch seeds | at most 50 mV | 42.6 mV | 42.1 mV | 44.1 mV | schematic, `signoff sim ... trimstep --corner CORNER` |
+| Pump device voltage against its rating, from power-up, settled and at 4 MHz | at most 100 % | 83.7 % | 86.0 % | 85.7 % | extracted pump, `pumpstress` (`signoff run signoff/pump.toml`, SIGNOFF PASS) |
+| Output error after power-up and calibration | at most 100 mV | 5.4 mV (code 11) | 1.5 mV (code 24) | 7.1 mV (code 6) | extracted pump, `top` |
+| Output error after calibration, worst of 20 mismatch seeds | at most 100 mV | 31.8 mV (codes 9 to 12) | 31.4 mV (codes 21 to 24) | 36.0 mV (codes 4 to 7) | model on block figures of the extracted pump and the schematic, `model` |
+| Output error before trim, 20 seeds (printed) | none | 8.3 to 92.1 mV | 225.2 to 303.2 mV low | 153.3 to 255.1 mV high | model, `model` |
+| Model's settled clock against the transistor loop | at most 20 % | 0.09 % | 1.13 % | 0.16 % | model and extracted pump, `agree` |
+| Supply current after calibration | at most 600 uA at tt | 262.0 uA | 294.3 uA | 267.6 uA | extracted pump, `top` |
+| Device voltage against its rating, whole circuit | at most 100 % | 94.3 % | 90.7 % | 99.2 % | extracted pump, `top` with a damped trapezoidal rule (top note) |
+| Ripple at VOUT, worst single clock period | at most 2 mV | 0.086 mV | 0.029 mV | 0.139 mV | extracted pump, `ripple` from the settled snapshot (loop note) |
+| Overshoot, worse of a +10 mV and a -10 mV VREF step | at most 15 % | 2.30 % | 0.33 % | 0.69 % | extracted pump, `step` from the settled snapshot, reltol 1e-3 at tt and ff_hot and 5e-4 at ss_cold (loop note) |
+| VCO headroom at 3.0 V | at least 30 % | | 66.8 % | | extracted pump, `headroom` from the settled snapshot |
+| Largest trim step at VOUT, 20 mismatch seeds | at most 50 mV | 42.6 mV | 42.1 mV | 44.1 mV | schematic, `trimstep` |
 | Output noise, 10 Hz to 10 kHz (stretch) | at most 300 uV rms at tt | 199.8 uV rms | | | schematic with a linear pump and VCO, a `.noise` estimate, `noise` (noise note) |
+| Efficiency (stretch) | at least 10 % at tt | 9.30 % | | | extracted pump, `top` |
 | Filter capacitor half, steady state | at most 5.0 V | 4.39 V | 4.36 V | 4.42 V | schematic, `filterac` |
-| Comparator offset sigma, 20 seeds | 2 mV budget | 1.15 mV | 1.01 mV | 1.35 mV | schematic, `compoffset --samples 20` |
-| Divider ratio sigma at 8 V, 20 seeds | 0.2 % budget | 0.185 % | 0.185 % | 0.185 % | schematic, `divratio --samples 20` |
+| Comparator offset sigma, 20 seeds | 2 mV budget | 1.15 mV | 1.01 mV | 1.35 mV | schematic, `compoffset --samples 20` (comparator note) |
+| Divider ratio sigma at 8 V, 20 seeds | 0.2 % budget | 0.185 % | 0.185 % | 0.185 % | schematic, `divratio --samples 20` (divider note) |
 
-(1) The interface buffer behind the comparator, from trapezoidal ringing at the top testbench's reltol of 5e-3; the reduced `cmpstress` testbench reads 94.3 %, 89.9 % and 99.1 % at 1e-3 (comparator note). The row stays open.
+Every figure down to the filter row comes from the clean-clone `.ci/run` of commit 9b82236 (`signoff run` on both configurations, SIGNOFF OPEN for `signoff/oriva.toml` with only the settled forward bias open, SIGNOFF PASS for `signoff/pump.toml`, 60 min 43 s), and `signoff sim signoff/oriva.toml BENCH --corner CORNER` reruns any of them at one corner. The last two rows are block runs outside CI. The datasheet's performance table (`doc/datasheet.rst`) gives every row of that run with its margin.
 
 The crossings of process, supply, temperature and passives are recorded in `doc/crossings.rst` (`make crossings`), where every row that a block's testbench carries is met, the trim step reaching at most 45.1 mV.
 
 The loop testbenches (`step`, `ripple`, `headroom`) start every node from a settled snapshot of the loop at each corner, which `make loop-snapshot` writes to `benches/loop_snapshot.inc` (loop note). Run it again after any change to the circuit.
 
-The top testbench runs the whole circuit from power-up through calibration with the search RTL in Icarus, on the extracted pump. Its runs above were made with the middle plates of the pump tied to pump nodes of their own phase; the first ties, a res_xhigh_po string, let the loop run away (pump note). At ss_cold the search ends on code 28, 71 mV high, with the short and with the product's waits, and the settled forward bias of the driver's stack nodes is a time-step artefact of the testbench (top and pump notes); both are listed in `signoff/pending`.
+The top testbench runs the whole circuit from power-up through calibration with the search RTL in Icarus, on the extracted pump, with shortened search waits (40 and 12 cycles) and a damped trapezoidal rule (`xmu` 0.35), which stops the rule ringing on the comparator's interface buffer (top note). Without the damping the search at ss_cold ended on code 28, 70 mV high, because the short start wait leaves the output rising through the first trials there; with the product's waits (128 and 32 cycles) the same undamped deck ends on code 24 at 1.9 mV. The settled forward bias of the driver's stack nodes is a time-step artefact of the testbench (top and pump notes) and is listed in `signoff/pending`.
 
 The Python model in `model/` carries the start-up and calibration record that is too long for the transistor testbenches. Each run simulates the blocks that it needs at its corner and mismatch seed and prints the output error after calibration (model note). At the slow, cold crossing with low MIM capacitance the model's search runs out of trim range (Trim range document).
 
