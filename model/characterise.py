@@ -126,6 +126,13 @@ def characterise_pump(run_dir, header, netlist, rail):
     return figures
 
 
+def check_vco(vco):
+    """Every VCO clock must be positive and rise with the current; a run that ends early reads zero."""
+    clocks = [vco[f"f{round(current * 1e6)}_mhz"] for current in VCO_CURRENTS]
+    if min(clocks) <= 0 or any(upper <= lower for lower, upper in zip(clocks, clocks[1:])):
+        raise BenchError(f"VCO clocks {clocks} MHz do not rise from zero with the current")
+
+
 def build(figures):
     """The model's blocks from the figures of the five decks."""
     control, passives, vco, comp, pump = (figures[name] for name in ("control", "passives", "vco", "comp", "pump"))
@@ -133,6 +140,8 @@ def build(figures):
 
     if comp["threshold_mv"] >= comp["window_edge_mv"] * 0.99 or comp["threshold_mv"] <= -comp["window_edge_mv"] * 0.99:
         raise BenchError(f"comparator threshold {comp['threshold_mv']} mV sits at the edge of its search window")
+
+    check_vco(vco)
 
     clocks = ("slow", "middle", "fast")
     model_pump = Pump.from_held_outputs(

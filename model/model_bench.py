@@ -3,9 +3,14 @@
 
 import csv
 import json
+import os
 import resource
 import sys
 import time
+
+# Keep BLAS on one thread before numpy loads. Its idle workers cost over a second of CPU
+# at import in every run, and the model's matrices are tiny.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 from characterise import BenchError, characterise, environment
 from oriva_model import RESET_CODE

@@ -4,7 +4,7 @@ import math
 from dataclasses import asdict, dataclass, field
 
 import numpy as np
-from scipy import integrate, optimize, signal
+from scipy import integrate, linalg, optimize
 
 VREF = 1.200
 TARGET = 8.00
@@ -37,6 +37,33 @@ def pump_gain(load, stages, clock, capacitance):
 def settled_clock(load, stages, capacitance, drop):
     """Clock at which the pump holds its load with a drop of V_oc - vpump, N I_L / (C dV)."""
     return stages * load / (capacitance * drop)
+
+
+def step_response(num, den, times):
+    """Unit step response of num/den (den[0] = 1) on evenly spaced times, exact for the held step."""
+    order = len(den) - 1
+    num = np.concatenate([np.zeros(len(den) - len(num)), num])
+
+    # Controllable canonical form
+    a = np.zeros((order, order))
+    a[0] = -den[1:]
+    a[1:, :-1] = np.eye(order - 1)
+    c = num[1:] - num[0] * den[1:]
+
+    # Discretise the state and the step input together
+    block = np.zeros((order + 1, order + 1))
+    block[:order, :order] = a
+    block[0, order] = 1.0
+    transition = linalg.expm(block * (times[1] - times[0]))
+    a_step, b_step = transition[:order, :order], transition[:order, order]
+
+    # March the state
+    state = np.zeros(order)
+    response = np.empty(len(times))
+    for k in range(len(times)):
+        response[k] = c @ state + num[0]
+        state = a_step @ state + b_step
+    return response
 
 
 def delay_polynomials(delay):
@@ -454,8 +481,7 @@ class Oriva:
         while abs(scaled_num[0]) < 1e-12 * np.abs(scaled_num).max():
             scaled_num = scaled_num[1:]
         times = np.linspace(0, 40, 4000)
-        system = signal.StateSpace(*signal.tf2ss(scaled_num / scaled_den[0], scaled_den / scaled_den[0]))
-        _, response, _ = signal.lsim(system, np.ones_like(times), times)
+        response = step_response(scaled_num / scaled_den[0], scaled_den / scaled_den[0], times)
         final = reference_num[-1] / closed_den[-1]
         overshoot = max(0.0, (response.max() / final - 1) * 100)
         poles = sorted(np.roots(closed_den), key=abs)

@@ -218,6 +218,15 @@ def test_repeated_figure_fails():
         parse(text, REQUIRED["vco"])
 
 
+@pytest.mark.parametrize("f16", [0.0, 5.0])
+def test_vco_clock_that_is_zero_or_falls_fails(f16):
+    print(f"model: a VCO clock of {f16} MHz at 16 uA")
+    figures = parse(log_text(), REQUIRED["vco"])
+    characterise.check_vco(figures)
+    figures["f16_mhz"] = f16
+    with pytest.raises(BenchError, match="do not rise"):
+        characterise.check_vco(figures)
+
 
 def held_pump_runs(shift=0.0):
     """A stand-in for the pump runs, which records each deck and its parameters."""

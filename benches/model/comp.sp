@@ -13,8 +13,8 @@ vvfb vfb_source 0 1.2
 rvfb vfb_source vfb 510k
 cvfb vfb 0 0.4p
 
-* One strobe from a logic buffer, 0.3 us after the operating point
-vstrobe strobe_source 0 pulse(0 {vdd18} 0.3u 0.1n 0.1n 0.4u 10u)
+* One strobe from a logic buffer, 20 ns after the operating point
+vstrobe strobe_source 0 pulse(0 {vdd18} 20n 0.1n 0.1n 0.4u 10u)
 rstrobe strobe_source strobe 500
 
 * Bias, comparator and the logic input it drives
@@ -42,7 +42,8 @@ let half18 = vdd18_level/2
 * Halve the window around VREF ten times, one decision from the operating point each
 * out is high when vfb is above vref. The window spans +/-10 mV, about seven sigma.
 * The held decision is read 0.1 us after the strobe rises. With 10 uV at the input it
-* settles within 15 ns at tt, ss_cold and ff_hot.
+* settles within 15 ns at tt, ss_cold and ff_hot. The circuit sits at its operating point
+* until the strobe, so an earlier strobe only drops idle time points.
 set low = -10m
 set high = 10m
 let trial = 0
@@ -50,7 +51,7 @@ while trial < 10
   let middle = ($low + $high)/2
   let level = 1.2 + middle
   alter vvfb dc = $&level
-  tran 2n 0.4u
+  tran 2n 0.12u
   let decision = v(out)[length(out) - 1]
   if decision > half18
     set high = "$&middle"

@@ -81,22 +81,16 @@ let ictl_c_ff = imag(y_ictl[4])/(2*pi*1e7)/1f
 print ictl_g_us ictl_c_ff
 alter iprobe_ictl acmag = 0
 
-* Tap input capacitance, which the divider sees
+* Tap input capacitance, which the divider sees, and the controller's transconductance
+* The slope at 1 kHz reads 0.06 % above the secant over 5 mV either side of VREF at tt,
+* and it saves two operating points.
 alter iprobe_vfb acmag = 1
 ac dec 1 1k 10meg
 let y_vfb = 1/v(vfb) - 1/510k
 let vfb_c_ff = imag(y_vfb[3])/(2*pi*1e6)/1f - 30
-print vfb_c_ff
+let gm_us = -real(i(vgm)[0]/v(vfb)[0])/1u
+print vfb_c_ff gm_us
 alter iprobe_vfb acmag = 0
-
-* Controller slope over 5 mV either side of VREF
-alter vvfb dc = 1.195
-op
-set gm_low = "$&i(vgm)"
-alter vvfb dc = 1.205
-op
-let gm_us = ($gm_low - i(vgm))/0.01/1u
-print gm_us
 
 * Controller's upper limit with vfb far below VREF
 alter vvfb dc = 0.9

@@ -90,7 +90,7 @@ block its schematic).
      - One run at each clock with two extracted pumps held at 8.72 V and 7.72 V through 100 Ohm, and in the 10 MHz run a third held at 8.72 V on a rail 50 mV up. 2 us transient started near the settled nodes with the step capped at 1 ns, currents averaged over the second microsecond. The rail is the regulator's own output from ``control.sp``.
    * - Gm, I_gm0, controller limits
      - ``control.sp``
-     - Operating points of bias, gmctrl, tdac, VCO, comparator and drvreg as wired in the top level, vfb at VREF and 5 mV either side through 510 kOhm, and at 0.9 V and 1.5 V
+     - Operating points of bias, gmctrl, tdac, VCO, comparator and drvreg as wired in the top level, vfb at VREF through 510 kOhm, and at 0.9 V and 1.5 V. Gm is the slope of the controller current against vfb at 1 kHz in the AC run of the tap admittance
    * - I_off, five bits, I_round, dI_dac/dVREF
      - ``control.sp``
      - Operating points with one bit at a time, DONE alone, and VREF at 1.21 V at the reset code
@@ -105,10 +105,10 @@ block its schematic).
      - Operating point with VOUT driven at 8.0 V through 1 kOhm into divider, load and filter, with the measured tap load on vfb; AC transfer of the divider and admittance of each filter capacitor
    * - f(I) at 4, 9, 16 and 30 uA
      - ``vco.sp``
-     - Ten periods after 1 us from a supply ramp, the input fed through 100 MOhm, clk loaded with 50 fF
+     - Ten periods after 1 us from a supply ramp, the input fed through 100 MOhm, clk loaded with 50 fF. The 9 uA run ends at 2.3 us, and every other run eleven periods after 1 us at the clock of 9 or 16 uA scaled by the current and lowered by 15 %
    * - Comparator offset
      - ``comp.sp``
-     - Ten single decisions from the operating point, each read 0.1 us after the strobe, bisecting +/-10 mV about VREF, vfb through 510 kOhm and 0.4 pF, VREF through 10 kOhm
+     - Ten single decisions from the operating point, each with a strobe 20 ns into the run and read 0.1 us later, bisecting +/-10 mV about VREF, vfb through 510 kOhm and 0.4 pF, VREF through 10 kOhm
 
 Each pump run holds only the pumps of its own clock. Every clock edge forces
 time points on the whole circuit, so in one deck with all three clocks each
@@ -123,8 +123,9 @@ with ``ngspice -b`` in their folders).
 
 A figure that a deck leaves out, prints twice with different values, or prints
 as anything but a finite number stops the bench with an error, and so does any
-ngspice error, a pump run at another clock than requested, or a comparator
-threshold at the edge of its window.
+ngspice error, a pump run at another clock than requested, a comparator
+threshold at the edge of its window, or VCO clocks that do not rise from zero
+with the current (a VCO run that ends early reads zero).
 
 Running it
 ----------
@@ -339,6 +340,81 @@ steady 0.4 us after the supply ramp, but counting from 0.5 us instead of 1 us
 saved only 10 % of the VCO deck and moved the frequencies by up to 0.05 %.
 Taking the controller's paired operating points from DC sweeps saved nothing,
 because every sweep point fell back to gmin stepping as well.
+
+A second round of cuts left the pump runs alone and trimmed the rest. The
+table compares nominal runs before and after it (``signoff sim
+signoff/oriva.toml model --samples 0 --corner C -j 1``, extracted pump, two
+runs at a time on a machine with four to six of its eight cores busy, so every
+time reads about 20 % above an idle core). Deck times are wall times between
+deck and log as above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Before (tt, ss_cold, ff_hot)
+     - After (tt, ss_cold, ff_hot)
+   * - Whole run, CPU time
+     - 31.5, 31.5, 30.6 s
+     - 26.4, 26.6, 29.0 s
+   * - Python start
+     - 1.8, 1.7, 1.5 s
+     - 0.9, 1.0, 0.9 s
+   * - Pump (three runs, unchanged)
+     - 15.9, 16.8, 16.3 s
+     - 15.0, 15.3, 16.3 s
+   * - VCO
+     - 6.9, 5.3, 5.6 s
+     - 4.5, 4.4, 4.2 s
+   * - Controller and DAC
+     - 4.1, 4.6, 4.4 s
+     - 4.6, 3.8, 5.6 s
+   * - Comparator
+     - 2.3, 2.6, 2.4 s
+     - 1.6, 1.8, 1.7 s
+
+The load makes single deck times scatter by up to 2 s, as the unchanged pump
+runs show. The comparator and VCO decks of these runs and of the four ss_cold
+seeds below, and the controller decks of the three corners and the first seed,
+were therefore also run before and after with ``ngspice -b``, one after the
+other. The comparator fell from 2.3 to 4.1 s to 2.0 to 2.6 s, the VCO from 4.6
+to 5.5 s to 3.9 to 4.9 s (leaving out one run of about 7 s on each side), and
+the controller from 3.6 to 5.0 s to 2.8 to 4.0 s. Importing the model fell from
+3.0 s to 0.9 s of CPU time.
+
+The cuts are these. The model bench keeps OpenBLAS on one thread, whose
+workers cost over a second of CPU time at import, and the step response uses
+its own exact discretisation in place of ``scipy.signal``, which took 0.7 s to
+import and agrees with it within 2e-13 on 200 random fourth-order systems. The
+comparator strobes 20 ns into each decision instead of 0.3 us, because the
+circuit sits at its operating point until then. The VCO runs end eleven
+periods after 1 us at a clock predicted 15 % low from the previous current,
+instead of at fixed times that left a quarter of each run idle. The
+controller takes Gm from the AC run of the tap admittance, which saves two
+operating points. Every comparator threshold and every VCO clock is identical
+to the last printed digit at the three corners and at four ss_cold seeds
+(``--samples 4``). Gm reads 0.03 to 0.11 % higher as a slope than as the
+secant over 10 mV, which moves the loop gain by the same share. The trimmed
+error moved by -0.004, -0.002 and -0.002 mV at tt, ss_cold and ff_hot and by
+at most 0.006 mV on the seeds, and the untrimmed error by at most 0.2 mV. The
+final codes (10, 22 and 6 at the corners, 21, 22, 24 and 23 on the seeds), the
+settled clocks, R_o and V_oc are unchanged. After the change, ``signoff sim signoff/oriva.toml agree --corner
+tt -j 1`` gave 12.331 MHz from the model against 12.342 MHz from the
+transistors (``fclk_error_pct`` 0.094 %, 159 s of CPU time).
+
+The aim of 13 s a run was not reached, because the pump runs are half of
+every run and could not be shortened without moving the model. Their held
+currents still drift at 2 us. A fast mode of about 0.4 us comes from the
+starting estimate, which puts each node 0.3 to 0.6 V from its level at the
+end of a phase, and a slow mode comes from the middle plates, whose 790 kOhm
+ties settle in about 6 us. On a 6 us run at 16 MHz and tt, the current near the
+output averaged over the second microsecond reads 0.18 % above the value of
+a run that starts from the node voltages at the end of the 6 us run, and the
+current below it 0.02 % above. A shorter run that starts nearer the settled nodes would therefore move
+the held currents by 0.1 to 0.2 %, and 0.1 % on the currents near the output
+moves the trimmed error by 1.4 mV at ss_cold (model rebuilt from the figures of
+the runs above). A starting estimate that allows for the droop of each node
+over a phase left the fast mode as large as before.
 
 Agreement with the transistor loop
 ----------------------------------
