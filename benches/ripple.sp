@@ -25,6 +25,7 @@ vref vref_source 0 1.2
 set num_threads=1
 option reltol=$&reltol_run
 save vout xdut.clk
+.include ../build/stress/ripple_saves.inc
 tran 0.5n $&span_end
 
 * Void the run when VOUT leaves 7 V to 9 V
@@ -73,6 +74,9 @@ if waves > 0
   set filetype=ascii
   write ripple_waves.raw vout xdut.clk
 end
+
+* Device stress, with the last 4 us counted as settled
+.include ../build/stress/ripple.inc
 
 rusage time traniter tranpoints
 .endc

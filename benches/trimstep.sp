@@ -50,6 +50,9 @@ ccmp cmp 0 5f
 .csparam vdd18_level={vdd18}
 .csparam beta={beta}
 
+* Go straight to gmin stepping, because plain Newton fails at every code with the servo closed
+.options noopiter
+
 .control
 set num_threads=1
 set vdd18_value = "$&vdd18_level"

@@ -177,7 +177,7 @@ The first circuit was reviewed once it ran as a whole (L1 to L7), and the plan f
      - Forward junction bias was reported over the whole run only.
      - minor
      - The stress judge prints ``forward_startup_mv`` and ``forward_settled_mv`` (last 20 us), and an own row holds the settled figure to 400 mV.
-     - Own row ``forward_settled`` (``top``). Not met: the floating series node of the stacked PMOS in the pump's clock NOR gates is kicked above its well at every clock edge (top note, pending).
+     - Own row ``forward_settled``, read in ``ripple`` (the whole circuit settled at the calibrated code, 0.5 ns maximum step): 261.0, 263.3 and 252.9 mV at tt, ss_cold and ff_hot, converged against a halved step and tolerance. The top testbench's 5 ns steps read 0.33 to 0.52 V on the drivers' stack nodes, a step across the clock edge that a 0.2 ns step removes (pump note).
    * - L7
      - The power-order runs were made at tt only.
      - serious

@@ -46,8 +46,8 @@ The run times are ngspice's analysis time of ``make loop-snapshot`` with six to 
      - VREF steps 10 mV up at 10 us and back one level later. A level lasts 40 us at ss_cold and 25 us at tt and ff_hot, and each is averaged over its last 5 us.
      - overshoot_pct, the worse of the two steps against its own size
    * - ripple
-     - Runs 8 us at a fixed VREF and takes the worst peak to peak of eight single clock periods over the last 4 us.
-     - ripple_mv
+     - Runs 8 us at a fixed VREF and takes the worst peak to peak of eight single clock periods over the last 4 us. The stress plan of the top testbench reads every device over the run, with the last 4 us counted as settled.
+     - ripple_mv, forward_settled_mv
    * - headroom
      - Runs the loop beside a second bias, controller, DAC and VCO with vfb pulled to ground, at the same code, and compares the two clocks over 30 periods after 10 us.
      - headroom_pct
@@ -162,6 +162,8 @@ The levels agree with those of the earlier runs from the rough start (below) wit
 
 The ripple testbench runs at 2e-4, and the loop at that tolerance settles a few millivolts away from the snapshot made at 5e-4, so VOUT still moves by up to 3.4 mV over the 4 us window at tt. Within one clock period that drift adds up to 0.06 mV to the peak to peak, which the straight line through each period's ends takes out. The eight periods then agree within 1 uV at tt.
 
+The settled forward bias of the ripple testbench is 261.0 mV at tt on X22 of the extracted pump (b0 below vss). Rerun in its run folder with the maximum step halved to 0.25 ns it read 261.0 mV (40631 time points against 26702), and with the tolerance halved to 1e-4 it read 260.4 mV, so both moves are under 0.3 % of the figure.
+
 Earlier results from the rough start
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -272,7 +274,7 @@ Charge tolerance and floating nodes
    To shorten the top run, a charge tolerance of 1e-12 was tried. It cut the time points by four, but the series node between the stacked PMOS devices of the pump's NOR gates, which floats while both are off and holds about 2 fF, drifted to -9 V, and the stress measure read 119 %. With 1e-13 it reached -1 V, and with the default it stays within 0 and 3.3 V. Fix: the default charge tolerance, with a relative tolerance of 3e-3 and device bypass.
 
 DC sweeps in the trim step testbench
-   A DC sweep of vfb needed dynamic gmin stepping at every point (about 580 iterations a point), so 32 sweeps took about 30 minutes. Fix: a bench DC servo sets vfb for the target control current, and one operating point is solved for each code. The whole testbench takes 12 s.
+   A DC sweep of vfb needed dynamic gmin stepping at every point (about 580 iterations a point), so 32 sweeps took about 30 minutes. Fix: a bench DC servo sets vfb for the target control current, and one operating point is solved for each code. Plain Newton still fails at every code with the servo closed, so the testbench skips it (``noopiter``) and starts with gmin stepping, which cut a run from 13.2 s to 10.2 s of CPU at ss_cold, sample 1, with the same 40.92 mV (``signoff sim signoff/oriva.toml trimstep --corner ss_cold --samples 2 -j 1``, rerun by ngspice in the run folder).
 
 Controller range
    At a 10 uA controller tail, the trim step between codes 30 and 31 was 230 mV. The controller note gives the cause and the fix (a 30 uA tail).

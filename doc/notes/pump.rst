@@ -303,8 +303,8 @@ loop and belongs to the top testbench. Stress was checked only at the settled
 point and at the 4 MHz light-load point above. The loaded pump was not run at
 each corner's own settled clock.
 
-Open failures
--------------
+Failures
+--------
 
 **The top testbench steps over the driver's clock edges.** The top testbench
 at tt reads 428.2 mV of settled forward bias at xmpb2 (the same at xmpb1, 406 mV
@@ -336,6 +336,17 @@ the testbench: a maximum step near 0.2 ns where the settled forward bias is
 measured. The stepped runs also misread the diodes: the worst forward bias of
 diodes 1, 5 and 10 reads 0.04 V, 0.30 V and 0.08 V at tt, ss_cold and ff_hot
 against 0.22 V, 0.21 V and 0.25 V resolved.
+
+The ``forward_settled`` row is therefore read in the ripple testbench, which
+runs the whole circuit settled at the calibrated code with a 0.5 ns maximum
+step and a relative tolerance of 2e-4, through the same stress plan as the top
+testbench with its last 4 us counted as settled. It reads 261.0 mV at tt,
+263.3 mV at ss_cold and 252.9 mV at ff_hot, every time on X22 of the extracted
+pump, the NMOS of the NOR gate whose drain b0 dips below vss (``signoff sim
+signoff/oriva.toml ripple --corner C -j 1``). The tt run rerun in its folder
+with a 0.25 ns step read 261.0 mV, and with a tolerance of 1e-4 260.4 mV, so the
+figure has converged. The top testbench still prints its coarse-step figure,
+which no row reads.
 
 The start-up peak of the same top run (530 mV at xmni, the clk inverter's
 NMOS) comes from clkb below vss between 6.03 us and 6.45 us, while VDDA is
