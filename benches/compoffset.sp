@@ -18,12 +18,18 @@ rvfb vfb_src vfb 510k
 cvfb vfb 0 0.4p
 
 * strobe from a logic buffer, 1 us high every 2 us from 20 us
-vstrobe strobe_src 0 pulse(0 {vdd18} 20.5u 0.1n 0.1n 1u 2u)
+* The strobe stays low after DONE, as the search holds it.
+vstrobe strobe_pulse 0 pulse(0 {vdd18} 20.5u 0.1n 0.1n 1u 2u)
+bstrobe strobe_src 0 v={time < 214u ? v(strobe_pulse) : 0}
 rstrobe strobe_src strobe 500
+
+* DONE from a logic buffer after the last decision, to power the comparator down
+vdone done_src 0 pwl(0 0 214u 0 214.1u {vdd18})
+rdone done_src done 500
 
 * bias, comparator and the logic input it drives
 xbias vdda vdd18b vref ib_ctl ib_drv ib_dac ib_comp ready 0 bias
-xdut vdd18 vfb vref strobe ib_comp out 0 comp
+xdut vdd18 vfb vref strobe ib_comp done out 0 comp
 cout out 0 5f
 xlctl ib_ctl ib_ctl vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 nf=1
 xldrv ib_drv ib_drv vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
@@ -39,9 +45,9 @@ set num_threads=1
 * list the 1.8 V devices and save their terminal voltages
 set nfets = ( xnbias xntail1a xntail1b xntail2 xn1inp xn1inn xn2inp xn2inn xnclk1 xnclk2 xnclk3 xnclk4 )
 set nfets = ( $nfets xnlatch_tail xnlatch_p xnlatch_n xnregen_p xnregen_n xnset xnreset )
-set nfets = ( $nfets xnsr_q xnsr_qb xnsr_set xnsr_reset xnbuf )
+set nfets = ( $nfets xnsr_q xnsr_qb xnsr_set xnsr_reset xnbuf xnoff )
 set pfets = ( xpbias xpcopy xpclk1 xpclk2 xpclk3 xpclk4 xpregen_p xpregen_n xpreset_p xpreset_n )
-set pfets = ( $pfets xpset xpreset xpsr_q xpsr_qb xpbuf )
+set pfets = ( $pfets xpset xpreset xpsr_q xpsr_qb xpbuf xphead )
 save vfb vfb_src vref vref_src out strobe vvdd18#branch
 foreach dev $nfets
   save @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vds] @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vgs] @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vbs]
@@ -50,7 +56,7 @@ foreach dev $pfets
   save @m.xdut.{$dev}.msky130_fd_pr__pfet_01v8[vds] @m.xdut.{$dev}.msky130_fd_pr__pfet_01v8[vgs] @m.xdut.{$dev}.msky130_fd_pr__pfet_01v8[vbs]
 end
 
-tran 1n 214u 0 2n
+tran 1n 221u 0 2n
 
 * find the flips on the rising and the falling ramp
 let half18 = 0.5*vecmax(v(strobe))
@@ -110,6 +116,10 @@ meas tran idd_idle avg vvdd18#branch from=211.5u to=212.4u
 meas tran idd_avg avg vvdd18#branch from=30u to=210u
 let idle_ua = -idd_idle/1u
 let avg_ua = -idd_avg/1u
-print offset_mv hysteresis_mv decision_up_ns decision_down_ns kickback_mv kickback_ref_mv idle_ua avg_ua device_max_v
+
+* supply current powered down, from 5 us after DONE
+meas tran idd_down avg vvdd18#branch from=219u to=221u
+let powerdown_ua = -idd_down/1u
+print offset_mv hysteresis_mv decision_up_ns decision_down_ns kickback_mv kickback_ref_mv idle_ua avg_ua powerdown_ua device_max_v
 .endc
 .end

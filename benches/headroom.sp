@@ -18,7 +18,7 @@ xgmctrl_copy vdda vref_copy vfb_low ib_ctl_copy ictl_copy 0 gmctrl
 xtdac_copy vdda vdd18 ib_dac_copy trim4 trim3 trim2 trim1 trim0 vdd18 ictl_copy 0 tdac
 xvco_copy vdda ictl_copy clk_copy 0 vco
 xdrvreg_copy vdda vref_copy ib_drv_copy vdrv_copy 0 drvreg
-xcomp_copy vdd18 vfb_low vref_copy vss_strobe ib_comp_copy cmp_copy 0 comp
+xcomp_copy vdd18 vfb_low vref_copy vss_strobe ib_comp_copy vdd18 cmp_copy 0 comp
 vstrobe_copy vss_strobe 0 0
 vtrim4_copy trim4 0 {code4*vdd18}
 vtrim3_copy trim3 0 {code3*vdd18}

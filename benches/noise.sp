@@ -50,7 +50,7 @@ xbias vdda vdd18 vref ib_ctl ib_drv ib_dac ib_comp ready 0 bias
 xdrvreg vdda vref ib_drv vdrv 0 drvreg
 xgmctrl vdda vref vfb ib_ctl ictl 0 gmctrl
 xtdac vdda vdd18 ib_dac trim4 trim3 trim2 trim1 trim0 done ictl 0 tdac
-xcomp vdd18 vfb vref strobe ib_comp cmp 0 comp
+xcomp vdd18 vfb vref strobe ib_comp done cmp 0 comp
 xfilter vpump vout 0 filter
 xdivider vout_divider vfb 0 divider
 

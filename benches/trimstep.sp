@@ -38,7 +38,7 @@ xbias vdda vdd18 vref ib_ctl ib_drv ib_dac ib_comp ready 0 bias
 xgmctrl vdda vref vfb ib_ctl ictl 0 gmctrl
 xtdac vdda vdd18 ib_dac trim4 trim3 trim2 trim1 trim0 done ictl 0 tdac
 xvco vdda ictl clk 0 vco
-xcomp vdd18 vfb vref strobe ib_comp cmp 0 comp
+xcomp vdd18 vfb vref strobe ib_comp done cmp 0 comp
 xdrvreg vdda vref ib_drv vdrv 0 drvreg
 
 * Next-stage loads

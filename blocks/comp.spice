@@ -1,11 +1,20 @@
 * Clocked comparator
 
-.subckt comp vdd18 vinp vinn strobe ib_comp out vss
+.subckt comp vdd18 vinp vinn strobe ib_comp done out vss
 
 * preamplifier bias
-xpbias ib_comp ib_comp vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ 0.48 uA from ib_comp
-xpcopy nbias ib_comp vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+xpbias ib_comp ib_comp bsource vdd18 sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ 0.48 uA from ib_comp
+xpcopy nbias ib_comp bsource vdd18 sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 xnbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+
+* Power down after calibration
+* DONE opens the header of the bias mirror, so the bias block's sink pulls ib_comp to
+* ground and stops, and grounds the tail mirror. The preamplifier loads then pull every
+* stage output to VDD18, and the latch stays in reset with the strobe held low, so the
+* block draws only leakage. The header sits above both mirror devices, so ib_comp stays
+* clamped by the diode while the bias block starts.
+xphead bsource done vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ 1 uA through it, under 1 mV drop
+xnoff nbias done vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
 xntail1a tail1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ 0.96 uA first tail
 xntail1b tail1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 xntail2 tail2 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ 0.48 uA second tail

@@ -15,7 +15,7 @@ xtdac vdda vdd18 ib_dac trim4 trim3 trim2 trim1 trim0 done ictl vss tdac
 
 * Bias and calibration front end
 xbias vdda vdd18 vref ib_ctl ib_drv ib_dac ib_comp ready vss bias
-xcomp vdd18 vfb vref strobe ib_comp cmp vss comp
+xcomp vdd18 vfb vref strobe ib_comp done cmp vss comp
 
 * Logic interface buffers
 xbuf_strobe cal_strobe vss vss vdd18 vdd18 strobe sky130_fd_sc_hd__buf_2

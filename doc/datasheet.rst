@@ -117,7 +117,7 @@ RST_N must stay low until VDDA and VREF have settled. The search is also held wh
      -
      - 293 us after release in all, with the reset synchroniser
 
-After DONE the loop runs on its own. The comparator draws no strobe current and the code never changes again until the next reset (``top`` testbench rows ``strobes_after_done`` and ``code_changes_after_done``).
+After DONE the loop runs on its own. DONE powers the comparator down (about 2 nA at tt, 0.12 uA at ff_hot, comparator note), no strobe reaches it, and the code never changes again until the next reset (``top`` testbench rows ``strobes_after_done`` and ``code_changes_after_done``).
 
 Performance
 -----------

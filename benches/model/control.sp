@@ -35,7 +35,7 @@ vgm gm_out ictl 0
 xtdac vdda vdd18 ib_dac trim4 trim3 trim2 trim1 trim0 done dac_out 0 tdac
 vdac dac_out ictl 0
 xvco vdda ictl clk 0 vco
-xcomp vdd18 vfb vref strobe ib_comp cmp 0 comp
+xcomp vdd18 vfb vref strobe ib_comp done cmp 0 comp
 cw_ictl ictl 0 30f
 cw_clk clk 0 40f
 ccmp cmp 0 20f

@@ -26,8 +26,13 @@ weak PMOS devices that an NMOS on ``set`` or ``reset`` overdrives. It holds
 ``vinn``.
 
 With ``strobe`` low the latch draws no current, so the idle current is that of
-the two stages and their bias chain, about 2.6 uA at tt. The block contains 39
-MOS devices, 12 resistor segments and 8 MIM capacitors.
+the two stages and their bias chain, about 2.6 uA at tt. After calibration
+``done`` powers the block down. A PMOS header above the bias mirror opens, so
+the bias block's 0.48 uA sink pulls ``ib_comp`` to ground and stops, and an NMOS
+grounds the tail mirror. The header sits above both mirror devices rather than
+in series with ``ib_comp``, so the diode still clamps ``ib_comp`` while the bias
+block starts. The block contains 41 MOS devices, 12 resistor segments
+and 8 MIM capacitors.
 
 Ports
 -----
@@ -40,6 +45,7 @@ vinp    input     ``vfb``, gate only
 vinn    input     ``vref``, gate only
 strobe  input     1.8 V logic, decides on the rising edge
 ib_comp input     0.48 uA sink from the bias block, PMOS diode here
+done    input     1.8 V logic, high powers the block down after calibration
 out     output    1.8 V logic, high when vinp > vinn, held until the next
                   decision
 vss     supply    0 V
@@ -57,7 +63,8 @@ falling flip of ``out``, and the hysteresis is their difference. The decision
 time runs from the strobe edge to ``out`` at the two flips, where the input is
 smallest. Kickback is the largest difference between each input pin and its
 source. The idle current is the average over one strobe-low phase late in the
-run. The device voltage is the largest voltage between any two terminals of any
+run. DONE then rises at 214 us, the strobe stays low, and the powered-down
+current is the average from 219 us to 221 us. The device voltage is the largest voltage between any two terminals of any
 1.8 V device over the whole run, taken from the device's own vds, vgs and vbs.
 
 Without mismatch (``signoff sim signoff/oriva.toml compoffset --corner
@@ -71,12 +78,23 @@ hysteresis_mv             0.38  0.38    0.38
 decision time, worst (ns) 4.9   7.4     3.6
 kickback_mv (vfb)         0.045 0.041   0.052
 kickback on vref (mV)     0.021 0.012   0.038
-idle current (uA)         2.58  2.32    3.02
-device_max_v (V)          1.831 1.736   1.919
+idle current (uA)         2.57  2.32    3.02
+powered down (uA)         0.002 0.001   0.118
+device_max_v (V)          1.827 1.736   1.921
 ========================= ===== ======= ======
 
+In the top testbench at tt the VDD18 current after DONE fell from 2.63 uA
+to 0.25 uA, with the same code (11), 5.2 mV of output error and 258.3 uA in all
+(``signoff sim signoff/oriva.toml top --corner tt -j 1``).
+
+The table is from the comparator with its power-down (``signoff sim
+signoff/oriva.toml compoffset --corner C -j 1``). Offset, hysteresis, decision
+time and idle current are the same as before the power-down within the last
+digit shown.
+
 With mismatch, 20 seeds at each corner (``signoff sim signoff/oriva.toml
-compoffset --corner C --samples 20``, one run a corner):
+compoffset --corner C --samples 20``, one run a corner, made before the
+power-down was added and not rerun since):
 
 ============================ ============= ============= =============
 Figure                       tt            ss_cold       ff_hot
@@ -104,6 +122,13 @@ its own. The crossing runs are listed in the Crossings document.
 
 Failures met
 ------------
+
+The first power-down put an NMOS switch in series with ``ib_comp``. While VDDA
+ramped, the bias block's sink was still off and the switch cut the diode away,
+so ``ib_comp`` floated up to 2.4 V at ff_hot, above the rating of the switch
+(compoffset). A PMOS switch there did not turn on at all at tt, because
+``pbias`` sits only 0.7 V above ground and its well is on VDD18. The header
+above both mirror devices keeps the diode on ``ib_comp`` at every moment.
 
 The first latch drove a NAND set-reset latch directly. The gate load that each
 latch node saw depended on the stored state, and the latch returned the previous
@@ -189,7 +214,8 @@ ratioed latch (gate to source, ``qb`` a little below ground) at 99.07 %, the
 buffer at 98.4 %. The bench's default is now 1e-3,
 and ``signoff sim signoff/oriva.toml cmpstress --corner C`` at each corner
 gave the same figures as the 1e-3 row, with code 9 and about 27,800 time
-points.
+points. With the power-down on DONE the ff_hot run reads 99.07 % again, on
+``xpsr_q``, with code 9.
 
 A top run at 1e-3 takes about three times as long as at 5e-3, so the top
 testbench stays at 5e-3 and damps the trapezoidal rule instead (``xmu`` 0.35,
@@ -199,11 +225,6 @@ tt and 98.53 % at ff_hot.
 
 Open
 ----
-
-The idle current is about 2.6 uA at tt and 3.0 uA at ff_hot, above the 2 uA
-that the supply budget gives the comparator and logic after calibration. The
-second stage could run at a quarter of the first-stage current with larger
-loads, at the cost of resistor area.
 
 At ff_hot the comparator's worst device is 0.9 % below its rating on the
 cmpstress testbench without mismatch. With 20 mismatch seeds (``signoff sim
