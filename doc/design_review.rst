@@ -117,7 +117,7 @@ Second review
      - The trim range runs out at slow and cold with low MIM capacitance and a slow VCO.
      - serious
      - Not fixed. The range is to be recomputed in the model at each crossing with Kcv at +/-30 % and the MIM both ways.
-     - Confirmed by the model (Trim range document, ``make trim-range``), still open (pending). At ss_rc_low (ss, 3.0 V, -20 C, low resistors and MIM) the search ends on code 31 without mismatch, 19 of 20 seeds end above 29, and with the VCO 20 % slow up to code 43.3 would be needed and the output stays up to 157 mV low. At ss_cold (high MIM) every case ends between 17 and 29. The pump there needs a clock near 29 MHz (model note). The DAC was not changed.
+     - Confirmed by the model (Trim range document, ``make trim-range``), still open (pending). At ss_rc_low (ss, 3.0 V, -20 C, low resistors and MIM) the search ends on code 31 without mismatch, 19 of 20 seeds end above 29, and with the VCO 20 % slow up to code 43.3 would be needed and the output stays up to 157 mV low. At ss_cold (high MIM) every case ends between 17 and 29. The pump there needs a clock near 29 MHz (model note). Gm and every DAC cell 1.7 times larger with no offset cells fitted every case of the model, but with that controller the VCO never started in the top testbench, so the controller and the DAC were not changed (gmctrl note).
    * - R3
      - Calibration can finish and freeze while VDDA is still ramping, if RST_N is tied high.
      - serious

@@ -74,6 +74,30 @@ The first mirror (w=2 l=4) sat at 1.10 V while ictl sat at 0.95 V, and the outpu
 
 A tail of 10 uA was too small for the trim range. The trimstep testbench holds the control current at its code-12 value and steps the code over all 32 values. The DAC then moves the controller output by up to 15 uA, most of its 10 uA range, and the controller's Gm collapsed at the ends of the range. The step at VOUT grew to 230 mV between codes 30 and 31. The tail was raised to 30 uA (six units a side) and the resistor to 15 kOhm, which holds Gm at 80 uS and makes the resistor a larger part of 1/Gm. The largest step then fell to 40 mV at tt.
 
+A Gm 1.7 times larger, with every trim DAC cell 1.7 times larger and the DAC's
+offset cells removed, is the one change of the Trim range document that puts
+every crossing and seed of the model on codes 3 to 28. It was built on a branch
+and not kept. Ten tail units a side (25 uA) with the resistor at l=30 gave
+138.7, 132.9 and 142.8 uS at tt, ss_cold and ff_hot (1.69 to 1.73 times), limits
+of about +/-46 uA and a worst trim step over 20 seeds of 40.7, 39.3 and 43.2 mV,
+and the model then put all 432 cases on codes 3 to 28 with a worst trimmed error
+of 45.7 mV, but a model overshoot of 15.8 % at ff_rc_high with the VCO 20 % fast
+and Gm 30 % high. In the top testbench the VCO never started at tt, ss_cold or
+ff_hot. The controller reached its positive limit while VDDA was still ramping,
+the two sides of the ring stayed equal, and clk stayed at VDDA for the whole
+150 us. Neither the undamped trapezoidal rule, nor a ring load made 2.5 % wider
+on one side, nor a 40 aC kick into a ring node started it, while a 20 fC kick
+did. The VCO alone oscillates at those currents from its operating point, so the
+stopped state belongs to the ring under a large control current in the top
+level, and it is a start-up hazard. Eight tail units (about +40 uA) started it
+at tt but not at ff_hot, and six units at the larger resistor kept the VCO
+running but let the trim step reach 55.9 mV at ff_hot, because the 25 uA DAC span
+is then most of the controller's range. No size was found that starts the VCO at
+every corner and keeps the trim step within the specification's 50 mV, so the
+controller and the DAC keep the sizes above, and the trim range stays open. A
+controller limit that clamps the VCO's input current below its stopping point,
+independent of Gm, would be the next step.
+
 Open points
 -----------
 

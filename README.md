@@ -77,7 +77,7 @@ The loop testbenches (`step`, `ripple`, `headroom`) start every node from a sett
 
 The top testbench runs the whole circuit from power-up through calibration with the search RTL in Icarus, on the extracted pump, with shortened search waits (40 and 12 cycles) and a damped trapezoidal rule (`xmu` 0.35), which stops the rule ringing on the comparator's interface buffer (top note). Without the damping the search at ss_cold ended on code 28, 70 mV high, because the short start wait leaves the output rising through the first trials there; with the product's waits (128 and 32 cycles) the same undamped deck ends on code 24 at 1.9 mV. The settled forward bias of the driver's stack nodes is a time-step artefact of the testbench (top and pump notes) and is listed in `signoff/pending`.
 
-The Python model in `model/` carries the start-up and calibration record that is too long for the transistor testbenches. Each run simulates the blocks that it needs at its corner and mismatch seed and prints the output error after calibration (model note). At the slow, cold crossing with low MIM capacitance the model's search runs out of trim range (Trim range document).
+The Python model in `model/` carries the start-up and calibration record that is too long for the transistor testbenches. Each run simulates the blocks that it needs at its corner and mismatch seed and prints the output error after calibration (model note). At the slow, cold crossing with low MIM capacitance the model's search runs out of trim range (Trim range document). The one change that fits it in the model, a larger Gm and DAC unit, stopped the VCO in the top testbench and was not kept (gmctrl note).
 
 Rows that are not met yet, parts that are not built yet and the known hazards are listed in `signoff/pending`, which CI prints. The Python model is in `model/` and the datasheet in `doc/datasheet.rst`.
 
