@@ -97,6 +97,22 @@ device is present. Restoring 7 halves the time points but lets the output run
 away, so the run stays at ``trtol`` 1. No attempt brought the run under the
 12 minutes, and the run-time item stays open.
 
+On the present circuit, with the pump's node ties and the damped rule, ``set
+xtrtol=7`` was tried again on full runs. At ff_hot it finished with 32,487 time
+points, but the pump clock never ran in the last 20 us and the efficiency read
+0.01 %, so the output never rose, and the tt and ss_cold runs were stopped. A
+20 us slice at ss_cold took 4,800 accepted points against 29,480 at ``trtol`` 1,
+about six a clock period, and only 2.1 times less CPU.
+
+Most of the run is the start-up. A copy of the ss_cold run stopped at 40 us
+(``rusage all``) took 69,771 accepted and 34,128 rejected time points and 22.5
+minutes of CPU, which is half of the whole run's 139,640 points. Until the
+output nears 8 V the controller sits at its limit and the VCO runs near 40 MHz,
+the plan's minimum of 35 MHz at ss_cold, so each clock period costs about 50
+points. Matrix loading took 76 % of the CPU, factoring 7 % and solving 2 %, so
+the cost is the device evaluation of every time point, and raising the Newton
+iteration limit (``itl4``) or ``abstol`` did not change it.
+
 Failures
 --------
 
