@@ -126,7 +126,7 @@ The table below holds every row of the specification and the project's own rows,
 
 .. include:: datasheet_table.rst
 
-Rows that are not met yet are listed with their best figure and their reason in ``signoff/pending``, which CI prints. At the time of this run this is the settled forward bias of the pump driver's stack nodes, a time-step artefact of the top testbench (pump note). The device ratings of the whole circuit are met with a margin of 0.8 % at ff_hot, where the top testbench runs with a damped trapezoidal rule (top note). Rows prefixed pump come from the pump's own configuration, the drawn pump alone.
+Rows that are not met yet are listed with their best figure and their reason in ``signoff/pending``, which CI prints. In this run every row is met except the stretch row for efficiency (9.40 % at tt against 10 %), and both configurations end in SIGNOFF PASS. The settled forward bias is read in the ripple testbench, because the top testbench's 5 ns steps misread the pump drivers' clock edges (pump note). The device ratings of the whole circuit are met with a margin of 0.8 % at ff_hot, where the top testbench runs with a damped trapezoidal rule (top note). Rows prefixed pump come from the pump's own configuration, the drawn pump alone.
 
 Typical curves
 --------------
@@ -156,7 +156,7 @@ Output noise density at tt (``noise`` testbench with ``waves=1``, schematic with
 .. image:: curves/error_histogram.png
    :alt: Output error before and after trim over 20 seeds
 
-Output error over 20 mismatch seeds at each corner, before trim (at the reset code 01100) and after calibration (``model`` bench, 20 seeds a corner, from the clean-clone CI run of commit 9b82236 that the performance table names). Every seed ends within 36 mV of 8.00 V after trim.
+Output error over 20 mismatch seeds at each corner, before trim (at the reset code 01100) and after calibration (``model`` bench, 20 seeds a corner, from the clean-clone CI run of commit a3a3780 that the performance table names). Every seed ends within 38 mV of 8.00 V after trim.
 
 Layout
 ------

@@ -172,7 +172,7 @@ The first circuit was reviewed once it ran as a whole (L1 to L7), and the plan f
      - The top bench took 23 to 26 minutes a corner.
      - serious
      - Only the nodes that the figures and the stress measures read are saved. Five other changes were tried and rejected (top note).
-     - CPU time of each ``top`` corner on the extracted pump, damped: 25.5 min (tt), 32 min (ss_cold), 26 min (ff_hot). Not met (pending). The clean-clone CI run of commit 9b82236 took 60 min 43 s, with the pumpstress clocks on one edge grid, the model's pump runs split by clock and step at 1e-3 at tt and ff_hot (pump, model and loop notes). The loop testbenches now start from a settled snapshot of every node (``make loop-snapshot``), which cut ``step`` from 180 us to 60 us (tt, ff_hot) and 90 us (ss_cold), ``ripple`` from 34 us to 8 us and ``headroom`` from 35 us to 13 us (loop note).
+     - CPU time of each ``top`` corner on the extracted pump, damped: 25.5 min (tt), 32 min (ss_cold), 26 min (ff_hot). Not met (pending). The clean-clone CI run of commit 9b82236 took 60 min 43 s, and that of a3a3780 65 min 49 s with the top testbench at ss_cold at 52 min of wall time (pending), with the pumpstress clocks on one edge grid, the model's pump runs split by clock and step at 1e-3 at tt and ff_hot (pump, model and loop notes). The loop testbenches now start from a settled snapshot of every node (``make loop-snapshot``), which cut ``step`` from 180 us to 60 us (tt, ff_hot) and 90 us (ss_cold), ``ripple`` from 34 us to 8 us and ``headroom`` from 35 us to 13 us (loop note).
    * - L6
      - Forward junction bias was reported over the whole run only.
      - minor

@@ -53,29 +53,30 @@ The drawn pump (`signoff run signoff/pump.toml` in a clean-clone `.ci/run`, SIGN
 | Figure | Limit | tt | ss_cold | ff_hot | Source, run |
 |---|---|---|---|---|---|
 | Pump device voltage against its rating, from power-up, settled and at 4 MHz | at most 100 % | 83.7 % | 86.0 % | 85.7 % | extracted pump, `pumpstress` (`signoff run signoff/pump.toml`, SIGNOFF PASS) |
-| Output error after power-up and calibration | at most 100 mV | 5.4 mV (code 11) | 1.5 mV (code 24) | 7.1 mV (code 6) | extracted pump, `top` |
-| Output error after calibration, worst of 20 mismatch seeds | at most 100 mV | 31.8 mV (codes 9 to 12) | 31.4 mV (codes 21 to 24) | 36.0 mV (codes 4 to 7) | model on block figures of the extracted pump and the schematic, `model` |
-| Output error before trim, 20 seeds (printed) | none | 8.3 to 92.1 mV | 225.2 to 303.2 mV low | 153.3 to 255.1 mV high | model, `model` |
-| Model's settled clock against the transistor loop | at most 20 % | 0.09 % | 1.13 % | 0.16 % | model and extracted pump, `agree` |
-| Supply current after calibration | at most 600 uA at tt | 262.0 uA | 294.3 uA | 267.6 uA | extracted pump, `top` |
-| Device voltage against its rating, whole circuit | at most 100 % | 94.3 % | 90.7 % | 99.2 % | extracted pump, `top` with a damped trapezoidal rule (top note) |
-| Ripple at VOUT, worst single clock period | at most 2 mV | 0.086 mV | 0.029 mV | 0.139 mV | extracted pump, `ripple` from the settled snapshot (loop note) |
-| Overshoot, worse of a +10 mV and a -10 mV VREF step | at most 15 % | 2.30 % | 0.33 % | 0.69 % | extracted pump, `step` from the settled snapshot, reltol 1e-3 at tt and ff_hot and 5e-4 at ss_cold (loop note) |
-| VCO headroom at 3.0 V | at least 30 % | | 66.8 % | | extracted pump, `headroom` from the settled snapshot |
+| Output error after power-up and calibration | at most 100 mV | 5.2 mV (code 11) | 0.1 mV (code 24) | 7.3 mV (code 6) | extracted pump, `top` |
+| Output error after calibration, worst of 20 mismatch seeds | at most 100 mV | 33.0 mV (codes 9 to 12) | 34.9 mV (codes 21 to 24) | 37.4 mV (codes 5 to 7) | model on block figures of the extracted pump and the schematic, `model` |
+| Output error before trim, 20 seeds (printed) | none | 2.0 to 78.1 mV | 225.1 to 302.9 mV low | 167.7 to 244.9 mV high | model, `model` |
+| Model's settled clock against the transistor loop | at most 20 % | 0.58 % | 1.30 % | 0.10 % | model and extracted pump, `agree` |
+| Supply current after calibration | at most 600 uA at tt | 258.3 uA | 293.1 uA | 264.6 uA | extracted pump, `top` |
+| Device voltage against its rating, whole circuit | at most 100 % | 93.8 % | 90.6 % | 99.2 % | extracted pump, `top` with a damped trapezoidal rule (top note) |
+| Ripple at VOUT, worst single clock period | at most 2 mV | 0.085 mV | 0.029 mV | 0.137 mV | extracted pump, `ripple` from the settled snapshot (loop note) |
+| Forward bias of any junction, settled | at most 400 mV | 261.2 mV | 263.5 mV | 253.2 mV | extracted pump, `ripple` (pump note) |
+| Overshoot, worse of a +10 mV and a -10 mV VREF step | at most 15 % | 2.40 % | 0.73 % | 1.19 % | extracted pump, `step` from the settled snapshot, reltol 1e-3 at tt and ff_hot and 5e-4 at ss_cold (loop note) |
+| VCO headroom at 3.0 V | at least 30 % | | 68.3 % | | extracted pump, `headroom` from the settled snapshot |
 | Largest trim step at VOUT, 20 mismatch seeds | at most 50 mV | 42.6 mV | 42.1 mV | 44.1 mV | schematic, `trimstep` |
 | Output noise, 10 Hz to 10 kHz (stretch) | at most 300 uV rms at tt | 199.8 uV rms | | | schematic with a linear pump and VCO, a `.noise` estimate, `noise` (noise note) |
-| Efficiency (stretch) | at least 10 % at tt | 9.30 % | | | extracted pump, `top` |
+| Efficiency (stretch) | at least 10 % at tt | 9.40 % | | | extracted pump, `top` |
 | Filter capacitor half, steady state | at most 5.0 V | 4.39 V | 4.36 V | 4.42 V | schematic, `filterac` |
 | Comparator offset sigma, 20 seeds | 2 mV budget | 1.15 mV | 1.01 mV | 1.35 mV | schematic, `compoffset --samples 20` (comparator note) |
 | Divider ratio sigma at 8 V, 20 seeds | 0.2 % budget | 0.185 % | 0.185 % | 0.185 % | schematic, `divratio --samples 20` (divider note) |
 
-Every figure down to the filter row comes from the clean-clone `.ci/run` of commit 9b82236 (`signoff run` on both configurations, SIGNOFF OPEN for `signoff/oriva.toml` with only the settled forward bias open, SIGNOFF PASS for `signoff/pump.toml`, 60 min 43 s), and `signoff sim signoff/oriva.toml BENCH --corner CORNER` reruns any of them at one corner. The last two rows are block runs outside CI. The datasheet's performance table (`doc/datasheet.rst`) gives every row of that run with its margin.
+Every figure down to the filter row comes from the clean-clone `.ci/run` of commit a3a3780 (`signoff run` on both configurations, SIGNOFF PASS for `signoff/oriva.toml` and for `signoff/pump.toml`, 65 min 49 s), and `signoff sim signoff/oriva.toml BENCH --corner CORNER` reruns any of them at one corner. The last two rows are block runs outside CI. The datasheet's performance table (`doc/datasheet.rst`) gives every row of that run with its margin.
 
 The crossings of process, supply, temperature and passives are recorded in `doc/crossings.rst` (`make crossings`), where every row that a block's testbench carries is met, the trim step reaching at most 45.1 mV.
 
 The loop testbenches (`step`, `ripple`, `headroom`) start every node from a settled snapshot of the loop at each corner, which `make loop-snapshot` writes to `benches/loop_snapshot.inc` (loop note). Run it again after any change to the circuit.
 
-The top testbench runs the whole circuit from power-up through calibration with the search RTL in Icarus, on the extracted pump, with shortened search waits (40 and 12 cycles) and a damped trapezoidal rule (`xmu` 0.35), which stops the rule ringing on the comparator's interface buffer (top note). Without the damping the search at ss_cold ended on code 28, 70 mV high, because the short start wait leaves the output rising through the first trials there; with the product's waits (128 and 32 cycles) the same undamped deck ends on code 24 at 1.9 mV. The settled forward bias of the driver's stack nodes is a time-step artefact of the testbench (top and pump notes) and is listed in `signoff/pending`.
+The top testbench runs the whole circuit from power-up through calibration with the search RTL in Icarus, on the extracted pump, with shortened search waits (40 and 12 cycles) and a damped trapezoidal rule (`xmu` 0.35), which stops the rule ringing on the comparator's interface buffer (top note). Without the damping the search at ss_cold ended on code 28, 70 mV high, because the short start wait leaves the output rising through the first trials there; with the product's waits (128 and 32 cycles) the same undamped deck ends on code 24 at 1.9 mV. Its 5 ns steps carry a whole clock edge of the pump's drivers, which misreads the forward bias of their stack nodes (pump note), so the settled forward bias row is read in the ripple testbench, whose 0.5 ns steps resolve those edges.
 
 The Python model in `model/` carries the start-up and calibration record that is too long for the transistor testbenches. Each run simulates the blocks that it needs at its corner and mismatch seed and prints the output error after calibration (model note). At the slow, cold crossing with low MIM capacitance the model's search runs out of trim range (Trim range document). The one change that fits it in the model, a larger Gm and DAC unit, stopped the VCO in the top testbench and was not kept (gmctrl note).
 
