@@ -164,7 +164,7 @@ The ripple testbench runs at 2e-4, and the loop at that tolerance settles a few 
 
 The settled forward bias of the ripple testbench is 261.0 mV at tt on X22 of the extracted pump (b0 below vss). Rerun in its run folder with the maximum step halved to 0.25 ns it read 261.0 mV (40631 time points against 26702), and with the tolerance halved to 1e-4 it read 260.4 mV, so both moves are under 0.3 % of the figure.
 
-The snapshot was written before the comparator was given its power-down on DONE and was not made again. The fixture holds DONE high, so the comparator's nodes leave their snapshot values at the start and settle well inside the first microsecond. At tt the ripple moved from 0.0859 mV to 0.0848 mV and the settled forward bias from 261.0 mV to 261.2 mV with the power-down (``signoff sim signoff/oriva.toml ripple --corner tt -j 1``).
+The snapshot was written before the comparator was given its power-down on DONE and was not made again. The fixture holds DONE high, so the comparator's nodes leave their snapshot values at the start of each run. Their settling was not plotted, but the loads give time constants of tens of nanoseconds. At tt the ripple moved from 0.0859 mV to 0.0848 mV and the settled forward bias from 261.0 mV to 261.2 mV with the power-down (``signoff sim signoff/oriva.toml ripple --corner tt -j 1``).
 
 Earlier results from the rough start
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
