@@ -29,6 +29,7 @@ build/cosim/oriva_cal_short.vvp: rtl/oriva_cal.sv benches/cosim/oriva_cal_cosim.
 PUMP_NETLIST := build/extracted/pump.spice
 BUFFER_NETLIST := build/extracted/sky130_fd_sc_hd__buf_2.spice
 STRESS_NETLISTS := $(filter-out blocks/pump.spice,$(BLOCKS)) $(PUMP_NETLIST) $(BUFFER_NETLIST)
+TOP_NODES := vdda vdd18 0 vref vout cal_strobe cal_done cal_trim4 cal_trim3 cal_trim2 cal_trim1 cal_trim0 cal_cmp cal_ready
 
 stress: build/stress/top.inc build/stress/top_saves.inc build/stress/ripple.inc build/stress/cmpstress.inc
 
@@ -36,7 +37,7 @@ build/stress/top_saves.inc: build/stress/top.inc
 
 build/stress/top.inc: scripts/stress.py $(STRESS_NETLISTS)
 	$(PYTHON) scripts/stress.py plan --top oriva --instance xdut \
-	  --nodes "vdda vdd18 0 vref vout cal_strobe cal_done cal_trim4 cal_trim3 cal_trim2 cal_trim1 cal_trim0 cal_cmp cal_ready" \
+	  --nodes "$(TOP_NODES)" \
 	  --out $@ --saves build/stress/top_saves.inc $(STRESS_NETLISTS)
 
 # The ripple testbench runs the same top cell settled, so only its settled stretch differs
@@ -44,7 +45,7 @@ build/stress/ripple_saves.inc: build/stress/ripple.inc
 
 build/stress/ripple.inc: scripts/stress.py $(STRESS_NETLISTS)
 	$(PYTHON) scripts/stress.py plan --top oriva --instance xdut --settled 4u \
-	  --nodes "vdda vdd18 0 vref vout cal_strobe cal_done cal_trim4 cal_trim3 cal_trim2 cal_trim1 cal_trim0 cal_cmp cal_ready" \
+	  --nodes "$(TOP_NODES)" \
 	  --out $@ --saves build/stress/ripple_saves.inc $(STRESS_NETLISTS)
 
 # The reduced bench around the comparator, planned from its own front-end cell

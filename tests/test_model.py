@@ -18,7 +18,8 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import characterise  # noqa: E402
 from characterise import REQUIRED, BenchError, parse  # noqa: E402
 from oriva_model import (  # noqa: E402
-    Comparator, Controller, Dac, Divider, Filter, Oriva, Pump, Vco, output_resistance, pump_gain)
+    Comparator, Controller, Dac, Divider, Filter, Oriva, Pump, Vco, output_resistance, pump_gain,
+    step_response)
 
 CASES = ROOT / "tests" / "cases"
 
@@ -129,6 +130,25 @@ def test_vco_points_must_rise():
 def tt_model():
     """Block figures of signoff sim signoff/oriva.toml model --corner tt --samples 0 (extracted pump)."""
     return Oriva.from_parameters(json.loads((CASES / "model_tt.json").read_text()))
+
+
+def test_step_response_known_answers():
+    """First order 1/(s+1) and second order at zeta 0.3, whose peak is 1 + exp(-zeta pi / sqrt(1 - zeta^2))."""
+    times = np.linspace(0, 20, 20001)
+    first = step_response(np.array([1.0]), np.array([1.0, 1.0]), times)
+    assert np.max(np.abs(first - (1 - np.exp(-times)))) < 1e-9
+
+    zeta = 0.3
+    second = step_response(np.array([1.0]), np.array([1.0, 2 * zeta, 1.0]), times)
+    peak = 1 + math.exp(-zeta * math.pi / math.sqrt(1 - zeta**2))
+    assert second.max() == pytest.approx(peak, rel=1e-4)
+    assert second[-1] == pytest.approx(1.0, abs=1e-2)
+
+    # A factor of 2 in the gain or a swapped sign must show
+    doubled = step_response(np.array([2.0]), np.array([1.0, 1.0]), times)
+    assert doubled[-1] == pytest.approx(2.0, rel=1e-6)
+    negative = step_response(np.array([-1.0]), np.array([1.0, 1.0]), times)
+    assert negative[-1] == pytest.approx(-1.0, rel=1e-6)
 
 
 def test_record_settles_to_the_static_point():
