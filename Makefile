@@ -1,15 +1,32 @@
 # ORIVA build and checks
 
-PYTHON ?= python3
+VENV := build/venv
+PYTHON ?= $(CURDIR)/$(VENV)/bin/python3
+PYTHON_MODULES := pytest numpy scipy matplotlib
 SIGNOFF ?= signoff
 CONFIG := signoff/oriva.toml
 BLOCKS := $(wildcard blocks/*.spice)
 
-.PHONY: all build cosim stress test logic-bench reset-test signoff typical power-order crossings load-sweep loop-snapshot curves trim-range clean layout pump-stress pump-plot
+.PHONY: all venv build cosim stress test logic-bench reset-test signoff typical power-order crossings load-sweep loop-snapshot curves trim-range clean layout pump-stress pump-plot
 
 all: build
 
-build: cosim stress pump-stress
+# Python environment, first on the path of every recipe
+# Signoff's command benches and post scripts call python3 by name, so they find it there too.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+venv: $(VENV)/done
+
+$(VENV)/done: requirements.txt
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install --quiet --disable-pip-version-check --requirement requirements.txt
+	for module in $(PYTHON_MODULES); do \
+	  $(VENV)/bin/python3 -c "import $$module" || { echo "venv: $$module does not import"; exit 1; }; \
+	done
+	touch $@
+
+build: venv cosim stress pump-stress
 
 # Trim search RTL for d_cosim
 cosim: build/cosim/oriva_cal.vvp build/cosim/oriva_cal_short.vvp
@@ -35,7 +52,7 @@ stress: build/stress/top.inc build/stress/top_saves.inc build/stress/ripple.inc 
 
 build/stress/top_saves.inc: build/stress/top.inc
 
-build/stress/top.inc: scripts/stress.py $(STRESS_NETLISTS)
+build/stress/top.inc: scripts/stress.py $(STRESS_NETLISTS) | $(VENV)/done
 	$(PYTHON) scripts/stress.py plan --top oriva --instance xdut \
 	  --nodes "$(TOP_NODES)" \
 	  --out $@ --saves build/stress/top_saves.inc $(STRESS_NETLISTS)
@@ -43,7 +60,7 @@ build/stress/top.inc: scripts/stress.py $(STRESS_NETLISTS)
 # The ripple testbench runs the same top cell settled, so only its settled stretch differs
 build/stress/ripple_saves.inc: build/stress/ripple.inc
 
-build/stress/ripple.inc: scripts/stress.py $(STRESS_NETLISTS)
+build/stress/ripple.inc: scripts/stress.py $(STRESS_NETLISTS) | $(VENV)/done
 	$(PYTHON) scripts/stress.py plan --top oriva --instance xdut --settled 4u \
 	  --nodes "$(TOP_NODES)" \
 	  --out $@ --saves build/stress/ripple_saves.inc $(STRESS_NETLISTS)
@@ -51,7 +68,7 @@ build/stress/ripple.inc: scripts/stress.py $(STRESS_NETLISTS)
 # The reduced bench around the comparator, planned from its own front-end cell
 CMPSTRESS_NETLISTS := benches/cmpstress.sp blocks/bias.spice blocks/comp.spice blocks/tdac.spice blocks/gmctrl.spice blocks/divider.spice $(BUFFER_NETLIST)
 
-build/stress/cmpstress.inc: scripts/stress.py $(CMPSTRESS_NETLISTS)
+build/stress/cmpstress.inc: scripts/stress.py $(CMPSTRESS_NETLISTS) | $(VENV)/done
 	$(PYTHON) scripts/stress.py plan --top cmpstress_front --instance xdut \
 	  --nodes "vdda vdd18 0 vref vout ictl ib_drv cal_strobe cal_done cal_trim4 cal_trim3 cal_trim2 cal_trim1 cal_trim0 cal_cmp cal_ready" \
 	  --out $@ $(CMPSTRESS_NETLISTS)
@@ -70,7 +87,7 @@ reset-test:
 	iverilog -g2012 -o build/logic/oriva_cal_reset_tb.vvp rtl/oriva_cal.sv benches/logic/oriva_cal_reset_tb.sv
 	vvp -n build/logic/oriva_cal_reset_tb.vvp
 
-test:
+test: venv
 	$(PYTHON) -m pytest -v tests
 
 signoff: build
@@ -121,11 +138,10 @@ LOOP_DECKS := benches/loop_fixture.inc benches/loop_snapshot.inc $(BLOCKS)
 NOISE_RUN := $(if $(wildcard benches/noise.sp),$(CURVES)/noise/done)
 MODEL_RUN := $(if $(shell grep -s '^name = "model"' $(CONFIG)),$(CURVES)/model/done)
 
-curves: $(CURVES)/top/done $(foreach corner,$(CURVE_STEP_CORNERS),$(CURVES)/step_$(corner)/done) \
+curves: venv $(CURVES)/top/done $(foreach corner,$(CURVE_STEP_CORNERS),$(CURVES)/step_$(corner)/done) \
   $(CURVES)/ripple/done $(NOISE_RUN) $(MODEL_RUN)
 	@$(if $(NOISE_RUN),,echo "curves: benches/noise.sp does not exist, so the noise curve has no run")
 	@$(if $(MODEL_RUN),,echo "curves: $(CONFIG) has no model bench, so the error histograms have no run")
-	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) scripts/curves.py --out doc/curves \
 	  --top $(CURVES)/top --label "top=top testbench, tt, extracted pump, short search waits" \
 	  $(foreach corner,$(CURVE_STEP_CORNERS),--step $(corner)=$(CURVES)/step_$(corner)) \
@@ -188,7 +204,7 @@ pump-stress: build/stress/pumpstress.inc
 build/extracted/pump.spice: build/layout/pump.gds blocks/pump.spice signoff/pump.toml
 	$(SIGNOFF) extract signoff/pump.toml pump
 
-build/stress/pumpstress.inc: scripts/stress.py benches/pumpstress.sp build/extracted/pump.spice
+build/stress/pumpstress.inc: scripts/stress.py benches/pumpstress.sp build/extracted/pump.spice | $(VENV)/done
 	$(PYTHON) scripts/stress.py plan --top pumpstress_trio --instance xdut \
 	  --out $@ benches/pumpstress.sp build/extracted/pump.spice
 
