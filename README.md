@@ -84,7 +84,9 @@ Rows that are not met yet, parts that are not built yet and the known hazards ar
 
 ## Running it
 
-You need the machine's EDA tools (ngspice 45 with d_cosim, Icarus Verilog, the SKY130 kit under `$PDK_ROOT`), Python 3 with numpy, scipy and pytest, and `signoff`, the project's sign-off command, which is installed on the machine and is not part of this repository. Only a run that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the pending list.
+You need the machine's EDA tools (ngspice 45 with d_cosim, Icarus Verilog, the SKY130 kit under `$PDK_ROOT`), Python 3.11 or later with its venv module, and `signoff`, the project's sign-off command, which is installed on the machine and is not part of this repository. Only a run that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the pending list.
+
+Every make target that runs Python first builds a virtual environment in `build/venv` with the versions pinned in `requirements.txt`, and puts it first on the path of its commands, because the machine's Python can lack these packages or refuse `pip install`. The sign-off's command benches and post scripts call `python3` by name, so they use it too. pytest runs the measurement tests. numpy and scipy carry the Python model behind the model and agree benches. matplotlib draws the datasheet's curves. The environment is built again whenever `requirements.txt` changes, and `.ci/run` builds it with `make venv` after it installs make and the venv module from Debian where they are missing. The pump plot alone runs on the EDA tools' own Python (`$PYTHON_EXE`), which has the klayout module.
 
 Set up and run a power-up and calibration at the typical corner, which prints the output error, the final code, the supply current and the device stress:
 
@@ -102,7 +104,7 @@ make signoff
 
 `make power-order` runs the top testbench with VDDA and with VDD18 200 us late, at tt and ff_hot. `make load-sweep` runs the closed loop at output loads from 10 uA down to none at tt, ss_cold and ff_hot, two runs at a time for about 70 minutes, and writes `doc/load_sweep.rst`. The loop keeps VOUT within 8.00 V +/- 100 mV down to 9 uA at tt, 10 uA at ss_cold and 8 uA at ff_hot, so you must load ORIVA with at least 10 uA (loop note).
 
-`make curves` runs the testbenches behind the datasheet's curves outside CI, each in its own folder under `build/curves/`, and draws the PNGs of `doc/curves/` from them with `scripts/curves.py`, which needs matplotlib (the target installs it with pip when it is missing). The top, step and ripple testbenches write their waveforms as ASCII raw files only when they are run with `--at waves=1`, so CI runs them as before, and `--at span=` lengthens the ripple window for the spectrum. The noise testbench writes `noise_waves.raw` with `--at waves=1`, its output density corrected as its figure is, and the error histograms read `spec/values.csv` of the model bench at 20 seeds. A curve whose run is missing fails the target after the others are drawn.
+`make curves` runs the testbenches behind the datasheet's curves outside CI, each in its own folder under `build/curves/`, and draws the PNGs of `doc/curves/` from them with `scripts/curves.py`, which needs matplotlib from the environment. The top, step and ripple testbenches write their waveforms as ASCII raw files only when they are run with `--at waves=1`, so CI runs them as before, and `--at span=` lengthens the ripple window for the spectrum. The noise testbench writes `noise_waves.raw` with `--at waves=1`, its output density corrected as its figure is, and the error histograms read `spec/values.csv` of the model bench at 20 seeds. A curve whose run is missing fails the target after the others are drawn.
 
 `make trim-range` reruns the model at the slow crossings and writes `doc/trim_range.rst`.
 
