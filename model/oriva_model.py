@@ -1,7 +1,9 @@
 # ORIVA loop and calibration model
 
 import math
+import re
 from dataclasses import asdict, dataclass, field
+from pathlib import Path
 
 import numpy as np
 from scipy import integrate, linalg, optimize
@@ -10,11 +12,24 @@ VREF = 1.200
 TARGET = 8.00
 STAGES = 9
 
+SEARCH_RTL = Path(__file__).resolve().parent.parent / "rtl" / "oriva_cal.sv"
+
+
+def search_waits(text):
+    """(START_WAIT, BIT_WAIT), the parameter defaults of the search RTL's source text."""
+    waits = []
+    for name in ("START_WAIT", "BIT_WAIT"):
+        found = re.findall(rf"\bparameter\s+int\s+{name}\s*=\s*(\d+)\s*[,)]", text)
+        if len(found) != 1:
+            raise ValueError(f"the search RTL sets {name} {len(found)} times, not once")
+        waits.append(int(found[0]))
+    return tuple(waits)
+
+
 # Calibration sequence of the search RTL at the product's clock
 CAL_CLOCK = 1e6
 SYNC_CYCLES = 2
-START_WAIT = 128
-BIT_WAIT = 32
+START_WAIT, BIT_WAIT = search_waits(SEARCH_RTL.read_text())
 RESET_CODE = 0b01100
 CODES = 32
 

@@ -16,7 +16,8 @@ module oriva_cal #(
 );
 
   localparam logic [4:0] SETTLE_CODE = 5'b01100;
-  localparam int COUNT_BITS = $clog2(START_WAIT + 1);
+  localparam int LONGEST_WAIT = START_WAIT > BIT_WAIT ? START_WAIT : BIT_WAIT;
+  localparam int COUNT_BITS = $clog2(LONGEST_WAIT + 1);
 
   typedef enum logic [1:0] {
     SETTLE,

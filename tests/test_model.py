@@ -18,8 +18,8 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import characterise  # noqa: E402
 from characterise import REQUIRED, BenchError, parse  # noqa: E402
 from oriva_model import (  # noqa: E402
-    Comparator, Controller, Dac, Divider, Filter, Oriva, Pump, Vco, output_resistance, pump_gain,
-    step_response)
+    BIT_WAIT, SEARCH_RTL, START_WAIT, Comparator, Controller, Dac, Divider, Filter, Oriva, Pump, Vco,
+    output_resistance, pump_gain, search_waits, step_response)
 
 CASES = ROOT / "tests" / "cases"
 
@@ -301,3 +301,24 @@ def test_bench_fails_without_signoff():
     done = subprocess.run([sys.executable, str(ROOT / "model" / "model_bench.py")], env=env,
                           capture_output=True, text=True, timeout=60)
     assert done.returncode != 0
+
+
+def test_search_waits_come_from_the_rtl():
+    print("model: search waits read from the RTL's parameters")
+    header = "module m #(\n  parameter int START_WAIT = 96,\n  parameter int BIT_WAIT = 24\n) ();"
+    assert search_waits(header) == (96, 24)
+    swapped = "module m #(\n  parameter int BIT_WAIT = 24,\n  parameter int START_WAIT = 96\n) ();"
+    assert search_waits(swapped) == (96, 24)
+    assert (START_WAIT, BIT_WAIT) == search_waits(SEARCH_RTL.read_text())
+
+
+@pytest.mark.parametrize("text", [
+    "module m #(parameter int START_WAIT = 96) ();",
+    "module m #(parameter int START_WAIT = 96, parameter int BIT_WAIT = 24, parameter int BIT_WAIT = 8) ();",
+    "module m #(parameter int START_WAIT = 9x6, parameter int BIT_WAIT = 24) ();",
+    "",
+])
+def test_search_waits_missing_or_garbled_fail(text):
+    print("model: a missing or garbled wait fails")
+    with pytest.raises(ValueError):
+        search_waits(text)

@@ -4,9 +4,6 @@
 
 module oriva_cal_tb;
 
-  localparam int START_WAIT = 128;
-  localparam int BIT_WAIT = 32;
-  localparam int SEARCH_CYCLES = START_WAIT + 5 * (BIT_WAIT + 1);
   localparam real TARGET_MV = 8000.0;
   localparam real LSB_MV = 40.0;
 
@@ -20,11 +17,12 @@ module oriva_cal_tb;
   int failures = 0;
   int checks = 0;
   real offset_mv;
+  int search_cycles;
 
-  oriva_cal #(
-      .START_WAIT(START_WAIT),
-      .BIT_WAIT  (BIT_WAIT)
-  ) dut (
+  initial search_cycles = dut.START_WAIT + 5 * (dut.BIT_WAIT + 1);
+
+  // Product waits, read from the RTL's own parameters
+  oriva_cal dut (
       .clk(clk),
       .rst_n(rst_n),
       .ready(ready),
@@ -32,6 +30,23 @@ module oriva_cal_tb;
       .strobe(strobe),
       .done(done),
       .trim(trim)
+  );
+
+  // Search with the start wait that the calibration testbench builds, on the same inputs
+  logic quick_cmp = 1'b0;
+  logic quick_strobe, quick_done;
+  logic [4:0] quick_trim;
+
+  oriva_cal #(
+      .START_WAIT(4)
+  ) quick_dut (
+      .clk(clk),
+      .rst_n(rst_n),
+      .ready(ready),
+      .cmp(quick_cmp),
+      .strobe(quick_strobe),
+      .done(quick_done),
+      .trim(quick_trim)
   );
 
   always #500 clk = ~clk;
@@ -43,6 +58,7 @@ module oriva_cal_tb;
 
   // Comparator model: decides on the rising strobe, holds until the next one
   always @(posedge strobe) cmp <= #20 (output_mv(trim, done) > TARGET_MV);
+  always @(posedge quick_strobe) quick_cmp <= #20 (output_mv(quick_trim, quick_done) > TARGET_MV);
 
   task automatic check(input bit condition, input string message);
     checks++;
@@ -71,14 +87,14 @@ module oriva_cal_tb;
     repeat (20) @(posedge clk);
     check(trim == 5'b01100 && !done && !strobe, "held at the settle code while ready is low");
     ready = 1'b1;
-    while (!done && cycles < SEARCH_CYCLES + 20) begin
+    while (!done && cycles < search_cycles + 20) begin
       @(posedge clk);
       #1;
       cycles++;
       if (strobe) strobes++;
     end
     check(done, "DONE rises");
-    check(cycles >= SEARCH_CYCLES && cycles <= SEARCH_CYCLES + 3, $sformatf("search takes %0d cycles after ready", cycles));
+    check(cycles >= search_cycles && cycles <= search_cycles + 3, $sformatf("search takes %0d cycles after ready", cycles));
     check(strobes == 5, $sformatf("one strobe a bit, %0d seen", strobes));
     check(int'(trim) == expected_code(), $sformatf("final code %0d, expected %0d", trim, expected_code()));
     if (expected_code() > 0 && expected_code() < 31) begin
@@ -94,6 +110,30 @@ module oriva_cal_tb;
     end
   endtask
 
+  task automatic quick_search(input real offset);
+    int cycles = 0;
+    int last_strobe = 0;
+    offset_mv = offset;
+    rst_n = 1'b0;
+    ready = 1'b0;
+    repeat (3) @(posedge clk);
+    rst_n = 1'b1;
+    ready = 1'b1;
+    while (!quick_done && cycles < 4 + 5 * (dut.BIT_WAIT + 1) + 20) begin
+      @(posedge clk);
+      #1;
+      cycles++;
+      if (quick_strobe) begin
+        if (last_strobe > 0) check(cycles - last_strobe == dut.BIT_WAIT + 1, $sformatf("strobes %0d cycles apart with a short start", cycles - last_strobe));
+        last_strobe = cycles;
+      end
+    end
+    check(quick_done, "DONE rises with a short start");
+    check(cycles >= 4 + 5 * (dut.BIT_WAIT + 1) && cycles <= 4 + 5 * (dut.BIT_WAIT + 1) + 3,
+          $sformatf("short-start search takes %0d cycles after ready", cycles));
+    check(int'(quick_trim) == expected_code(), $sformatf("short-start final code %0d, expected %0d", quick_trim, expected_code()));
+  endtask
+
   initial begin
     // Sweep the untrimmed offset over one LSB in 20 steps
     $display("logic: offset sweep over one LSB");
@@ -105,6 +145,10 @@ module oriva_cal_tb;
     run_search(-700.0);
     run_search(700.0);
 
+    // A shortened start wait keeps the product's bit wait
+    $display("logic: shortened start wait");
+    quick_search(-50.0);
+
     // Reset released in the middle of a search restarts it
     $display("logic: reset during a search");
     offset_mv = 55.0;
@@ -112,7 +156,7 @@ module oriva_cal_tb;
     rst_n = 1'b0;
     repeat (2) @(posedge clk);
     rst_n = 1'b1;
-    repeat (START_WAIT + 40) @(posedge clk);
+    repeat (dut.START_WAIT + 40) @(posedge clk);
     rst_n = 1'b0;
     #1;
     check(trim == 5'b01100 && !done && !strobe, "reset clears the search");
