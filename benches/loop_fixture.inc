@@ -18,13 +18,14 @@ vvdd18 vdd18_source 0 {vdd18}
 rvdd18 vdd18_source vdd18 1
 rvref vref_source vref 10k
 
-* Fixed code with DONE high and the strobe idle
+* Fixed code with the strobe idle, DONE high unless set low
+.param done_level=1
 vtrim4 cal_trim4 0 {code4*vdd18}
 vtrim3 cal_trim3 0 {code3*vdd18}
 vtrim2 cal_trim2 0 {code2*vdd18}
 vtrim1 cal_trim1 0 {code1*vdd18}
 vtrim0 cal_trim0 0 {code0*vdd18}
-vdone cal_done 0 {vdd18}
+vdone cal_done 0 {done_level*vdd18}
 vstrobe cal_strobe 0 0
 
 * Output load, 10 uA at 8.00 V unless set, and the logic inputs

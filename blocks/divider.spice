@@ -56,10 +56,7 @@ cw_cf vout vss 10f ; wire load estimate, bottom plate
 * Tie the middle plate to u17
 * u17 sits at the capacitive split of the pair and follows it as VOUT moves, so the tie carries
 * no current in steady state or on slow changes. Its 2 MOhm keeps leakage from setting the split.
-xrm1 cmid cmid_tie1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=158.6 ; 500 kOhm per segment
-xrm2 cmid_tie1 cmid_tie2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=158.6
-xrm3 cmid_tie2 cmid_tie3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=158.6
-xrm4 cmid_tie3 u17 vss sky130_fd_pr__res_xhigh_po w=0.69 l=158.6
+xrm cmid u17 vss sky130_fd_pr__res_xhigh_po w=0.69 l=634.4 ; 2 MOhm
 
 * Distributed tap wiring
 cw_u4 u4 vss 40f ; wire load estimate

@@ -18,35 +18,13 @@ xcfu vout output_mid sky130_fd_pr__cap_mim_m3_2 w=199.85 l=199.85
 * could put more than 5.0 V on one half. Each plate is tied through 2 MOhm to a tap near
 * its capacitive share. The string is kept off the feedback divider, because the plates'
 * slow relaxation current would shift the regulated output during calibration.
-xrb1 vout bias19 vss sky130_fd_pr__res_xhigh_po w=0.69 l=253  ; 800 kOhm, 20 in all, 0.5 uA from VOUT
-xrb2 bias19 bias18 vss sky130_fd_pr__res_xhigh_po w=0.69 l=253
-xrb3 bias18 bias17 vss sky130_fd_pr__res_xhigh_po w=0.69 l=253
-xrb4 bias17 bias16 vss sky130_fd_pr__res_xhigh_po w=0.69 l=253
-xrb5 bias16 bias15 vss sky130_fd_pr__res_xhigh_po w=0.69 l=253
-xrb6 bias15 bias14 vss sky130_fd_pr__res_xhigh_po w=0.69 l=253
-xrb7 bias14 bias13 vss sky130_fd_pr__res_xhigh_po w=0.69 l=253
-xrb8 bias13 bias12 vss sky130_fd_pr__res_xhigh_po w=0.69 l=253
-xrb9 bias12 bias11 vss sky130_fd_pr__res_xhigh_po w=0.69 l=253
-xrb10 bias11 bias10 vss sky130_fd_pr__res_xhigh_po w=0.69 l=253
-xrb11 bias10 bias9 vss sky130_fd_pr__res_xhigh_po w=0.69 l=253
-xrb12 bias9 bias8 vss sky130_fd_pr__res_xhigh_po w=0.69 l=253
-xrb13 bias8 bias7 vss sky130_fd_pr__res_xhigh_po w=0.69 l=253
-xrb14 bias7 bias6 vss sky130_fd_pr__res_xhigh_po w=0.69 l=253
-xrb15 bias6 bias5 vss sky130_fd_pr__res_xhigh_po w=0.69 l=253
-xrb16 bias5 bias4 vss sky130_fd_pr__res_xhigh_po w=0.69 l=253
-xrb17 bias4 bias3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=253
-xrb18 bias3 bias2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=253
-xrb19 bias2 bias1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=253
-xrb20 bias1 vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=253
+* Each stretch between taps is one serpentine, so one device: 16 MOhm and 0.5 uA from VOUT.
+xrbu vout bias11 vss sky130_fd_pr__res_xhigh_po w=0.69 l=2277  ; 7.2 MOhm
+xrbm bias11 bias10 vss sky130_fd_pr__res_xhigh_po w=0.69 l=253  ; 800 kOhm
+xrbl bias10 vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=2530  ; 8.0 MOhm
 
 * Tie the reservoir plate near vpump/2 and the output plate at VOUT/2
-xrmo1 reservoir_mid reservoir_tie1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=158.6  ; 500 kOhm per segment
-xrmo2 reservoir_tie1 reservoir_tie2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=158.6
-xrmo3 reservoir_tie2 reservoir_tie3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=158.6
-xrmo4 reservoir_tie3 bias11 vss sky130_fd_pr__res_xhigh_po w=0.69 l=158.6
-xrmf1 output_mid output_tie1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=158.6
-xrmf2 output_tie1 output_tie2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=158.6
-xrmf3 output_tie2 output_tie3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=158.6
-xrmf4 output_tie3 bias10 vss sky130_fd_pr__res_xhigh_po w=0.69 l=158.6
+xrmo reservoir_mid bias11 vss sky130_fd_pr__res_xhigh_po w=0.69 l=634.4  ; 2 MOhm
+xrmf output_mid bias10 vss sky130_fd_pr__res_xhigh_po w=0.69 l=634.4
 
 .ends filter
