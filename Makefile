@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/oriva.toml
 BLOCKS := $(wildcard blocks/*.spice)
 
-.PHONY: all venv build cosim stress test logic-bench reset-test signoff typical power-order crossings load-sweep loop-snapshot curves trim-range clean layout pump-stress pump-plot
+.PHONY: all venv build cosim stress test logic-bench reset-test signoff typical power-order crossings load-sweep loop-snapshot cal-snapshot curves trim-range clean layout pump-stress pump-plot
 
 all: build
 
@@ -29,16 +29,19 @@ $(VENV)/done: requirements.txt
 build: venv cosim stress pump-stress
 
 # Trim search RTL for d_cosim
-cosim: build/cosim/oriva_cal.vvp build/cosim/oriva_cal_short.vvp
+# The calibration testbench starts from the loop settled at the reset code, which the power-up
+# testbench shows at the end of the product's start wait, so its build waits 4 cycles instead.
+CAL_QUICK_START_WAIT := 4
+
+cosim: build/cosim/oriva_cal.vvp build/cosim/oriva_cal_quick_start.vvp
 
 build/cosim/oriva_cal.vvp: rtl/oriva_cal.sv benches/cosim/oriva_cal_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 
-# Shorter waits for the top testbench, which CI runs at every corner
-build/cosim/oriva_cal_short.vvp: rtl/oriva_cal.sv benches/cosim/oriva_cal_cosim.sv
+build/cosim/oriva_cal_quick_start.vvp: rtl/oriva_cal.sv benches/cosim/oriva_cal_cosim.sv
 	@mkdir -p $(@D)
-	iverilog -g2012 -Poriva_cal_cosim.START_WAIT=40 -Poriva_cal_cosim.BIT_WAIT=12 -o $@ $^
+	iverilog -g2012 -DCAL_START_WAIT=$(CAL_QUICK_START_WAIT) -o $@ $^
 
 # Stress measures for every device of the top level
 # Plan from the netlists that the top testbench simulates: the pump from its extraction,
@@ -94,14 +97,15 @@ signoff: build
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run signoff/pump.toml
 
-# Power-up and calibration at typical, with its results
+# Power-up through the start wait and calibration at typical, with their results
 typical: build
+	$(SIGNOFF) sim $(CONFIG) topup --corner tt
 	$(SIGNOFF) sim $(CONFIG) top --corner tt
 
-# Late VDDA and late VDD18 at tt and ff_hot
+# Late VDDA and late VDD18 at tt and ff_hot, through the start wait
 power-order: build
-	$(SIGNOFF) sim $(CONFIG) top --corner tt,ff_hot --at vdda_delay=200u --at tend=350u
-	$(SIGNOFF) sim $(CONFIG) top --corner tt,ff_hot --at vdd18_delay=200u --at tend=350u
+	$(SIGNOFF) sim $(CONFIG) topup --corner tt,ff_hot --at vdda_delay=200u --at tend=342u
+	$(SIGNOFF) sim $(CONFIG) topup --corner tt,ff_hot --at vdd18_delay=200u --at tend=342u
 
 # Each block's shortest bench at the crossings, outside CI
 CROSSING_CORES ?= 2
@@ -117,6 +121,18 @@ loop-snapshot: build
 	done; wait
 	$(PYTHON) scripts/loop_snapshot.py --out benches/loop_snapshot.inc \
 	  $(foreach corner,$(SNAPSHOT_CORNERS),--$(corner) build/snapshot/$(corner)/spec/loopsnap/$(corner)/snapshot.raw)
+
+# Settled start of the calibration testbench, outside CI
+# The loop runs at the reset code 01100 with DONE low from the loop snapshot for 150 us.
+CAL_SNAPSHOT_AT := --at code=12 --at done_level=0 --at settle=150u
+CAL_SNAPSHOT_RUN := code_12.0_done_level_0.0_settle_150u
+cal-snapshot: build
+	for corner in $(SNAPSHOT_CORNERS); do \
+	  $(SIGNOFF) sim benches/snapshot/snapshot.toml loopsnap --corner $$corner $(CAL_SNAPSHOT_AT) -j 1 --out build/snapshot/cal_$$corner & \
+	done; wait
+	$(PYTHON) scripts/loop_snapshot.py --out benches/cal_snapshot.inc \
+	  --what "the calibration testbench, at the reset code with DONE low" --target cal-snapshot \
+	  $(foreach corner,$(SNAPSHOT_CORNERS),--$(corner) build/snapshot/cal_$(corner)/spec/loopsnap/$(corner)_$(CAL_SNAPSHOT_RUN)/snapshot.raw)
 
 # Lowest regulated output load at tt, ss_cold and ff_hot, outside CI
 LOAD_SWEEP_CORES ?= 2

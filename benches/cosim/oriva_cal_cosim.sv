@@ -2,19 +2,13 @@
 
 `timescale 1ns / 1ps
 
-module oriva_cal_cosim #(
-    parameter int START_WAIT = 128,
-    parameter int BIT_WAIT = 32
-) (
+module oriva_cal_cosim (
     input  wire [3:0] pins_in,
     output wire [6:0] pins_out
 );
 
   // Pack the ports into one vector each way, as d_cosim expects
-  oriva_cal #(
-      .START_WAIT(START_WAIT),
-      .BIT_WAIT  (BIT_WAIT)
-  ) search (
+  oriva_cal search (
       .clk   (pins_in[3]),
       .rst_n (pins_in[2]),
       .ready (pins_in[1]),
@@ -23,5 +17,11 @@ module oriva_cal_cosim #(
       .done  (pins_out[5]),
       .trim  (pins_out[4:0])
   );
+
+  // Cut the start wait for a testbench that starts from the settled loop
+  // The bit wait always stays the product's.
+`ifdef CAL_START_WAIT
+  defparam search.START_WAIT = `CAL_START_WAIT;
+`endif
 
 endmodule
