@@ -69,9 +69,9 @@ xr2loadp4 r2p3 outp vss sky130_fd_pr__res_high_po w=1.41 l=1218
 * The logic buffers overshoot VDD18 by about 22 mV and undershoot ground by about 10 mV
 * at ff_hot, from their own gate-drain coupling. A poly resistor and a MIM capacitor
 * keep those peaks off every gate of the block.
-xrstrobe strobe strobe_filtered vss sky130_fd_pr__res_high_po w=0.35 l=300 $ 9 ns with xcstrobe, delays the decision by about 7 ns
+xrstrobe strobe strobe_filtered vss sky130_fd_pr__res_high_po w=0.35 l=300 $ with xcstrobe, delays the strobe by 8 ns at tt
 xcstrobe strobe_filtered vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xrdone done done_filtered vss sky130_fd_pr__res_high_po w=0.35 l=300 $ 20 ns with xcdone, DONE has no timing
+xrdone done done_filtered vss sky130_fd_pr__res_high_po w=0.35 l=300 $ with xcdone, delays DONE by 16 ns at tt
 xcdone done_filtered vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * Give the bleed switch its own DONE filter. Its gate capacitance couples the dips of
@@ -143,7 +143,7 @@ xnbuf out_drive qb vss_inner vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 
 
 * Slow the output edge. A fast edge coupled the internal node of the logic buffer behind
 * the comparator 30 mV above VDD18 through the buffer's input devices.
-xrout out_drive out vss sky130_fd_pr__res_high_po w=0.35 l=600 $ 0.55 MOhm at tt, with xcout and the wire about 20 ns
+xrout out_drive out vss sky130_fd_pr__res_high_po w=0.35 l=600 $ 0.6 MOhm, out follows out_drive by 22 ns at tt with a 20 fF wire
 xcout out vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 
