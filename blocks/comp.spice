@@ -25,10 +25,10 @@ xntail2 tail2 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4
 
 * Inner rails
 * The strobe buffer, the latch, the logic and the second-stage loads run between
-* vdd_inner and vss_inner, each about 35 to 40 mV inside VDD18 or ground. The fast
-* edges of the latch and the logic couple peaks of up to about 35 mV beyond the inner
-* rail they start from, through gate-drain and channel charge, and those peaks then stay
-* inside the 1.8 V rating. A bleed of VDD18 over about 4 MOhm sets the drop across
+* vdd_inner and vss_inner, each 31 to 40 mV inside VDD18 or ground. The fast edges of
+* the latch and the logic couple peaks of up to about 35 mV above vdd_inner and 52 mV
+* below a risen vss_inner, through gate-drain and channel charge, and those peaks then
+* stay between ground and VDD18. A bleed of VDD18 over about 4 MOhm sets the drop across
 * xrvss_inner, and the bleed plus the 0.48 uA of the second stage set the drop across
 * xrvdd_inner, both as resistor ratios. The capacitors carry the latch's switching
 * charge, so that both inner rails only move inwards, by up to about 0.12 V, in a
