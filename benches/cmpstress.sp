@@ -42,8 +42,6 @@ cw_trim0 trim0 vss 20f
 .param tend=125u
 .param reltol_run=1e-3
 .param xmu_run=0.5
-.param gear_run=0
-.param waves_run=0
 
 * Supplies and reference, as in the top testbench
 vdda vdda_source 0 pwl(0 0 1u 0 11u {vdd})
@@ -93,29 +91,18 @@ cready_pin cal_ready 0 20f
 .csparam vdd18_half={vdd18/2}
 .csparam reltol_run={reltol_run}
 .csparam xmu_run={xmu_run}
-.csparam gear_run={gear_run}
-.csparam waves_run={waves_run}
 
 * The top testbench's options. At 5e-3 the trapezoidal rule rang on the buffer edges
 * (comparator note); halving 1e-3 moves the worst device by less than a point.
 * xmu_run is the trapezoidal damping factor, 0.5 (undamped) by default, so that the top
-* testbench's damped setting can be tried here (top note). gear_run=1 integrates with Gear
-* instead, and waves_run=1 writes the comparator's and its buffers' nodes to waves.raw.
+* testbench's damped setting can be tried here (top note).
 .options bypass=0
 
 .control
 set num_threads=1
 option reltol=$&reltol_run xmu=$&xmu_run
-if $&gear_run > 0
-  option method=gear
-end
 save all
 tran 5n $&tend
-
-* Comparator and buffer nodes for a waveform study
-if $&waves_run > 0
-  write waves.raw vdd18 vref cal_strobe cal_done cal_cmp xdut.strobe xdut.done xdut.cmp xdut.vfb xdut.ib_comp xdut.xbuf_strobe.a_27_47 xdut.xbuf_done.a_27_47 xdut.xbuf_cmp.a_27_47 xdut.trim4 xdut.xbuf_trim4.a_27_47 xdut.xcomp.vdd_inner xdut.xcomp.vss_inner xdut.xcomp.strobe_filtered xdut.xcomp.done_filtered xdut.xcomp.bsource xdut.xcomp.nbias xdut.xcomp.tail1 xdut.xcomp.tail2 xdut.xcomp.stage1n xdut.xcomp.stage1p xdut.xcomp.outn xdut.xcomp.outp xdut.xcomp.clkb xdut.xcomp.clk xdut.xcomp.clkdb xdut.xcomp.clkd xdut.xcomp.ls xdut.xcomp.lx xdut.xcomp.ly xdut.xcomp.lo_p xdut.xcomp.lo_n xdut.xcomp.set xdut.xcomp.reset xdut.xcomp.q xdut.xcomp.qb xdut.xcomp.out_drive
-end
 
 * Input of each decision, 0.2 us before its strobe
 foreach t_in 65.3u 78.3u 91.3u 104.3u 117.3u

@@ -47,7 +47,7 @@ set nfets = ( xnbias xntail1a xntail1b xntail2 xn1inp xn1inn xn2inp xn2inn xnclk
 set nfets = ( $nfets xnlatch_tail xnlatch_p xnlatch_n xnregen_p xnregen_n xnset xnreset )
 set nfets = ( $nfets xnsr_q xnsr_qb xnsr_set xnsr_reset xnbuf xnoff )
 set pfets = ( xpbias xpcopy xpclk1 xpclk2 xpclk3 xpclk4 xpregen_p xpregen_n xpreset_p xpreset_n )
-set pfets = ( $pfets xpset xpreset xpsr_q xpsr_qb xpbuf xphead xpbleed )
+set pfets = ( $pfets xpset xpreset xpsr_q xpsr_qb xpbuf xphead )
 save vfb vfb_src vref vref_src out strobe vvdd18#branch
 foreach dev $nfets
   save @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vds] @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vgs] @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vbs]

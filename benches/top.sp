@@ -5,8 +5,9 @@ ORIVA calibration from the settled loop
 * The search decides at 38.5, 71.5, 104.5, 137.5 and 170.5 us and raises DONE at 171.5 us.
 .param vdd18=1.8
 .param tend=202u
-.param reltol_run=2e-3
+.param reltol_run=1e-3
 .param xmu_run=0.35
+.param gear_run=0
 
 * Waveforms for the datasheet curves (make curves), off in CI
 .param waves=0
@@ -55,6 +56,7 @@ cready_pin cal_ready 0 20f
 .csparam waves={waves}
 .csparam reltol_run={reltol_run}
 .csparam xmu_run={xmu_run}
+.csparam gear_run={gear_run}
 
 * Device bypass is off, because with the extracted pump and bypass the start-up ran away to 47 V.
 .options bypass=0
@@ -67,6 +69,11 @@ set num_threads=1
 * of the top note shows the code, the error and the ratings unchanged.
 set xtrtol=7
 option reltol=$&reltol_run xmu=$&xmu_run
+
+* Integrate with Gear instead of the damped trapezoidal rule when asked, for the integrator study
+if $&gear_run > 0
+  option method=gear
+end
 
 * Save only what the figures and the stress measures read
 save vout cal_done cal_trim4 cal_trim3 cal_trim2 cal_trim1 cal_trim0 xdut.strobe xdut.clk vdda#branch vvdd18#branch

@@ -8,8 +8,9 @@ ORIVA power-up through the start wait
 .param vdda_delay=0
 .param vdd18_delay=0
 .param tend=142u
-.param reltol_run=2e-3
+.param reltol_run=1e-3
 .param xmu_run=0.35
+.param gear_run=0
 
 * Waveforms for the datasheet curves (make curves), off in CI
 .param waves=0
@@ -52,6 +53,7 @@ cready_pin cal_ready 0 20f
 .csparam waves={waves}
 .csparam reltol_run={reltol_run}
 .csparam xmu_run={xmu_run}
+.csparam gear_run={gear_run}
 
 * Device bypass is off, because with the extracted pump and bypass the start-up ran away to 47 V.
 .options bypass=0
@@ -64,6 +66,11 @@ set num_threads=1
 * shows the settled output and the ratings unchanged.
 set xtrtol=7
 option reltol=$&reltol_run xmu=$&xmu_run
+
+* Integrate with Gear instead of the damped trapezoidal rule when asked, for the integrator study
+if $&gear_run > 0
+  option method=gear
+end
 
 * Save only what the figures and the stress measures read
 save vout cal_done cal_trim4 cal_trim3 cal_trim2 cal_trim1 cal_trim0 cal_ready xdut.strobe xdut.clk vdda#branch vvdd18#branch
