@@ -33,7 +33,7 @@ build: venv cosim stress pump-stress
 # testbench shows at the end of the product's start wait, so its build waits 4 cycles instead.
 CAL_QUICK_START_WAIT := 4
 
-cosim: build/cosim/oriva_cal.vvp build/cosim/oriva_cal_quick_start.vvp
+cosim: build/cosim/oriva_cal.vvp build/cosim/oriva_cal_quick_start.vvp build/cosim/oriva_cal_short.vvp
 
 build/cosim/oriva_cal.vvp: rtl/oriva_cal.sv benches/cosim/oriva_cal_cosim.sv
 	@mkdir -p $(@D)
@@ -42,6 +42,11 @@ build/cosim/oriva_cal.vvp: rtl/oriva_cal.sv benches/cosim/oriva_cal_cosim.sv
 build/cosim/oriva_cal_quick_start.vvp: rtl/oriva_cal.sv benches/cosim/oriva_cal_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -DCAL_START_WAIT=$(CAL_QUICK_START_WAIT) -o $@ $^
+
+# The comparator stress testbench steps VOUT between decisions 13 cycles apart
+build/cosim/oriva_cal_short.vvp: rtl/oriva_cal.sv benches/cosim/oriva_cal_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -DCAL_START_WAIT=40 -DCAL_BIT_WAIT=12 -o $@ $^
 
 # Stress measures for every device of the top level
 # Plan from the netlists that the top testbench simulates: the pump from its extraction,
@@ -159,7 +164,7 @@ curves: venv $(CURVES)/top/done $(foreach corner,$(CURVE_STEP_CORNERS),$(CURVES)
 	@$(if $(NOISE_RUN),,echo "curves: benches/noise.sp does not exist, so the noise curve has no run")
 	@$(if $(MODEL_RUN),,echo "curves: $(CONFIG) has no model bench, so the error histograms have no run")
 	$(PYTHON) scripts/curves.py --out doc/curves \
-	  --top $(CURVES)/top --label "top=top testbench, tt, extracted pump, short search waits" \
+	  --top $(CURVES)/top --label "top=top testbench, tt, extracted pump, product bit wait" \
 	  $(foreach corner,$(CURVE_STEP_CORNERS),--step $(corner)=$(CURVES)/step_$(corner)) \
 	  --label "step=step testbench, extracted pump" \
 	  --ripple $(CURVES)/ripple --ripple-settle $(RIPPLE_SETTLE_US)e-6 \

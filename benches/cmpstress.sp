@@ -75,7 +75,8 @@ xvco_leak ictl 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l=300
 * ib_drv into the driver regulator's PMOS diode
 xldrv ib_drv ib_drv vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 
-* Trim search RTL through Icarus, exactly as in the top testbench
+* Trim search RTL through Icarus, as in the top testbench but with a 40-cycle start wait and
+* 12-cycle bit waits (build/cosim/oriva_cal_short.vvp), so that the decisions fall on the VOUT steps
 ain [clk rst_n cal_ready cal_cmp] [d_clk d_rst_n d_ready d_cmp] cal_in
 .model cal_in adc_bridge in_low={vdd18/2} in_high={vdd18/2}
 acal [d_clk d_rst_n d_ready d_cmp] [d_strobe d_done d_trim4 d_trim3 d_trim2 d_trim1 d_trim0] cal_logic

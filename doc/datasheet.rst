@@ -126,17 +126,17 @@ The table below holds every row of the specification and the project's own rows,
 
 .. include:: datasheet_table.rst
 
-Rows that are not met yet are listed with their best figure and their reason in ``signoff/pending``, which CI prints. In this run every row is met except the stretch row for efficiency (9.40 % at tt against 10 %), and both configurations end in SIGNOFF PASS. The settled forward bias is read in the ripple testbench, because the top testbench's 5 ns steps misread the pump drivers' clock edges (pump note). The device ratings of the whole circuit are met with a margin of 0.8 % at ff_hot, where the top testbench runs with a damped trapezoidal rule (top note). Rows prefixed pump come from the pump's own configuration, the drawn pump alone.
+Rows that are not met yet are listed with their best figure and their reason in ``signoff/pending``, which CI prints. In this run every row of the specification that has its bench is met, ``vco_start`` has no bench yet, the stretch row for efficiency reads 9.41 % at tt against 10 %, and the project's own rows for a 3 % margin to the ratings, which the review of the calibrated circuit asks for, miss at ff_hot (99.42 % over calibration and 97.62 % over power-up, both on kit interface buffers on VDD18, top note). ``signoff/oriva.toml`` ends in SIGNOFF OPEN with only pending rows open, and ``signoff/pump.toml`` in SIGNOFF PASS. The whole circuit is simulated in two runs: ``topup`` from power-up through the 128-cycle start wait, and ``top``, the calibration from the settled reset code with the 32-cycle bit wait (top note). The settled forward bias is read in the ripple testbench, because the top testbenches' 5 ns steps misread the pump drivers' clock edges (pump note). Rows prefixed pump come from the pump's own configuration, the drawn pump alone.
 
 Typical curves
 --------------
 
 The curves are drawn by ``scripts/curves.py`` from runs that ``make curves`` makes outside CI.
 
-.. image:: curves/powerup.png
-   :alt: Power-up and calibration at tt
+.. image:: curves/calibration.png
+   :alt: Calibration at tt
 
-Power-up and calibration at tt (``top`` testbench with ``waves=1``, extracted pump, with the testbench's shorter search waits of 40 and 12 cycles). VOUT reaches 8 V about 45 us after the supplies, the search tries each bit and DONE rises on code 11.
+Calibration at tt from the loop settled on the reset code (``signoff sim signoff/oriva.toml top --corner tt --at waves=1 -j 1``, extracted pump, the product's 32-cycle bit wait after a 4-cycle start wait, reltol 1e-3, drawn by ``scripts/curves.py`` alone from that run). The search tries codes 16, 8, 12, 10 and 11, each trial settling within 1 mV before its strobe, and DONE rises at 171.5 us on code 11, after which the half-LSB round cell lifts VOUT to 7.3 mV above 8.00 V. The power-up through the start wait (``topup``) has no curve yet.
 
 .. image:: curves/step.png
    :alt: Response to a 10 mV reference step

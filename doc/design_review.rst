@@ -208,3 +208,43 @@ The first circuit was reviewed once it ran as a whole (L1 to L7), and the plan f
      - serious
      - The DAC unit is 4 um by 16 um (four times the area) and the DAC bias sink is 0.95 of a unit, so the nominal step fell from 43.1 to 40.6 mV at ff_hot.
      - ``trim_step`` at 20 seeds: at most 42.6, 42.1 and 44.1 mV at tt, ss_cold and ff_hot (``signoff sim signoff/oriva.toml trimstep --corner C``). At the five crossings at most 45.1 mV (ff_hot_low_vdd, Crossings document).
+
+Review of the calibrated circuit
+--------------------------------
+
+The calibrated circuit was reviewed from its netlists, its notes and a clean-clone CI run on another machine (V1 to V8), and the plan was reviewed again for faults between its parts (Q1 to Q5). This table holds the items that have been worked on; V2, V6, V7, V8, Q1, Q2, Q4 and Q5 come with the next issues.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - V1
+     - On a fresh machine ``.ci/run`` failed: with the default Python first on PATH matplotlib was missing, and with ``/usr/local/bin:/usr/bin:/bin`` the system Python 3.13 refused ``pip install``.
+     - serious
+     - ``.ci/run`` and every make target that runs Python build ``build/venv`` with the packages of ``requirements.txt`` (pytest, numpy, scipy, matplotlib and their dependencies, pinned), check each import and put the environment first on PATH, so the sign-off's command benches use it too. ``.ci/run`` checks PDK_ROOT and installs make and the venv module where they are missing.
+     - A clean clone of 1fadde1 with HOME empty: under the default PATH, ``make venv``, ``make build`` and ``make test`` passed (120 tests, 1 min 2 s); under ``/usr/local/bin:/usr/bin:/bin`` the whole ``.ci/run`` passed: it built the environment from the system Python 3.13, ran the 120 tests and both sign-offs, and exited 0 after 91 min (SIGNOFF OPEN for oriva with only pending rows open, SIGNOFF PASS for pump).
+   * - V3
+     - The top bench decided its calibration on an output still rising from power-up (40 and 12 cycle waits), so its code moved with the integrator's damping (code 28 and 71.1 mV undamped, code 24 and 1.5 mV damped, at ss_cold).
+     - serious
+     - The bench is split (top note): ``topup`` runs power-up through the product's 128-cycle start wait and shows the output settled at its end (own row ``start_settled``, at most 10 mV); ``top`` calibrates from the settled reset code with a 4-cycle start wait and the product's 32-cycle bit wait, and prints the worst distance from the settled value at a strobe (own row ``decision_settled``, at most 10 mV). The waits have one source, the RTL's parameters.
+     - ``top`` and ``topup`` at every corner in CI, both at reltol 1e-3, chosen because 2e-3 moved the code at ss_cold (25 against 24) and the ratings by 2.1 to 2.5 points (top note, tolerance study). Open: the halving of 1e-3 and Gear in ``top`` did not finish within 60 minutes on this machine, and Gear does not start the VCO in ``topup`` (V2). In the clean-clone CI of 1fadde1: codes 11, 24 and 6, errors 7.3, 9.1 and 7.0 mV, the start settled within 1.5, 1.0 and 0.7 mV and every decision within 0.8, 9.6 and 0.6 mV (tt, ss_cold, ff_hot); at ss_cold the bit-3 trial was still settling, 0.4 mV inside the row. Undamped (``--at xmu_run=0.5``): the same codes, errors moved by 2.1 to 6.3 mV, but the ratings by 2.8 to 8.4 points (kit buffer ringing) and the ss_cold settling to 22.4 mV, so the ratings and settling figures are not yet shown to hold under another integrator (top note, Results).
+   * - Q3
+     - An 8-code trial at ss_cold needs about 22 us to settle to 7 mV against the 12-cycle wait, and shortening the product's waits would leave the model, the logic bench and the co-simulation at 128 and 32.
+     - serious
+     - The split of V3; the RTL's ``START_WAIT`` and ``BIT_WAIT`` are read by the model (``search_waits``) and the logic bench, the co-simulation wrapper has no parameters, and only the calibration run's build sets ``START_WAIT`` to 4 through a ``defparam``. The search counter is sized for the longer wait (a 4-cycle start wait had made the bit wait 8).
+     - ``tests/test_model.py`` reads the waits from the RTL; the logic bench checks a second instance with a 4-cycle start wait, which failed on the old counter and passes now. Both runs timed as full runs at every corner, and ``topup`` also on a 30 us slice (top note, run time). The code under another integrator is still open (V3).
+   * - V4
+     - At ff_hot the worst device was the comparator's ``xn2inn`` with ``outp`` at 1.935 V, 99.23 % damped and 107.19 % undamped, and the peak was not examined.
+     - serious
+     - The peaks were traced to the latch's reset and tail charge, the ratioed latch, the strobe inverters, DONE on ``bsource`` and the kit ``buf_2`` cells' own overshoot; a comparator on inner rails with filtered strobe and DONE removed its own peaks (96.93 %) but decided wrongly in the calibration testbench and was taken out (comparator note). Own rows ``ratings_margin`` and ``startup_ratings_margin`` hold 97 %.
+     - ``cmpstress`` at three corners under three integrators and 20 seeds at ff_hot on the inner-rail version (comparator note). Not met at ff_hot: VDD18 alone is 96.92 % of the rating, and the kit buffers reach 97.8 to 99.4 % (pending, with the attempts). In the clean-clone CI of 1fadde1: 96.5, 89.8 and 99.4 % over calibration and 93.3, 89.4 and 97.6 % over power-up (tt, ss_cold, ff_hot), both worst at ff_hot on kit buffers (``xbuf_cmp.x0``, ``xbuf_trim4.x3``); rows ``ratings_margin`` and ``startup_ratings_margin`` open.
+   * - V5
+     - CI took 65 min 49 s and 48 min 20 s on clean clones, and started more ngspice runs than cores.
+     - serious
+     - ``.ci/run`` runs the pump configuration on one core and the whole circuit on the rest, and prints the CPU time of the sign-off. The top bench is split, saves only the measured nodes, runs with ``xtrtol`` 7 and has 48 instead of 74 behavioural kit resistors (top note, run time).
+     - Clean-clone CI of 1fadde1 on an eight-core machine: 91 min in all, sign-off CPU time 567.9 min and wall time 90.0 min, against 45 min and 200 CPU-minutes. This machine ran the same ``topup`` deck three times slower than the machine of the earlier session (top note, run time); ``top`` took 2332 to 3326 s a corner, ``topup`` 2498 to 2920 s, and ``step`` at ss_cold 3783 s. signoff starts the runs in the order of the rows, so the model's 60 runs go first and the top testbenches start after about 17 and 40 minutes. Not met: ``top_run_time`` and ``ci_run_time`` stay in the pending list with their attempts.

@@ -11,7 +11,6 @@ import numpy as np
 
 PUMP_CLOCK_SHARE = 0.9
 RESAMPLE_STEP = 0.5e-9
-CALIBRATION_INSET_US = 45
 TONE_PROMINENCE = 10 ** (20 / 20)
 TONE_REACH = 12
 ERROR_ROWS = [("untrimmed_error", "Before trim"), ("trimmed_error", "After trim")]
@@ -300,7 +299,7 @@ def save(figure, out):
 
 def draw_top(path, out, label):
     path = find_input(path, "top_waves.raw")
-    print(f"curves: power-up from {path}", flush=True)
+    print(f"curves: calibration from {path}", flush=True)
     vectors, _ = read_raw(path)
     time = vector(vectors, "time", path)
     vout = vector(vectors, "vout", path)
@@ -318,20 +317,11 @@ def draw_top(path, out, label):
     # Draw VOUT, the code and DONE on one time axis
     figure, axes = new_figure(3, 1, sharex=True, gridspec_kw={"height_ratios": [4, 2, 1]})
     micro = time * 1e6
-    axes[0].plot(micro, vout, color="tab:blue", linewidth=0.8)
-    axes[0].axhline(8.0, color="grey", linestyle=":", linewidth=0.8)
-    axes[0].set_ylabel("VOUT (V)")
-    axes[0].set_title(f"Power-up and calibration, {label}")
-
-    # Inset the search around 8.00 V, in the empty corner under the settled output
-    search = micro >= CALIBRATION_INSET_US
-    inset = axes[0].inset_axes([0.4, 0.12, 0.58, 0.55])
-    inset.plot(micro[search], (vout[search] - 8.0) * 1e3, color="tab:blue", linewidth=0.6)
-    inset.axhline(0, color="grey", linestyle=":", linewidth=0.6)
-    inset.axvline(done_at[0] * 1e6, color="grey", linestyle="--", linewidth=0.6)
-    inset.set_ylabel("VOUT - 8 V\n(mV)", fontsize=6)
-    inset.tick_params(labelsize=6)
-    inset.grid(True, linewidth=0.3)
+    # The run starts on the settled loop near 8 V, so VOUT is drawn as its distance from 8.00 V
+    axes[0].plot(micro, (vout - 8.0) * 1e3, color="tab:blue", linewidth=0.8)
+    axes[0].axhline(0, color="grey", linestyle=":", linewidth=0.8)
+    axes[0].set_ylabel("VOUT - 8 V (mV)")
+    axes[0].set_title(f"Calibration from the settled reset code, {label}")
     axes[1].step(micro, code, where="post", color="tab:green", linewidth=0.8)
     axes[1].set_ylabel("TRIM code")
     axes[1].set_ylim(-1, 32)
@@ -509,7 +499,7 @@ def main():
         corner, _, path = item.partition("=")
         steps.append((corner, path))
     curves = [
-        ("top", args.top, "powerup.png",
+        ("top", args.top, "calibration.png",
          lambda png: draw_top(args.top, png, labels.get("top", "tt"))),
         ("step", steps, "step.png",
          lambda png: draw_step(steps, png, labels.get("step", "extracted pump"))),

@@ -12,6 +12,7 @@ CORNERS = ["tt", "ss_cold", "ff_hot"]
 # Netlist behind each testbench's figures
 SOURCES = {
     "top": "extracted pump",
+    "topup": "extracted pump",
     "step": "extracted pump",
     "ripple": "extracted pump",
     "headroom": "extracted pump",

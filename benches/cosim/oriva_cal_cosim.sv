@@ -19,9 +19,13 @@ module oriva_cal_cosim (
   );
 
   // Cut the start wait for a testbench that starts from the settled loop
-  // The bit wait always stays the product's.
+  // The bit wait stays the product's in every testbench of the whole loop. Only the comparator
+  // stress testbench, whose VOUT is a source that steps between the decisions, shortens it too.
 `ifdef CAL_START_WAIT
   defparam search.START_WAIT = `CAL_START_WAIT;
+`endif
+`ifdef CAL_BIT_WAIT
+  defparam search.BIT_WAIT = `CAL_BIT_WAIT;
 `endif
 
 endmodule

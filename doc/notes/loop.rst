@@ -1,12 +1,12 @@
 Regulation loop and top level
 =============================
 
-The top level ``oriva`` wires the blocks as the block diagram in the README shows, with the logic ports of the search behind ``sky130_fd_sc_hd__buf_2`` cells on VDD18. The ``top`` testbench runs the whole circuit from power-up through calibration with the search RTL in Icarus. ``trimstep`` holds the control current at its code-12 value with a DC servo on vfb and steps the code through all 32 values.
+The top level ``oriva`` wires the blocks as the block diagram in the README shows, with the logic ports of the search behind ``sky130_fd_sc_hd__buf_2`` cells on VDD18. The ``topup`` testbench runs the whole circuit from power-up through the start wait, and ``top`` runs the calibration from the settled reset code, both with the search RTL in Icarus (top note). ``trimstep`` holds the control current at its code-12 value with a DC servo on vfb and steps the code through all 32 values.
 
 Loop testbenches
 ----------------
 
-Three testbenches run the closed loop on transistors at a frozen code with DONE high. They share ``benches/loop_fixture.inc``, which picks the code from the corner's supply: at tt and ff_hot the code that the search in the top testbench ends on, and at ss_cold code 24, the code nearest 8.00 V in this fixture. The search in the top testbench ends on code 28 at ss_cold, with its short waits and with the product's, at 8.071 V; the cause of the difference is open (top note).
+Three testbenches run the closed loop on transistors at a frozen code with DONE high. They share ``benches/loop_fixture.inc``, which picks the code from the corner's supply: at tt and ff_hot the code that the search in the top testbench ends on, and at ss_cold code 24, the code nearest 8.00 V in this fixture. The earlier, unsplit top testbench ended on code 28 at ss_cold undamped, from decisions on a rising output; the split calibration testbench, which decides on a settled output, ended on code 24 at reltol 1e-3 (top note).
 
 The fixture starts every node of the circuit from a settled snapshot, ``benches/loop_snapshot.inc``. ``make loop-snapshot`` runs the fixture at each corner for 120 us at reltol 5e-4 (``benches/loopsnap.sp`` through ``benches/snapshot/snapshot.toml``, outside CI), keeps the last time point of every node, and writes one ``.ic`` line a node with the three corner values picked by VDDA. Each run starts from the snapshot before it, so running the target again after a circuit change moves the snapshot to the new settled point. The circuit has no inductors and its MOS models are quasi-static, so the node voltages hold the whole state except the devices' internal body nodes, which follow within a few nanoseconds. The first snapshot was made from the earlier rough start (VOUT at 8.0 V, vpump at 8.72 V, the pump nodes on a straight line between them and each middle plate at its tie), which took about 60 us to settle at ss_cold.
 
@@ -35,6 +35,10 @@ The fixture starts every node of the circuit from a settled snapshot, ``benches/
      - 1933 s
 
 The run times are ngspice's analysis time of ``make loop-snapshot`` with six to eight runs sharing eight cores.
+
+The snapshot was made again once each stretch of the filter's and divider's middle-plate ties had become one res_xhigh_po (commit 5ae169d); its VOUT is now 8.0067 V (ss_cold), 7.9971 V (tt) and 7.9869 V (ff_hot).
+
+The calibration testbench starts from a second snapshot, ``benches/cal_snapshot.inc``, which ``make cal-snapshot`` writes from a 150 us run of the same fixture at the reset code 12 with DONE low, started from the loop snapshot, at reltol 5e-4 (``--at code=12 --at done_level=0 --at settle=150u``). Its VOUT is 8.0138 V (tt), 7.7223 V (ss_cold) and 8.1724 V (ff_hot), in 1240 to 1450 s of CPU on the earlier machine. The power-up testbench ends its start wait at 8.0247 V, 7.7165 V and 8.1817 V at reltol 1e-3, and the difference is the tolerance's (top note).
 
 .. list-table::
    :header-rows: 1

@@ -53,30 +53,34 @@ The drawn pump (`signoff run signoff/pump.toml` in a clean-clone `.ci/run`, SIGN
 | Figure | Limit | tt | ss_cold | ff_hot | Source, run |
 |---|---|---|---|---|---|
 | Pump device voltage against its rating, from power-up, settled and at 4 MHz | at most 100 % | 83.7 % | 86.0 % | 85.7 % | extracted pump, `pumpstress` (`signoff run signoff/pump.toml`, SIGNOFF PASS) |
-| Output error after power-up and calibration | at most 100 mV | 5.2 mV (code 11) | 0.1 mV (code 24) | 7.3 mV (code 6) | extracted pump, `top` |
-| Output error after calibration, worst of 20 mismatch seeds | at most 100 mV | 33.0 mV (codes 9 to 12) | 34.9 mV (codes 21 to 24) | 37.4 mV (codes 5 to 7) | model on block figures of the extracted pump and the schematic, `model` |
-| Output error before trim, 20 seeds (printed) | none | 2.0 to 78.1 mV | 225.1 to 302.9 mV low | 167.7 to 244.9 mV high | model, `model` |
-| Model's settled clock against the transistor loop | at most 20 % | 0.58 % | 1.30 % | 0.10 % | model and extracted pump, `agree` |
-| Supply current after calibration | at most 600 uA at tt | 258.3 uA | 293.1 uA | 264.6 uA | extracted pump, `top` |
-| Device voltage against its rating, whole circuit | at most 100 % | 93.8 % | 90.6 % | 99.2 % | extracted pump, `top` with a damped trapezoidal rule (top note) |
-| Ripple at VOUT, worst single clock period | at most 2 mV | 0.085 mV | 0.029 mV | 0.137 mV | extracted pump, `ripple` from the settled snapshot (loop note) |
-| Forward bias of any junction, settled | at most 400 mV | 261.2 mV | 263.5 mV | 253.2 mV | extracted pump, `ripple` (pump note) |
-| Overshoot, worse of a +10 mV and a -10 mV VREF step | at most 15 % | 2.40 % | 0.73 % | 1.19 % | extracted pump, `step` from the settled snapshot, reltol 1e-3 at tt and ff_hot and 5e-4 at ss_cold (loop note) |
-| VCO headroom at 3.0 V | at least 30 % | | 68.3 % | | extracted pump, `headroom` from the settled snapshot |
+| Output error after calibration | at most 100 mV | 7.3 mV (code 11) | 9.1 mV (code 24) | 7.0 mV (code 6) | extracted pump, `top` from the settled reset code, product bit wait |
+| Output error after calibration, worst of 20 mismatch seeds | at most 100 mV | 40.3 mV (codes 9 to 12) | 32.9 mV (codes 21 to 24) | 35.0 mV (codes 5 to 7) | model on block figures of the extracted pump and the schematic, `model` |
+| Output error before trim, 20 seeds (printed) | none | 6.7 to 77.6 mV | 220.4 to 303.4 mV low | 165.0 to 244.3 mV high | model, `model` |
+| Model's settled clock against the transistor loop | at most 20 % | 0.10 % | 1.11 % | 0.15 % | model and extracted pump, `agree` |
+| Supply current after calibration | at most 600 uA at tt | 258.0 uA | 291.0 uA | 264.7 uA | extracted pump, `top` |
+| Device voltage against its rating, calibration | at most 100 % | 96.5 % | 89.8 % | 99.4 % | extracted pump, `top` (top note) |
+| Device voltage against its rating, power-up through the start wait | at most 100 % (own row) | 93.3 % | 89.4 % | 97.6 % | extracted pump, `topup` |
+| The same two, with the 3 % margin of the design review | at most 97 % (own rows) | met | met | 99.4 % and 97.6 %, not met | `top`, `topup` (pending) |
+| Output settled at the end of the start wait | at most 10 mV (own row) | 1.5 mV | 1.0 mV | 0.7 mV | extracted pump, `topup` |
+| Output settled at each decision, worst of five | at most 10 mV (own row) | 0.8 mV | 9.6 mV | 0.6 mV | extracted pump, `top` |
+| Ripple at VOUT, worst single clock period | at most 2 mV | 0.086 mV | 0.029 mV | 0.138 mV | extracted pump, `ripple` from the settled snapshot (loop note) |
+| Forward bias of any junction, settled | at most 400 mV | 261.1 mV | 263.5 mV | 252.8 mV | extracted pump, `ripple` (pump note) |
+| Overshoot, worse of a +10 mV and a -10 mV VREF step | at most 15 % | 0.52 % | 0.41 % | 1.70 % | extracted pump, `step` from the settled snapshot, reltol 1e-3 at tt and ff_hot and 5e-4 at ss_cold (loop note) |
+| VCO headroom at 3.0 V | at least 30 % | | 67.3 % | | extracted pump, `headroom` from the settled snapshot |
 | Largest trim step at VOUT, 20 mismatch seeds | at most 50 mV | 42.6 mV | 42.1 mV | 44.1 mV | schematic, `trimstep` |
 | Output noise, 10 Hz to 10 kHz (stretch) | at most 300 uV rms at tt | 199.8 uV rms | | | schematic with a linear pump and VCO, a `.noise` estimate, `noise` (noise note) |
-| Efficiency (stretch) | at least 10 % at tt | 9.40 % | | | extracted pump, `top` |
+| Efficiency (stretch) | at least 10 % at tt | 9.41 % | | | extracted pump, `top` |
 | Filter capacitor half, steady state | at most 5.0 V | 4.39 V | 4.36 V | 4.42 V | schematic, `filterac` |
 | Comparator offset sigma, 20 seeds | 2 mV budget | 1.15 mV | 1.01 mV | 1.35 mV | schematic, `compoffset --samples 20` (comparator note) |
 | Divider ratio sigma at 8 V, 20 seeds | 0.2 % budget | 0.185 % | 0.185 % | 0.185 % | schematic, `divratio --samples 20` (divider note) |
 
-Every figure down to the filter row comes from the clean-clone `.ci/run` of commit a3a3780 (`signoff run` on both configurations, SIGNOFF PASS for `signoff/oriva.toml` and for `signoff/pump.toml`, 65 min 49 s), and `signoff sim signoff/oriva.toml BENCH --corner CORNER` reruns any of them at one corner. The last two rows are block runs outside CI. The datasheet's performance table (`doc/datasheet.rst`) gives every row of that run with its margin.
+Every figure down to the filter row comes from the clean-clone `.ci/run` of commit 1fadde1 on an eight-core machine with HOME empty and `PATH=/usr/local/bin:/usr/bin:/bin` (exit 0 after 91 min; SIGNOFF OPEN for `signoff/oriva.toml`, with only the rows of `signoff/pending` open, and SIGNOFF PASS for `signoff/pump.toml`; sign-off CPU time 567.9 min, wall time 90.0 min). That run is over the project's bar of 45 minutes (pending `ci_run_time`); for its last 37 minutes, up to four study runs of the top testbench shared the machine; each was started on a core that the sign-off had left idle, but the sign-off's fault runs, which came last and took 101 s, may have brought the machine briefly above eight ngspice runs. The pump row comes from the same run. The last two rows are block runs outside CI. The datasheet's performance table (`doc/datasheet.rst`) gives every row of that run with its margin.
 
 The crossings of process, supply, temperature and passives are recorded in `doc/crossings.rst` (`make crossings`), where every row that a block's testbench carries is met, the trim step reaching at most 45.1 mV.
 
 The loop testbenches (`step`, `ripple`, `headroom`) start every node from a settled snapshot of the loop at each corner, which `make loop-snapshot` writes to `benches/loop_snapshot.inc` (loop note). Run it again after any change to the circuit.
 
-The top testbench runs the whole circuit from power-up through calibration with the search RTL in Icarus, on the extracted pump, with shortened search waits (40 and 12 cycles) and a damped trapezoidal rule (`xmu` 0.35), which stops the rule ringing on the comparator's interface buffer (top note). Without the damping the search at ss_cold ended on code 28, 70 mV high, because the short start wait leaves the output rising through the first trials there; with the product's waits (128 and 32 cycles) the same undamped deck ends on code 24 at 1.9 mV. Its 5 ns steps carry a whole clock edge of the pump's drivers, which misreads the forward bias of their stack nodes (pump note), so the settled forward bias row is read in the ripple testbench, whose 0.5 ns steps resolve those edges.
+The whole circuit is simulated in two runs, both on the extracted pump with the search RTL in Icarus and a damped trapezoidal rule (`xmu` 0.35) at reltol 1e-3 (top note). `topup` runs from power-up through the product's 128-cycle start wait and shows the output settled at its end; `top` calibrates from that settled state at the reset code, with the product's 32-cycle bit wait, and shows the output settled at every decision. The top testbench's 5 ns steps carry a whole clock edge of the pump's drivers, which misreads the forward bias of their stack nodes (pump note), so the settled forward bias row is read in the ripple testbench, whose 0.5 ns steps resolve those edges.
 
 The Python model in `model/` carries the start-up and calibration record that is too long for the transistor testbenches. Each run simulates the blocks that it needs at its corner and mismatch seed and prints the output error after calibration (model note). At the slow, cold crossing with low MIM capacitance the model's search runs out of trim range (Trim range document). The one change that fits it in the model, a larger Gm and DAC unit, stopped the VCO in the top testbench and was not kept (gmctrl note).
 
@@ -88,7 +92,7 @@ You need the machine's EDA tools (ngspice 45 with d_cosim, Icarus Verilog, the S
 
 Every make target that runs Python first builds a virtual environment in `build/venv` with the versions pinned in `requirements.txt`, and puts it first on the path of its commands, because the machine's Python can lack these packages or refuse `pip install`. The sign-off's command benches and post scripts call `python3` by name, so they use it too. pytest runs the measurement tests. numpy and scipy carry the Python model behind the model and agree benches. matplotlib draws the datasheet's curves. The environment is built again whenever `requirements.txt` changes, and `.ci/run` builds it with `make venv` after it installs make and the venv module from Debian where they are missing. The pump plot alone runs on the EDA tools' own Python (`$PYTHON_EXE`), which has the klayout module.
 
-Set up and run a power-up and calibration at the typical corner, which prints the output error, the final code, the supply current and the device stress:
+Set up and run the power-up and the calibration at the typical corner (`topup`, then `top`), which print the settled output at the end of the start wait, the output error, the final code, the supply current and the device stress:
 
 ```
 make build
@@ -102,7 +106,7 @@ make test
 make signoff
 ```
 
-`make power-order` runs the top testbench with VDDA and with VDD18 200 us late, at tt and ff_hot. `make load-sweep` runs the closed loop at output loads from 10 uA down to none at tt, ss_cold and ff_hot, two runs at a time for about 70 minutes, and writes `doc/load_sweep.rst`. The loop keeps VOUT within 8.00 V +/- 100 mV down to 9 uA at tt, 10 uA at ss_cold and 8 uA at ff_hot, so you must load ORIVA with at least 10 uA (loop note).
+`make power-order` runs the power-up testbench with VDDA and with VDD18 200 us late, at tt and ff_hot, through the start wait. `make load-sweep` runs the closed loop at output loads from 10 uA down to none at tt, ss_cold and ff_hot, two runs at a time for about 70 minutes, and writes `doc/load_sweep.rst`. The loop keeps VOUT within 8.00 V +/- 100 mV down to 9 uA at tt, 10 uA at ss_cold and 8 uA at ff_hot, so you must load ORIVA with at least 10 uA (loop note).
 
 `make curves` runs the testbenches behind the datasheet's curves outside CI, each in its own folder under `build/curves/`, and draws the PNGs of `doc/curves/` from them with `scripts/curves.py`, which needs matplotlib from the environment. The top, step and ripple testbenches write their waveforms as ASCII raw files only when they are run with `--at waves=1`, so CI runs them as before, and `--at span=` lengthens the ripple window for the spectrum. The noise testbench writes `noise_waves.raw` with `--at waves=1`, its output density corrected as its figure is, and the error histograms read `spec/values.csv` of the model bench at 20 seeds. A curve whose run is missing fails the target after the others are drawn.
 
