@@ -232,7 +232,7 @@ The calibrated circuit was reviewed from its netlists, its notes and a clean-clo
      - The top bench decided its calibration on an output still rising from power-up (40 and 12 cycle waits), so its code moved with the integrator's damping (code 28 and 71.1 mV undamped, code 24 and 1.5 mV damped, at ss_cold).
      - serious
      - The bench is split (top note): ``topup`` runs power-up through the product's 128-cycle start wait and shows the output settled at its end (own row ``start_settled``, at most 10 mV); ``top`` calibrates from the settled reset code with a 4-cycle start wait and the product's 32-cycle bit wait, and prints the worst distance from the settled value at a strobe (own row ``decision_settled``, at most 10 mV). The waits have one source, the RTL's parameters.
-     - ``top`` and ``topup`` at every corner in CI, both at reltol 1e-3, chosen because 2e-3 moved the code at ss_cold (25 against 24) and the ratings by 2.1 to 2.5 points (top note, tolerance study). Open: the halving of 1e-3 and Gear in ``top`` did not finish within 60 minutes on this machine, and Gear does not start the VCO in ``topup`` (V2). In the clean-clone CI of 1fadde1: codes 11, 24 and 6, errors 7.3, 9.1 and 7.0 mV, the start settled within 1.5, 1.0 and 0.7 mV and every decision within 0.8, 9.6 and 0.6 mV (tt, ss_cold, ff_hot); at ss_cold the bit-3 trial was still settling, 0.4 mV inside the row. Undamped (``--at xmu_run=0.5``): the same codes, errors moved by 2.1 to 6.3 mV, but the ratings by 2.8 to 8.4 points (kit buffer ringing) and the ss_cold settling to 22.4 mV, so the ratings and settling figures are not yet shown to hold under another integrator (top note, Results).
+     - ``top`` and ``topup`` at every corner in CI, both at reltol 1e-3, chosen because 2e-3 moved the code at ss_cold (25 against 24) and the ratings by 2.1 to 2.5 points (top note, tolerance study). Open: the whole ``top`` run at 5e-4 and under Gear did not finish within 60 minutes on this machine; its first 80 us at 5e-4, at tt and ss_cold, took the same first two decisions, moved the trial levels by 1.8 to 4.1 mV and the ratings by 1.8 and 0.6 points (top note); Gear does not start the VCO in ``topup`` (V2). In the clean-clone CI of 1fadde1: codes 11, 24 and 6, errors 7.3, 9.1 and 7.0 mV, the start settled within 1.5, 1.0 and 0.7 mV and every decision within 0.8, 9.6 and 0.6 mV (tt, ss_cold, ff_hot); at ss_cold the bit-3 trial was still settling, 0.4 mV inside the row. Undamped (``--at xmu_run=0.5``): the same codes, errors moved by 2.1 to 6.3 mV, but the ratings by 2.8 to 8.4 points (kit buffer ringing) and the ss_cold settling to 22.4 mV, so the ratings and settling figures are not yet shown to hold under another integrator (top note, Results).
    * - Q3
      - An 8-code trial at ss_cold needs about 22 us to settle to 7 mV against the 12-cycle wait, and shortening the product's waits would leave the model, the logic bench and the co-simulation at 128 and 32.
      - serious

@@ -285,6 +285,52 @@ from each trial: the bit-3 trial at 71.5 us is 9.64 mV from its settled value,
 the product is therefore just long enough at ss_cold. The codes, and the errors
 to the digit printed there, are those of the A runs of the study.
 
+Halved tolerance on a slice
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Since the whole run at 5e-4 did not finish within its time-out, the first
+80 us, which hold the MSB and bit-3 decisions, were run at 5e-4 and at 1e-3
+(``signoff sim signoff/oriva.toml top --corner tt --at reltol_run=R --at
+tend=80u -j 1`` on commit 8b4b240; the run's figures that need DONE are not
+measured, and the post script is not run). The 1e-3 slice repeats the CI
+run's averages to the last digit. At tt:
+
+======================================== =========== ===========
+Figure, first 80 us at tt                1e-3        5e-4
+======================================== =========== ===========
+VOUT before the MSB strobe (V)           8.1397      8.1377
+VOUT before the bit-3 strobe (V)         7.8979      7.8955
+settling at those strobes (mV)           0.00, 0.60  0.66, 0.21
+stress_pct                               96.01       94.22
+worst device                             xbuf_cmp.x0 xcomp.xpsr_q
+time points                              35,244      62,470
+CPU time (s)                             800         1345
+======================================== =========== ===========
+
+Both decisions, 138 mV above and 102 mV below 8.00 V, are the same, the trial
+levels move by 2.0 and 2.4 mV, the settling stays under 1 mV and the ratings
+move by 1.8 points, within what V3 allows; at 5e-4 the ratings figure is lower
+still, so the damped figure at 1e-3 does not read low. 
+
+At ss_cold, the same pair:
+
+======================================== ============= ==============
+Figure, first 80 us at ss_cold           1e-3          5e-4
+======================================== ============= ==============
+VOUT before the MSB strobe (V)           7.8085        7.8103
+VOUT before the bit-3 strobe (V)         7.9735        7.9776
+settling at those strobes (mV)           1.80, 9.64    2.78, 7.71
+stress_pct                               89.76         90.39
+worst device                             xbuf_trim3.x3 xbuf_strobe.x3
+time points                              48,032        123,997
+CPU time (s)                             1156          2344
+======================================== ============= ==============
+
+Both decisions, 190 mV and 22 to 26 mV below 8.00 V, are the same, the trial
+levels move by 1.8 and 4.1 mV, the ratings by 0.6 points, and the bit-3 trial
+is still settling at its strobe at both tolerances (9.64 and 7.71 mV). The
+last three decisions, and ff_hot, were not run at 5e-4.
+
 Undamped rule
 ~~~~~~~~~~~~~
 
@@ -320,9 +366,9 @@ tolerance, whose runs did not finish.
 Open
 ----
 
-- The halving of 1e-3 and Gear in ``top`` have not finished within the time
-  they were given, so ``top``'s figures are not yet shown to hold at a tighter
-  tolerance or under Gear. Under the undamped rule the code holds and the
+- The whole ``top`` run at 5e-4 and under Gear has not finished within the
+  time it was given; only the first two decisions at tt and ss_cold are shown
+  to hold at 5e-4 (Halved tolerance on a slice), and nothing under Gear. Under the undamped rule the code holds and the
   error moves by at most 6.3 mV, but the ratings move by up to 8.4 points and
   the settling at ss_cold reads 22.4 mV.
 - Gear does not start the VCO in ``topup`` (V2 of the review, next issue).
