@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/oriva.toml
 BLOCKS := $(wildcard blocks/*.spice)
 
-.PHONY: all venv build cosim stress test logic-bench reset-test signoff typical power-order crossings load-sweep loop-snapshot cal-snapshot curves trim-range clean layout pump-stress pump-plot
+.PHONY: all venv build cosim stress test logic-bench reset-test signoff typical power-order crossings load-sweep loop-snapshot cal-snapshot loop-snapshot-refresh curves trim-range clean layout pump-stress pump-plot
 
 all: build
 
@@ -138,6 +138,17 @@ cal-snapshot: build
 	$(PYTHON) scripts/loop_snapshot.py --out benches/cal_snapshot.inc \
 	  --what "the calibration testbench, at the reset code with DONE low" --target cal-snapshot \
 	  $(foreach corner,$(SNAPSHOT_CORNERS),--$(corner) build/snapshot/cal_$(corner)/spec/loopsnap/$(corner)_$(CAL_SNAPSHOT_RUN)/snapshot.raw)
+
+# The loop snapshot again after a small change of the circuit, outside CI
+# Each corner starts from its present snapshot and runs 40 us, about eight closed-loop time
+# constants at ss_cold (loop note), instead of the 120 us of a first settling.
+SNAPSHOT_REFRESH := 40u
+loop-snapshot-refresh: build
+	for corner in $(SNAPSHOT_CORNERS); do \
+	  $(SIGNOFF) sim benches/snapshot/snapshot.toml loopsnap --corner $$corner --at settle=$(SNAPSHOT_REFRESH) -j 1 --out build/snapshot/refresh_$$corner & \
+	done; wait
+	$(PYTHON) scripts/loop_snapshot.py --out benches/loop_snapshot.inc --target loop-snapshot-refresh \
+	  $(foreach corner,$(SNAPSHOT_CORNERS),--$(corner) build/snapshot/refresh_$(corner)/spec/loopsnap/$(corner)_settle_$(SNAPSHOT_REFRESH)/snapshot.raw)
 
 # Lowest regulated output load at tt, ss_cold and ff_hot, outside CI
 LOAD_SWEEP_CORES ?= 2

@@ -14,7 +14,7 @@ vvref vref_src 0 1.2
 rvref vref_src vref 10k
 
 * block under test
-xdut vdda vdd18 vref ib_ctl ib_drv ib_dac ib_comp ready 0 bias
+xdut vdda vdd18 vref ib_ctl ib_drv ib_dac ib_comp ready run 0 bias
 
 * consumer diodes with ammeters
 vmctl dctl ib_ctl 0
@@ -34,7 +34,7 @@ vsup18 vsup18_src 0 {vdd18}
 rsup18 vsup18_src vsup18 10
 vref2 vref2_src 0 1.2
 rref2 vref2_src vref2 10k
-xloop vsup vsup18 vref2 lctl ldrv ldac lcomp lready lvr lfb 0 bias_core
+xloop vsup vsup18 vref2 lctl ldrv ldac lcomp lready lrun lvr lfb 0 bias_core
 vinj lfb lvr dc 0 ac 1
 xlctl lctl lctl vsup vsup sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 nf=1
 xldrv ldrv ldrv vsup vsup sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1

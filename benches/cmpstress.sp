@@ -12,7 +12,7 @@ ORIVA comparator and interface buffer stress through a calibration
 xdivider vout vfb vss divider
 xgmctrl vdda vref vfb ib_ctl ictl vss gmctrl
 xtdac vdda vdd18 ib_dac trim4 trim3 trim2 trim1 trim0 done ictl vss tdac
-xbias vdda vdd18 vref ib_ctl ib_drv ib_dac ib_comp ready vss bias
+xbias vdda vdd18 vref ib_ctl ib_drv ib_dac ib_comp ready run vss bias
 xcomp vdd18 vfb vref strobe ib_comp done cmp vss comp
 xbuf_strobe cal_strobe vss vss vdd18 vdd18 strobe sky130_fd_sc_hd__buf_2
 xbuf_done cal_done vss vss vdd18 vdd18 done sky130_fd_sc_hd__buf_2

@@ -28,7 +28,7 @@ vdone done_src 0 pwl(0 0 214u 0 214.1u {vdd18})
 rdone done_src done 500
 
 * bias, comparator and the logic input it drives
-xbias vdda vdd18b vref ib_ctl ib_drv ib_dac ib_comp ready 0 bias
+xbias vdda vdd18b vref ib_ctl ib_drv ib_dac ib_comp ready run 0 bias
 xdut vdd18 vfb vref strobe ib_comp done out 0 comp
 cout out 0 5f
 xlctl ib_ctl ib_ctl vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 nf=1

@@ -26,7 +26,7 @@ vdone done_src 0 pwl(0 0 168u 0 168.0002u {vdd18})
 rdone done_src done 1k
 
 * bias, DAC and the VCO input diode
-xbias vdda vdd18 vref ib_ctl ib_drv ib_dac ib_comp ready 0 bias
+xbias vdda vdd18 vref ib_ctl ib_drv ib_dac ib_comp ready run 0 bias
 xdut vdda vdd18 ib_dac trim4 trim3 trim2 trim1 trim0 done itrim 0 tdac
 vmeas itrim ictl 0
 xdiode ictl ictl 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1

@@ -23,7 +23,7 @@ vmeter iout ictl 0
 ioff 0 ictl 6.5u
 roff ictl 0 100meg
 vsupv vddv 0 {vdd}
-xvco vddv ictl clk 0 vco
+xvco vddv ictl vddv clk 0 vco
 xcl clk 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
 * Second copy with its output held at a set voltage

@@ -13,10 +13,10 @@ vref vref_source 0 1.2
 * It runs the same trim code as the loop, so both VCOs get the same trim current.
 rvfb_low vfb_low 0 510k
 rref_copy vref_source vref_copy 10k
-xbias_copy vdda vdd18 vref_copy ib_ctl_copy ib_drv_copy ib_dac_copy ib_comp_copy ready_copy 0 bias
+xbias_copy vdda vdd18 vref_copy ib_ctl_copy ib_drv_copy ib_dac_copy ib_comp_copy ready_copy run_copy 0 bias
 xgmctrl_copy vdda vref_copy vfb_low ib_ctl_copy ictl_copy 0 gmctrl
 xtdac_copy vdda vdd18 ib_dac_copy trim4 trim3 trim2 trim1 trim0 vdd18 ictl_copy 0 tdac
-xvco_copy vdda ictl_copy clk_copy 0 vco
+xvco_copy vdda ictl_copy run_copy clk_copy 0 vco
 xdrvreg_copy vdda vref_copy ib_drv_copy vdrv_copy 0 drvreg
 xcomp_copy vdd18 vfb_low vref_copy vss_strobe ib_comp_copy vdd18 cmp_copy 0 comp
 vstrobe_copy vss_strobe 0 0

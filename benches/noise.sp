@@ -46,7 +46,7 @@ rdone done_source done 1k
 rstrobe strobe_source strobe 1k
 
 * Blocks around the loop
-xbias vdda vdd18 vref ib_ctl ib_drv ib_dac ib_comp ready 0 bias
+xbias vdda vdd18 vref ib_ctl ib_drv ib_dac ib_comp ready run 0 bias
 xdrvreg vdda vref ib_drv vdrv 0 drvreg
 xgmctrl vdda vref vfb ib_ctl ictl 0 gmctrl
 xtdac vdda vdd18 ib_dac trim4 trim3 trim2 trim1 trim0 done ictl 0 tdac
@@ -57,7 +57,7 @@ xdivider vout_divider vfb 0 divider
 * Meter the VCO input and the divider current
 vctl_meter ictl ictl_vco 0
 vdivider_meter vout vout_divider 0
-xvco vdda ictl_vco clk 0 vco
+xvco vdda ictl_vco run clk 0 vco
 
 * Output load, 10 uA at 8.00 V
 rload vout 0 800k
@@ -123,12 +123,13 @@ rleak_noise leak_noise 0 2.2meg
 fleak_noise ictl_vco 0 vleak_noise 1
 
 * VCO copy for its frequency line
-* Its supply ramps, so the ring starts, and the control current steps from the lower
-* level to the upper one at 0.9 us.
+* Its supply ramps, its run input releases the ring at 0.3 us, and the control current steps
+* from the lower level to the upper one at 0.9 us.
 vdda_copy vdda_copy 0 pwl(0 0 0.2u {vdd})
+vrun_copy run_copy 0 pwl(0 0 0.3u 0 0.31u {vdd})
 icopy 0 ictl_copy pwl(0 6u 0.9u 6u 0.92u 7u)
 rcopy ictl_copy 0 100meg
-xvco_copy vdda_copy ictl_copy clk_copy 0 vco
+xvco_copy vdda_copy ictl_copy run_copy clk_copy 0 vco
 xclk_copy clk_copy 0 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 cw_clk_copy clk_copy 0 40f ; wire load estimate
 

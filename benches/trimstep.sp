@@ -34,10 +34,10 @@ vdone done 0 0
 vstrobe strobe 0 0
 
 * Controller, DAC and VCO with their bias
-xbias vdda vdd18 vref ib_ctl ib_drv ib_dac ib_comp ready 0 bias
+xbias vdda vdd18 vref ib_ctl ib_drv ib_dac ib_comp ready run 0 bias
 xgmctrl vdda vref vfb ib_ctl ictl 0 gmctrl
 xtdac vdda vdd18 ib_dac trim4 trim3 trim2 trim1 trim0 done ictl 0 tdac
-xvco vdda ictl clk 0 vco
+xvco vdda ictl run clk 0 vco
 xcomp vdd18 vfb vref strobe ib_comp done cmp 0 comp
 xdrvreg vdda vref ib_drv vdrv 0 drvreg
 

@@ -11,7 +11,9 @@ vhalf vhalf 0 {vdd/2}
 iin 0 ictl dc 6.5u
 rin ictl 0 100meg
 
-xdut vdda ictl clk 0 vco
+* The ring is held until 1.2 us, after the supply is up, as the bias block's run flag holds it
+vrun run 0 pwl(0 0 1.2u 0 1.21u {vdd})
+xdut vdda ictl run clk 0 vco
 
 * Pump clock input and its wiring
 xcl clk 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85

@@ -1,12 +1,12 @@
 * Bias and reference currents
 
-.subckt bias vdda vdd18 vref ib_ctl ib_drv ib_dac ib_comp ready vss
-xcore vdda vdd18 vref ib_ctl ib_drv ib_dac ib_comp ready vr vr vss bias_core
+.subckt bias vdda vdd18 vref ib_ctl ib_drv ib_dac ib_comp ready run vss
+xcore vdda vdd18 vref ib_ctl ib_drv ib_dac ib_comp ready run vr vr vss bias_core
 .ends bias
 
 * The wrapper above closes the reference loop. The vr and fbin ports let a
 * testbench open it at the amplifier gate for a loop-gain measurement.
-.subckt bias_core vdda vdd18 vref ib_ctl ib_drv ib_dac ib_comp ready vr fbin vss
+.subckt bias_core vdda vdd18 vref ib_ctl ib_drv ib_dac ib_comp ready run vr fbin vss
 
 * constant-gm cell
 xpa vbp vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ 0.5 uA, long for mirror accuracy
@@ -132,6 +132,9 @@ xnbadi bad nref badx vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd
 xnbadv badx dok vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ and VDDA above threshold
 xpok ok bad vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 xnok ok bad vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+* run, the same flag from an inverter of its own, releases the VCO ring (VCO note)
+xprun run bad vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+xnrun run bad vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 
 * ready in the VDD18 domain
 xpshift nready vss vdd18 vdd18 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ weak pull-up, ready low without VDDA

@@ -10,11 +10,11 @@ xdivider vout vfb vss divider
 
 * Regulation loop
 xgmctrl vdda vref vfb ib_ctl ictl vss gmctrl
-xvco vdda ictl clk vss vco
+xvco vdda ictl run clk vss vco
 xtdac vdda vdd18 ib_dac trim4 trim3 trim2 trim1 trim0 done ictl vss tdac
 
 * Bias and calibration front end
-xbias vdda vdd18 vref ib_ctl ib_drv ib_dac ib_comp ready vss bias
+xbias vdda vdd18 vref ib_ctl ib_drv ib_dac ib_comp ready run vss bias
 xcomp vdd18 vfb vref strobe ib_comp done cmp vss comp
 
 * Logic interface buffers
@@ -41,6 +41,8 @@ cw_vpump vpump vss 60f
 cw_vout vout vss 60f
 * wire load estimate, feedback tap to gmctrl and comp
 cw_vfb vfb vss 30f
+* wire load estimate, run flag from the bias block to the VCO
+cw_run run vss 20f
 * wire load estimate, comparator and ready flag to their interface buffers
 cw_cmp cmp vss 20f
 cw_ready ready vss 20f

@@ -1,6 +1,6 @@
 * Current-controlled ring oscillator
 
-.subckt vco vdda ictl clk vss
+.subckt vco vdda ictl run clk vss
 
 * Input diode, two tail units
 xmni1 ictl ictl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; long L for mirror accuracy
@@ -21,6 +21,20 @@ xmp1a s1n s1n vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.9 ad=4.64 as=4.64 
 xmp1c s1n vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.9 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 ; triode half
 xmp1b s1p s1p vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.9 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
 xmp1d s1p vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.9 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
+
+* Defined start
+* run comes from the bias block and stays low until VDDA and the reference current are up. While it
+* is low, stage 1's tail goes to s1n whatever its inputs, and s1p is pulled to VDDA, so the ring is
+* open and every stage sits switched one way: one DC solution, away from the balanced point where
+* both sides of every stage are equal. The held state is the opposite of what stage 4 asks of
+* stage 1, so on release stage 1 switches at full swing and the ring starts, whatever the integrator.
+xmhi_p hold run vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; hold is the inverse of run
+xmhi_n hold run vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+xmhsn s1n hold t1 vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 ; twice an input device, gate above either input: takes the tail
+xmhpp s1p run vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; holds s1p at VDDA against the rest of the tail
+* Dummies, always off, so that s1n and s1p carry the same load when the ring runs
+xmhsp s1p vss t1 vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+xmhpn s1n vdda vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 
 * Delay stage 2
 xmt2 t2 ictl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1

@@ -212,7 +212,7 @@ The first circuit was reviewed once it ran as a whole (L1 to L7), and the plan f
 Review of the calibrated circuit
 --------------------------------
 
-The calibrated circuit was reviewed from its netlists, its notes and a clean-clone CI run on another machine (V1 to V8), and the plan was reviewed again for faults between its parts (Q1 to Q5). This table holds the items that have been worked on; V2, V6, V7, V8, Q1, Q2, Q4 and Q5 come with the next issues.
+The calibrated circuit was reviewed from its netlists, its notes and a clean-clone CI run on another machine (V1 to V8), and the plan was reviewed again for faults between its parts (Q1 to Q5). This table holds the items that have been worked on; V6, V7, V8, Q1, Q2, Q4 and Q5 come with the next issues, and V2 is built in its first part, the defined start.
 
 .. list-table::
    :header-rows: 1
@@ -228,11 +228,16 @@ The calibrated circuit was reviewed from its netlists, its notes and a clean-clo
      - serious
      - ``.ci/run`` and every make target that runs Python build ``build/venv`` with the packages of ``requirements.txt`` (pytest, numpy, scipy, matplotlib and their dependencies, pinned), check each import and put the environment first on PATH, so the sign-off's command benches use it too. ``.ci/run`` checks PDK_ROOT and installs make and the venv module where they are missing.
      - A clean clone of 1fadde1 with HOME empty: under the default PATH, ``make venv``, ``make build`` and ``make test`` passed (120 tests, 1 min 2 s); under ``/usr/local/bin:/usr/bin:/bin`` the whole ``.ci/run`` passed: it built the environment from the system Python 3.13, ran the 120 tests and both sign-offs, and exited 0 after 91 min (SIGNOFF OPEN for oriva with only pending rows open, SIGNOFF PASS for pump).
+   * - V2
+     - The VCO ring has a balanced DC solution. With the controller and the DAC 1.7 times larger the top testbench held it there at tt, ss_cold and ff_hot, and under Gear the power-up testbench never started the ring of the first design, so start-up waited on numerical asymmetry and the loop gain was held down.
+     - serious
+     - Defined start (VCO note): the bias block drives a new VDDA-domain output ``run``, high once VDDA and the reference current are up, into the VCO's new ``run`` input. While it is low, stage 1's tail is steered into one side and the other side is pulled to VDDA, so the ring is open with every stage switched; on release stage 1 switches at full swing. Dummies keep both sides loaded alike; the frequencies fell by 1.3 to 1.6 %.
+     - New testbench ``vcostart`` and the locked row ``vco_start``: from the rise of ``run`` to full swing, worst of the undamped and damped trapezoid and Gear, 0.066, 0.070 and 0.215 us at tt, ss_cold and ff_hot (limit 10 us; study runs of ``signoff sim``, VCO note). With the hold tied off the same bench also started the ring, so the hazard itself is shown only in the power-up testbench (top note). Open: the loop gain with the larger controller and DAC (the second part of V2).
    * - V3
      - The top bench decided its calibration on an output still rising from power-up (40 and 12 cycle waits), so its code moved with the integrator's damping (code 28 and 71.1 mV undamped, code 24 and 1.5 mV damped, at ss_cold).
      - serious
      - The bench is split (top note): ``topup`` runs power-up through the product's 128-cycle start wait and shows the output settled at its end (own row ``start_settled``, at most 10 mV); ``top`` calibrates from the settled reset code with a 4-cycle start wait and the product's 32-cycle bit wait, and prints the worst distance from the settled value at a strobe (own row ``decision_settled``, at most 10 mV). The waits have one source, the RTL's parameters.
-     - ``top`` and ``topup`` at every corner in CI, both at reltol 1e-3, chosen because 2e-3 moved the code at ss_cold (25 against 24) and the ratings by 2.1 to 2.5 points (top note, tolerance study). Open: the whole ``top`` run at 5e-4 and under Gear did not finish within 60 minutes on this machine; its first 80 us at 5e-4, at tt and ss_cold, took the same first two decisions, moved the trial levels by 1.8 to 4.1 mV and the ratings by 1.8 and 0.6 points (top note); Gear does not start the VCO in ``topup`` (V2). In the clean-clone CI of 1fadde1: codes 11, 24 and 6, errors 7.3, 9.1 and 7.0 mV, the start settled within 1.5, 1.0 and 0.7 mV and every decision within 0.8, 9.6 and 0.6 mV (tt, ss_cold, ff_hot); at ss_cold the bit-3 trial was still settling, 0.4 mV inside the row. Undamped (``--at xmu_run=0.5``): the same codes, errors moved by 2.1 to 6.3 mV, but the ratings by 2.8 to 8.4 points (kit buffer ringing) and the ss_cold settling to 22.4 mV, so the ratings and settling figures are not yet shown to hold under another integrator (top note, Results).
+     - ``top`` and ``topup`` at every corner in CI, both at reltol 1e-3, chosen because 2e-3 moved the code at ss_cold (25 against 24) and the ratings by 2.1 to 2.5 points (top note, tolerance study). Whole ``top`` runs at 5e-4 (ngspice on copies of the CI run folders, top note): the code held at tt (11) and ff_hot (6) with the error moving by 6.7 and 5.3 mV and the ratings by 2.32 and 0.17 points, but at ss_cold it moved from 24 to 25 (errors 9.10 and 4.48 mV), with the bit-3 trial 10.21 mV from its end value at its strobe; not met. ``top`` under Gear did not finish in 84 CPU-minutes and was stopped. With the VCO's start hold (V2) a 20 us slice of ``topup`` under Gear at tt starts the ring at 10.735 us; the whole power-up under Gear is still to be run. In the clean-clone CI of 1fadde1: codes 11, 24 and 6, errors 7.3, 9.1 and 7.0 mV, the start settled within 1.5, 1.0 and 0.7 mV and every decision within 0.8, 9.6 and 0.6 mV (tt, ss_cold, ff_hot); at ss_cold the bit-3 trial was still settling, 0.4 mV inside the row. Undamped (``--at xmu_run=0.5``): the same codes, errors moved by 2.1 to 6.3 mV, but the ratings by 2.8 to 8.4 points (kit buffer ringing) and the ss_cold settling to 22.4 mV, so the ratings and settling figures are not yet shown to hold under another integrator (top note, Results).
    * - Q3
      - An 8-code trial at ss_cold needs about 22 us to settle to 7 mV against the 12-cycle wait, and shortening the product's waits would leave the model, the logic bench and the co-simulation at 128 and 32.
      - serious

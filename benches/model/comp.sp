@@ -18,7 +18,7 @@ vstrobe strobe_source 0 pulse(0 {vdd18} 20n 0.1n 0.1n 0.4u 10u)
 rstrobe strobe_source strobe 500
 
 * Bias, comparator and the logic input it drives
-xbias vdda vdd18 vref ib_ctl ib_drv ib_dac ib_comp ready 0 bias
+xbias vdda vdd18 vref ib_ctl ib_drv ib_dac ib_comp ready run 0 bias
 xdut vdd18 vfb vref strobe ib_comp 0 out 0 comp
 cout out 0 5f
 xlctl ib_ctl ib_ctl vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 nf=1

@@ -29,12 +29,12 @@ rdone done_source done 1k
 vstrobe strobe 0 0
 
 * Front end as wired in the top level, with an ammeter on each current into ictl
-xbias vdda vdd18 vref ib_ctl ib_drv ib_dac ib_comp ready 0 bias
+xbias vdda vdd18 vref ib_ctl ib_drv ib_dac ib_comp ready run 0 bias
 xgmctrl vdda vref vfb ib_ctl gm_out 0 gmctrl
 vgm gm_out ictl 0
 xtdac vdda vdd18 ib_dac trim4 trim3 trim2 trim1 trim0 done dac_out 0 tdac
 vdac dac_out ictl 0
-xvco vdda ictl clk 0 vco
+xvco vdda ictl run clk 0 vco
 xcomp vdd18 vfb vref strobe ib_comp done cmp 0 comp
 cw_ictl ictl 0 30f
 cw_clk clk 0 40f

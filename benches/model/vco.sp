@@ -9,7 +9,9 @@ vhalf vhalf 0 {vdd/2}
 iin 0 ictl dc 4u
 rin ictl 0 100meg
 
-xdut vdda ictl clk 0 vco
+* The ring is held until 0.4 us, after the supply is up, as the bias block's run flag holds it
+vrun run 0 pwl(0 0 0.4u 0 0.41u {vdd})
+xdut vdda ictl run clk 0 vco
 
 * Pump clock input and its wiring
 cclk_in clk 0 10f

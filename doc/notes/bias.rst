@@ -46,6 +46,8 @@ ib_dac   output    1.92 uA sink, four units, tracks VREF / R_u
 ib_comp  output    0.48 uA sink, one unit, tracks VREF / R_u
 ready    output    1.8 V level, high once the current is up and VDDA
                    is above about 2.9 V
+run      output    VDDA level, the same flag from an inverter of its
+                   own; it holds the VCO's ring until it rises (VCO note)
 vss      supply    0 V
 ======== ========= ================================================
 

@@ -155,8 +155,45 @@ settling (9.64 mV, the three averages converging with a ratio of 0.46), just
 inside the quarter step. The halving of 1e-3 was run in B at all three
 corners (``--at reltol_run=5e-4``), and so was Gear at 1e-3 (``--at
 gear_run=1``), but none of these six runs finished within the bench's time-out
-of 60 minutes on this machine, so the pair that would show 1e-3 converged is
-still missing. The damping change (``--at xmu_run=0.5``) is under Results.
+of 60 minutes on this machine. The damping change (``--at xmu_run=0.5``) is
+under Results.
+
+Runs marked C are ngspice, with no time-out, on copies of the run folders of
+the clean-clone CI of 1fadde1 (the same circuit as this note's A and CI
+figures), with ``reltol_run`` set to 5e-4 or ``gear_run`` to 1 in the deck,
+five runs sharing the eight cores with up to three other runs; the figures
+were read from their logs by ``scripts/stress.py judge`` and
+``scripts/settle.py`` as the sign-off's post step does. CI is the clean-clone
+run at 1e-3.
+
+======= ====== ====== ==== ========== =========== =========== ======= ========
+Corner  Run    reltol code error (mV) ratings (%) settle (mV) points  CPU (s)
+======= ====== ====== ==== ========== =========== =========== ======= ========
+tt      CI     1e-3   11   7.28       96.54       0.81        88,229  2332
+tt      C      5e-4   11   0.61       94.22       0.65        153,726 3833
+ss_cold CI     1e-3   24   9.10       89.76       9.64        125,479 3326
+ss_cold C      5e-4   25   4.48       90.45       10.21       320,763 7146
+ff_hot  CI     1e-3   6    6.98       99.42       0.60        84,767  2347
+ff_hot  C      5e-4   6    1.65       99.24       0.56        169,253 4106
+======= ====== ====== ==== ========== =========== =========== ======= ========
+
+At ss_cold the halving moved the code by one step, from 24 to 25, with the
+error 9.10 and 4.48 mV (both codes within 10 mV of 8.00 V) and the ratings
+0.69 points apart. The bit-3 trial was still settling at its strobe, 9.64 mV
+from its end value at 1e-3 and 10.21 mV at 5e-4, just over the row's quarter
+step; the LSB decision then sits within the numerical spread of the output,
+so the last bit follows the tolerance. At tt and ff_hot the halving kept the code, moved the error by 6.7 and
+5.3 mV, under the 10 mV of V3, and the ratings by 2.32 and 0.17 points: at tt
+just over the 2 points of V3, with the worst device moving from the kit
+buffer ``xbuf_cmp.x0`` (gate to drain, 96.54 %) to the comparator's
+``xpsr_q`` (gate to source, 94.22 %), so the buffer's figure at 1e-3 still
+carries numerical ringing. At ff_hot the worst device moved from
+``xbuf_cmp.x0`` to the comparator's ``xn2inn`` (drain to bulk) at nearly the
+same figure. The same code at half the tolerance also shows that the
+error figure itself carries about 5 to 7 mV of numerical spread. Gear at
+1e-3 (C, tt and ff_hot) had not finished after 5049 and 5054 s of CPU and
+was stopped, so that the machine could run the snapshot and CI; Gear stays
+unshown for ``top``.
 
 Power-up run (``topup``), damped trapezoidal rule:
 
@@ -179,10 +216,18 @@ the ratings, and ``topup`` also runs at 1e-3, whose start is settled within
 against 0.96 mV), which at that tolerance follows details that should not
 matter, an idle comparator's other topology or another machine.
 
-Under Gear (``--at gear_run=1``, B, 1e-3) the VCO never started at tt,
-ss_cold or ff_hot: VOUT stayed at 2 mV at tt with no pump clock. This is the
-ring's balanced point that item V2 of the review gives a defined start, in the
-next issue; until then the power-up is shown under the trapezoidal rule only.
+Under Gear (``--at gear_run=1``, B, 1e-3) the VCO of the first design never
+started at tt, ss_cold or ff_hot: VOUT stayed at 2 mV at tt with no pump
+clock. This is the ring's balanced point, to which item V2 of the review
+asked for a defined start. With the start hold of the VCO note, a 20 us slice
+under Gear at tt (``signoff sim signoff/oriva.toml topup --corner tt --at
+gear_run=1 --at tend=20u --at waves=1 -j 1``, on the first wiring of the
+hold, whose flag then came from the inverter that also drives the ready
+logic) held clk at VDDA until 10.735 us, then ran at a 24 ns period, 18 ns by
+20 us, and VOUT rose to 3.77 V at 19.9 us (63,475 time points, 1047 s). A
+whole ``topup`` under Gear at tt was started on a deck assembled before the
+stress plan was rebuilt for the hold, and was stopped after 3877 s of CPU
+without figures; the whole power-up under Gear is still to be run.
 
 The output at the end of the start wait and the snapshot that ``top`` starts
 from differ by the tolerance: ``topup`` at 1e-3 ends at 8.0247 V (tt) and
@@ -225,6 +270,20 @@ under 12 minutes there at tt and ff_hot (A: 707 and 713 s) but not at ss_cold
 - Tried and not kept: device bypass (15 % faster, more wander), Gear (three
   times the time points), a 20 ns maximum step and KLU (slower), ``itl4`` 30
   and ``abstol`` 1e-10 (no change).
+- Profile on this machine, on 20 us slices of the ``top`` deck of 1fadde1 at
+  tt (ngspice on copies of the run folder, two to five runs sharing the
+  machine): with ``rusage all`` on a 10 us slice, loading the devices took
+  78 % of the analysis time and factoring and solving the matrix 12 %. The
+  circuit holds 343 BSIM4 devices, 48 behavioural resistors, 863 capacitors
+  and 372 resistors. With the body of ``res_xhigh_po`` made a plain resistor
+  (a profiling copy of the kit file, not the design) the slice took 95 s
+  against 163 s beside it, so the kit's behavioural resistors still cost
+  about 40 % of the run. KLU took 118 s against 124 s; device bypass no fewer
+  iterations; ``abstol`` 1e-10 and ``vntol`` 1e-5 no fewer time points;
+  ``chgtol`` 1e-13 took 23 % fewer time points and 10 % fewer iterations, but
+  it loosens the charge tolerance that the V3 study holds, so it is not used.
+  The slice takes about 5 Newton iterations a time point and about 35 time
+  points a pump clock period.
 
 Ratings margin
 --------------
@@ -366,12 +425,25 @@ tolerance, whose runs did not finish.
 Open
 ----
 
-- The whole ``top`` run at 5e-4 and under Gear has not finished within the
-  time it was given; only the first two decisions at tt and ss_cold are shown
-  to hold at 5e-4 (Halved tolerance on a slice), and nothing under Gear. Under the undamped rule the code holds and the
-  error moves by at most 6.3 mV, but the ratings move by up to 8.4 points and
-  the settling at ss_cold reads 22.4 mV.
-- Gear does not start the VCO in ``topup`` (V2 of the review, next issue).
+- The whole ``top`` run at 5e-4 holds the code and moves the error by under
+  10 mV at tt and ff_hot, but moves the ratings at tt by 2.32 points, just
+  over the 2 points of V3, and at ss_cold it ends one code higher (25 against
+  24), with the bit-3 trial 10.21 mV from its end value at its strobe
+  (Tolerance and integrator study, C). The slow corner's trials need a longer
+  settling than the 32-cycle bit wait gives them at this loop gain, which is
+  what the loop gain work of V2 is for. ``top`` under
+  Gear did not finish in 84 minutes of CPU. Under the undamped rule the code
+  holds and the error moves by at most 6.3 mV, but the ratings move by up to
+  8.4 points and the settling at ss_cold reads 22.4 mV.
+- With the VCO's start hold the ring starts under Gear in a 20 us slice of
+  ``topup`` at tt; the whole power-up under Gear has not been run.
+- ``benches/cal_snapshot.inc`` was made before the VCO's start hold, whose
+  devices lower the ring's frequency by 1.3 to 1.6 % (VCO note); by the
+  controller's Gm and the divider ratio that moves the settled output by
+  roughly 9 mV (an estimate, not a run; the loop snapshot moved by 5 to 12 mV, loop note). ``top`` starts from it, and its first
+  decision comes 38.5 us later, where ``decision_settled`` judges the
+  settling. The snapshot was not made again: ``make cal-snapshot`` settles
+  150 us at reltol 5e-4 from another code, longer than this session had left.
 - The 3 % ratings margin misses at ff_hot on the kit interface buffers.
 - Neither run takes the 12 minutes of the plan on this machine.
 - The power-order runs (``make power-order``) were not made on the split

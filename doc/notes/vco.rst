@@ -10,6 +10,8 @@ A res_xhigh_po leak (w=0.35 l=300, 2.2 MOhm) from ictl to vss takes about 0.4 uA
 
 The restorer takes the last stage. Two PMOS (w=8 l=0.5) compare the two outputs as currents. One drives an NMOS diode that is mirrored 1:1 onto the other's drain, so the node pulls up or down with equal strength and switches near the crossing of the two outputs. A small NMOS bleed (w=0.42 l=4, about 1/20 of a tail) on the mirror diode turns the pull-down off within a period at low current. Two inverters (1/0.5 and 2/0.5, then 3/0.5 and 6/0.5) give clk from 0 to VDDA with edges near 1 ns into the pump input.
 
+A balanced ring has a DC solution with both sides of every stage equal. A simulator that starts there, or an integrator that damps the growing mode while its time step is long, can hold the ring still: with the controller and the DAC built 1.7 times larger, the top testbench held it at tt, ss_cold and ff_hot, and under Gear the power-up testbench never started the ring of the first design (gmctrl and top notes). So the ring has a defined start. The bias block's ``run`` flag (VDDA domain, from an inverter of its own beside the one that drives the ready logic) is low until VDDA and the reference current are up. While ``run`` is low, an inverter (1/0.5 and 1/0.5) raises ``hold``, an NMOS (w=8 l=0.5, twice an input device, its gate above either input) takes stage 1's tail into s1n, and a PMOS (w=1 l=0.5) pulls s1p to VDDA. The ring is then open, every stage sits switched one way, and the circuit has one DC solution. Stage 4 then asks stage 1 for the opposite state, so when ``run`` rises stage 1 switches at full swing and the ring starts from there. An off NMOS and an off PMOS of the same sizes sit on the other side of stage 1, so that both sides carry the same load.
+
 .. list-table::
    :header-rows: 1
 
@@ -19,6 +21,8 @@ The restorer takes the last stage. Two PMOS (w=8 l=0.5) compare the two outputs 
      - 3.0 to 3.6 V supply
    * - ictl
      - control current input, NMOS diode to vss (0.76 to 1.20 V over 2 to 27 uA)
+   * - run
+     - start hold, VDDA level: low holds the ring in one state, high lets it run (the bias block's ``run``)
    * - clk
      - pump clock, 0 to VDDA square wave
    * - vss
@@ -27,7 +31,7 @@ The restorer takes the last stage. Two PMOS (w=8 l=0.5) compare the two outputs 
 Results
 -------
 
-Figures from the vcocurve testbench (schematic). VDDA ramps from 0 V in 1 us through 10 Ohm, and ictl is fed by a current source behind 100 MOhm. clk drives a 50 fF MIM capacitor (standing in for the pump's clock input) and a 20 fF wire load estimate. Each frequency is taken over ten periods that start 2 us after power-up, so every figure also shows a start from rest.
+Figures from the vcocurve testbench (schematic, ``signoff sim signoff/oriva.toml vcocurve --corner C``, one run at each corner with the start hold of the design above). VDDA ramps from 0 V in 1 us through 10 Ohm, ``run`` releases the ring at 1.2 us, and ictl is fed by a current source behind 100 MOhm. clk drives a 50 fF MIM capacitor (standing in for the pump's clock input) and a 20 fF wire load estimate. Each frequency is taken over ten periods that start 2 us after power-up, so every figure also shows a start from rest. The hold's devices on stage 1 lowered every frequency by 1.3 to 1.6 % against the ring without them (3.07, 10.65, 24.12 and 42.14 MHz at tt before).
 
 .. list-table::
    :header-rows: 1
@@ -37,39 +41,39 @@ Figures from the vcocurve testbench (schematic). VDDA ramps from 0 V in 1 us thr
      - ss_cold
      - ff_hot
    * - f at 2 uA (MHz)
-     - 3.07
-     - 2.65
-     - 3.71
+     - 3.02
+     - 2.61
+     - 3.65
    * - f at 6.5 uA (MHz)
-     - 10.65
-     - 9.32
-     - 12.56
+     - 10.50
+     - 9.18
+     - 12.38
    * - f at 15 uA (MHz)
-     - 24.12
-     - 21.28
-     - 27.98
+     - 23.78
+     - 20.98
+     - 27.61
    * - f at 27 uA (MHz)
-     - 42.14
-     - 37.49
-     - 48.45
+     - 41.57
+     - 36.94
+     - 47.77
    * - Slope at 6.5 uA (MHz/uA)
-     - 1.639
-     - 1.453
-     - 1.897
+     - 1.613
+     - 1.424
+     - 1.866
    * - Duty cycle at 6.5 uA (%)
-     - 52.2
-     - 52.0
-     - 52.2
+     - 51.9
+     - 51.9
+     - 51.8
    * - Supply current at 6.5 uA (uA)
-     - 23.8
-     - 21.0
-     - 30.2
+     - 24.2
+     - 20.8
+     - 30.0
    * - Supply current at 27 uA (uA)
-     - 89.2
-     - 84.3
+     - 89.1
+     - 84.1
      - 97.5
    * - ictl at 2 uA (V)
-     - 0.850
+     - 0.851
      - 0.932
      - 0.755
    * - ictl at 6.5 uA (V)
@@ -77,7 +81,7 @@ Figures from the vcocurve testbench (schematic). VDDA ramps from 0 V in 1 us thr
      - 1.021
      - 0.874
    * - ictl at 27 uA (V)
-     - 1.155
+     - 1.156
      - 1.198
      - 1.107
    * - Restorer node above VDDA at 27 uA (V)
@@ -86,6 +90,45 @@ Figures from the vcocurve testbench (schematic). VDDA ramps from 0 V in 1 us thr
      - 0.18
 
 The slope is taken between 6 and 7 uA. The supply current does not include the control current itself. The frequency rises monotonically over the four points at every corner.
+
+Start-up
+~~~~~~~~
+
+Testbench ``vcostart`` (row ``vco_start``): the bias block, the controller, the DAC and the VCO as the top level wires them, with the driver regulator and the comparator as the loads of their bias outputs. VDDA and VDD18 ramp from 1 us to 11 us through 1 Ohm, as in the power-up testbench. The divider tap is held at 0 V, so the controller sits at its top current, and the DAC at full scale (code 31 with the round cell on). The same power-up runs under the undamped trapezoidal rule (``xmu`` 0.5), the damped trapezoid of the top testbenches (``xmu`` 0.35) and Gear, each with the 5 ns print step and the time step left to the integrator. ``start_us`` is the time from the rise of ``run`` to the later of the third rise of clk through 90 % and its third fall through 10 % of VDDA, worst of the three methods; a run also needs five rises in its last 2 us. The figure is printed only when all three methods started the ring, so a ring that stays still leaves the row without a value. Runs: ``signoff sim signoff/oriva.toml vcostart --corner C -j 1`` at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - run rises (us)
+     - 10.72
+     - 12.08
+     - 9.76
+   * - start, trapezoidal rule (us)
+     - 0.066
+     - 0.070
+     - 0.070
+   * - start, damped trapezoid (us)
+     - 0.059
+     - 0.065
+     - 0.139
+   * - start, Gear (us)
+     - 0.063
+     - 0.066
+     - 0.215
+   * - start_us, worst (limit 10 us)
+     - 0.066
+     - 0.070
+     - 0.215
+
+At the five crossings (``signoff sim benches/crossings/crossings.toml vcostart -j 1``, which also ran the three corners again with the same figures) the worst of the three methods was 0.060 us (ss_cold_typ_rc), 0.057 us (ff_hot_low_vdd), 0.054 us (ss_hot_res_low), 0.052 us (ss_rc_low) and 0.070 us (ff_rc_high), with ``run`` rising between 10.29 and 11.73 us. These runs are outside CI and not yet in the crossings document.
+
+The three corners in the table and the crossings were run on the first wiring of the hold, whose flag came from the inverter in the bias block that also drives the ready logic; the hold now has an inverter of its own of the same size, and with it the tt run read 0.064, 0.058 and 0.062 us, with ``run`` rising at 10.73 us (``signoff sim signoff/oriva.toml vcostart --corner tt -j 1``).
+
+The same bench with ``run`` tied to VDDA, so that nothing holds the ring (a copy of the tt run folder, run by ngspice), also had a full-swing clock under all three methods, its third rise and fall within 0.052 to 0.058 us after ``run`` rose (the bench does not record whether the ring already ran before ``run``). So this bench alone does not show the balanced-point hazard, which the power-up testbench showed under Gear (gmctrl and top notes); the power-up testbench under Gear with the hold is in the top note.
 
 Failures and fixes
 ------------------
