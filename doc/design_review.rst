@@ -252,4 +252,4 @@ The calibrated circuit was reviewed from its netlists, its notes and a clean-clo
      - CI took 65 min 49 s and 48 min 20 s on clean clones, and started more ngspice runs than cores.
      - serious
      - ``.ci/run`` runs the pump configuration on one core and the whole circuit on the rest, and prints the CPU time of the sign-off. The top bench is split, saves only the measured nodes, runs with ``xtrtol`` 7 and has 48 instead of 74 behavioural kit resistors (top note, run time).
-     - Clean-clone CI of 1fadde1 on an eight-core machine: 91 min in all, sign-off CPU time 567.9 min and wall time 90.0 min, against 45 min and 200 CPU-minutes. This machine ran the same ``topup`` deck three times slower than the machine of the earlier session (top note, run time); ``top`` took 2332 to 3326 s a corner, ``topup`` 2498 to 2920 s, and ``step`` at ss_cold 3783 s. signoff starts the runs in the order of the rows, so the model's 60 runs go first and the top testbenches start after about 17 and 40 minutes. Not met: ``top_run_time`` and ``ci_run_time`` stay in the pending list with their attempts.
+     - Clean-clone CI of 1fadde1 on an eight-core machine: 91 min in all, sign-off CPU time 567.9 min and wall time 90.0 min, against 45 min and 200 CPU-minutes. This machine ran the same ``topup`` deck three times slower than the machine of the earlier session (top note, run time); ``top`` took 2332 to 3326 s a corner, ``topup`` 2498 to 2920 s, and ``step`` at ss_cold 3783 s. signoff starts the runs in the order of the rows, so the model's 60 runs go first and the top testbenches start after about 17 and 40 minutes. A clean-clone CI of 98853a8, with the VCO's start hold, was stopped after 72 minutes, when ``trimstep`` at ss_cold had found false operating points with the hold's flag on the VCO (VCO note); those DC testbenches now tie the flag to VDDA. A profile of ``top`` on this machine puts 78 % of a run in loading the devices and about 40 % in the kit's behavioural resistors (top note, run time). Not met: ``top_run_time`` and ``ci_run_time`` stay in the pending list with their attempts.

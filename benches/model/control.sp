@@ -34,7 +34,9 @@ xgmctrl vdda vref vfb ib_ctl gm_out 0 gmctrl
 vgm gm_out ictl 0
 xtdac vdda vdd18 ib_dac trim4 trim3 trim2 trim1 trim0 done dac_out 0 tdac
 vdac dac_out ictl 0
-xvco vdda ictl run clk 0 vco
+* The ring's start hold is released (run at VDDA), as it is in operation: this bench solves DC points,
+* and the bias block's run flag made every operating point harder to find.
+xvco vdda ictl vdda clk 0 vco
 xcomp vdd18 vfb vref strobe ib_comp done cmp 0 comp
 cw_ictl ictl 0 30f
 cw_clk clk 0 40f

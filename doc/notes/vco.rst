@@ -141,7 +141,15 @@ With plain diode loads mirrored 1:1, the restorer left the mirror diode charged 
 
 With f nearly proportional to current, the ratio of f at 27 uA at ss_cold to f at 2 uA at ff_hot was still 8.5 against the 8.75 that the two limits need, so f at 2 uA at ff_hot read 4.21 MHz. The leak resistor on ictl fixed this.
 
+The ring had no defined start: its balanced DC solution held it still in the top testbenches with a larger controller, and under Gear in the power-up testbench (gmctrl and top notes). The start hold above fixed it (Start-up).
+
+The hold's flag was first the bias block's internal ``ok`` node brought out as a port. The loop and calibration snapshots name that node ``xdut.xbias.xcore.ok``, and as a port it became ``xdut.ok``; ngspice then stopped every snapshot run with ``.ic syntax error``. The flag now comes from an inverter of its own, so the node names of the snapshots stay valid.
+
+With the bias block's ``run`` flag on the VCO in the testbenches that solve DC points (``trimstep``, the model's control deck) or linearise the loop (``noise``), the clean-clone CI of 98853a8 took longer on them (``trimstep`` runs took 141 s at the median against 36 s, up to 633 s; the model's runs 80 s against 53 s; ``noise`` 24 s against 6 s) and ``trimstep`` found false ones at ss_cold: 71.6 mV on sample 7 (39.7 mV before), 55.5 mV on sample 2, so the CI was stopped after 72 minutes. In operation ``run`` is high, so these three benches now tie it to VDDA, which releases the hold: ``trimstep`` at ss_cold then read 38.06 mV nominal and 38.1 to 39.7 mV on samples 1 to 7 in 34 to 69 s a run, at ff_hot 40.62 mV nominal and 41.3 to 41.6 mV on samples 1 to 3, the model at tt 47 to 59 s a run with the same nominal trimmed error, 14.60 mV, and at ss_cold 6.99 mV nominal and codes 22 to 24 on samples 1 to 3 (``signoff sim signoff/oriva.toml trimstep --corner C --samples N -j 2`` and ``model noise --corner tt --samples 3 -j 2`` and ``model --corner ss_cold --samples 3 -j 2``, with three ``topup`` runs sharing the machine). The seeded figures differ from the earlier CI's (sample 1 at ss_cold 39.21 against 40.90 mV), since the hold's devices take their own mismatch draws and move the later devices' draws.
+
+The first ``vcostart`` compared the method's name as a string in ``if``, which ngspice reads as a vector, and then kept the name in a variable called ``method``, which ``option method=`` overwrites; the first two runs then read the same start time to five digits. The bench now counts the runs by number and names them in another variable, and the three methods read different times.
+
 Open points
 -----------
 
-The restorer node overshoots VDDA by up to 0.20 V, which forward-biases the PMOS drain junction, below the 0.4 V limit. The ring was not run at the crossings (ff at 3.0 V, ss at 3.6 V), and no mismatch run was made. The supply current grows with the control current, so the VCO draws about 90 uA when the loop runs at the top of its range.
+The restorer node overshoots VDDA by up to 0.20 V, which forward-biases the PMOS drain junction, below the 0.4 V limit. The frequency curve was not run at the crossings (ff at 3.0 V, ss at 3.6 V), only the start-up (``vcostart``), and no mismatch run was made. With a seed's mismatch the ring is no longer exactly balanced, which helps a start, but the hold does not rely on it. The supply current grows with the control current, so the VCO draws about 90 uA when the loop runs at the top of its range.
