@@ -232,7 +232,7 @@ The calibrated circuit was reviewed from its netlists, its notes and a clean-clo
      - The VCO ring has a balanced DC solution. With the controller and the DAC 1.7 times larger the top testbench held it there at tt, ss_cold and ff_hot, and under Gear the power-up testbench never started the ring of the first design, so start-up waited on numerical asymmetry and the loop gain was held down.
      - serious
      - Defined start (VCO note): the bias block drives a new VDDA-domain output ``run``, high once VDDA and the reference current are up, into the VCO's new ``run`` input. While it is low, stage 1's tail is steered into one side and the other side is pulled to VDDA, so the ring is open with every stage switched; on release stage 1 switches at full swing. Dummies keep both sides loaded alike; the frequencies fell by 1.3 to 1.6 %.
-     - New testbench ``vcostart`` and the locked row ``vco_start``: from the rise of ``run`` to full swing, worst of the undamped and damped trapezoid and Gear, 0.066, 0.070 and 0.215 us at tt, ss_cold and ff_hot (limit 10 us; study runs of ``signoff sim``, VCO note). With the hold tied off the same bench also started the ring, so the hazard itself is shown only in the power-up testbench (top note). Open: the loop gain with the larger controller and DAC (the second part of V2).
+     - New testbench ``vcostart`` and the locked row ``vco_start``: from the rise of ``run`` to full swing, worst of the undamped and damped trapezoid and Gear, 0.064, 0.067 and 0.199 us at tt, ss_cold and ff_hot, and 0.052 to 0.070 us at the five crossings (limit 10 us; runs of ``signoff sim`` outside CI, VCO note). With the hold tied off the same bench also started the ring, so the hazard itself is shown only in the power-up testbench (top note). Open: the loop gain with the larger controller and DAC (the second part of V2).
    * - V3
      - The top bench decided its calibration on an output still rising from power-up (40 and 12 cycle waits), so its code moved with the integrator's damping (code 28 and 71.1 mV undamped, code 24 and 1.5 mV damped, at ss_cold).
      - serious

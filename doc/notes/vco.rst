@@ -94,7 +94,7 @@ The slope is taken between 6 and 7 uA. The supply current does not include the c
 Start-up
 ~~~~~~~~
 
-Testbench ``vcostart`` (row ``vco_start``): the bias block, the controller, the DAC and the VCO as the top level wires them, with the driver regulator and the comparator as the loads of their bias outputs. VDDA and VDD18 ramp from 1 us to 11 us through 1 Ohm, as in the power-up testbench. The divider tap is held at 0 V, so the controller sits at its top current, and the DAC at full scale (code 31 with the round cell on). The same power-up runs under the undamped trapezoidal rule (``xmu`` 0.5), the damped trapezoid of the top testbenches (``xmu`` 0.35) and Gear, each with the 5 ns print step and the time step left to the integrator. ``start_us`` is the time from the rise of ``run`` to the later of the third rise of clk through 90 % and its third fall through 10 % of VDDA, worst of the three methods; a run also needs five rises in its last 2 us. The figure is printed only when all three methods started the ring, so a ring that stays still leaves the row without a value. Runs: ``signoff sim signoff/oriva.toml vcostart --corner C -j 1`` at each corner.
+Testbench ``vcostart`` (row ``vco_start``): the bias block, the controller, the DAC and the VCO as the top level wires them, with the driver regulator and the comparator as the loads of their bias outputs. VDDA and VDD18 ramp from 1 us to 11 us through 1 Ohm, as in the power-up testbench. The divider tap is held at 0 V, so the controller sits at its top current, and the DAC at full scale (code 31 with the round cell on). The same power-up runs under the undamped trapezoidal rule (``xmu`` 0.5), the damped trapezoid of the top testbenches (``xmu`` 0.35) and Gear, each with the 5 ns print step and the time step left to the integrator. ``start_us`` is the time from the rise of ``run`` to the later of the third rise of clk through 90 % and its third fall through 10 % of VDDA, worst of the three methods; a run also needs five rises in its last 2 us. The figure is printed only when all three methods started the ring, so a ring that stays still leaves the row without a value. Runs: ``signoff sim signoff/oriva.toml vcostart -j 3`` on the final wiring (three ``topup`` runs sharing the machine).
 
 .. list-table::
    :header-rows: 1
@@ -104,29 +104,29 @@ Testbench ``vcostart`` (row ``vco_start``): the bias block, the controller, the 
      - ss_cold
      - ff_hot
    * - run rises (us)
-     - 10.72
-     - 12.08
-     - 9.76
+     - 10.73
+     - 12.09
+     - 9.77
    * - start, trapezoidal rule (us)
-     - 0.066
-     - 0.070
-     - 0.070
+     - 0.064
+     - 0.067
+     - 0.068
    * - start, damped trapezoid (us)
-     - 0.059
-     - 0.065
-     - 0.139
-   * - start, Gear (us)
+     - 0.058
      - 0.063
-     - 0.066
-     - 0.215
+     - 0.154
+   * - start, Gear (us)
+     - 0.062
+     - 0.065
+     - 0.199
    * - start_us, worst (limit 10 us)
-     - 0.066
-     - 0.070
-     - 0.215
+     - 0.064
+     - 0.067
+     - 0.199
 
 At the five crossings (``signoff sim benches/crossings/crossings.toml vcostart -j 1``, which also ran the three corners again with the same figures) the worst of the three methods was 0.060 us (ss_cold_typ_rc), 0.057 us (ff_hot_low_vdd), 0.054 us (ss_hot_res_low), 0.052 us (ss_rc_low) and 0.070 us (ff_rc_high), with ``run`` rising between 10.29 and 11.73 us. These runs are outside CI and not yet in the crossings document.
 
-The three corners in the table and the crossings were run on the first wiring of the hold, whose flag came from the inverter in the bias block that also drives the ready logic; the hold now has an inverter of its own of the same size, and with it the tt run read 0.064, 0.058 and 0.062 us, with ``run`` rising at 10.73 us (``signoff sim signoff/oriva.toml vcostart --corner tt -j 1``).
+The crossings were run on the first wiring of the hold, whose flag came from the inverter in the bias block that also drives the ready logic; the hold now has an inverter of its own of the same size. On the first wiring the three corners read 0.066, 0.070 and 0.215 us at worst.
 
 The same bench with ``run`` tied to VDDA, so that nothing holds the ring (a copy of the tt run folder, run by ngspice), also had a full-swing clock under all three methods, its third rise and fall within 0.052 to 0.058 us after ``run`` rose (the bench does not record whether the ring already ran before ``run``). So this bench alone does not show the balanced-point hazard, which the power-up testbench showed under Gear (gmctrl and top notes); the power-up testbench under Gear with the hold is in the top note.
 
