@@ -437,6 +437,13 @@ Open
   8.4 points and the settling at ss_cold reads 22.4 mV.
 - With the VCO's start hold the ring starts under Gear in a 20 us slice of
   ``topup`` at tt; the whole power-up under Gear has not been run.
+- ``topup`` with the VCO's start hold (``signoff sim signoff/oriva.toml topup
+  -j 3`` at commit 9d2e3a7, outside CI): VOUT at the end of the start wait
+  8.0161, 7.7080 and 8.1764 V, ratings 93.31, 89.35 and 97.69 % (tt, ss_cold,
+  ff_hot), start settled within 0.21 mV at tt and 0.76 mV at ff_hot; at
+  ss_cold the three averages rose by 0.23 and then 1.01 mV, which
+  ``scripts/settle.py`` reads as not settling, so ``start_settled`` has no
+  figure there (pending).
 - ``benches/cal_snapshot.inc`` was made before the VCO's start hold, whose
   devices lower the ring's frequency by 1.3 to 1.6 % (VCO note); by the
   controller's Gm and the divider ratio that moves the settled output by
