@@ -74,7 +74,7 @@ The drawn pump (`signoff run signoff/pump.toml` in a clean-clone `.ci/run`, SIGN
 | Comparator offset sigma, 20 seeds | 2 mV budget | 1.15 mV | 1.01 mV | 1.35 mV | schematic, `compoffset --samples 20` (comparator note) |
 | Divider ratio sigma at 8 V, 20 seeds | 0.2 % budget | 0.185 % | 0.185 % | 0.185 % | schematic, `divratio --samples 20` (divider note) |
 
-Every figure down to the filter row comes from the clean-clone `.ci/run` of commit 1fadde1 on an eight-core machine with HOME empty and `PATH=/usr/local/bin:/usr/bin:/bin` (exit 0 after 91 min; SIGNOFF OPEN for `signoff/oriva.toml`, with only the rows of `signoff/pending` open, and SIGNOFF PASS for `signoff/pump.toml`; sign-off CPU time 567.9 min, wall time 90.0 min). That run is over the project's bar of 45 minutes (pending `ci_run_time`); for its last 37 minutes, up to four study runs of the top testbench shared the machine; each was started on a core that the sign-off had left idle, but the sign-off's fault runs, which came last and took 101 s, may have brought the machine briefly above eight ngspice runs. The pump row comes from the same run. The last two rows are block runs outside CI. The commits after 1fadde1 change the documentation, the wording of the pending list, and the search build of the comparator stress testbench, which no row runs, through a `CAL_BIT_WAIT` define in the co-simulation wrapper that the top testbenches' builds leave undefined; a clean clone of 8b4b240, the last of them that changes more than documentation, ran `make venv`, `make build` and `make test` (120 passed, 47 s) with HOME empty and the system PATH, but not the sign-off. The datasheet's performance table (`doc/datasheet.rst`) gives every row of that run with its margin. Commit 98853a8 and the commits after it give the VCO a defined start (the bias block's new `run` output, the `vcostart` testbench for the `vco_start` row, VCO note), settle the loop snapshot again and tie the start hold released in the DC testbenches. A clean-clone `.ci/run` of 98853a8 was stopped after 72 minutes, when `trimstep` had found false operating points at ss_cold with the hold's flag on the VCO; the final commit has not run the whole `.ci/run`. Its `vcostart`, `vcocurve`, `trimstep`, `model` and `noise` figures come from single-bench runs recorded in the VCO note, and from the stopped CI, which ran the hold everywhere but in those DC testbenches' fix: `top` at tt (code 11, 0.76 mV, ratings 96.23 %, every decision within 0.84 mV), `ripple` (0.086, 0.030 and 0.139 mV), `step` at tt and ff_hot (overshoot 1.37 and 2.20 %), `headroom` (67.4 %) and `agree` (0.09, 1.16 and 0.12 %).
+Every figure down to the filter row comes from the clean-clone `.ci/run` of commit 1fadde1 on an eight-core machine with HOME empty and `PATH=/usr/local/bin:/usr/bin:/bin` (exit 0 after 91 min; SIGNOFF OPEN for `signoff/oriva.toml`, with only the rows of `signoff/pending` open, and SIGNOFF PASS for `signoff/pump.toml`; sign-off CPU time 567.9 min, wall time 90.0 min). That run is over the project's bar of 45 minutes (pending `ci_run_time`); for its last 37 minutes, up to four study runs of the top testbench shared the machine; each was started on a core that the sign-off had left idle, but the sign-off's fault runs, which came last and took 101 s, may have brought the machine briefly above eight ngspice runs. The pump row comes from the same run. The last two rows are block runs outside CI. The commits after 1fadde1 change the documentation, the wording of the pending list, and the search build of the comparator stress testbench, which no row runs, through a `CAL_BIT_WAIT` define in the co-simulation wrapper that the top testbenches' builds leave undefined; a clean clone of 8b4b240, the last of them that changes more than documentation, ran `make venv`, `make build` and `make test` (120 passed, 47 s) with HOME empty and the system PATH, but not the sign-off. The datasheet's performance table (`doc/datasheet.rst`) gives every row of that run with its margin. Commit 98853a8 and the commits after it give the VCO a defined start (the bias block's new `run` output, the `vcostart` testbench for the `vco_start` row, VCO note), settle the loop snapshot again and tie the start hold released in the DC testbenches. A clean-clone `.ci/run` of 98853a8 was stopped after 72 minutes, when `trimstep` had found false operating points at ss_cold with the hold's flag on the VCO; the final commit has not run the whole `.ci/run`. Its `vcostart`, `vcocurve`, `trimstep`, `model` and `noise` figures come from single-bench runs recorded in the VCO note, its `topup` figures from a run at three corners recorded in the top note (at ss_cold `start_settled` has no figure, pending), and from the stopped CI, which ran the hold everywhere but in those DC testbenches' fix: `top` at tt (code 11, 0.76 mV, ratings 96.23 %, every decision within 0.84 mV), `ripple` (0.086, 0.030 and 0.139 mV), `step` at tt and ff_hot (overshoot 1.37 and 2.20 %), `headroom` (67.4 %) and `agree` (0.09, 1.16 and 0.12 %).
 
 The crossings of process, supply, temperature and passives are recorded in `doc/crossings.rst` (`make crossings`), where every row that a block's testbench carries is met, the trim step reaching at most 45.1 mV.
 
