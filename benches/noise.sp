@@ -57,8 +57,8 @@ xdivider vout_divider vfb 0 divider
 * Meter the VCO input and the divider current
 vctl_meter ictl ictl_vco 0
 vdivider_meter vout vout_divider 0
-* The ring's start hold is released (run at VDDA), as it is in operation: this bench linearises the loop at its operating point,
-* and the bias block's run flag made every operating point harder to find.
+* The ring's start hold is released (run at VDDA), as it is in operation: this bench linearises the loop
+* at its operating point, which with the bias block's run flag here took four times as long (VCO note).
 xvco vdda ictl_vco vdda clk 0 vco
 
 * Output load, 10 uA at 8.00 V

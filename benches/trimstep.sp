@@ -37,8 +37,9 @@ vstrobe strobe 0 0
 xbias vdda vdd18 vref ib_ctl ib_drv ib_dac ib_comp ready run 0 bias
 xgmctrl vdda vref vfb ib_ctl ictl 0 gmctrl
 xtdac vdda vdd18 ib_dac trim4 trim3 trim2 trim1 trim0 done ictl 0 tdac
-* The ring's start hold is released (run at VDDA), as it is in operation: this bench solves DC points,
-* and the bias block's run flag made every operating point harder to find.
+* The ring's start hold is released (run at VDDA), as it is in operation: this bench solves DC points.
+* With the bias block's run flag here, trimstep took about four times as long and found false
+* operating points at ss_cold (VCO note); which solution those points took was not read.
 xvco vdda ictl vdda clk 0 vco
 xcomp vdd18 vfb vref strobe ib_comp done cmp 0 comp
 xdrvreg vdda vref ib_drv vdrv 0 drvreg

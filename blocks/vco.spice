@@ -29,7 +29,7 @@ xmp1d s1p vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.9 ad=4.64 as=4.64 
 * both sides of every stage are equal. The held state is the opposite of what stage 4 asks of
 * stage 1, so on release stage 1 switches at full swing and the ring starts, whatever the integrator.
 xmhi_p hold run vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; hold is the inverse of run
-xmhi_n hold run vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+xmhi_n hold run vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; small: drives one gate, no speed needed
 xmhsn s1n hold t1 vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 ; twice an input device, gate above either input: takes the tail
 xmhpp s1p run vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; holds s1p at VDDA against the rest of the tail
 * Dummies, always off, so that s1n and s1p carry the same load when the ring runs

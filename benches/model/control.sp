@@ -34,8 +34,9 @@ xgmctrl vdda vref vfb ib_ctl gm_out 0 gmctrl
 vgm gm_out ictl 0
 xtdac vdda vdd18 ib_dac trim4 trim3 trim2 trim1 trim0 done dac_out 0 tdac
 vdac dac_out ictl 0
-* The ring's start hold is released (run at VDDA), as it is in operation: this bench solves DC points,
-* and the bias block's run flag made every operating point harder to find.
+* The ring's start hold is released (run at VDDA), as it is in operation: this bench solves DC points.
+* With the bias block's run flag here, trimstep took about four times as long and found false
+* operating points at ss_cold (VCO note); which solution those points took was not read.
 xvco vdda ictl vdda clk 0 vco
 xcomp vdd18 vfb vref strobe ib_comp done cmp 0 comp
 cw_ictl ictl 0 30f

@@ -145,7 +145,7 @@ The ring had no defined start: its balanced DC solution held it still in the top
 
 The hold's flag was first the bias block's internal ``ok`` node brought out as a port. The loop and calibration snapshots name that node ``xdut.xbias.xcore.ok``, and as a port it became ``xdut.ok``; ngspice then stopped every snapshot run with ``.ic syntax error``. The flag now comes from an inverter of its own, so the node names of the snapshots stay valid.
 
-With the bias block's ``run`` flag on the VCO in the testbenches that solve DC points (``trimstep``, the model's control deck) or linearise the loop (``noise``), the clean-clone CI of 98853a8 took longer on them (``trimstep`` runs took 141 s at the median against 36 s, up to 633 s; the model's runs 80 s against 53 s; ``noise`` 24 s against 6 s) and ``trimstep`` found false ones at ss_cold: 71.6 mV on sample 7 (39.7 mV before), 55.5 mV on sample 2, so the CI was stopped after 72 minutes. In operation ``run`` is high, so these three benches now tie it to VDDA, which releases the hold: ``trimstep`` at ss_cold then read 38.06 mV nominal and 38.1 to 39.7 mV on samples 1 to 7 in 34 to 69 s a run, at ff_hot 40.62 mV nominal and 41.3 to 41.6 mV on samples 1 to 3, the model at tt 47 to 59 s a run with the same nominal trimmed error, 14.60 mV, and at ss_cold 6.99 mV nominal and codes 22 to 24 on samples 1 to 3 (``signoff sim signoff/oriva.toml trimstep --corner C --samples N -j 2`` and ``model noise --corner tt --samples 3 -j 2`` and ``model --corner ss_cold --samples 3 -j 2``, with three ``topup`` runs sharing the machine). The seeded figures differ from the earlier CI's (sample 1 at ss_cold 39.21 against 40.90 mV), since the hold's devices take their own mismatch draws and move the later devices' draws.
+With the bias block's ``run`` flag on the VCO in the testbenches that solve DC points (``trimstep``, the model's control deck) or linearise the loop (``noise``), the clean-clone CI of 98853a8 took longer on them (``trimstep`` runs took 141 s at the median against 36 s, up to 633 s; the model's runs 80 s against 53 s; ``noise`` 24 s against 6 s) and ``trimstep`` found false ones at ss_cold: 71.6 mV on sample 7 (39.7 mV before), 55.5 mV on sample 2, so the CI was stopped after 72 minutes. Which DC solution the false points took (for instance a bias state with ``run`` low, holding the ring) was not read from those runs, so the cause is not shown. In operation ``run`` is high, so these three benches now tie it to VDDA, which releases the hold: ``trimstep`` at ss_cold then read 38.06 mV nominal and 38.1 to 39.7 mV on samples 1 to 7 in 34 to 69 s a run, at ff_hot 40.62 mV nominal and 41.3 to 41.6 mV on samples 1 to 3, the model at tt 47 to 59 s a run with the same nominal trimmed error, 14.60 mV, and at ss_cold 6.99 mV nominal and codes 22 to 24 on samples 1 to 3 (``signoff sim signoff/oriva.toml trimstep --corner C --samples N -j 2`` and ``model noise --corner tt --samples 3 -j 2`` and ``model --corner ss_cold --samples 3 -j 2``, with three ``topup`` runs sharing the machine). The seeded figures differ from the earlier CI's (sample 1 at ss_cold 39.21 against 40.90 mV), since the hold's devices take their own mismatch draws and move the later devices' draws.
 
 The first ``vcostart`` compared the method's name as a string in ``if``, which ngspice reads as a vector, and then kept the name in a variable called ``method``, which ``option method=`` overwrites; the first two runs then read the same start time to five digits. The bench now counts the runs by number and names them in another variable, and the three methods read different times.
 
