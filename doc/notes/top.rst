@@ -438,7 +438,7 @@ Open
 - With the VCO's start hold the ring starts under Gear in a 20 us slice of
   ``topup`` at tt; the whole power-up under Gear has not been run.
 - ``topup`` with the VCO's start hold (``signoff sim signoff/oriva.toml topup
-  -j 3`` at commit 9d2e3a7, outside CI): VOUT at the end of the start wait
+  -j 3`` at commit 9d2e3a7, extracted pump, outside CI): VOUT at the end of the start wait
   8.0161, 7.7080 and 8.1764 V, ratings 93.31, 89.35 and 97.69 % (tt, ss_cold,
   ff_hot), start settled within 0.21 mV at tt and 0.76 mV at ff_hot; at
   ss_cold the three averages rose by 0.23 and then 1.01 mV, which

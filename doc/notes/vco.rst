@@ -94,7 +94,7 @@ The slope is taken between 6 and 7 uA. The supply current does not include the c
 Start-up
 ~~~~~~~~
 
-Testbench ``vcostart`` (row ``vco_start``): the bias block, the controller, the DAC and the VCO as the top level wires them, with the driver regulator and the comparator as the loads of their bias outputs. VDDA and VDD18 ramp from 1 us to 11 us through 1 Ohm, as in the power-up testbench. The divider tap is held at 0 V, so the controller sits at its top current, and the DAC at full scale (code 31 with the round cell on). The same power-up runs under the undamped trapezoidal rule (``xmu`` 0.5), the damped trapezoid of the top testbenches (``xmu`` 0.35) and Gear, each with the 5 ns print step and the time step left to the integrator. ``start_us`` is the time from the rise of ``run`` to the later of the third rise of clk through 90 % and its third fall through 10 % of VDDA, worst of the three methods; a run also needs five rises in its last 2 us. The figure is printed only when all three methods started the ring, so a ring that stays still leaves the row without a value. Runs: ``signoff sim signoff/oriva.toml vcostart -j 3`` on the final wiring (three ``topup`` runs sharing the machine).
+Testbench ``vcostart`` (row ``vco_start``, schematic): the bias block, the controller, the DAC and the VCO as the top level wires them, with the driver regulator and the comparator as the loads of their bias outputs. VDDA and VDD18 ramp from 1 us to 11 us through 1 Ohm, as in the power-up testbench. The divider tap is held at 0 V, so the controller sits at its top current, and the DAC at full scale (code 31 with the round cell on). The same power-up runs under the undamped trapezoidal rule (``xmu`` 0.5), the damped trapezoid of the top testbenches (``xmu`` 0.35) and Gear, each with the 5 ns print step and the time step left to the integrator. ``start_us`` is the time from the rise of ``run`` to the later of the third rise of clk through 90 % and its third fall through 10 % of VDDA, worst of the three methods; a run also needs five rises in its last 2 us. The figure is printed only when all three methods started the ring, so a ring that stays still leaves the row without a value. Runs: ``signoff sim signoff/oriva.toml vcostart -j 3`` on the final wiring (three ``topup`` runs sharing the machine).
 
 .. list-table::
    :header-rows: 1
