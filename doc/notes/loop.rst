@@ -40,7 +40,7 @@ The snapshot was made again once each stretch of the filter's and divider's midd
 
 The VCO's start hold (VCO note) lowers the ring's frequency by 1.3 to 1.6 %, so the loop settles at a slightly higher control current and a lower output. ``make loop-snapshot-refresh`` started each corner from the snapshot before it and ran 40 us at reltol 5e-4 (``--at settle=40u``, about eight closed-loop time constants at ss_cold) with the hold in the circuit. VOUT moved from 8.0067 to 7.9948 V (ss_cold), 7.9971 to 7.9918 V (tt) and 7.9869 to 7.9821 V (ff_hot), in 787, 1231 and 730 s of CPU (tt, ss_cold, ff_hot) with five to nine runs sharing eight cores. At tt the run's own VOUT measure found no point at 40 us, since the kept span ends a rounding step short of it; the snapshot file was written all the same.
 
-The calibration testbench starts from a second snapshot, ``benches/cal_snapshot.inc``, which ``make cal-snapshot`` writes from a 150 us run of the same fixture at the reset code 12 with DONE low, started from the loop snapshot, at reltol 5e-4 (``--at code=12 --at done_level=0 --at settle=150u``). Its VOUT is 8.0138 V (tt), 7.7223 V (ss_cold) and 8.1724 V (ff_hot), in 1240 to 1450 s of CPU on the earlier machine. The power-up testbench ends its start wait at 8.0247 V, 7.7165 V and 8.1817 V at reltol 1e-3, and the difference is the tolerance's (top note).
+The calibration testbench starts from a second snapshot, ``benches/cal_snapshot.inc``, which ``make cal-snapshot`` writes from a 150 us run of the same fixture at the reset code 12 with DONE low, started from the loop snapshot, at reltol 5e-4 (``--at code=12 --at done_level=0 --at settle=150u``). Before the VCO's start hold its VOUT was 8.0138 V (tt), 7.7223 V (ss_cold) and 8.1724 V (ff_hot), in 1240 to 1450 s of CPU on the earlier machine. With the hold, ``make cal-snapshot`` was run again from the refreshed loop snapshot (commit 53bf52b's circuit, this machine, three runs and two study runs sharing eight cores): VOUT 8.0078 V (tt), 7.7106 V (ss_cold) and 8.1670 V (ff_hot), in 2824, 3587 and 2886 s of ngspice analysis time and 149,838, 206,901 and 153,157 time points. The power-up testbench ends its start wait at 8.0161 V, 7.7080 V and 8.1764 V at reltol 1e-3 (commit 9d2e3a7, top note), and the difference is the tolerance's and the time steps' (top note, settling measure).
 
 .. list-table::
    :header-rows: 1

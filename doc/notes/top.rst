@@ -54,9 +54,37 @@ which ``make power-order`` runs at tt and ff_hot.
 
 ``settle.py`` estimates the settled value from three equally spaced averages
 by Aitken's extrapolation, and takes the distance of the last one from it. A
-move between averages of 1 mV or less is read as numerical wander: the
+move between averages of 1.35 mV or less is read as numerical wander: the
 figure is then the larger of the two moves. A sequence that does not
-converge (ratio of moves of 1 or more) fails the run.
+converge (ratio of moves of 1 or more) fails the settling figure, which is
+then not printed, so its row gets no value and fails; the run's other
+figures are still printed.
+
+The wander bound is measured. ``topup`` at ss_cold was run for 190 us with
+the reset held low until 60 us, so that the code stayed 01100 and the loop
+ran settled for over 80 us (ngspice on a copy of the sign-off's run deck of
+commit 9d2e3a7, reltol 1e-3, with 1 us averages of VOUT every 4 us added).
+From 104.5 to 188.5 us the averages stayed between 7.6934 and 7.6956 V with
+no trend, and the largest move between two averages 8 us apart was
+1.35 mV. Before that run the bound was 1 mV, which no run had measured, and
+the power-up run at ss_cold, whose averages moved by 0.23 and then 1.01 mV,
+failed as not settling (Failures). Under the measured bound it reads
+1.01 mV. The same long run at reltol 5e-4 stayed between 7.6948 and
+7.6960 V from 116.5 to 188.5 us, with 8 us moves of up to 1.19 mV, so the
+wander does not shrink with the tolerance.
+
+The level itself differs between runs by more than the wander. Both long
+runs end at 7.6956 and 7.6957 V, 12.4 mV below the standard run (7.7080 V at
+140.5 us), whose reset is released at 12 us, and the calibration snapshot,
+which settles 150 us at code 12 from the loop snapshot at code 24, reads
+7.7106 V (loop note). The analog circuit sees the same inputs in the long
+runs and in the standard run (the code is 01100 and DONE and the strobe are
+low both in reset and in the start wait), so no input of the circuit
+explains the 12.4 mV; the reset edge, at 12 us, as the pump starts, in one
+run and at 60 us in the others, changes the time steps of the start-up. Why
+the settled level keeps that difference was not read; the middle plates of
+the series capacitors, tied through megaohms with time constants of
+hundreds of microseconds, are a candidate that no run has checked.
 
 Figures
 -------
@@ -442,15 +470,21 @@ Open
   8.0161, 7.7080 and 8.1764 V, ratings 93.31, 89.35 and 97.69 % (tt, ss_cold,
   ff_hot), start settled within 0.21 mV at tt and 0.76 mV at ff_hot; at
   ss_cold the three averages rose by 0.23 and then 1.01 mV, which
-  ``scripts/settle.py`` reads as not settling, so ``start_settled`` has no
-  figure there (pending).
-- ``benches/cal_snapshot.inc`` was made before the VCO's start hold, whose
-  devices lower the ring's frequency by 1.3 to 1.6 % (VCO note); by the
-  controller's Gm and the divider ratio that moves the settled output by
-  roughly 9 mV (an estimate, not a run; the loop snapshot moved by 5 to 12 mV, loop note). ``top`` starts from it, and its first
-  decision comes 38.5 us later, where ``decision_settled`` judges the
-  settling. The snapshot was not made again: ``make cal-snapshot`` settles
-  150 us at reltol 5e-4 from another code, longer than this session had left.
+  ``scripts/settle.py`` read as not settling under its earlier 1 mV wander
+  bound; under the measured bound of 1.35 mV the same averages read 1.01 mV
+  (settling measure). The level at the end of the start wait differs from
+  run to run by up to 15 mV at ss_cold for a cause not read (settling
+  measure).
+- ``benches/cal_snapshot.inc`` was made again with the VCO's start hold
+  (loop note). ``top`` at ss_cold from it (``signoff sim signoff/oriva.toml
+  top --corner ss_cold -j 1`` on the working tree after 53bf52b, alone on
+  this machine, 1891 s of analysis time, 89,504 time points) ended on code 25
+  with a 3.43 mV error and ratings of 91.42 %, with every decision within
+  6.42 mV of its end value (bit 4 2.10, bit 3 6.42, bit 2 2.44, bit 1 0.82,
+  bit 0 0.08 mV). From the stale snapshot the CI run of 53bf52b had read
+  12.60 mV there; the snapshot's start 12 mV off its settled level and
+  the hold's change of the loop were not separated. The loop fixture keeps
+  code 24 at ss_cold, the code nearest 8.00 V in that fixture (loop note).
 - The 3 % ratings margin misses at ff_hot on the kit interface buffers.
 - Neither run takes the 12 minutes of the plan on this machine.
 - The power-order runs (``make power-order``) were not made on the split
@@ -468,6 +502,20 @@ Decisions on a rising output (V3 of the review of the calibrated circuit)
    (1.5 mV) damped (``xmu`` 0.35). With the product's waits the same undamped
    deck ended on code 24 at 1.9 mV. A calibration whose code follows the
    integrator's damping is not a result, so the testbench was split as above.
+
+Settling figure that hid the power-up ratings, on an unmeasured wander bound
+   In the project's CI run of 53bf52b (exit 1 after 4921 s), ``topup`` at
+   ss_cold printed averages
+   that moved by 0.23 and then 1.01 mV before the MSB, 0.01 mV over the 1 mV
+   wander bound, and ``settle.py`` failed. Its post step ran the settling
+   check after the stress judge with ``&&``, so the whole post exited with 1
+   and the sign-off dropped every figure of that run: ``startup_ratings``,
+   which the same deck met at ss_cold at 89.35 % in a run outside CI
+   (commit 9d2e3a7), had no value there and failed CI. The post
+   steps of ``top`` and ``topup`` now leave only the settling figure
+   unprinted when its check fails. The 1 mV bound had been chosen, not
+   measured; a settled run of 88 us at ss_cold moved by up to 1.35 mV between
+   averages 8 us apart (settling measure above), and that is now the bound.
 
 Pump with the middle-plate string diverges at a 5 ns step
    With the pump's middle plates tied to a res_xhigh_po string from vpump and

@@ -78,7 +78,7 @@ Every figure down to the filter row comes from the clean-clone `.ci/run` of comm
 
 The crossings of process, supply, temperature and passives are recorded in `doc/crossings.rst` (`make crossings`), where every row that a block's testbench carries is met, the trim step reaching at most 45.1 mV.
 
-The loop testbenches (`step`, `ripple`, `headroom`) start every node from a settled snapshot of the loop at each corner, which `make loop-snapshot` writes to `benches/loop_snapshot.inc` (loop note). Run it again after any change to the circuit; after a small change `make loop-snapshot-refresh` settles it again in 40 us from where it was, as it did for the VCO's start hold. The calibration testbench's snapshot (`make cal-snapshot`) was made before that hold and not again (top note, Open).
+The loop testbenches (`step`, `ripple`, `headroom`) start every node from a settled snapshot of the loop at each corner, which `make loop-snapshot` writes to `benches/loop_snapshot.inc` (loop note). Run it again after any change to the circuit; after a small change `make loop-snapshot-refresh` settles it again in 40 us from where it was, as it did for the VCO's start hold. The calibration testbench's snapshot (`make cal-snapshot`) was made again with that hold (loop note).
 
 The whole circuit is simulated in two runs, both on the extracted pump with the search RTL in Icarus and a damped trapezoidal rule (`xmu` 0.35) at reltol 1e-3 (top note). `topup` runs from power-up through the product's 128-cycle start wait and shows the output settled at its end; `top` calibrates from that settled state at the reset code, with the product's 32-cycle bit wait, and shows the output settled at every decision. The top testbench's 5 ns steps carry a whole clock edge of the pump's drivers, which misreads the forward bias of their stack nodes (pump note), so the settled forward bias row is read in the ripple testbench, whose 0.5 ns steps resolve those edges.
 
