@@ -21,7 +21,9 @@ xbuf_trim3 cal_trim3 vss vss vdd18 vdd18 trim3 sky130_fd_sc_hd__buf_2
 xbuf_trim2 cal_trim2 vss vss vdd18 vdd18 trim2 sky130_fd_sc_hd__buf_2
 xbuf_trim1 cal_trim1 vss vss vdd18 vdd18 trim1 sky130_fd_sc_hd__buf_2
 xbuf_trim0 cal_trim0 vss vss vdd18 vdd18 trim0 sky130_fd_sc_hd__buf_2
-xbuf_cmp cmp vss vss vdd18 vdd18 cal_cmp sky130_fd_sc_hd__buf_2
+xrcmp cmp cmp_slow vss sky130_fd_pr__res_high_po w=1 l=122
+xccmp cmp_slow vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xbuf_cmp cmp_slow vss vss vdd18 vdd18 cal_cmp sky130_fd_sc_hd__buf_2
 xbuf_ready ready vss vss vdd18 vdd18 cal_ready sky130_fd_sc_hd__buf_2
 * wire loads, the same estimates as in the top level
 cw_ictl ictl vss 30f

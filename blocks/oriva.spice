@@ -25,8 +25,15 @@ xbuf_trim3 cal_trim3 vss vss vdd18 vdd18 trim3 sky130_fd_sc_hd__buf_2
 xbuf_trim2 cal_trim2 vss vss vdd18 vdd18 trim2 sky130_fd_sc_hd__buf_2
 xbuf_trim1 cal_trim1 vss vss vdd18 vdd18 trim1 sky130_fd_sc_hd__buf_2
 xbuf_trim0 cal_trim0 vss vss vdd18 vdd18 trim0 sky130_fd_sc_hd__buf_2
-xbuf_cmp cmp vss vss vdd18 vdd18 cal_cmp sky130_fd_sc_hd__buf_2
+xbuf_cmp cmp_slow vss vss vdd18 vdd18 cal_cmp sky130_fd_sc_hd__buf_2
 xbuf_ready ready vss vss vdd18 vdd18 cal_ready sky130_fd_sc_hd__buf_2
+
+* Comparator output edge slowed into its interface buffer
+* The latch's output edge at ff_hot is fast enough that the gate-drain charge of the buffer's
+* first stage lifted its internal node 24 to 42 mV above VDD18 (top note). About 1.4 ns of RC
+* lets the first stage follow its input; the search reads cal_cmp about 1 us after the strobe.
+xrcmp cmp cmp_slow vss sky130_fd_pr__res_high_po w=1 l=122  ; 40 kOhm
+xccmp cmp_slow vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4  ; 32 fF, with the buffer's input about 1.4 ns
 
 * Wire loads between blocks
 * wire load estimate, VCO to pump clock input
