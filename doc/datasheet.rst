@@ -126,7 +126,7 @@ The table below holds every row of the specification and the project's own rows,
 
 .. include:: datasheet_table.rst
 
-Rows that are not met yet are listed with their best figure and their reason in ``signoff/pending``, which CI prints. In this run every row of the specification that has its bench is met, ``vco_start`` had no bench yet (it has one now, ``vcostart``, met at every corner and crossing in single-bench runs, 0.20 us at worst against 10 us, VCO note), the stretch row for efficiency reads 9.41 % at tt against 10 %, and the project's own rows for a 3 % margin to the ratings, which the review of the calibrated circuit asks for, miss at ff_hot (99.42 % over calibration and 97.62 % over power-up, both on kit interface buffers on VDD18, top note). ``signoff/oriva.toml`` ends in SIGNOFF OPEN with only pending rows open, and ``signoff/pump.toml`` in SIGNOFF PASS. The whole circuit is simulated in two runs: ``topup`` from power-up through the 128-cycle start wait, and ``top``, the calibration from the settled reset code with the 32-cycle bit wait (top note). The settled forward bias is read in the ripple testbench, because the top testbenches' 5 ns steps misread the pump drivers' clock edges (pump note). Rows prefixed pump come from the pump's own configuration, the drawn pump alone.
+Rows that are not met yet are listed with their best figure and their reason in ``signoff/pending``, which CI prints. In this run every row of the specification is met, the stretch row for efficiency reads 9.40 % at tt against 10 %, and the project's own rows for a 3 % margin to the ratings, which the review of the calibrated circuit asks for, miss at ff_hot (99.20 % over calibration, on the comparator's ``xn2inn``, and 97.57 % over power-up, on a kit interface buffer on VDD18, top note). ``signoff/oriva.toml`` ends in SIGNOFF OPEN with only pending rows open, and ``signoff/pump.toml`` in SIGNOFF PASS. The whole circuit is simulated in two runs: ``topup`` from power-up through the 128-cycle start wait, and ``top``, the calibration from the settled reset code with the 32-cycle bit wait (top note). The settled forward bias is read in the ripple testbench, because the top testbenches' 5 ns steps misread the pump drivers' clock edges (pump note). Rows prefixed pump come from the pump's own configuration, the drawn pump alone.
 
 Typical curves
 --------------

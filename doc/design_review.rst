@@ -237,7 +237,7 @@ The calibrated circuit was reviewed from its netlists, its notes and a clean-clo
      - The top bench decided its calibration on an output still rising from power-up (40 and 12 cycle waits), so its code moved with the integrator's damping (code 28 and 71.1 mV undamped, code 24 and 1.5 mV damped, at ss_cold).
      - serious
      - The bench is split (top note): ``topup`` runs power-up through the product's 128-cycle start wait and shows the output settled at its end (own row ``start_settled``, at most 10 mV); ``top`` calibrates from the settled reset code with a 4-cycle start wait and the product's 32-cycle bit wait, and prints the worst distance from the settled value at a strobe (own row ``decision_settled``, at most 10 mV). The waits have one source, the RTL's parameters.
-     - ``top`` and ``topup`` at every corner in CI, both at reltol 1e-3, chosen because 2e-3 moved the code at ss_cold (25 against 24) and the ratings by 2.1 to 2.5 points (top note, tolerance study). Whole ``top`` runs at 5e-4 (ngspice on copies of the CI run folders, top note): the code held at tt (11) and ff_hot (6) with the error moving by 6.7 and 5.3 mV and the ratings by 2.32 and 0.17 points, but at ss_cold it moved from 24 to 25 (errors 9.10 and 4.48 mV), with the bit-3 trial 10.21 mV from its end value at its strobe; not met. ``top`` under Gear did not finish in 84 CPU-minutes and was stopped. With the VCO's start hold (V2) a 20 us slice of ``topup`` under Gear at tt starts the ring at 10.735 us; the whole power-up under Gear is still to be run. In the clean-clone CI of 1fadde1: codes 11, 24 and 6, errors 7.3, 9.1 and 7.0 mV, the start settled within 1.5, 1.0 and 0.7 mV and every decision within 0.8, 9.6 and 0.6 mV (tt, ss_cold, ff_hot); at ss_cold the bit-3 trial was still settling, 0.4 mV inside the row. Undamped (``--at xmu_run=0.5``): the same codes, errors moved by 2.1 to 6.3 mV, but the ratings by 2.8 to 8.4 points (kit buffer ringing) and the ss_cold settling to 22.4 mV, so the ratings and settling figures are not yet shown to hold under another integrator (top note, Results).
+     - ``top`` and ``topup`` at every corner in CI, both at reltol 1e-3, chosen because 2e-3 moved the code at ss_cold (25 against 24) and the ratings by 2.1 to 2.5 points (top note, tolerance study). Whole ``top`` runs at 5e-4 (ngspice on copies of the CI run folders, top note): the code held at tt (11) and ff_hot (6) with the error moving by 6.7 and 5.3 mV and the ratings by 2.32 and 0.17 points, but at ss_cold it moved from 24 to 25 (errors 9.10 and 4.48 mV), with the bit-3 trial 10.21 mV from its end value at its strobe; not met. ``top`` under Gear did not finish in 84 CPU-minutes and was stopped. With the VCO's start hold (V2) a 20 us slice of ``topup`` under Gear at tt starts the ring at 10.735 us; the whole power-up under Gear is still to be run. In the clean-clone CI of 1fadde1: codes 11, 24 and 6, errors 7.3, 9.1 and 7.0 mV, the start settled within 1.5, 1.0 and 0.7 mV and every decision within 0.8, 9.6 and 0.6 mV (tt, ss_cold, ff_hot); at ss_cold the bit-3 trial was still settling, 0.4 mV inside the row. Undamped (``--at xmu_run=0.5``): the same codes, errors moved by 2.1 to 6.3 mV, but the ratings by 2.8 to 8.4 points (kit buffer ringing) and the ss_cold settling to 22.4 mV, so the ratings and settling figures are not yet shown to hold under another integrator (top note, Results). With the VCO's start hold the calibration snapshot was made again (loop note), and the settling figure's wander bound, an unmeasured 1 mV before, is now 1.35 mV, the largest 8 us move of the settled output in a 190 us power-up run at ss_cold (top note, settling measure). In the clean-clone CI of d5de601: codes 11, 25 and 6, errors 1.13, 3.43 and 12.64 mV, the start settled within 0.21, 1.01 and 1.13 mV and every decision within 1.10, 6.42 and 0.77 mV (tt, ss_cold, ff_hot); from the stale snapshot the CI of 53bf52b had read 12.60 mV at ss_cold. The code's and the ratings' independence of the integrator is still open.
    * - Q3
      - An 8-code trial at ss_cold needs about 22 us to settle to 7 mV against the 12-cycle wait, and shortening the product's waits would leave the model, the logic bench and the co-simulation at 128 and 32.
      - serious
@@ -247,9 +247,9 @@ The calibrated circuit was reviewed from its netlists, its notes and a clean-clo
      - At ff_hot the worst device was the comparator's ``xn2inn`` with ``outp`` at 1.935 V, 99.23 % damped and 107.19 % undamped, and the peak was not examined.
      - serious
      - The peaks were traced to the latch's reset and tail charge, the ratioed latch, the strobe inverters, DONE on ``bsource`` and the kit ``buf_2`` cells' own overshoot; a comparator on inner rails with filtered strobe and DONE removed its own peaks (96.93 %) but decided wrongly in the calibration testbench and was taken out (comparator note). Own rows ``ratings_margin`` and ``startup_ratings_margin`` hold 97 %.
-     - ``cmpstress`` at three corners under three integrators and 20 seeds at ff_hot on the inner-rail version (comparator note). Not met at ff_hot: VDD18 alone is 96.92 % of the rating, and the kit buffers reach 97.8 to 99.4 % (pending, with the attempts). In the clean-clone CI of 1fadde1: 96.5, 89.8 and 99.4 % over calibration and 93.3, 89.4 and 97.6 % over power-up (tt, ss_cold, ff_hot), both worst at ff_hot on kit buffers (``xbuf_cmp.x0``, ``xbuf_trim4.x3``); rows ``ratings_margin`` and ``startup_ratings_margin`` open.
+     - ``cmpstress`` at three corners under three integrators and 20 seeds at ff_hot on the inner-rail version (comparator note). Not met at ff_hot: VDD18 alone is 96.92 % of the rating, and the kit buffers reach 97.8 to 99.4 % (pending, with the attempts). In the clean-clone CI of 1fadde1: 96.5, 89.8 and 99.4 % over calibration and 93.3, 89.4 and 97.6 % over power-up (tt, ss_cold, ff_hot), both worst at ff_hot on kit buffers (``xbuf_cmp.x0``, ``xbuf_trim4.x3``); rows ``ratings_margin`` and ``startup_ratings_margin`` open. In the clean-clone CI of d5de601 the calibration run at ff_hot read 100.908 % on ``xbuf_cmp.x0`` and failed the ratings row itself; the comparator's output now reaches that buffer through 40 kOhm and 32 fF (commit 815c745, comparator note), and a 110 us slice then read the buffer at 97.2 % and the comparator's ``xn2inn`` at 99.2 %. In the clean-clone CI of 815c745 the calibration run reads 94.16 % at tt and 99.199 % at ff_hot (``xcomp.xn2inn``, drain to bulk), so the ratings row is met again and the 3 % margin is still open at ff_hot.
    * - V5
      - CI took 65 min 49 s and 48 min 20 s on clean clones, and started more ngspice runs than cores.
      - serious
      - ``.ci/run`` runs the pump configuration on one core and the whole circuit on the rest, and prints the CPU time of the sign-off. The top bench is split, saves only the measured nodes, runs with ``xtrtol`` 7 and has 48 instead of 74 behavioural kit resistors (top note, run time).
-     - Clean-clone CI of 1fadde1 on an eight-core machine: 91 min in all, sign-off CPU time 567.9 min and wall time 90.0 min, against 45 min and 200 CPU-minutes. This machine ran the same ``topup`` deck three times slower than the machine of the earlier session (top note, run time); ``top`` took 2332 to 3326 s a corner, ``topup`` 2498 to 2920 s, and ``step`` at ss_cold 3783 s. signoff starts the runs in the order of the rows, so the model's 60 runs go first and the top testbenches start after about 17 and 40 minutes. A clean-clone CI of 98853a8, with the VCO's start hold, was stopped after 72 minutes, when ``trimstep`` at ss_cold had found false operating points with the hold's flag on the VCO (VCO note); those DC testbenches now tie the flag to VDDA. A profile of ``top`` on this machine puts 78 % of a run in loading the devices and about 40 % in the kit's behavioural resistors (top note, run time). Not met: ``top_run_time`` and ``ci_run_time`` stay in the pending list with their attempts.
+     - Clean-clone CI of 1fadde1 on an eight-core machine: 91 min in all, sign-off CPU time 567.9 min and wall time 90.0 min, against 45 min and 200 CPU-minutes. This machine ran the same ``topup`` deck three times slower than the machine of the earlier session (top note, run time); ``top`` took 2332 to 3326 s a corner, ``topup`` 2498 to 2920 s, and ``step`` at ss_cold 3783 s. signoff starts the runs in the order of the rows, so the model's 60 runs go first and the top testbenches start after about 17 and 40 minutes. A clean-clone CI of 98853a8, with the VCO's start hold, was stopped after 72 minutes, when ``trimstep`` at ss_cold had found false operating points with the hold's flag on the VCO (VCO note); those DC testbenches now tie the flag to VDDA. A profile of ``top`` on this machine puts 78 % of a run in loading the devices and about 40 % in the kit's behavioural resistors (top note, run time). Clean clones on this machine with nothing else running: d5de601 took 79.5 min (sign-off CPU time 473.3 min) and 815c745 took 81.2 min (exit 0, SIGNOFF OPEN for oriva with only pending rows open and SIGNOFF PASS for the pump; sign-off CPU time 506.9 min, wall time 80.6 min). Not met: ``top_run_time`` and ``ci_run_time`` stay in the pending list with their attempts.

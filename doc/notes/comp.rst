@@ -223,6 +223,32 @@ top note, Trapezoidal damping). You set the damping of this bench with ``--at
 xmu_run=X`` (0.5, undamped, by default). At 5e-3 and 0.35 it reads 94.39 % at
 tt and 98.53 % at ff_hot.
 
+Edge into the interface buffer
+------------------------------
+
+In the clean-clone CI of d5de601 (the calibration snapshot made again with
+the VCO's start hold), ``top`` at ff_hot read 100.908 % of the rating,
+``xbuf_cmp.x0`` gate to drain, and failed the ratings row, which the CI runs
+before had met at 99.2 to 99.4 %. Two copies of that run's deck cut at 110 us
+(ngspice, this machine) showed the cause: at the bit-2 decision (104.5 us) the
+buffer's gate node ``a_27_47`` peaked at 1.914 V and its output ``cal_cmp``
+dipped to -0.038 V, while the rail inside the circuit stayed between 1.8896
+and 1.8900 V and the comparator's output ``cmp`` between -0.0001 and
+1.8919 V. The buffer's own first stage lifted its node above the rail at the
+latch's fast edge, as the inner-rail study below had found for the kit cells
+at a 0.5 ns edge. A 10 pF capacitor on VDD18 in the same deck moved the peak
+to 1.932 V, so the rail was not the path.
+
+The comparator's output now reaches the buffer through 40 kOhm of res_high_po
+and 32 fF of MIM (about 1.4 ns with the buffer's input); the search reads
+``cal_cmp`` about 1 us after the strobe, so the delay costs nothing. The same
+110 us slice on the new netlist (``signoff sim signoff/oriva.toml top --corner
+ff_hot --at tend=110u -j 1``; the figures that need DONE are not measured)
+read the buffer's gate node at 1.8953 V at most and its gate to drain at
+1.8953 V (97.2 %); the worst device of the slice is now the comparator's
+``xn2inn``, drain to bulk, at 99.199 %. ``cmpstress`` carries the same
+resistor and capacitor; it was not run again.
+
 Open
 ----
 

@@ -485,6 +485,11 @@ Open
   12.60 mV there; the snapshot's start 12 mV off its settled level and
   the hold's change of the loop were not separated. The loop fixture keeps
   code 24 at ss_cold, the code nearest 8.00 V in that fixture (loop note).
+  In the clean-clone CI of 815c745, with the comparator's output slowed into
+  its buffer (comparator note), ``top`` ended on codes 11, 25 and 6 with
+  errors of 0.88, 3.24 and 12.55 mV, ratings of 94.16, 90.27 and 99.20 %,
+  and every decision within 0.59, 7.92 and 0.60 mV (tt, ss_cold, ff_hot),
+  in 2161, 2990 and 2238 s of analysis time.
 - The 3 % ratings margin misses at ff_hot on the kit interface buffers.
 - Neither run takes the 12 minutes of the plan on this machine.
 - The power-order runs (``make power-order``) were not made on the split

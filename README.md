@@ -50,31 +50,7 @@ Figures come from the kit's models, on the schematic except where the pump is dr
 
 The drawn pump (`signoff run signoff/pump.toml` in a clean-clone `.ci/run`, SIGNOFF PASS) has zero DRC errors in the kit's KLayout deck and in Magic's full rules, matches its schematic in LVS, and covers 59,461 um2 (about 576 by 103 um). Its planted fault, every diode's well tied to its upstream node, is caught by LVS.
 
-| Figure | Limit | tt | ss_cold | ff_hot | Source, run |
-|---|---|---|---|---|---|
-| Pump device voltage against its rating, from power-up, settled and at 4 MHz | at most 100 % | 83.7 % | 86.0 % | 85.7 % | extracted pump, `pumpstress` (`signoff run signoff/pump.toml`, SIGNOFF PASS) |
-| Output error after calibration | at most 100 mV | 7.3 mV (code 11) | 9.1 mV (code 24) | 7.0 mV (code 6) | extracted pump, `top` from the settled reset code, product bit wait |
-| Output error after calibration, worst of 20 mismatch seeds | at most 100 mV | 40.3 mV (codes 9 to 12) | 32.9 mV (codes 21 to 24) | 35.0 mV (codes 5 to 7) | model on block figures of the extracted pump and the schematic, `model` |
-| Output error before trim, 20 seeds (printed) | none | 6.7 to 77.6 mV | 220.4 to 303.4 mV low | 165.0 to 244.3 mV high | model, `model` |
-| Model's settled clock against the transistor loop | at most 20 % | 0.10 % | 1.11 % | 0.15 % | model and extracted pump, `agree` |
-| Supply current after calibration | at most 600 uA at tt | 258.0 uA | 291.0 uA | 264.7 uA | extracted pump, `top` |
-| Device voltage against its rating, calibration | at most 100 % | 96.5 % | 89.8 % | 99.4 % | extracted pump, `top` (top note) |
-| Device voltage against its rating, power-up through the start wait | at most 100 % (own row) | 93.3 % | 89.4 % | 97.6 % | extracted pump, `topup` |
-| The same two, with the 3 % margin of the design review | at most 97 % (own rows) | met | met | 99.4 % and 97.6 %, not met | `top`, `topup` (pending) |
-| Output settled at the end of the start wait | at most 10 mV (own row) | 1.5 mV | 1.0 mV | 0.7 mV | extracted pump, `topup` |
-| Output settled at each decision, worst of five | at most 10 mV (own row) | 0.8 mV | 9.6 mV | 0.6 mV | extracted pump, `top` |
-| Ripple at VOUT, worst single clock period | at most 2 mV | 0.086 mV | 0.029 mV | 0.138 mV | extracted pump, `ripple` from the settled snapshot (loop note) |
-| Forward bias of any junction, settled | at most 400 mV | 261.1 mV | 263.5 mV | 252.8 mV | extracted pump, `ripple` (pump note) |
-| Overshoot, worse of a +10 mV and a -10 mV VREF step | at most 15 % | 0.52 % | 0.41 % | 1.70 % | extracted pump, `step` from the settled snapshot, reltol 1e-3 at tt and ff_hot and 5e-4 at ss_cold (loop note) |
-| VCO headroom at 3.0 V | at least 30 % | | 67.3 % | | extracted pump, `headroom` from the settled snapshot |
-| Largest trim step at VOUT, 20 mismatch seeds | at most 50 mV | 42.6 mV | 42.1 mV | 44.1 mV | schematic, `trimstep` |
-| Output noise, 10 Hz to 10 kHz (stretch) | at most 300 uV rms at tt | 199.8 uV rms | | | schematic with a linear pump and VCO, a `.noise` estimate, `noise` (noise note) |
-| Efficiency (stretch) | at least 10 % at tt | 9.41 % | | | extracted pump, `top` |
-| Filter capacitor half, steady state | at most 5.0 V | 4.39 V | 4.36 V | 4.42 V | schematic, `filterac` |
-| Comparator offset sigma, 20 seeds | 2 mV budget | 1.15 mV | 1.01 mV | 1.35 mV | schematic, `compoffset --samples 20` (comparator note) |
-| Divider ratio sigma at 8 V, 20 seeds | 0.2 % budget | 0.185 % | 0.185 % | 0.185 % | schematic, `divratio --samples 20` (divider note) |
-
-Every figure down to the filter row comes from the clean-clone `.ci/run` of commit 1fadde1 on an eight-core machine with HOME empty and `PATH=/usr/local/bin:/usr/bin:/bin` (exit 0 after 91 min; SIGNOFF OPEN for `signoff/oriva.toml`, with only the rows of `signoff/pending` open, and SIGNOFF PASS for `signoff/pump.toml`; sign-off CPU time 567.9 min, wall time 90.0 min). That run is over the project's bar of 45 minutes (pending `ci_run_time`); for its last 37 minutes, up to four study runs of the top testbench shared the machine; each was started on a core that the sign-off had left idle, but the sign-off's fault runs, which came last and took 101 s, may have brought the machine briefly above eight ngspice runs. The pump row comes from the same run. The last two rows are block runs outside CI. The commits after 1fadde1 change the documentation, the wording of the pending list, and the search build of the comparator stress testbench, which no row runs, through a `CAL_BIT_WAIT` define in the co-simulation wrapper that the top testbenches' builds leave undefined; a clean clone of 8b4b240, the last of them that changes more than documentation, ran `make venv`, `make build` and `make test` (120 passed, 47 s) with HOME empty and the system PATH, but not the sign-off. The datasheet's performance table (`doc/datasheet.rst`) gives every row of that run with its margin. Commit 98853a8 and the commits after it give the VCO a defined start (the bias block's new `run` output, the `vcostart` testbench for the `vco_start` row, VCO note), settle the loop snapshot again and tie the start hold released in the DC testbenches. A clean-clone `.ci/run` of 98853a8 was stopped after 72 minutes, when `trimstep` had found false operating points at ss_cold with the hold's flag on the VCO; the final commit has not run the whole `.ci/run`. Its `vcostart`, `vcocurve`, `trimstep`, `model` and `noise` figures come from single-bench runs recorded in the VCO note, its `topup` figures from a run at three corners recorded in the top note (at ss_cold `start_settled` has no figure, pending), and from the stopped CI, which ran the hold everywhere but in those DC testbenches' fix: `top` at tt (code 11, 0.76 mV, ratings 96.23 %, every decision within 0.84 mV), `ripple` (0.086, 0.030 and 0.139 mV), `step` at tt and ff_hot (overshoot 1.37 and 2.20 %), `headroom` (67.4 %) and `agree` (0.09, 1.16 and 0.12 %).
+The performance table of the datasheet (`doc/datasheet_table.rst`, generated by `scripts/datasheet_table.py`) gives every row of both configurations, with its worst figure at each corner and its margin. Its figures come from the clean-clone `.ci/run` of commit 815c745 on this eight-core machine, with HOME empty and `PATH=/usr/local/bin:/usr/bin:/bin`, and nothing else running: exit 0 after 81.2 min, SIGNOFF OPEN for `signoff/oriva.toml` with only the rows of `signoff/pending` open and SIGNOFF PASS for `signoff/pump.toml`, sign-off CPU time 506.9 min and wall time 80.6 min. At tt, ss_cold and ff_hot the calibration run ends on codes 11, 25 and 6 with output errors of 0.88, 3.24 and 12.55 mV. Over calibration the worst device reads 94.16, 90.27 and 99.20 % of its rating. Every decision is taken within 0.59, 7.92 and 0.60 mV of the settled output, and the start within 0.45, 0.66 and 0.58 mV (own rows, at most 10 mV). This run is over the project's bar of 45 minutes (pending `ci_run_time`). The commits after 815c745 change only the documentation and the wording of the pending list. Two block figures come from runs outside CI: the comparator offset sigma over 20 seeds (1.15, 1.01 and 1.35 mV against a 2 mV budget, `compoffset --samples 20`, comparator note) and the divider ratio sigma at 8 V (0.185 % against 0.2 %, `divratio --samples 20`, divider note).
 
 The crossings of process, supply, temperature and passives are recorded in `doc/crossings.rst` (`make crossings`), where every row that a block's testbench carries is met, the trim step reaching at most 45.1 mV.
 
