@@ -30,7 +30,7 @@ xbuf_ready ready vss vss vdd18 vdd18 cal_ready sky130_fd_sc_hd__buf_2
 
 * Comparator output edge slowed into its interface buffer
 * The latch's output edge at ff_hot is fast enough that the gate-drain charge of the buffer's
-* first stage lifted its internal node 24 to 42 mV above VDD18 (top note). About 1.4 ns of RC
+* first stage lifted its internal node 24 to 39 mV above VDD18 (comparator note). About 1.4 ns of RC
 * lets the first stage follow its input; the search reads cal_cmp about 1 us after the strobe.
 xrcmp cmp cmp_slow vss sky130_fd_pr__res_high_po w=1 l=122  ; 40 kOhm
 xccmp cmp_slow vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4  ; 32 fF, with the buffer's input about 1.4 ns

@@ -237,7 +237,7 @@ The calibrated circuit was reviewed from its netlists, its notes and a clean-clo
      - The top bench decided its calibration on an output still rising from power-up (40 and 12 cycle waits), so its code moved with the integrator's damping (code 28 and 71.1 mV undamped, code 24 and 1.5 mV damped, at ss_cold).
      - serious
      - The bench is split (top note): ``topup`` runs power-up through the product's 128-cycle start wait and shows the output settled at its end (own row ``start_settled``, at most 10 mV); ``top`` calibrates from the settled reset code with a 4-cycle start wait and the product's 32-cycle bit wait, and prints the worst distance from the settled value at a strobe (own row ``decision_settled``, at most 10 mV). The waits have one source, the RTL's parameters.
-     - ``top`` and ``topup`` at every corner in CI, both at reltol 1e-3, chosen because 2e-3 moved the code at ss_cold (25 against 24) and the ratings by 2.1 to 2.5 points (top note, tolerance study). Whole ``top`` runs at 5e-4 (ngspice on copies of the CI run folders, top note): the code held at tt (11) and ff_hot (6) with the error moving by 6.7 and 5.3 mV and the ratings by 2.32 and 0.17 points, but at ss_cold it moved from 24 to 25 (errors 9.10 and 4.48 mV), with the bit-3 trial 10.21 mV from its end value at its strobe; not met. ``top`` under Gear did not finish in 84 CPU-minutes and was stopped. With the VCO's start hold (V2) a 20 us slice of ``topup`` under Gear at tt starts the ring at 10.735 us; the whole power-up under Gear is still to be run. In the clean-clone CI of 1fadde1: codes 11, 24 and 6, errors 7.3, 9.1 and 7.0 mV, the start settled within 1.5, 1.0 and 0.7 mV and every decision within 0.8, 9.6 and 0.6 mV (tt, ss_cold, ff_hot); at ss_cold the bit-3 trial was still settling, 0.4 mV inside the row. Undamped (``--at xmu_run=0.5``): the same codes, errors moved by 2.1 to 6.3 mV, but the ratings by 2.8 to 8.4 points (kit buffer ringing) and the ss_cold settling to 22.4 mV, so the ratings and settling figures are not yet shown to hold under another integrator (top note, Results). With the VCO's start hold the calibration snapshot was made again (loop note), and the settling figure's wander bound, an unmeasured 1 mV before, is now 1.35 mV, the largest 8 us move of the settled output in a 190 us power-up run at ss_cold (top note, settling measure). In the clean-clone CI of d5de601: codes 11, 25 and 6, errors 1.13, 3.43 and 12.64 mV, the start settled within 0.21, 1.01 and 1.13 mV and every decision within 1.10, 6.42 and 0.77 mV (tt, ss_cold, ff_hot); from the stale snapshot the CI of 53bf52b had read 12.60 mV at ss_cold. The code's and the ratings' independence of the integrator is still open.
+     - ``top`` and ``topup`` at every corner in CI, both at reltol 1e-3, chosen because 2e-3 moved the code at ss_cold (25 against 24) and the ratings by 2.1 to 2.5 points (top note, tolerance study). Whole ``top`` runs at 5e-4 (ngspice on copies of the CI run folders, top note): the code held at tt (11) and ff_hot (6) with the error moving by 6.7 and 5.3 mV and the ratings by 2.32 and 0.17 points, but at ss_cold it moved from 24 to 25 (errors 9.10 and 4.48 mV), with the bit-3 trial 10.21 mV from its end value at its strobe; not met. ``top`` under Gear did not finish in 84 CPU-minutes and was stopped. With the VCO's start hold (V2) a 20 us slice of ``topup`` under Gear at tt starts the ring at 10.735 us; the whole power-up under Gear is still to be run. In the clean-clone CI of 1fadde1: codes 11, 24 and 6, errors 7.3, 9.1 and 7.0 mV, the start settled within 1.5, 1.0 and 0.7 mV and every decision within 0.8, 9.6 and 0.6 mV (tt, ss_cold, ff_hot); at ss_cold the bit-3 trial was still settling, 0.4 mV inside the row. Undamped (``--at xmu_run=0.5``): the same codes, errors moved by 2.1 to 6.3 mV, but the ratings by 2.8 to 8.4 points (kit buffer ringing) and the ss_cold settling to 22.4 mV, so the ratings and settling figures are not yet shown to hold under another integrator (top note, Results). With the VCO's start hold the calibration snapshot was made again (loop note), and a 190 us power-up run at ss_cold measured the settled output's wander at up to 1.35 mV in 8 us, above the settling figure's 1 mV bound, which stays (top note, settling measure). In the clean-clone CI of d5de601: codes 11, 25 and 6, errors 1.13, 3.43 and 12.64 mV, the start settled within 0.21, 1.01 and 1.13 mV and every decision within 1.10, 6.42 and 0.77 mV (tt, ss_cold, ff_hot); from the stale snapshot the CI of 53bf52b had read 12.60 mV at ss_cold. The code's and the ratings' independence of the integrator is still open.
    * - Q3
      - An 8-code trial at ss_cold needs about 22 us to settle to 7 mV against the 12-cycle wait, and shortening the product's waits would leave the model, the logic bench and the co-simulation at 128 and 32.
      - serious

@@ -11,11 +11,10 @@ class SettleError(Exception):
     pass
 
 
-# Wander of a 1 us average of VOUT in the settled loop at a fixed code: the largest move between
-# two averages 8 us apart over 104 to 188 us of a power-up run at ss_cold, reltol 1e-3, with the
-# reset held to 60 us so that the code stayed 01100 (top note, settling measure). It was 1 mV
-# before that run, a figure that no run had measured.
-RESOLUTION = 1.35e-3
+# Wander of a 1 us average of VOUT in the settled loop at a fixed code, below which two moves carry
+# no settling shape. A settled run at ss_cold moved by up to 1.35 mV between averages 8 us apart
+# (top note, settling measure), so a settled output can still fail here; the bound is not raised.
+RESOLUTION = 1e-3
 
 
 def distance(first, second, third):

@@ -41,16 +41,15 @@ def test_moves_within_the_wander_read_the_larger_move():
     assert settle.distance(8.04279, 8.04294, 8.04315) == pytest.approx(0.21e-3)
     assert settle.distance(8.04315, 8.04294, 8.04279) == pytest.approx(0.21e-3)
     assert settle.distance(8.0, 8.0009, 8.0011) == pytest.approx(0.9e-3)
-    # The power-up run at ss_cold with the VCO's start hold: moves of 0.23 and 1.01 mV
-    assert settle.distance(7.70674, 7.70697, 7.70798) == pytest.approx(1.01e-3)
 
 
 def test_moves_beyond_the_wander_keep_their_shape():
     print("settle: moves just beyond the wander are extrapolated or fail")
     # 1.4 mV and then 0.7 mV: a ratio of one half leaves 0.7 mV more to go
     assert settle.distance(8.0, 8.0014, 8.0021) == pytest.approx(0.7e-3)
+    # The power-up run at ss_cold of 53bf52b: 0.23 mV and then 1.01 mV does not shrink
     with pytest.raises(settle.SettleError):
-        settle.distance(8.0, 8.0002, 8.0016)
+        settle.distance(7.70674, 7.70697, 7.70798)
 
 
 @pytest.mark.parametrize("averages", [(7.90, 7.95, 8.00), (7.95, 7.95, 7.96), (8.00, 7.99, 7.97)])

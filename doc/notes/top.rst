@@ -54,22 +54,25 @@ which ``make power-order`` runs at tt and ff_hot.
 
 ``settle.py`` estimates the settled value from three equally spaced averages
 by Aitken's extrapolation, and takes the distance of the last one from it. A
-move between averages of 1.35 mV or less is read as numerical wander: the
+move between averages of 1 mV or less is read as numerical wander: the
 figure is then the larger of the two moves. A sequence that does not
 converge (ratio of moves of 1 or more) fails the settling figure, which is
 then not printed, so its row gets no value and fails; the run's other
 figures are still printed.
 
-The wander bound is measured. ``topup`` at ss_cold was run for 190 us with
+The wander was measured once. ``topup`` at ss_cold was run for 190 us with
 the reset held low until 60 us, so that the code stayed 01100 and the loop
 ran settled for over 80 us (ngspice on a copy of the sign-off's run deck of
 commit 9d2e3a7, reltol 1e-3, with 1 us averages of VOUT every 4 us added).
 From 104.5 to 188.5 us the averages stayed between 7.6934 and 7.6956 V with
 no trend, and the largest move between two averages 8 us apart was
-1.35 mV. Before that run the bound was 1 mV, which no run had measured, and
-the power-up run at ss_cold, whose averages moved by 0.23 and then 1.01 mV,
-failed as not settling (Failures). Under the measured bound it reads
-1.01 mV. The same long run at reltol 5e-4 stayed between 7.6948 and
+1.35 mV, more than the 1 mV bound, which no run had measured. The power-up
+run at ss_cold of 53bf52b, whose averages moved by 0.23 and then 1.01 mV,
+failed as not settling (Failures), so a settled output can fail this
+measure. The bound was not raised: the runs of the clean-clone CI of 815c745
+read the same figures under 1 mV as under 1.35 mV (each of its 18 settling
+points, replayed through ``settle.py`` with either bound), and a raised bound would
+pass a slow approach of up to 1.35 mV a step as settled. The same long run at reltol 5e-4 stayed between 7.6948 and
 7.6960 V from 116.5 to 188.5 us, with 8 us moves of up to 1.19 mV, so the
 wander does not shrink with the tolerance.
 
@@ -470,9 +473,9 @@ Open
   8.0161, 7.7080 and 8.1764 V, ratings 93.31, 89.35 and 97.69 % (tt, ss_cold,
   ff_hot), start settled within 0.21 mV at tt and 0.76 mV at ff_hot; at
   ss_cold the three averages rose by 0.23 and then 1.01 mV, which
-  ``scripts/settle.py`` read as not settling under its earlier 1 mV wander
-  bound; under the measured bound of 1.35 mV the same averages read 1.01 mV
-  (settling measure). The level at the end of the start wait differs from
+  ``scripts/settle.py`` reads as not settling, although a settled run of
+  the same deck moves by up to 1.35 mV (settling measure); in the clean-clone
+  CI of 815c745 the same corner read 0.66 mV. The level at the end of the start wait differs from
   run to run by up to 15 mV at ss_cold for a cause not read (settling
   measure).
 - ``benches/cal_snapshot.inc`` was made again with the VCO's start hold
@@ -520,7 +523,9 @@ Settling figure that hid the power-up ratings, on an unmeasured wander bound
    steps of ``top`` and ``topup`` now leave only the settling figure
    unprinted when its check fails. The 1 mV bound had been chosen, not
    measured; a settled run of 88 us at ss_cold moved by up to 1.35 mV between
-   averages 8 us apart (settling measure above), and that is now the bound.
+   averages 8 us apart (settling measure above), so the measure can fail a
+   settled output. The bound stays at 1 mV; a run that fails it now loses
+   only its settling figure.
 
 Pump with the middle-plate string diverges at a 5 ns step
    With the pump's middle plates tied to a res_xhigh_po string from vpump and
