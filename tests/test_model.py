@@ -322,3 +322,52 @@ def test_search_waits_missing_or_garbled_fail(text):
     print("model: a missing or garbled wait fails")
     with pytest.raises(ValueError):
         search_waits(text)
+
+
+def test_drift_header_sets_the_temperature():
+    print("drift: the corner's header at another temperature")
+    import drift_bench
+    header = "* tt\n.option seed=3\n.temp 27\n.param vdd=3.3\n"
+    assert drift_bench.header_at(header, -20.0) == "* tt\n.option seed=3\n.temp -20\n.param vdd=3.3\n"
+    assert ".temp 85\n" in drift_bench.header_at(header, 85.0)
+
+
+@pytest.mark.parametrize("header", ["* tt\n.param vdd=3.3\n", "* tt\n.temp 27\n.temp 85\n", ""])
+def test_drift_header_without_one_temperature_fails(header):
+    print("drift: a header with no or two .temp lines fails")
+    import drift_bench
+    with pytest.raises(BenchError):
+        drift_bench.header_at(header, 85.0)
+
+
+def test_drift_held_errors_in_both_orders():
+    print("drift: a hot part that runs 1 % more DAC current, calibrated at each end")
+    import drift_bench
+    cold = paper_example()
+    hot = paper_example()
+    hot.dac = replace(hot.dac, offset=hot.dac.offset * 1.01, reset_current=hot.dac.reset_current * 1.01)
+    warm = drift_bench.held(cold, hot)
+    print(warm)
+    assert abs(warm["cooled_error_mv"]) < 0.1
+    # With no bits the output is the same at every code, so the hot part's own static error
+    # is the warmed error; 1 % of current is about 4 mV in this loop
+    hot_error = (hot.settle(0, True).vout - hot.target) * 1e3
+    assert 2 < hot_error < 8
+    assert warm["warmed_error_mv"] == pytest.approx(hot_error)
+    assert warm["drift_error_mv"] == pytest.approx(warm["warmed_error_mv"])
+    assert warm["move_at_cold_code_mv"] == pytest.approx(warm["warmed_error_mv"] - warm["cold_trimmed_error_mv"])
+
+    # The same parts the other way round
+    cool = drift_bench.held(hot, cold)
+    assert cool["cooled_error_mv"] == pytest.approx(warm["warmed_error_mv"])
+    assert cool["drift_error_mv"] == pytest.approx(warm["drift_error_mv"])
+    assert cool["move_at_hot_code_mv"] == pytest.approx(-warm["move_at_cold_code_mv"])
+
+
+def test_drift_bench_fails_without_signoff():
+    print("drift: the bench outside signoff")
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, str(ROOT / "model" / "drift_bench.py")], env=env,
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode != 0
+    assert "drift_error_mv" not in done.stdout
