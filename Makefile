@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/oriva.toml
 BLOCKS := $(wildcard blocks/*.spice)
 
-.PHONY: all venv build cosim stress test logic-bench reset-test signoff typical power-order crossings load-sweep loop-snapshot cal-snapshot loop-snapshot-refresh curves trim-range clean layout pump-stress pump-plot
+.PHONY: all venv build cosim stress test logic-bench reset-test signoff typical power-order crossings load-sweep loop-snapshot cal-snapshot loop-snapshot-refresh drift-snapshot curves trim-range clean layout pump-stress pump-plot
 
 all: build
 
@@ -149,6 +149,23 @@ loop-snapshot-refresh: build
 	done; wait
 	$(PYTHON) scripts/loop_snapshot.py --out benches/loop_snapshot.inc --target loop-snapshot-refresh \
 	  $(foreach corner,$(SNAPSHOT_CORNERS),--$(corner) build/snapshot/refresh_$(corner)/spec/loopsnap/$(corner)_settle_$(SNAPSHOT_REFRESH)/snapshot.raw)
+
+# Settled start of the drift testbench, outside CI
+# Each corner's process and supply runs at 85 C with the code of a calibration at -20 C (warmed)
+# and at -20 C with the code of a calibration at 85 C (cooled), from the loop snapshot.
+DRIFT_WARMED := --at temp=85 --at cal_temp=-20
+DRIFT_COOLED := --at temp=-20 --at cal_temp=85
+DRIFT_WARMED_RUN := cal_temp_-20.0_temp_85.0
+DRIFT_COOLED_RUN := cal_temp_85.0_temp_-20.0
+drift-snapshot: build
+	for corner in $(SNAPSHOT_CORNERS); do \
+	  $(SIGNOFF) sim benches/snapshot/snapshot.toml driftsnap --corner $$corner $(DRIFT_WARMED) -j 1 --out build/snapshot/warmed_$$corner & \
+	  $(SIGNOFF) sim benches/snapshot/snapshot.toml driftsnap --corner $$corner $(DRIFT_COOLED) -j 1 --out build/snapshot/cooled_$$corner & \
+	done; wait
+	$(PYTHON) scripts/loop_snapshot.py --out benches/drift_snapshot.inc \
+	  --what "the drift testbench, at the held code and the hold temperature" --target drift-snapshot \
+	  $(foreach corner,$(SNAPSHOT_CORNERS),--warmed-$(corner) build/snapshot/warmed_$(corner)/spec/driftsnap/$(corner)_$(DRIFT_WARMED_RUN)/snapshot.raw) \
+	  $(foreach corner,$(SNAPSHOT_CORNERS),--cooled-$(corner) build/snapshot/cooled_$(corner)/spec/driftsnap/$(corner)_$(DRIFT_COOLED_RUN)/snapshot.raw)
 
 # Lowest regulated output load at tt, ss_cold and ff_hot, outside CI
 LOAD_SWEEP_CORES ?= 2

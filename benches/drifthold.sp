@@ -1,16 +1,11 @@
 ORIVA output at a held code after the temperature has moved
 
-* Code that calibration ends on at the other end of the temperature range
-* The run itself is at the hold temperature. The codes are those that the model's calibration
-* ends on at each corner's process and supply with the temperature at cal_temp (drift bench).
-.param cal_temp=-20
-.param code_cold={vdd < 3.15 ? 23 : (vdd > 3.45 ? 10 : 13)}
-.param code_hot={vdd < 3.15 ? 16 : (vdd > 3.45 ? 6 : 8)}
-.param code={cal_temp < 30 ? code_cold : code_hot}
-.include loop_circuit.inc
+.include drift_fixture.inc
 
-* Start from the loop settled at the corner's own temperature and code
-.include loop_snapshot.inc
+* Start at the settled point
+* The node voltages come from the end of a long run at each corner and hold temperature (make
+* drift-snapshot) at this tolerance.
+.include drift_snapshot.inc
 
 vref vref_source 0 1.2
 
@@ -20,7 +15,7 @@ vref vref_source 0 1.2
 .options bypass=0
 
 * Run length, and the two averaging windows at its end
-.param settle=40u
+.param settle=20u
 .param window=5u
 .csparam settle={settle}
 .csparam held={code}

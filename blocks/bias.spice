@@ -1,12 +1,13 @@
 * Bias and reference currents
 
 .subckt bias vdda vdd18 vref ib_ctl ib_drv ib_dac ib_comp ready run vss
-xcore vdda vdd18 vref ib_ctl ib_drv ib_dac ib_comp ready run vr vr vss bias_core
+xcore vdda vdd18 vref ib_ctl ib_drv ib_dac ib_comp ready run vr vr vb vb ngc ngc vss bias_core
 .ends bias
 
-* The wrapper above closes the reference loop. The vr and fbin ports let a
-* testbench open it at the amplifier gate for a loop-gain measurement.
-.subckt bias_core vdda vdd18 vref ib_ctl ib_drv ib_dac ib_comp ready run vr fbin vss
+* The wrapper above closes the reference loop and the CTAT loop. The vr and fbin ports let a
+* testbench open the reference loop at its amplifier gate, vb and fbc the CTAT loop at its
+* amplifier gate, and ngc and ngg the CTAT loop between its amplifier and the gates it drives.
+.subckt bias_core vdda vdd18 vref ib_ctl ib_drv ib_dac ib_comp ready run vr fbin vb fbc ngc ngg vss
 
 * constant-gm cell
 xpa vbp vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ 0.5 uA, long for mirror accuracy
@@ -73,13 +74,90 @@ xn0a nref nref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2
 xn0b nref nref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 
 * output sinks
-xndaca ib_dac nref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.95 l=8 ad=0.276 as=0.276 pd=2.48 ps=2.48 nf=1 $ 0.95 of a unit each, so the trim step keeps margin for mismatch
-xndacb ib_dac nref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.95 l=8 ad=0.276 as=0.276 pd=2.48 ps=2.48 nf=1
-xndacc ib_dac nref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.95 l=8 ad=0.276 as=0.276 pd=2.48 ps=2.48 nf=1
-xndacd ib_dac nref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.95 l=8 ad=0.276 as=0.276 pd=2.48 ps=2.48 nf=1
 xncomp ib_comp nref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 xnctl ib_ctl nref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4.26 l=8 ad=1.24 as=1.24 pd=9.1 ps=9.1 nf=1 $ 2.5 uA
 xndrv ib_drv nref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.85 l=8 ad=0.537 as=0.537 pd=4.28 ps=4.28 nf=1 $ 1.0 uA
+
+* CTAT reference for the trim DAC, Vbe over the difference of two matched resistors
+* The pump's diode drops and the VCO's load swing fall as the part warms, so the DAC current must
+* fall by about a third from -20 to 85 C to hold the pump clock, and the output, at a fixed code.
+* The loop holds I R_a + Vbe = I R_b, so I = Vbe/(R_b - R_a) with both amplifier inputs near 1.3 V.
+xqc vss vss qe sky130_fd_pr__pnp_05v5_W3p40L3p40 $ diode-connected vertical PNP, 1 uA
+xpca1 va ngg vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ two units a branch, 1 uA; long, since R_b/(R_b - R_a) doubles their mismatch
+xpca2 va ngg vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+xpcb1 vb ngg vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+xpcb2 vb ngg vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+xrca1 va ca1 vss sky130_fd_pr__res_high_po w=0.69 l=198 $ R_a, 7 units of about 94 kOhm, narrow for less capacitance on the string
+xrca2 ca1 ca2 vss sky130_fd_pr__res_high_po w=0.69 l=198
+xrca3 ca2 ca3 vss sky130_fd_pr__res_high_po w=0.69 l=198
+xrca4 ca3 ca4 vss sky130_fd_pr__res_high_po w=0.69 l=198
+xrca5 ca4 ca5 vss sky130_fd_pr__res_high_po w=0.69 l=198
+xrca6 ca5 ca6 vss sky130_fd_pr__res_high_po w=0.69 l=198
+xrca7 ca6 qe vss sky130_fd_pr__res_high_po w=0.69 l=198
+xrcb1 vb cb1 vss sky130_fd_pr__res_high_po w=0.69 l=198 $ R_b, twice R_a
+xrcb2 cb1 cb2 vss sky130_fd_pr__res_high_po w=0.69 l=198
+xrcb3 cb2 cb3 vss sky130_fd_pr__res_high_po w=0.69 l=198
+xrcb4 cb3 cb4 vss sky130_fd_pr__res_high_po w=0.69 l=198
+xrcb5 cb4 cb5 vss sky130_fd_pr__res_high_po w=0.69 l=198
+xrcb6 cb5 cb6 vss sky130_fd_pr__res_high_po w=0.69 l=198
+xrcb7 cb6 cb7 vss sky130_fd_pr__res_high_po w=0.69 l=198
+xrcb8 cb7 cb8 vss sky130_fd_pr__res_high_po w=0.69 l=198
+xrcb9 cb8 cb9 vss sky130_fd_pr__res_high_po w=0.69 l=198
+xrcb10 cb9 cb10 vss sky130_fd_pr__res_high_po w=0.69 l=198
+xrcb11 cb10 cb11 vss sky130_fd_pr__res_high_po w=0.69 l=198
+xrcb12 cb11 cb12 vss sky130_fd_pr__res_high_po w=0.69 l=198
+xrcb13 cb12 cb13 vss sky130_fd_pr__res_high_po w=0.69 l=198
+xrcb14 cb13 vss vss sky130_fd_pr__res_high_po w=0.69 l=198
+
+* Filter va, so that at high frequency only vb, the negative path, reaches the amplifier
+* Without it vb's longer string rolls off first, the difference turns positive near 100 kHz
+* and the loop oscillates.
+xcfa1 va vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 5 pF in all, 3.4 us with R_a
+xcfa2 va vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xcfa3 va vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xcfa4 va vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xcfa5 va vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+
+* CTAT loop amplifier, as the reference loop's
+xntailc tailc vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+xnin1c ngc va tailc vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ va rises more slowly with the current than vb
+xnin2c ndc fbc tailc vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+xpload1c ndc ndc vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+xpload2c ngc ndc vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+xccc1 ngg cczc sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 2 pF Miller with xccc2
+xccc2 ngg cczc sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+cw_ccc cczc vss 40f $ wire load estimate, MIM bottom plates
+* Nulling resistor, 470 kOhm
+* The eight long gates on ngg put the second pole near the crossover, so the zero must sit below
+* it; 190 kOhm, as in the reference loop, left 32 deg at ff_hot.
+xrzc1 cczc rzc1 vss sky130_fd_pr__res_high_po w=1.41 l=405
+xrzc2 rzc1 rzc2 vss sky130_fd_pr__res_high_po w=1.41 l=405
+xrzc3 rzc2 rzc3 vss sky130_fd_pr__res_high_po w=1.41 l=405
+xrzc4 rzc3 rzc4 vss sky130_fd_pr__res_high_po w=1.41 l=405
+xrzc5 rzc4 vb vss sky130_fd_pr__res_high_po w=1.41 l=405
+
+* CTAT loop start-up
+* With no current both inputs sit at 0 V and the pair is off, so a weak pull-up holds ngg low
+* until vb is high enough for the pair to take over.
+xpstartc1 pstartc1 vss vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ weak always-on pull-up, 3 x 20 um
+xpstartc2 pstartc2 vss pstartc1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+xpstartc3 sxc vss pstartc2 vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+xnsensec sxc vb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+xnstartc ngg sxc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+
+* DAC reference sink
+xpcd1 nrefc ngg vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ four units, 2 uA
+xpcd2 nrefc ngg vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+xpcd3 nrefc ngg vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+xpcd4 nrefc ngg vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+xnrefc1 nrefc nrefc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+xnrefc2 nrefc nrefc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+xnrefc3 nrefc nrefc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+xnrefc4 nrefc nrefc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+xndaca ib_dac nrefc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.72 l=16 ad=0.499 as=0.499 pd=4.02 ps=4.02 nf=1 $ 0.85 of a diode unit each, so the cold trim step keeps margin for mismatch
+xndacb ib_dac nrefc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.72 l=16 ad=0.499 as=0.499 pd=4.02 ps=4.02 nf=1
+xndacc ib_dac nrefc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.72 l=16 ad=0.499 as=0.499 pd=4.02 ps=4.02 nf=1
+xndacd ib_dac nrefc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.72 l=16 ad=0.499 as=0.499 pd=4.02 ps=4.02 nf=1
 
 * VDDA divider, trips near 2.9 V rising and 2.8 V falling
 xphyst dv1 detb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ shorts one top unit once above threshold

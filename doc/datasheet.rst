@@ -119,6 +119,33 @@ RST_N must stay low until VDDA and VREF have settled. The search is also held wh
 
 After DONE the loop runs on its own. DONE powers the comparator down (about 2 nA at tt, 0.12 uA at ff_hot, comparator note), no strobe reaches it, and the code never changes again until the next reset (``top`` testbench rows ``strobes_after_done`` and ``code_changes_after_done``).
 
+Output over temperature after one calibration
+---------------------------------------------
+
+The code is trimmed once, at the temperature of start-up, and then held while the part warms or cools within -20 to 85 C. The trim DAC's reference falls with temperature as the pump's strength rises (bias note), so the output at a held code moves by only a few millivolts over the range. With the code that calibration ends on at one end and the part at the other end, on transistors (``drifthold`` testbench, extracted pump, no mismatch, loop note):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process and supply
+     - Code
+     - Calibrated at -20 C, at 85 C
+     - Calibrated at 85 C, at -20 C
+   * - tt, 3.3 V
+     - 12
+     - -11.5 mV
+     - -3.1 mV
+   * - ss_cold's, 3.0 V
+     - 23
+     - -13.1 mV
+     - -1.1 mV
+   * - ff_hot's, 3.6 V
+     - 9
+     - -6.8 mV
+     - -1.8 mV
+
+Over 20 mismatch seeds a corner the model's worst error after calibration at one end and holding at the other is 44.0, 37.4 and 35.1 mV at tt's, ss_cold's and ff_hot's process and supply, and the output moves by -16.3 to +12.8 mV at a held code from -20 to 85 C (``drift`` bench, model note).
+
 Performance
 -----------
 

@@ -212,7 +212,7 @@ The first circuit was reviewed once it ran as a whole (L1 to L7), and the plan f
 Review of the calibrated circuit
 --------------------------------
 
-The calibrated circuit was reviewed from its netlists, its notes and a clean-clone CI run on another machine (V1 to V8), and the plan was reviewed again for faults between its parts (Q1 to Q5). This table holds the items that have been worked on; V6, V7, V8, Q1, Q2, Q4 and Q5 come with the next issues, and V2 is built in its first part, the defined start.
+The calibrated circuit was reviewed from its netlists, its notes and a clean-clone CI run on another machine (V1 to V8), and the plan was reviewed again for faults between its parts (Q1 to Q5). This table holds the items that have been worked on; V6, V7, Q1, Q2, Q4 and Q5 come with the next issues, V2 is built in its first part, the defined start, and V8 for temperature.
 
 .. list-table::
    :header-rows: 1
@@ -248,6 +248,11 @@ The calibrated circuit was reviewed from its netlists, its notes and a clean-clo
      - serious
      - The peaks were traced to the latch's reset and tail charge, the ratioed latch, the strobe inverters, DONE on ``bsource`` and the kit ``buf_2`` cells' own overshoot; a comparator on inner rails with filtered strobe and DONE removed its own peaks (96.93 %) but decided wrongly in the calibration testbench and was taken out (comparator note). Own rows ``ratings_margin`` and ``startup_ratings_margin`` hold 97 %.
      - ``cmpstress`` at three corners under three integrators and 20 seeds at ff_hot on the inner-rail version (comparator note). Not met at ff_hot: VDD18 alone is 96.92 % of the rating, and the kit buffers reach 97.8 to 99.4 % (pending, with the attempts). In the clean-clone CI of 1fadde1: 96.5, 89.8 and 99.4 % over calibration and 93.3, 89.4 and 97.6 % over power-up (tt, ss_cold, ff_hot), both worst at ff_hot on kit buffers (``xbuf_cmp.x0``, ``xbuf_trim4.x3``); rows ``ratings_margin`` and ``startup_ratings_margin`` open. In the clean-clone CI of d5de601 the calibration run at ff_hot read 100.908 % on ``xbuf_cmp.x0`` and failed the ratings row itself; the comparator's output now reaches that buffer through 40 kOhm and 32 fF (commit 815c745, comparator note), and a 110 us slice then read the buffer at 97.2 % and the comparator's ``xn2inn`` at 99.2 %. In the clean-clone CI of 815c745 the calibration run reads 94.16 % at tt and 99.199 % at ff_hot (``xcomp.xn2inn``, drain to bulk), so the ratings row is met again and the 3 % margin is still open at ff_hot.
+   * - V8
+     - A code trimmed at -20 C or 85 C left the band by 121 to 183 mV at the other end.
+     - serious
+     - DAC reference Vbe / (R_b - R_a), falling with temperature.
+     - Rows ``drift_warmed``, ``drift_cooled``, ``drift_error`` (model, 20 seeds).
    * - V5
      - CI took 65 min 49 s and 48 min 20 s on clean clones, and started more ngspice runs than cores.
      - serious

@@ -11,9 +11,9 @@ extracted and every other block its schematic, recomputed by the model with the 
 frequency scaled at every current and the controller's Gm scaled. Kcv is their product, so
 0.8 and 0.7 give Kcv at 0.56 of its simulated value.
 
-The trim range runs out. Without mismatch 9 of 27 cases end outside codes 2 to 29, the worst at
-ss_rc_low with the VCO at 0.8 and Gm at 0.7, which would need code 40.6 for 8.00 V. With 20 mismatch
-seeds at ss_rc_low a code up to 43.3 would be needed, and the trimmed error reaches 157.2 mV. Of the
+The trim range runs out. Without mismatch 8 of 27 cases end outside codes 2 to 29, the worst at
+ss_rc_low with the VCO at 0.8 and Gm at 0.7, which would need code 38.9 for 8.00 V. With 20 mismatch
+seeds at ss_rc_low a code up to 41.4 would be needed, and the trimmed error reaches 126.4 mV. Of the
 changes studied in the model (last section), Gm and the DAC unit scaled together by 1.7 with no
 offset cells fit every case.
 
@@ -57,244 +57,244 @@ its figures are extrapolated above 25 MHz (Loop and calibration model note).
      - 0.8
      - 0.7
      - 31
-     - 40.6
-     - -117.9
-     - -602.7
-     - 24.8
+     - 38.9
+     - -98.4
+     - -592.8
+     - 25.2
      - no
    * - ss_rc_low
      - 0.8
      - 1.0
      - 31
-     - 40.6
-     - -104.5
-     - -492.6
-     - 25.1
+     - 38.9
+     - -87.7
+     - -485.4
+     - 25.5
      - no
    * - ss_rc_low
      - 0.8
      - 1.3
      - 31
-     - 40.6
-     - -94.1
-     - -419.7
-     - 25.4
+     - 38.9
+     - -79.4
+     - -414.0
+     - 25.7
      - no
    * - ss_rc_low
      - 1.0
      - 0.7
-     - 31
-     - 31.3
-     - +1.8
-     - -420.9
+     - 30
+     - 29.9
+     - +5.6
+     - -408.9
      - 29.3
      - no
    * - ss_rc_low
      - 1.0
      - 1.0
-     - 31
-     - 31.3
-     - +1.7
-     - -343.3
+     - 30
+     - 29.9
+     - +5.2
+     - -334.2
+     - 29.2
+     - no
+   * - ss_rc_low
+     - 1.0
+     - 1.3
+     - 29
+     - 29.9
+     - -4.1
+     - -284.5
+     - 28.6
+     - yes
+   * - ss_rc_low
+     - 1.2
+     - 0.7
+     - 24
+     - 23.9
+     - +6.4
+     - -276.8
      - 29.3
-     - no
+     - yes
    * - ss_rc_low
+     - 1.2
      - 1.0
-     - 1.3
-     - 31
-     - 31.3
-     - +1.5
-     - -291.8
+     - 24
+     - 23.9
+     - +5.9
+     - -227.2
      - 29.3
-     - no
-   * - ss_rc_low
-     - 1.2
-     - 0.7
-     - 24
-     - 25.0
-     - -6.1
-     - -289.7
-     - 28.8
-     - yes
-   * - ss_rc_low
-     - 1.2
-     - 1.0
-     - 24
-     - 25.0
-     - -5.7
-     - -237.2
-     - 28.8
      - yes
    * - ss_rc_low
      - 1.2
      - 1.3
      - 24
-     - 25.0
-     - -5.3
-     - -202.1
+     - 23.9
+     - +5.4
+     - -193.9
+     - 29.3
+     - yes
+   * - ss_cold_typ_rc
+     - 0.8
+     - 0.7
+     - 31
+     - 31.5
+     - -1.2
+     - -547.6
+     - 20.8
+     - no
+   * - ss_cold_typ_rc
+     - 0.8
+     - 1.0
+     - 31
+     - 31.5
+     - -1.1
+     - -444.9
+     - 20.8
+     - no
+   * - ss_cold_typ_rc
+     - 0.8
+     - 1.3
+     - 31
+     - 31.5
+     - -1.1
+     - -375.2
+     - 20.8
+     - no
+   * - ss_cold_typ_rc
+     - 1.0
+     - 0.7
+     - 24
+     - 24.0
+     - +11.4
+     - -362.6
+     - 21.0
+     - yes
+   * - ss_cold_typ_rc
+     - 1.0
+     - 1.0
+     - 24
+     - 24.0
+     - +9.6
+     - -291.7
+     - 21.0
+     - yes
+   * - ss_cold_typ_rc
+     - 1.0
+     - 1.3
+     - 24
+     - 24.0
+     - +8.2
+     - -245.1
+     - 20.9
+     - yes
+   * - ss_cold_typ_rc
+     - 1.2
+     - 0.7
+     - 19
+     - 19.1
+     - +8.9
+     - -224.2
+     - 21.0
+     - yes
+   * - ss_cold_typ_rc
+     - 1.2
+     - 1.0
+     - 19
+     - 19.2
+     - +7.3
+     - -180.3
+     - 20.9
+     - yes
+   * - ss_cold_typ_rc
+     - 1.2
+     - 1.3
+     - 19
+     - 19.2
+     - +6.2
+     - -151.2
+     - 20.9
+     - yes
+   * - ss_cold
+     - 0.8
+     - 0.7
+     - 28
      - 28.8
-     - yes
-   * - ss_cold_typ_rc
-     - 0.8
-     - 0.7
-     - 31
-     - 32.6
-     - -24.3
-     - -559.3
-     - 20.5
-     - no
-   * - ss_cold_typ_rc
-     - 0.8
-     - 1.0
-     - 31
-     - 32.6
-     - -21.0
-     - -453.5
-     - 20.5
-     - no
-   * - ss_cold_typ_rc
-     - 0.8
-     - 1.3
-     - 31
-     - 32.6
-     - -18.5
-     - -382.2
-     - 20.5
-     - no
-   * - ss_cold_typ_rc
-     - 1.0
-     - 0.7
-     - 24
-     - 24.9
-     - -10.2
-     - -376.0
-     - 20.7
-     - yes
-   * - ss_cold_typ_rc
-     - 1.0
-     - 1.0
-     - 24
-     - 24.9
-     - -8.7
-     - -301.9
-     - 20.7
-     - yes
-   * - ss_cold_typ_rc
-     - 1.0
-     - 1.3
-     - 24
-     - 24.9
      - -7.6
+     - -499.3
+     - 17.0
+     - yes
+   * - ss_cold
+     - 0.8
+     - 1.0
+     - 28
+     - 28.8
+     - -6.5
+     - -402.2
+     - 17.0
+     - yes
+   * - ss_cold
+     - 0.8
+     - 1.3
+     - 28
+     - 28.8
+     - -5.7
+     - -338.5
+     - 17.1
+     - yes
+   * - ss_cold
+     - 1.0
+     - 0.7
+     - 22
+     - 21.9
+     - +15.6
+     - -315.1
+     - 17.3
+     - yes
+   * - ss_cold
+     - 1.0
+     - 1.0
+     - 21
+     - 21.9
+     - -11.8
      - -253.3
-     - 20.7
-     - yes
-   * - ss_cold_typ_rc
-     - 1.2
-     - 0.7
-     - 19
-     - 19.9
-     - -10.7
-     - -238.7
-     - 20.7
-     - yes
-   * - ss_cold_typ_rc
-     - 1.2
-     - 1.0
-     - 19
-     - 19.9
-     - -9.0
-     - -191.4
-     - 20.7
-     - yes
-   * - ss_cold_typ_rc
-     - 1.2
-     - 1.3
-     - 19
-     - 19.9
-     - -7.8
-     - -160.3
-     - 20.7
-     - yes
-   * - ss_cold
-     - 0.8
-     - 0.7
-     - 29
-     - 29.8
-     - -7.7
-     - -511.4
-     - 17.0
-     - yes
-   * - ss_cold
-     - 0.8
-     - 1.0
-     - 29
-     - 29.8
-     - -6.6
-     - -411.1
-     - 17.0
-     - yes
-   * - ss_cold
-     - 0.8
-     - 1.3
-     - 29
-     - 29.8
-     - -5.7
-     - -345.5
-     - 17.1
-     - yes
-   * - ss_cold
-     - 1.0
-     - 0.7
-     - 22
-     - 22.7
-     - -7.6
-     - -328.3
      - 17.0
      - yes
    * - ss_cold
      - 1.0
-     - 1.0
-     - 22
-     - 22.7
-     - -6.4
-     - -263.3
-     - 17.1
-     - yes
-   * - ss_cold
-     - 1.0
      - 1.3
-     - 22
-     - 22.7
-     - -5.5
-     - -220.7
-     - 17.1
+     - 21
+     - 22.0
+     - -10.1
+     - -212.6
+     - 17.0
      - yes
    * - ss_cold
      - 1.2
      - 0.7
      - 17
-     - 18.0
-     - -18.1
-     - -195.5
-     - 16.9
+     - 17.4
+     - +2.1
+     - -181.1
+     - 17.1
      - yes
    * - ss_cold
      - 1.2
      - 1.0
      - 17
-     - 18.0
-     - -14.7
-     - -156.4
-     - 17.0
+     - 17.4
+     - +1.6
+     - -145.6
+     - 17.1
      - yes
    * - ss_cold
      - 1.2
      - 1.3
-     - 18
-     - 18.0
-     - +8.8
-     - -130.9
-     - 17.2
+     - 17
+     - 17.4
+     - +1.2
+     - -122.1
+     - 17.1
      - yes
 
 With 20 mismatch seeds at ss_rc_low
@@ -312,56 +312,56 @@ With 20 mismatch seeds at ss_rc_low
    * - 0.8
      - 0.7
      - 31 to 31
-     - 39.5 to 43.3
-     - 157.2
+     - 36.3 to 41.1
+     - 126.4
      - 0 of 20
    * - 0.8
      - 1.0
      - 31 to 31
-     - 39.5 to 43.3
-     - 138.7
+     - 36.3 to 41.3
+     - 114.1
      - 0 of 20
    * - 0.8
      - 1.3
      - 31 to 31
-     - 39.6 to 43.3
-     - 124.7
+     - 36.3 to 41.4
+     - 104.6
      - 0 of 20
    * - 1.0
      - 0.7
-     - 29 to 31
-     - 30.4 to 33.6
-     - 37.0
-     - 1 of 20
+     - 27 to 31
+     - 27.5 to 31.9
+     - 23.5
+     - 8 of 20
    * - 1.0
      - 1.0
-     - 29 to 31
-     - 30.4 to 33.6
-     - 33.9
-     - 1 of 20
+     - 26 to 31
+     - 27.6 to 32.0
+     - 21.4
+     - 9 of 20
    * - 1.0
      - 1.3
-     - 29 to 31
-     - 30.3 to 33.6
-     - 29.7
-     - 1 of 20
+     - 26 to 31
+     - 27.6 to 32.2
+     - 20.8
+     - 10 of 20
    * - 1.2
      - 0.7
-     - 23 to 27
-     - 24.2 to 27.1
-     - 21.6
+     - 21 to 25
+     - 21.7 to 25.7
+     - 27.6
      - 20 of 20
    * - 1.2
      - 1.0
-     - 23 to 27
-     - 24.1 to 27.1
-     - 21.1
+     - 21 to 25
+     - 21.8 to 25.9
+     - 28.0
      - 20 of 20
    * - 1.2
      - 1.3
-     - 23 to 27
-     - 24.0 to 27.1
-     - 18.1
+     - 21 to 25
+     - 21.8 to 26.0
+     - 24.9
      - 20 of 20
 
 Changes studied in the model
@@ -416,44 +416,44 @@ is 50 mV, so the unit alone can grow by at most 1.10.
      - Trim step (mV)
    * - Present
      - none
-     - 2 to 31
-     - 2.5 to 43.3
-     - 157.2
-     - 306 of 432
+     - 4 to 31
+     - 4.1 to 41.4
+     - 126.4
+     - 331 of 432
      - 45.1
    * - 1, recentred
-     - offset +14 units
+     - offset +12 units
      - 0 to 29
-     - -11.5 to 29.3
-     - 612.4
-     - 210 of 432
+     - -7.9 to 29.4
+     - 337.1
+     - 219 of 432
      - 45.1
    * - 2, larger step
      - offset +4 units, unit x 1.1
      - 0 to 31
-     - -2.1 to 35.0
-     - 144.5
-     - 234 of 432
+     - -0.6 to 33.3
+     - 41.8
+     - 303 of 432
      - 49.6
    * - 3, Gm x 2
      - Gm x 2
-     - 1 to 31
-     - 1.9 to 43.3
-     - 120.8
-     - 305 of 432
+     - 3 to 31
+     - 3.4 to 42.0
+     - 101.8
+     - 335 of 432
      - 22.6
    * - 3, Gm x 4
      - Gm x 4
-     - 1 to 31
-     - 0.8 to 43.5
-     - 86.1
-     - 305 of 432
+     - 3 to 31
+     - 2.1 to 43.1
+     - 77.0
+     - 337 of 432
      - 11.3
    * - 3, Gm and unit x 1.7
      - offset -4 units, unit x 1.7, Gm x 1.7
-     - 3 to 28
-     - 3.6 to 27.8
-     - 49.6
+     - 4 to 26
+     - 4.5 to 26.9
+     - 36.8
      - 432 of 432
      - 45.1
 
@@ -472,91 +472,91 @@ Final codes at each corner
      - 3, Gm and unit x 1.7
    * - ss_rc_low
      - 24 to 31
-     - 11 to 26
+     - 12 to 26
      - 17 to 31
-     - 24 to 31
-     - 24 to 31
-     - 16 to 26
+     - 23 to 31
+     - 23 to 31
+     - 16 to 25
    * - ss_cold_typ_rc
      - 19 to 31
-     - 5 to 18
-     - 13 to 25
+     - 7 to 19
+     - 12 to 24
      - 19 to 31
      - 19 to 31
-     - 14 to 21
+     - 13 to 20
    * - ss_cold
-     - 17 to 29
-     - 3 to 16
-     - 12 to 22
-     - 18 to 29
-     - 18 to 29
+     - 17 to 28
+     - 5 to 16
+     - 11 to 21
+     - 17 to 28
+     - 17 to 28
      - 12 to 19
    * - tt
-     - 8 to 14
-     - 0 to 0
-     - 3 to 9
-     - 8 to 14
-     - 8 to 14
-     - 7 to 11
-   * - ss_hot_res_low
      - 8 to 16
-     - 0 to 2
+     - 0 to 4
      - 3 to 10
      - 8 to 16
      - 8 to 16
      - 7 to 11
+   * - ss_hot_res_low
+     - 13 to 22
+     - 1 to 10
+     - 7 to 16
+     - 13 to 22
+     - 13 to 22
+     - 10 to 15
    * - ff_hot_low_vdd
-     - 6 to 13
+     - 9 to 17
+     - 0 to 5
+     - 4 to 11
+     - 9 to 17
+     - 9 to 17
+     - 8 to 12
+   * - ff_hot
+     - 6 to 12
      - 0 to 0
      - 1 to 7
-     - 6 to 13
-     - 6 to 13
-     - 6 to 10
-   * - ff_hot
-     - 4 to 9
-     - 0 to 0
-     - 0 to 4
-     - 4 to 9
-     - 4 to 9
-     - 4 to 7
+     - 6 to 12
+     - 6 to 12
+     - 6 to 9
    * - ff_rc_high
-     - 3 to 8
+     - 5 to 11
      - 0 to 0
-     - 0 to 3
-     - 3 to 8
-     - 3 to 8
-     - 4 to 7
+     - 0 to 6
+     - 5 to 11
+     - 5 to 11
+     - 5 to 9
    * - ss_rc_low, 20 seeds
-     - 23 to 31
+     - 21 to 31
      - 9 to 29
-     - 16 to 31
-     - 23 to 31
-     - 23 to 31
-     - 15 to 28
+     - 14 to 31
+     - 21 to 31
+     - 21 to 31
+     - 14 to 26
    * - ff_rc_high, 20 seeds
-     - 2 to 10
-     - 0 to 0
-     - 0 to 4
-     - 1 to 10
-     - 1 to 11
-     - 3 to 8
+     - 4 to 13
+     - 0 to 1
+     - 0 to 7
+     - 3 to 13
+     - 3 to 13
+     - 4 to 10
 
 Recentring
 ^^^^^^^^^^
 
-Without any change the codes needed for 8.00 V run from 2.5 at ff_rc_high with the VCO at 1.2 and Gm
-at 1.3 to 43.3 at ss_rc_low with the VCO at 0.8 and Gm at 0.7, a spread of 40.9 units against the 27
+Without any change the codes needed for 8.00 V run from 4.1 at ff_rc_high with the VCO at 1.2 and Gm
+at 1.3 to 41.4 at ss_rc_low with the VCO at 0.8 and Gm at 1.3, a spread of 37.3 units against the 27
 steps from code 2 to code 29. The smallest whole shift that ends every ss_rc_low case at or below
-code 29 is +14 offset units. It moves every other code down by as much, so the lowest final code
-becomes 0, and the lowest code needed is -11.5, at ff_rc_high with the VCO at 1.2 and Gm at 1.3. No
+code 29 is +12 offset units. It moves every other code down by as much, so the lowest final code
+becomes 0, and the lowest code needed is -7.9, at ff_rc_high with the VCO at 1.2 and Gm at 1.3. No
 shift of the offset alone can fit both ends.
 
 Larger step
 ^^^^^^^^^^^
 
 A unit 1.10 times larger reaches the trim step limit at the worst crossing and gives the DAC 29.7 of
-the present units between codes 2 and 29, still short of the 40.9 needed. With the offset recentred
-by +4 units the final codes run from 0 to 31, and 198 of 432 cases end outside.
+the present units between codes 2 and 29, still short of the 37.3 needed. With the offset recentred
+by +4 units the final codes run from 0 to 31, and 129 of 432 cases end outside.
 
 Higher loop gain
 ^^^^^^^^^^^^^^^^
@@ -565,7 +565,7 @@ A higher Gm shrinks the static error before trim, but the search aims at vfb equ
 the controller's output is its small offset current whatever its Gm. The DAC must therefore supply
 nearly the same current, and the codes move only by the mismatch terms that Gm multiplies (the
 comparator offset and the divider's ratio error). Over all cases the codes needed for 8.00 V move by
-at most 2.3, and the final codes change in 53 cases at Gm x 2 and in 137 at Gm x 4, by at most 2.
+at most 2.2, and the final codes change in 44 cases at Gm x 2 and in 103 at Gm x 4, by at most 1.
 What a higher Gm does buy is a smaller trim step, so the unit can grow with it. The table gives the
 loop at the settled point after calibration, with the VCO speed and Gm knobs at 1.0, and the
 untrimmed error at the reset code. A loop gain below 1 has no crossover.
@@ -582,144 +582,144 @@ untrimmed error at the reset code. A loop gain below 1 has no crossover.
      - Untrimmed error (mV)
    * - tt
      - Present
-     - 4.17
-     - 26.8
-     - 92.9
+     - 4.11
+     - 26.3
+     - 93.4
      - 0.0
-     - +39.7
+     - +5.3
    * - tt
      - 3, Gm x 2
-     - 8.32
-     - 51.6
-     - 76.5
-     - 1.9
-     - +21.8
+     - 8.18
+     - 50.8
+     - 76.9
+     - 1.8
+     - +2.7
    * - tt
      - 3, Gm x 4
-     - 16.62
-     - 92.2
-     - 59.6
-     - 13.1
-     - +11.2
+     - 16.34
+     - 91.0
+     - 60.0
+     - 12.7
+     - +1.1
    * - tt
      - 3, Gm and unit x 1.7
-     - 7.09
-     - 44.6
-     - 80.3
-     - 0.7
-     - +117.0
+     - 6.90
+     - 43.6
+     - 80.9
+     - 0.5
+     - +90.3
    * - ss_cold
      - Present
      - 1.50
      - 7.9
-     - 128.0
+     - 128.1
      - 0.0
-     - -263.3
+     - -253.3
    * - ss_cold
      - 3, Gm x 2
-     - 2.99
-     - 19.6
-     - 100.3
+     - 2.98
+     - 19.5
+     - 100.4
      - 0.0
-     - -161.3
+     - -155.8
    * - ss_cold
      - 3, Gm x 4
-     - 5.97
-     - 39.0
-     - 81.9
-     - 0.9
-     - -91.8
+     - 5.93
+     - 38.8
+     - 82.1
+     - 0.8
+     - -88.8
    * - ss_cold
      - 3, Gm and unit x 1.7
-     - 2.56
-     - 16.4
-     - 105.3
+     - 2.48
+     - 15.9
+     - 106.3
      - 0.0
-     - -107.5
+     - -97.9
    * - ff_hot
      - Present
-     - 5.95
-     - 41.6
-     - 85.7
+     - 5.80
+     - 40.5
+     - 86.2
      - 0.0
-     - +206.9
+     - +83.4
    * - ff_hot
      - 3, Gm x 2
-     - 11.91
-     - 78.6
-     - 69.4
-     - 5.2
-     - +111.9
+     - 11.62
+     - 76.9
+     - 69.9
+     - 4.8
+     - +44.8
    * - ff_hot
      - 3, Gm x 4
-     - 23.83
-     - 133.1
-     - 54.1
-     - 18.4
-     - +58.0
+     - 23.27
+     - 130.9
+     - 54.5
+     - 18.0
+     - +23.1
    * - ff_hot
      - 3, Gm and unit x 1.7
-     - 10.06
-     - 67.8
-     - 73.5
-     - 2.8
-     - +230.5
+     - 9.95
+     - 66.9
+     - 73.7
+     - 2.7
+     - +133.1
    * - ss_rc_low
      - Present
-     - 0.25
+     - 0.26
      - none
      - no crossover
      - 0.0
-     - -343.3
+     - -334.2
    * - ss_rc_low
      - 3, Gm x 2
-     - 0.51
+     - 0.65
      - none
      - no crossover
      - 0.0
-     - -219.1
+     - -214.2
    * - ss_rc_low
      - 3, Gm x 4
-     - 1.04
-     - 2.8
-     - 163.7
+     - 1.27
+     - 7.8
+     - 139.5
      - 0.0
-     - -132.2
+     - -129.4
    * - ss_rc_low
      - 3, Gm and unit x 1.7
-     - 0.50
+     - 0.59
      - none
      - no crossover
      - 0.0
-     - -177.2
+     - -169.2
    * - ff_rc_high
      - Present
-     - 6.82
-     - 34.3
-     - 80.9
-     - 0.6
-     - +235.8
+     - 6.60
+     - 33.4
+     - 81.6
+     - 0.5
+     - +112.4
    * - ff_rc_high
      - 3, Gm x 2
-     - 13.63
-     - 61.9
-     - 64.6
-     - 9.2
-     - +126.3
+     - 13.23
+     - 60.4
+     - 65.2
+     - 8.8
+     - +60.0
    * - ff_rc_high
      - 3, Gm x 4
-     - 27.25
-     - 102.9
-     - 48.5
-     - 23.5
-     - +65.2
+     - 26.48
+     - 100.9
+     - 48.6
+     - 23.4
+     - +30.8
    * - ff_rc_high
      - 3, Gm and unit x 1.7
-     - 11.61
-     - 54.3
-     - 68.5
-     - 6.5
-     - +247.5
+     - 11.22
+     - 52.9
+     - 69.2
+     - 6.0
+     - +150.8
 
 Over the eight corners and the nine knob settings the worst figures are:
 
@@ -732,43 +732,43 @@ Over the eight corners and the nine knob settings the worst figures are:
      - Largest overshoot (%)
      - At
    * - Present
-     - 70.5
+     - 71.1
      - ff_rc_high with the VCO at 1.2 and Gm at 1.3
-     - 5.2
+     - 4.9
      - ff_rc_high with the VCO at 1.2 and Gm at 1.3
    * - 3, Gm x 2
-     - 53.8
+     - 54.3
      - ff_rc_high with the VCO at 1.2 and Gm at 1.3
-     - 18.3
+     - 17.9
      - ff_rc_high with the VCO at 1.2 and Gm at 1.3
    * - 3, Gm x 4
-     - 44.1
+     - 44.2
      - ff_rc_high with the VCO at 1.2 and Gm at 1.3
-     - 32.0
+     - 31.4
      - ff_rc_high with the VCO at 1.2 and Gm at 1.3
    * - 3, Gm and unit x 1.7
-     - 57.8
+     - 58.3
      - ff_rc_high with the VCO at 1.2 and Gm at 1.3
-     - 14.8
+     - 14.4
      - ff_rc_high with the VCO at 1.2 and Gm at 1.3
 
 Conclusion
 ^^^^^^^^^^
 
 Gm and the DAC unit scaled together by 1.7, with no offset cells, end every one of the 432 cases
-between codes 2 and 29 (codes 3 to 28). The trim step, scaled from the transistor figure, stays at
-45.1 mV, and the worst trimmed error is 49.6 mV against the specification's 100 mV. The offset alone
-cannot do it, because the codes needed spread over 40.9 units, the step alone can grow by only 1.10
+between codes 2 and 29 (codes 4 to 26). The trim step, scaled from the transistor figure, stays at
+45.1 mV, and the worst trimmed error is 36.8 mV against the specification's 100 mV. The offset alone
+cannot do it, because the codes needed spread over 37.3 units, the step alone can grow by only 1.10
 within the limit, and Gm alone leaves the codes where they are.
 
 The loop pays for the higher Gm at the fast end. At ff_rc_high with the knobs at 1.0 the phase
-margin falls from 80.9 to 68.5 deg and the overshoot rises from 0.6 to 6.5 %. At ff_rc_high with the
-VCO at 1.2 and Gm at 1.3 the model's overshoot reaches 14.8 %, within the specification's 15 %, and
-the ``step`` testbench must confirm it on transistors. At the same setting Gm x 2 gives 18.3 %, and
-Gm x 4 gives 32.0 % with 44.1 deg of margin.
+margin falls from 81.6 to 69.2 deg and the overshoot rises from 0.5 to 6.0 %. At ff_rc_high with the
+VCO at 1.2 and Gm at 1.3 the model's overshoot reaches 14.4 %, within the specification's 15 %, and
+the ``step`` testbench must confirm it on transistors. At the same setting Gm x 2 gives 17.9 %, and
+Gm x 4 gives 31.4 % with 44.2 deg of margin.
 
 The larger unit with no offset cells also moves the reset code 01100 away from the typical code, so
-the output before trim at ff_rc_high changes from +235.8 mV to +247.5 mV with the knobs at 1.0, and
+the output before trim at ff_rc_high changes from +112.4 mV to +150.8 mV with the knobs at 1.0, and
 the start-up peak must be confirmed against the ratings on transistors.
 
 In the circuit the change would take:

@@ -93,7 +93,9 @@ def simulate(corner, samples, cores, reuse=False):
     """Run the model bench at one corner; return the parameter files of its runs."""
     out = OUT / f"{corner}_{samples}"
     expected = max(samples, 1)
-    files = sorted((out / "spec" / "model").glob("*/parameters.json"))
+    # With samples the configuration's nominal rows add a run without mismatch, which is left out
+    pattern = "*_sample_*/parameters.json" if samples else "*/parameters.json"
+    files = sorted((out / "spec" / "model").glob(pattern))
     if reuse and len(files) == expected:
         print(f"trim range: reusing the {expected} runs in {out}", flush=True)
         return files
@@ -103,7 +105,7 @@ def simulate(corner, samples, cores, reuse=False):
     done = subprocess.run(command, capture_output=True, text=True)
     print(done.stdout.strip(), flush=True)
     # A missed row still leaves every run's parameters, and only a run that failed leaves none
-    files = sorted((out / "spec" / "model").glob("*/parameters.json"))
+    files = sorted((out / "spec" / "model").glob(pattern))
     if len(files) != expected:
         raise SystemExit(f"trim range: {corner} gave {len(files)} of {expected} runs (exit {done.returncode})")
     return files

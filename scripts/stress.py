@@ -17,6 +17,8 @@ MIM_PLATES = 5.0
 WELL_SUBSTRATE = 16.0
 POLY_BODY = 10.5
 FORWARD_BIAS = 0.4
+# The kit's 5 V vertical PNP, which the architecture does not list: every terminal pair at its 5.0 V
+PNP_ANY_PAIR = 5.0
 
 LIMITS = {
     "hvn": {"gs": HV_GATE_SOURCE, "gd": HV_GATE_DRAIN, "ds": HV_DRAIN_SOURCE, "bs": HV_BODY_SOURCE},
@@ -25,6 +27,7 @@ LIMITS = {
     "lvp": {pair: LV_ANY_PAIR for pair in ("gs", "gd", "ds", "gb", "sb", "db")},
     "mim": {"plates": MIM_PLATES},
     "poly": {"body": POLY_BODY},
+    "pnp": {pair: PNP_ANY_PAIR for pair in ("eb", "cb", "ce")},
 }
 GROUNDS = {"0", "gnd", "vss"}
 
@@ -78,6 +81,8 @@ def device_kind(model):
         return "mim"
     if re.match(r"res_(x)?high_po", name):
         return "poly"
+    if re.match(r"pnp_05v5_", name):
+        return "pnp"
     raise StressError(f"no rating is known for the kit device {model}")
 
 
@@ -98,7 +103,7 @@ def flatten(subcircuits, cell, prefix, nodes, devices):
         outer = [node(one) for one in local_nodes]
         if model.startswith("sky130_fd_pr__"):
             kind = device_kind(model)
-            terminals = {"mim": ("c0", "c1"), "poly": ("r0", "r1", "b")}.get(kind, ("d", "g", "s", "b"))
+            terminals = {"mim": ("c0", "c1"), "poly": ("r0", "r1", "b"), "pnp": ("c", "b", "e")}.get(kind, ("d", "g", "s", "b"))
             polarity = "p" if "pfet" in model else "n"
             devices.append((path, kind, polarity, dict(zip(terminals, outer))))
         elif model in subcircuits:
@@ -144,6 +149,10 @@ def measures(path, kind, polarity, terminals):
     elif kind == "mim":
         lines.append(f"let st_plates = vecmax(abs({v['c0']}-{v['c1']}))")
         fields.append("plates")
+    elif kind == "pnp":
+        for name, (one, other) in {"eb": ("e", "b"), "cb": ("c", "b"), "ce": ("c", "e")}.items():
+            lines.append(f"let st_{name} = vecmax(abs({v[one]}-{v[other]}))")
+            fields.append(name)
     else:
         lines.append(f"let st_body = vecmax(abs({v['b']}-{v['r0']}))")
         lines.append(f"let st_bodyr1 = vecmax(abs({v['b']}-{v['r1']}))")

@@ -192,6 +192,21 @@ def test_garbled_results_fail(text):
         stress.read_results(text)
 
 
+def test_pnp_pairs_are_rated(tmp_path):
+    print("stress: a PNP whose collector swings to 2 V with its base at 0 V and emitter at 0.7 V")
+    text = simulate(tmp_path, "stress_pnp", [CELL], [CELL], "a b c", [
+        "va a 0 pwl(0 0 1u 0 2u 2 3u 0)",
+        "vb b 0 0",
+        "vc c 0 0.7",
+    ])
+    found = stress.worst(stress.read_results(text))
+    assert found.share == pytest.approx(2.0 / 5.0 * 100, abs=0.01)
+    assert found.where == ("xdut.xq1", "cb")
+    fields = stress.read_results(text)[0][2]
+    assert fields["eb"] == pytest.approx(0.7, abs=1e-3)
+    assert fields["ce"] == pytest.approx(1.3, abs=1e-3)
+
+
 def test_missing_results_fail(tmp_path, capsys):
     print("stress: a missing stress.txt fails")
     assert stress.main(["judge", str(tmp_path / "stress.txt")]) == 1

@@ -6,7 +6,7 @@ The top level ``oriva`` wires the blocks as the block diagram in the README show
 Loop testbenches
 ----------------
 
-Three testbenches run the closed loop on transistors at a frozen code with DONE high. They share ``benches/loop_fixture.inc``, which picks the code from the corner's supply: at tt and ff_hot the code that the search in the top testbench ends on, and at ss_cold code 24, the code nearest 8.00 V in this fixture. The earlier, unsplit top testbench ended on code 28 at ss_cold undamped, from decisions on a rising output; the split calibration testbench, which decides on a settled output, ended on code 24 at reltol 1e-3 (top note).
+Three testbenches run the closed loop on transistors at a frozen code with DONE high. They share ``benches/loop_fixture.inc``, which picks the code from the corner's supply: 12 at tt, 23 at ss_cold and 9 at ff_hot. Each is the code whose output with the round cell on lies within half a step of 8.00 V in this fixture, so the search, which keeps a bit while the output without the round cell is at or below 8.00 V, ends on it. The model's calibration ends on 11, 21 and 9, since the model's output sits 20 to 40 mV above the transistors' at tt and ss_cold; code 11 at tt read 7.9684 V at -20 C and 7.9625 V at 85 C, and code 22 at ss_cold's process and supply 7.9729 V at -20 C (drift section below). ``benches/loop_circuit.inc`` holds the circuit at a code set by the including testbench, which the drift testbench shares.
 
 The fixture starts every node of the circuit from a settled snapshot, ``benches/loop_snapshot.inc``. ``make loop-snapshot`` runs the fixture at each corner for 120 us at reltol 5e-4 (``benches/loopsnap.sp`` through ``benches/snapshot/snapshot.toml``, outside CI), keeps the last time point of every node, and writes one ``.ic`` line a node with the three corner values picked by VDDA. Each run starts from the snapshot before it, so running the target again after a circuit change moves the snapshot to the new settled point. The circuit has no inductors and its MOS models are quasi-static, so the node voltages hold the whole state except the devices' internal body nodes, which follow within a few nanoseconds. The first snapshot was made from the earlier rough start (VOUT at 8.0 V, vpump at 8.72 V, the pump nodes on a straight line between them and each middle plate at its tie), which took about 60 us to settle at ss_cold.
 
@@ -20,27 +20,23 @@ The fixture starts every node of the circuit from a settled snapshot, ``benches/
      - Snapshot run time
    * - 3.0 V
      - ss_cold
-     - 24
-     - 8.0067 V
-     - 3617 s
+     - 23
+     - 8.0010 V
+     - 2638 s
    * - 3.3 V
      - tt
-     - 11
-     - 7.9974 V
-     - 2303 s
+     - 12
+     - 7.9956 V
+     - 1621 s
    * - 3.6 V
      - ff_hot
-     - 6
-     - 7.9866 V
-     - 1933 s
+     - 9
+     - 7.9894 V
+     - 2318 s
 
-The run times are ngspice's analysis time of ``make loop-snapshot`` with six to eight runs sharing eight cores.
+The run times are ngspice's analysis time with up to fourteen runs sharing eight cores. These snapshots were made for the DAC reference that follows temperature (bias note), by the runs of ``make loop-snapshot`` started from the snapshot before it. The first run at tt took code 11 and the first at ss_cold code 22, from the model, and both were stopped and run again at 12 and 23 once the drift runs had shown those codes (drift section below); the file was then written by ``scripts/loop_snapshot.py`` from the three runs.
 
-The snapshot was made again once each stretch of the filter's and divider's middle-plate ties had become one res_xhigh_po (commit 5ae169d); its VOUT is now 8.0067 V (ss_cold), 7.9971 V (tt) and 7.9869 V (ff_hot).
-
-The VCO's start hold (VCO note) lowers the ring's frequency by 1.3 to 1.6 %, so the loop settles at a slightly higher control current and a lower output. ``make loop-snapshot-refresh`` started each corner from the snapshot before it and ran 40 us at reltol 5e-4 (``--at settle=40u``, about eight closed-loop time constants at ss_cold) with the hold in the circuit. VOUT moved from 8.0067 to 7.9948 V (ss_cold), 7.9971 to 7.9918 V (tt) and 7.9869 to 7.9821 V (ff_hot), in 787, 1231 and 730 s of CPU (tt, ss_cold, ff_hot) with five to nine runs sharing eight cores. At tt the run's own VOUT measure found no point at 40 us, since the kept span ends a rounding step short of it; the snapshot file was written all the same.
-
-The calibration testbench starts from a second snapshot, ``benches/cal_snapshot.inc``, which ``make cal-snapshot`` writes from a 150 us run of the same fixture at the reset code 12 with DONE low, started from the loop snapshot, at reltol 5e-4 (``--at code=12 --at done_level=0 --at settle=150u``). Before the VCO's start hold its VOUT was 8.0138 V (tt), 7.7223 V (ss_cold) and 8.1724 V (ff_hot), in 1240 to 1450 s of CPU on the earlier machine. With the hold, ``make cal-snapshot`` was run again from the refreshed loop snapshot (commit 53bf52b's circuit, this machine, three runs and two study runs sharing eight cores): VOUT 8.0078 V (tt), 7.7106 V (ss_cold) and 8.1670 V (ff_hot), in 2824, 3587 and 2886 s of ngspice analysis time and 149,838, 206,901 and 153,157 time points. The power-up testbench ends its start wait at 8.0161 V, 7.7080 V and 8.1764 V at reltol 1e-3 (commit 9d2e3a7, top note), and the difference is the tolerance's and the time steps' (top note, settling measure).
+The calibration testbench starts from a second snapshot, ``benches/cal_snapshot.inc``, which ``make cal-snapshot`` writes from a 150 us run of the same fixture at the reset code 12 with DONE low, started from the loop snapshot, at reltol 5e-4 (``--at code=12 --at done_level=0 --at settle=150u``). For the DAC reference that follows temperature its VOUT is 7.9823 V (tt), 7.7292 V (ss_cold) and 8.0565 V (ff_hot), in 2989, 3614 and 2723 s of ngspice analysis time with up to fourteen runs sharing eight cores. At ss_cold and ff_hot the runs' own VOUT measure found no point at the end, since the kept span ends a rounding step short of it, and the snapshot file was written all the same.
 
 .. list-table::
    :header-rows: 1
@@ -57,8 +53,79 @@ The calibration testbench starts from a second snapshot, ``benches/cal_snapshot.
    * - headroom
      - Runs the loop beside a second bias, controller, DAC and VCO with vfb pulled to ground, at the same code, and compares the two clocks over 30 periods after 10 us.
      - headroom_pct
+   * - drifthold
+     - Runs the loop for 20 us at the code of a calibration at one end of -20 to 85 C, at the other end (below), from a snapshot of its own, and averages VOUT over the last 5 us.
+     - hold_error_mv
 
 Every loop testbench runs without device bypass and stops with an error when VOUT leaves 7 V to 9 V, so that a runaway can never give a figure.
+
+Drift after one calibration
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+ORIVA calibrates once, at start-up, and then holds its code while the gyroscope
+warms or cools anywhere within -20 to 85 C. The ``drifthold`` testbench runs
+the loop at the code that calibration ends on at one end of that range, with
+DONE high, at the temperature of the other end, at each corner's process,
+supply and passives. ``benches/drift_fixture.inc`` picks that code by the
+corner's supply and ``cal_temp``. Its rows ``drift_warmed`` (calibrated at
+-20 C, held at 85 C) and ``drift_cooled`` (the other way round) hold the mean
+VOUT of the last 5 us of a 20 us run within 100 mV of 8.00 V, and the run is
+void unless that mean moved by less than 2 mV from the 5 us before. The model
+carries the same check over 20 seeds (model note, ``drift`` bench).
+
+The testbench starts from its own snapshot, ``benches/drift_snapshot.inc``,
+which ``make drift-snapshot`` writes from 160 us runs of ``benches/driftsnap.sp``
+at reltol 1e-3, the testbench's own tolerance, started from the loop snapshot.
+Each value is picked by ``cal_temp`` and then by VDDA.
+
+The codes are those whose output at the calibration's end, with the round cell
+on, lies within half a step of 8.00 V in this loop, so the search, which keeps
+a bit while the output without the round cell is at or below 8.00 V, ends on
+them there. The DAC reference now follows the pump's and the VCO's temperature
+terms (bias note), so the code is the same at both ends: 12 at tt's process and
+supply, 23 at ss_cold's and 9 at ff_hot's. At tt the model's code, 11, read
+7.9684 V at -20 C and 7.9625 V at 85 C, 32 and 38 mV low, so code 12 was
+taken, and at ss_cold code 22 read 7.9729 and 7.9749 V, so code 23 was taken
+(``driftsnap`` runs outside CI).
+
+Runs of ``signoff sim signoff/oriva.toml drifthold --corner tt,ss_cold,ff_hot``
+with ``--at temp=85 --at cal_temp=-20`` and with ``--at temp=-20 --at
+cal_temp=85``, from the snapshot (extracted pump, every other block its
+schematic, no mismatch):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process and supply
+     - Code
+     - VOUT at -20 C
+     - VOUT at 85 C
+     - Calibrated at -20 C, held at 85 C
+     - Calibrated at 85 C, held at -20 C
+   * - tt, 3.3 V
+     - 12
+     - 7.9969 V
+     - 7.9885 V
+     - -11.5 mV
+     - -3.1 mV
+   * - ss_cold's, 3.0 V
+     - 23
+     - 7.9989 V
+     - 7.9869 V
+     - -13.1 mV
+     - -1.1 mV
+   * - ff_hot's, 3.6 V
+     - 9
+     - 7.9982 V
+     - 7.9932 V
+     - -6.8 mV
+     - -1.8 mV
+
+A run takes 142 to 209 s of analysis time with up to ten runs sharing eight
+cores, and the last two windows moved by at most 0.83 mV. At ss_cold's process
+at 85 C the output rose by 9 mV within the run from the snapshot's 7.9781 V, so
+that point of the snapshot had not fully settled in 160 us; the run's own
+windows met the 2 mV check.
 
 Tolerance study
 ~~~~~~~~~~~~~~~
@@ -301,6 +368,9 @@ Global simulator shunt
 
 Slow tail of the pump's plate ties
    A step run with the pump plates started 0.3 V off their taps was planned but never made, first because every loop run diverged with the early ties and then because the loop testbenches moved to the settled snapshot, which starts every plate where the settled loop holds it. The offset parameter went with the old start. The ties' own time constant is about 8 us, from the pump note, so a plate that started off its tie would settle within the 10 us before the step testbench's first level.
+
+One calibration did not hold over temperature
+   With the DAC reference at VREF / R_u, a code trimmed at one end of -20 to 85 C left the output band at the other. The first ``drifthold`` runs (commit a75ac88, from the loop snapshot, 40 us at tt and ff_hot and 120 us at ss_cold, at the codes of the model's calibration at each end) read at 85 C with the code of -20 C: 8.1347 V at tt (code 13), 8.1288 V at ss_cold's process and supply (code 23) and 8.1208 V at ff_hot's (code 10); and at -20 C with the code of 85 C: 7.8482 V (code 8), 7.8166 V (code 16) and 7.8654 V (code 6). That is 121 to 183 mV from 8.00 V. The ss_cold runs and ff_hot's run at -20 C were still moving by 2.4 to 5.6 mV in their last 5 us, so the testbench voided them, and the others missed the rows. The model's ``drift`` bench read 162.9, 180.9 and 144.7 mV. Cause: the pump's diode drops and the VCO's load swing fall as the part warms, so the pump clock at a fixed control current rises while the clock that holds 8.00 V falls, and the loop gain of 1.5 to 6 passes most of that to VOUT. One calibration removes it only at its own temperature. Fix: the DAC reference is Vbe / (R_b - R_a), which falls by about a third over the range (bias note). A first reference that took part of the constant-gm current out of VREF / R_u was dropped for its mismatch (bias note).
 
 Open failures
 -------------

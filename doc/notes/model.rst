@@ -476,6 +476,61 @@ testbench: 7.63 against 7.69 at tt (77 mV at VOUT for 10 mV at VREF, loop
 note) and 4.52 against 4.32 at ss_cold, because it carries the driver rail's
 dependence on VREF, about a quarter of the step at tt.
 
+Drift after one calibration
+---------------------------
+
+ORIVA calibrates once, at start-up, and the gyroscope then warms or cools
+anywhere within -20 to 85 C. The ``drift`` bench (``model/drift_bench.py``)
+characterises the same part twice, at -20 C and at 85 C, with the corner's
+process, supply, passives and mismatch seed, by setting the ``.temp`` line of
+the corner's header. It calibrates each model from power-up, settles the other
+model at the frozen code with DONE high, and prints the worse of the two
+errors (``drift_error_mv``), each signed error, both codes and the move of the
+output at each frozen code. Its row ``drift_error`` holds 100 mV at 20 seeds a
+corner. A run costs about 44 s of CPU, twice the model bench.
+
+20 seeds a corner (``signoff sim signoff/oriva.toml drift --corner
+tt,ss_cold,ff_hot --samples 20 -j 3``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - drift_error_mv, worst (limit 100 mV)
+     - 44.0
+     - 37.4
+     - 35.1
+   * - Calibrated at -20 C, held at 85 C
+     - -36.3 to +23.5 mV
+     - -25.0 to +23.0 mV
+     - -34.1 to +27.6 mV
+   * - Calibrated at 85 C, held at -20 C
+     - -10.7 to +44.0 mV
+     - -27.1 to +37.4 mV
+     - -32.7 to +35.1 mV
+   * - Move at a frozen code, -20 to 85 C
+     - -16.3 to +3.7 mV
+     - -8.7 to +12.8 mV
+     - -11.8 to +7.5 mV
+   * - Codes at -20 C and at 85 C
+     - 10 to 13, 10 to 13
+     - 19 to 23, 19 to 24
+     - 7 to 10, 7 to 10
+
+The error after one calibration is now mostly the calibration's own residual,
+truncation, comparator offset and divider ratio, as at a single temperature.
+With the DAC reference that followed VREF / R_u the same bench read 162.9,
+180.9 and 144.7 mV without mismatch (tt, ss_cold, ff_hot, commit a75ac88), with
+the output rising by 134 to 151, 172 to 174 and 123 to 138 mV at a frozen code.
+A script outside the project rebuilt the model from the ``parameters.json`` of
+model bench runs at -20 C and 85 C (``--at temp=``) and swapped the hot blocks
+into the cold model one at a time: of the move at the cold code, 63 to 112 mV
+came from the pump, 84 to 100 mV from the VCO and -24 to -40 mV from the DAC
+(bias note).
+
 Findings
 --------
 

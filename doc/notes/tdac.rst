@@ -7,12 +7,13 @@ Design
 The trim DAC sources a current into ``itrim``, which is tied to the VCO's input
 diode together with the controller output. Every current is a copy of one unit
 PMOS (pfet_g5v0d10v5, W = 4 um, L = 16 um) biased from ``ib_dac``. The bias
-block sinks 0.95 times 1.92 uA (VREF over its R_u of 628 kOhm) through four such
-units connected as a diode, so one unit carries about 0.95 VREF / (4 R_u),
-0.47 uA at tt. Because R_u is res_high_po, the trim step at VOUT is a resistor
-ratio against the controller's degeneration resistor. The 64 um2 unit and the
-0.95 factor hold the largest step of 20 mismatch seeds below 45 mV at every
-corner.
+block sinks 1.77 uA at tt through four such units connected as a diode, so one
+unit carries about 0.45 uA. That sink is Vbe / (R_b - R_a) with res_high_po
+(bias note), so the trim step at VOUT is still a resistor ratio against the
+controller's degeneration resistor times Vbe, and it falls with temperature as
+the current that the pump needs at a fixed code does. The 64 um2 unit and the
+sink hold the largest step of 20 mismatch seeds at or below 43 mV at every
+corner, with the step largest where it is coldest.
 
 Bit k switches 2^k repeated units, four units are always on (I_off), and the
 round cell is two units in series (half a unit), switched on by ``done``. Each
@@ -35,7 +36,7 @@ Port         Direction Description
 ============ ========= ==============================================
 vdda         supply    3.0 to 3.6 V
 vdd18        supply    not used inside, kept for the port list
-ib_dac       input     1.92 uA sink from the bias block, diode here
+ib_dac       input     1.77 uA sink at tt from the bias block, diode here
 trim4..trim0 input     1.8 V logic, code bits
 done         input     1.8 V logic, switches on the round cell
 itrim        output    I_off + code x I_unit + done x I_unit / 2
@@ -48,36 +49,34 @@ Results
 Testbench ``daclin`` (the bias block on ``ib_dac``, ``itrim`` into a 5 V NMOS
 diode of W = 4 um, L = 2 um, codes stepped every 4 us, VDD18 held at 0 V for the
 first 30 us). Currents are in uA. Compliance is the drop of the full-scale
-current (code 31, done high, bench sink of 1.92 uA) from 0.6 V to 1.3 V at
+current (code 31, done high) from 0.6 V to 1.3 V at
 ``itrim``. Nominal figures come from ``signoff sim signoff/oriva.toml daclin
 --corner tt,ss_cold,ff_hot --samples 0``.
 
 ============================ ======= ======= =======
 Figure                       tt      ss_cold ff_hot
 ============================ ======= ======= =======
-code 0, done low             1.894   1.746   2.107
-code 1                       2.367   2.183   2.633
-code 15                      8.972   8.274   9.980
-code 16                      9.442   8.707   10.502
-code 31                      16.498  15.214  18.351
-code 0, done high            2.113   1.950   2.348
-code 31, done high           16.717  15.418  18.592
-i_unit_ua                    0.471   0.434   0.524
-max_step_ua                  0.474   0.437   0.528
-min_step_ua                  0.470   0.433   0.522
-round cell (unit fraction)   0.46    0.47    0.46
+code 0, done low             1.795   1.829   1.671
+code 1                       2.244   2.286   2.088
+code 15                      8.505   8.667   7.915
+code 16                      8.950   9.121   8.328
+code 31                      15.639  15.937  14.553
+code 0, done high            2.002   2.043   1.859
+code 31, done high           15.847  16.151  14.744
+i_unit_ua                    0.447   0.455   0.416
+max_step_ua                  0.450   0.458   0.420
+min_step_ua                  0.445   0.453   0.413
+round cell (unit fraction)   0.46    0.47    0.45
 code with VDD18 at 0 V       0       0       0
 compliance, 0.6 to 1.3 V (%) 1.04    1.16    0.93
 ============================ ======= ======= =======
 
-With 20 mismatch seeds at each corner (``--corner C --samples 20``, one run a
-corner) the unit current has a sigma of 1.9 % (0.0088, 0.0092 and 0.0085 uA
-at tt, ss_cold and ff_hot), which scales every step alike. The largest step
-reaches 1.08 units and the smallest 0.89 units over the seeds, and the round
-cell stays at 0.46 to 0.48 units. The trim step at VOUT over 20 seeds
-(``signoff sim signoff/oriva.toml trimstep --corner C``) is at most 42.6,
-42.1 and 44.1 mV at tt, ss_cold and ff_hot, and at most 45.1 mV at the
-crossings (Crossings document), against 50 mV.
+The trim step at VOUT over 20 seeds (``signoff sim signoff/oriva.toml trimstep
+--corner tt,ss_cold,ff_hot --samples 20``) is at most 39.4, 43.0 and 34.1 mV at
+tt, ss_cold and ff_hot, against 50 mV. The mismatch of the units themselves was
+last run with the VREF / R_u sink (``daclin --samples 20`` at each corner): a
+unit sigma of 1.9 %, steps of 0.89 to 1.08 units and a round cell of 0.46 to
+0.48 units; the units are unchanged since.
 
 Failures met
 ------------
