@@ -14,8 +14,8 @@ ORIVA output noise, .noise estimate around the settled loop
 
 .param vdd18=1.8
 
-* Pick the code that calibration reaches at this supply's corner
-.param code={vdd < 3.15 ? 24 : (vdd > 3.45 ? 6 : 11)}
+* Pick the code that calibration reaches at this supply's corner, as in the loop fixture
+.param code={vdd < 3.15 ? 23 : (vdd > 3.45 ? 9 : 12)}
 .param code4={floor(code/16)} code3={floor(code/8)-2*floor(code/16)} code2={floor(code/4)-2*floor(code/8)}
 .param code1={floor(code/2)-2*floor(code/4)} code0={code-2*floor(code/2)}
 

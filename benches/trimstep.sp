@@ -54,7 +54,10 @@ ccmp cmp 0 5f
 .csparam beta={beta}
 
 * Go straight to gmin stepping, because plain Newton fails at every code with the servo closed
-.options noopiter
+* Hold each operating point to reltol 1e-4. At 1e-3 gmin and source stepping failed at one code
+* of a few seeds, whose unconverged point read as a step of up to 63 mV, and at 1e-5 at others.
+* A point that still fails is solved once more below, and a run with a point left off fails.
+.options noopiter reltol=1e-4
 
 .control
 set num_threads=1
@@ -66,6 +69,7 @@ alter vtrim3 dc = $vdd18_value
 alter vtrim2 dc = $vdd18_value
 op
 let ictl_op = v(ictl)
+set ictl_op_value = "$&ictl_op"
 echo "operating point: ictl at $&ictl_op V"
 alter vop dc = $&ictl_op
 alter vgain dc = 200
@@ -75,6 +79,7 @@ alter vgain dc = 200
 set code_value = 0
 set previous_value = 0
 set step_max_value = 0
+set servo_max_value = 0
 let code = 0
 while code < 32
   let bit4 = floor(code/16)
@@ -96,8 +101,26 @@ while code < 32
   let code = $code_value
   let balance = v(vfb)
   let control = v(ictl)
+
+  * Check the point against the servo's own law, and solve it once more at a looser tolerance if off
+  * An operating point that did not converge is kept without an error, and there vfb leaves the law.
+  let servo_mv = 1000*abs(balance - (1.2 + 200*(control - $ictl_op_value)))
+  if servo_mv > 0.1
+    echo "code $&code: point off the servo's law by $&servo_mv mV, solved again at reltol 3e-4"
+    option reltol=3e-4
+    op
+    option reltol=1e-4
+    let code = $code_value
+    let balance = v(vfb)
+    let control = v(ictl)
+    let servo_mv = 1000*abs(balance - (1.2 + 200*(control - $ictl_op_value)))
+  end
   let step_mv = 1000*abs(balance - $previous_value)/$beta_value
   let step_max = $step_max_value
+  let servo_max = $servo_max_value
+  if servo_mv > servo_max
+    set servo_max_value = "$&servo_mv"
+  end
   if code > 0
     if step_mv > step_max
       set step_max_value = "$&step_mv"
@@ -109,6 +132,11 @@ while code < 32
   set code_value = "$&code"
 end
 let step_mv = $step_max_value
-print step_mv
+let servo_error_mv = $servo_max_value
+
+* Void the run when any point is off the servo's law by more than 0.1 mV at vfb
+* Dividing by zero stops ngspice with an error.
+let servo_check = 1/(servo_error_mv lt 0.1)
+print step_mv servo_error_mv
 .endc
 .end

@@ -10,7 +10,7 @@ bench carries (its limit is the specification's or the configuration's own) is j
 at every crossing, and its verdict is copied below as printed. Rows with mismatch samples run their
 samples at each crossing.
 
-Run: ``python3 scripts/crossings.py -j 2``.
+Run: ``python3 scripts/crossings.py -j 3``.
 
 Corners
 -------
@@ -121,14 +121,14 @@ filter (``filterac``)
      - 4.445
      - 4.3991
    * - pole_khz
-     - 161.78
-     - 150.08
-     - 202.42
-     - 213.5
-     - 118.1
+     - 161.74
+     - 150.05
+     - 202.38
+     - 213.46
+     - 118.07
    * - vout_v
      - 7.9894
-     - 7.9327
+     - 7.9328
      - 8.0386
      - 8.0738
      - 7.8486
@@ -136,11 +136,11 @@ filter (``filterac``)
 
 Rows:
 
-- filter_plate_split: met on the schematic: 4.398496 V (at most 5) at ss_cold_typ_rc
-- filter_plate_split: met on the schematic: 4.367282 V (at most 5) at ff_hot_low_vdd
-- filter_plate_split: met on the schematic: 4.425599 V (at most 5) at ss_hot_res_low
-- filter_plate_split: met on the schematic: 4.445016 V (at most 5) at ss_rc_low
-- filter_plate_split: met on the schematic: 4.399103 V (at most 5) at ff_rc_high
+- filter_plate_split: met on the schematic: 4.398478 V (at most 5) at ss_cold_typ_rc
+- filter_plate_split: met on the schematic: 4.367263 V (at most 5) at ff_hot_low_vdd
+- filter_plate_split: met on the schematic: 4.42558 V (at most 5) at ss_hot_res_low
+- filter_plate_split: met on the schematic: 4.444998 V (at most 5) at ss_rc_low
+- filter_plate_split: met on the schematic: 4.399122 V (at most 5) at ff_rc_high
 
 divider (``divratio``)
 ----------------------
@@ -225,29 +225,29 @@ vco (``vcocurve``)
      - ss_rc_low
      - ff_rc_high
    * - f2_mhz
-     - 2.566
-     - 3.7915
-     - 3.15
-     - 2.4522
-     - 3.9226
+     - 2.523
+     - 3.7378
+     - 3.0953
+     - 2.4123
+     - 3.8587
    * - f27_mhz
-     - 37.392
-     - 48.108
-     - 42.802
-     - 37.259
-     - 48.684
+     - 36.844
+     - 47.435
+     - 42.191
+     - 36.719
+     - 48.019
    * - duty_pct
-     - 52.037
-     - 53.003
-     - 52.68
-     - 52.024
-     - 52.164
+     - 51.968
+     - 52.716
+     - 52.451
+     - 51.938
+     - 51.888
    * - kico_mhz_per_ua
-     - 1.4426
-     - 1.8784
-     - 1.6653
-     - 1.4498
-     - 1.8915
+     - 1.4257
+     - 1.8499
+     - 1.6469
+     - 1.4234
+     - 1.8684
 
 
 bias (``bias``)
@@ -263,54 +263,59 @@ bias (``bias``)
      - ss_rc_low
      - ff_rc_high
    * - startup_us
-     - 7.1848
-     - 5.7078
-     - 5.7181
-     - 7.1706
-     - 4.9135
+     - 7.2341
+     - 5.7666
+     - 5.7794
+     - 7.2223
+     - 4.9599
    * - phase_margin_deg
-     - 88.807
-     - 84.203
-     - 75.242
+     - 88.808
+     - 84.202
+     - 75.24
      - 83.716
      - 88.597
    * - ready_rise_v
-     - 2.919
-     - 2.919
-     - 2.9223
-     - 2.9155
-     - 2.9435
+     - not printed
+     - not printed
+     - not printed
+     - not printed
+     - not printed
    * - idac_ua
-     - 1.9667
-     - 1.756
-     - 2.1695
-     - 2.3063
-     - 1.5496
+     - not printed
+     - not printed
+     - not printed
+     - not printed
+     - not printed
    * - ictl_ua
-     - 2.758
-     - 2.1846
-     - 2.9593
-     - 3.2219
-     - 1.9244
+     - 2.758 and 8 more
+     - 2.1846 and 8 more
+     - 2.9593 and 8 more
+     - 3.2219 and 8 more
+     - 1.9244 and 8 more
 
 
 Rows:
 
-- bias_startup: met on the schematic: 7.184762 us (at most 50) at ss_cold_typ_rc
-- bias_stability: met on the schematic: 88.80665 deg (at least 45) at ss_cold_typ_rc
-- ready_supply_threshold: met on the schematic: 2.918983 V (at least 2.8, at most 2.98) at ss_cold_typ_rc
-- bias_startup: met on the schematic: 5.707759 us (at most 50) at ff_hot_low_vdd
-- bias_stability: met on the schematic: 84.20279 deg (at least 45) at ff_hot_low_vdd
-- ready_supply_threshold: met on the schematic: 2.918991 V (at least 2.8, at most 2.98) at ff_hot_low_vdd
-- bias_startup: met on the schematic: 5.718078 us (at most 50) at ss_hot_res_low
-- bias_stability: met on the schematic: 75.2419 deg (at least 45) at ss_hot_res_low
-- ready_supply_threshold: met on the schematic: 2.922253 V (at least 2.8, at most 2.98) at ss_hot_res_low
-- bias_startup: met on the schematic: 7.170621 us (at most 50) at ss_rc_low
-- bias_stability: met on the schematic: 83.71621 deg (at least 45) at ss_rc_low
-- ready_supply_threshold: met on the schematic: 2.915547 V (at least 2.8, at most 2.98) at ss_rc_low
-- bias_startup: met on the schematic: 4.913519 us (at most 50) at ff_rc_high
-- bias_stability: met on the schematic: 88.59679 deg (at least 45) at ff_rc_high
-- ready_supply_threshold: met on the schematic: 2.943521 V (at least 2.8, at most 2.98) at ff_rc_high
+- bias_startup: met on the schematic: 7.234139 us (at most 50) at ss_cold_typ_rc
+- bias_stability: met on the schematic: 88.80771 deg (at least 45) at ss_cold_typ_rc
+- ready_supply_threshold: met on the schematic: 2.919107 V (at least 2.8, at most 2.98) at ss_cold_typ_rc
+- ctat_stability: met on the schematic: 77.2733 deg (at least 45) at ss_cold_typ_rc
+- bias_startup: met on the schematic: 5.766598 us (at most 50) at ff_hot_low_vdd
+- bias_stability: met on the schematic: 84.20226 deg (at least 45) at ff_hot_low_vdd
+- ready_supply_threshold: met on the schematic: 2.918868 V (at least 2.8, at most 2.98) at ff_hot_low_vdd
+- ctat_stability: met on the schematic: 93.09369 deg (at least 45) at ff_hot_low_vdd
+- bias_startup: met on the schematic: 5.77945 us (at most 50) at ss_hot_res_low
+- bias_stability: met on the schematic: 75.2395 deg (at least 45) at ss_hot_res_low
+- ready_supply_threshold: met on the schematic: 2.922614 V (at least 2.8, at most 2.98) at ss_hot_res_low
+- ctat_stability: met on the schematic: 97.77398 deg (at least 45) at ss_hot_res_low
+- bias_startup: met on the schematic: 7.222336 us (at most 50) at ss_rc_low
+- bias_stability: met on the schematic: 83.7162 deg (at least 45) at ss_rc_low
+- ready_supply_threshold: met on the schematic: 2.915727 V (at least 2.8, at most 2.98) at ss_rc_low
+- ctat_stability: met on the schematic: 79.6129 deg (at least 45) at ss_rc_low
+- bias_startup: met on the schematic: 4.959853 us (at most 50) at ff_rc_high
+- bias_stability: met on the schematic: 88.5972 deg (at least 45) at ff_rc_high
+- ready_supply_threshold: met on the schematic: 2.943574 V (at least 2.8, at most 2.98) at ff_rc_high
+- ctat_stability: met on the schematic: 89.25588 deg (at least 45) at ff_rc_high
 
 tdac (``daclin``)
 -----------------
@@ -325,29 +330,29 @@ tdac (``daclin``)
      - ss_rc_low
      - ff_rc_high
    * - i_unit_ua
-     - 0.49388
-     - 0.44272
-     - 0.54673
-     - 0.57836
-     - 0.3947
+     - 0.51696
+     - 0.35147
+     - 0.42019
+     - 0.60505
+     - 0.31344
    * - max_step_ua
-     - 0.49639
-     - 0.44672
-     - 0.55087
-     - 0.581
-     - 0.39929
+     - 0.51967
+     - 0.35645
+     - 0.42507
+     - 0.60789
+     - 0.31951
    * - min_step_ua
-     - 0.49204
-     - 0.44082
-     - 0.54445
-     - 0.57609
-     - 0.39283
+     - 0.5149
+     - 0.34915
+     - 0.41772
+     - 0.60251
+     - 0.31051
    * - code_vdd18_off
-     - -2.4328e-12
-     - -4.4768e-11
-     - -3.2718e-11
-     - -7.3373e-13
-     - -1.3856e-10
+     - 0.015263
+     - 0.038908
+     - 0.0018382
+     - -0.00038843
+     - 0.11274
 
 
 comp (``compoffset``)
@@ -375,22 +380,22 @@ comp (``compoffset``)
      - 0.37626
      - 0.3759
    * - kickback_mv
-     - 0.04241
-     - 0.044453
-     - 0.045535
-     - 0.044971
-     - 0.043565
+     - 0.042407
+     - 0.044444
+     - 0.04553
+     - 0.044968
+     - 0.043559
    * - idle_ua
-     - 2.5865
-     - 2.5698
-     - 2.8931
-     - 2.9728
-     - 2.4035
+     - 2.5856
+     - 2.5695
+     - 2.8926
+     - 2.9713
+     - 2.4034
    * - device_max_v
-     - 1.7444
-     - 1.7418
+     - 1.7395
+     - 1.7354
      - 1.841
-     - 1.747
+     - 1.7469
      - 1.9193
 
 
@@ -407,20 +412,25 @@ tdac with the loop gain (``trimstep``)
      - ss_rc_low
      - ff_rc_high
    * - step_mv
-     - 37.23..42.091(sigma 1.29)
-     - 40.012..45.114(sigma 1.31)
-     - 39.861..44.011(sigma 1.09)
-     - 37.546..42.092(sigma 1.2)
-     - 39.089..44.247(sigma 1.35)
+     - 40.142
+     - 32.267
+     - 31.029
+     - 40.371
+     - 31.574
 
 
 Rows:
 
-- trim_step: met on the schematic: 42.0907 mV (at most 50) at ss_cold_typ_rc sample 12; 20 values from 37.23 to 42.091
-- trim_step: met on the schematic: 45.1135 mV (at most 50) at ff_hot_low_vdd sample 12; 20 values from 40.012 to 45.114
-- trim_step: met on the schematic: 44.011 mV (at most 50) at ss_hot_res_low sample 12; 20 values from 39.861 to 44.011
-- trim_step: met on the schematic: 42.0923 mV (at most 50) at ss_rc_low sample 12; 20 values from 37.546 to 42.092
-- trim_step: met on the schematic: 44.2466 mV (at most 50) at ff_rc_high sample 12; 20 values from 39.089 to 44.247
+- trim_step: met on the schematic: 42.9525 mV (at most 50) at ss_cold_typ_rc sample 1; 20 values from 38.551 to 42.953
+- trim_step_nominal: met on the schematic: 40.1418 mV (at most 50) at ss_cold_typ_rc
+- trim_step: met on the schematic: 34.8028 mV (at most 50) at ff_hot_low_vdd sample 1; 20 values from 31.088 to 34.803
+- trim_step_nominal: met on the schematic: 32.2669 mV (at most 50) at ff_hot_low_vdd
+- trim_step: met on the schematic: 33.2834 mV (at most 50) at ss_hot_res_low sample 1; 20 values from 30.125 to 33.283
+- trim_step_nominal: met on the schematic: 31.0293 mV (at most 50) at ss_hot_res_low
+- trim_step: met on the schematic: 42.9504 mV (at most 50) at ss_rc_low sample 1; 20 values from 38.819 to 42.95
+- trim_step_nominal: met on the schematic: 40.3709 mV (at most 50) at ss_rc_low
+- trim_step: met on the schematic: 34.2754 mV (at most 50) at ff_rc_high sample 1; 20 values from 30.493 to 34.275
+- trim_step_nominal: met on the schematic: 31.5737 mV (at most 50) at ff_rc_high
 
 pump (``pumpchar``)
 -------------------
@@ -435,53 +445,53 @@ pump (``pumpchar``)
      - ss_rc_low
      - ff_rc_high
    * - i_near_ua
-     - 8.3259
-     - 11.008
-     - 10.257
-     - 7.3882
-     - 14.606
+     - 7.9932
+     - 10.768
+     - 10.07
+     - 7.158
+     - 14.293
    * - ro_mohm
-     - 0.79494
-     - 0.80254
-     - 0.88178
-     - 0.86844
-     - 0.73109
+     - 0.79145
+     - 0.80057
+     - 0.88245
+     - 0.86783
+     - 0.7266
    * - voc_v
-     - 15.339
-     - 17.554
-     - 17.764
-     - 15.136
-     - 19.399
+     - 15.046
+     - 17.34
+     - 17.607
+     - 14.932
+     - 19.105
    * - f_settle_mhz
-     - 17.542
-     - 12.028
-     - 13.271
-     - 19.78
-     - 7.4124
+     - 19.12
+     - 12.565
+     - 13.854
+     - 21.414
+     - 7.5772
    * - fwd_max_v
-     - 0.19041
-     - 0.23211
-     - 0.24678
-     - 0.18517
-     - 0.31716
+     - 0.17887
+     - 0.20761
+     - 0.23118
+     - 0.17536
+     - 0.28908
    * - mos_max_v
-     - 3.9808
-     - 4.0267
-     - 4.1409
-     - 3.9641
-     - 4.1929
+     - 3.9342
+     - 3.9936
+     - 4.107
+     - 3.913
+     - 4.1726
    * - mim_max_v
-     - 3.9903
-     - 4.0447
-     - 4.0327
-     - 3.9645
-     - 4.1672
+     - 4.1677
+     - 4.2192
+     - 4.0758
+     - 4.1249
+     - 4.2351
    * - top_node_peak_v
-     - 10.475
-     - 10.55
-     - 10.591
-     - 10.36
-     - 10.914
+     - 10.413
+     - 10.497
+     - 10.535
+     - 10.3
+     - 10.858
 
 
 Failures

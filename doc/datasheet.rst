@@ -122,7 +122,7 @@ After DONE the loop runs on its own. DONE powers the comparator down (about 2 nA
 Output over temperature after one calibration
 ---------------------------------------------
 
-The code is trimmed once, at the temperature of start-up, and then held while the part warms or cools within -20 to 85 C. The trim DAC's reference falls with temperature as the pump's strength rises (bias note), so the output at a held code moves by only a few millivolts over the range. With the code that calibration ends on at one end and the part at the other end, on transistors (``drifthold`` testbench, extracted pump, no mismatch, loop note):
+The code is trimmed once, at the temperature of start-up, and then held while the part warms or cools within -20 to 85 C. The trim DAC's reference falls with temperature as the pump's strength rises (bias note), so the output at a held code moves by 5 to 12 mV over the range on transistors. With the code that calibration ends on at one end and the part at the other end, on transistors (``drifthold`` testbench, extracted pump, no mismatch, loop note):
 
 .. list-table::
    :header-rows: 1
@@ -153,7 +153,7 @@ The table below holds every row of the specification and the project's own rows,
 
 .. include:: datasheet_table.rst
 
-Rows that are not met yet are listed with their best figure and their reason in ``signoff/pending``, which CI prints. In this run every row of the specification is met, the stretch row for efficiency reads 9.40 % at tt against 10 %, and the project's own rows for a 3 % margin to the ratings, which the review of the calibrated circuit asks for, miss at ff_hot (99.20 % over calibration, on the comparator's ``xn2inn``, and 97.57 % over power-up, on a kit interface buffer on VDD18, top note). ``signoff/oriva.toml`` ends in SIGNOFF OPEN with only pending rows open, and ``signoff/pump.toml`` in SIGNOFF PASS. The whole circuit is simulated in two runs: ``topup`` from power-up through the 128-cycle start wait, and ``top``, the calibration from the settled reset code with the 32-cycle bit wait (top note). The settled forward bias is read in the ripple testbench, because the top testbenches' 5 ns steps misread the pump drivers' clock edges (pump note). Rows prefixed pump come from the pump's own configuration, the drawn pump alone.
+Rows that are not met yet are listed with their best figure and their reason in ``signoff/pending``, which CI prints. In this run every row of the specification is met, the stretch row for efficiency reads 9.20 % at tt against 10 %, and the project's own rows for a 3 % margin to the ratings, which the review of the calibrated circuit asks for, miss at ff_hot (98.65 % over calibration and 97.69 % over power-up, both on kit interface buffers on VDD18, top note). ``signoff/oriva.toml`` ends in SIGNOFF OPEN with only pending rows open, and ``signoff/pump.toml`` in SIGNOFF PASS. The whole circuit is simulated in two runs: ``topup`` from power-up through the 128-cycle start wait, and ``top``, the calibration from the settled reset code with the 32-cycle bit wait (top note). The settled forward bias is read in the ripple testbench, because the top testbenches' 5 ns steps misread the pump drivers' clock edges (pump note). Rows prefixed pump come from the pump's own configuration, the drawn pump alone.
 
 Typical curves
 --------------
@@ -163,27 +163,27 @@ The curves are drawn by ``scripts/curves.py`` from runs that ``make curves`` mak
 .. image:: curves/calibration.png
    :alt: Calibration at tt
 
-Calibration at tt from the loop settled on the reset code (``signoff sim signoff/oriva.toml top --corner tt --at waves=1 -j 1``, extracted pump, the product's 32-cycle bit wait after a 4-cycle start wait, reltol 1e-3, drawn by ``scripts/curves.py`` alone from that run). The search tries codes 16, 8, 12, 10 and 11, each trial settling within 1 mV before its strobe, and DONE rises at 171.5 us on code 11, after which the half-LSB round cell lifts VOUT to 7.3 mV above 8.00 V. The power-up through the start wait (``topup``) has no curve yet.
+Calibration at tt from the loop settled on the reset code (``signoff sim signoff/oriva.toml top --corner tt --at waves=1 -j 1``, extracted pump, the product's 32-cycle bit wait after a 4-cycle start wait, reltol 1e-3, drawn by ``scripts/curves.py`` alone from that run). The search tries codes 16, 8, 12, 14 and 13, each trial settling within 1 mV before its strobe, and DONE rises at 171.5 us on code 12, after which the half-LSB round cell lifts VOUT to 3.3 mV above 8.00 V. The power-up through the start wait (``topup``) has no curve yet.
 
 .. image:: curves/step.png
    :alt: Response to a 10 mV reference step
 
-Response of VOUT to VREF stepping 10 mV up and back (``step`` testbench with ``waves=1``, extracted pump, from the settled snapshot, at the relative tolerance of 5e-4 at every corner). The loop is well damped at every corner, and the overshoot stays below 1 % of the step. CI now runs tt and ff_hot at 1e-3, which reads 2.3 % and 0.7 % (loop note).
+Response of VOUT to VREF stepping 10 mV up and back (``step`` testbench with ``waves=1``, extracted pump, from the settled snapshot, at the testbench's own tolerance: 1e-3 at tt and ff_hot, 5e-4 at ss_cold). The loop is well damped at every corner, and the overshoot stays within 2.3 % of the step (loop note).
 
 .. image:: curves/ripple_spectrum.png
    :alt: Output spectrum at tt
 
-Spectrum of VOUT at tt over 20 us after 30 us of settling (``ripple`` testbench with ``waves=1``, extracted pump, Hann window). The largest line is the pump clock at 12.3 MHz with about 43 uV, and no tone between 600 kHz and the clock stands 20 dB above its neighbours. The rise below 600 kHz is the loop's remaining settling within the 20 us window, which a window of this length cannot resolve into lines.
+Spectrum of VOUT at tt over 20 us after 30 us of settling (``ripple`` testbench with ``waves=1``, extracted pump, Hann window). The largest line is the pump clock at 12.3 MHz with about 41 uV, and no tone between 600 kHz and the clock stands 20 dB above its neighbours. The rise below 600 kHz is the loop's remaining settling within the 20 us window, which a window of this length cannot resolve into lines.
 
 .. image:: curves/noise.png
    :alt: Output noise density at tt
 
-Output noise density at tt (``noise`` testbench with ``waves=1``, schematic with a linear stand-in for the pump and VCO, a .noise estimate). It falls from about 18 uV/rtHz at 10 Hz to about 1.1 uV/rtHz at 10 kHz and integrates to 199.8 uV rms from 10 Hz to 10 kHz.
+Output noise density at tt (``noise`` testbench with ``waves=1``, schematic with a linear stand-in for the pump and VCO, a .noise estimate). It falls from about 17 uV/rtHz at 10 Hz to about 1.1 uV/rtHz at 10 kHz and integrates to 190.5 uV rms from 10 Hz to 10 kHz.
 
 .. image:: curves/error_histogram.png
    :alt: Output error before and after trim over 20 seeds
 
-Output error over 20 mismatch seeds at each corner, before trim (at the reset code 01100) and after calibration (``model`` bench, 20 seeds a corner, from the clean-clone CI run of commit a3a3780 that the performance table names). Every seed ends within 38 mV of 8.00 V after trim.
+Output error over 20 mismatch seeds at each corner, before trim (at the reset code 01100) and after calibration (``model`` bench, 20 seeds a corner, ``make curves``; the same seeds as the CI run that the performance table names). Every seed ends within 34.1 mV of 8.00 V after trim.
 
 Layout
 ------

@@ -12,7 +12,7 @@ the last 5 us is within 8.00 V +/- 100 mV and the pump clock runs evenly, with f
 so a clock with missing or uneven edges is a clock at its floor. The loads are given at 8.00 V and come
 on top of the 2.5 uA that the divider and the filter's bias string always draw.
 
-Run: ``signoff sim signoff/oriva.toml loadsweep --corner tt,ss_cold,ff_hot --at load_ohm=800000,888889,1e+06,1.14286e+06,1.33333e+06,2e+06,4e+06,1e+15 -j 2 --out build/load_sweep`` (exit 0).
+Run: ``signoff sim benches/loadsweep/loadsweep.toml loadsweep --corner tt,ss_cold,ff_hot --at load_ohm=800000,888889,1e+06,1.14286e+06,1.33333e+06,2e+06,4e+06,1e+15 -j 2 --out build/load_sweep`` (exit 0).
 
 Lowest regulated load
 ---------------------
@@ -36,7 +36,7 @@ the VOUT error between the two runs. It is an estimate and no run was made there
      - 9.2 uA
    * - ff_hot
      - 8 uA
-     - 7.6 uA
+     - 7.7 uA
 
 
 tt
@@ -54,68 +54,68 @@ tt
      - Period spread (%)
      - Regulated
    * - 10
-     - 10.005
-     - 8.0041
-     - 4.1
-     - 0.23
-     - 12.239
-     - 1.26
+     - 10.004
+     - 8.0030
+     - 3.0
+     - 0.60
+     - 12.058
+     - 3.95
      - yes
    * - 9
-     - 9.077
-     - 8.0681
-     - 68.1
-     - 0.88
-     - 10.981
-     - 3.49
+     - 9.075
+     - 8.0667
+     - 66.7
+     - 0.48
+     - 10.937
+     - 1.32
      - yes
    * - 8
-     - 8.130
-     - 8.1305
-     - 130.5
-     - 0.03
-     - 9.773
-     - 2.91
+     - 8.128
+     - 8.1280
+     - 128.0
+     - 0.68
+     - 9.718
+     - 1.11
      - no
    * - 7
-     - 7.163
-     - 8.1868
-     - 186.8
-     - 0.16
-     - 8.599
-     - 0.50
+     - 7.164
+     - 8.1873
+     - 187.3
+     - 0.66
+     - 8.683
+     - 2.20
      - no
    * - 6
      - 6.182
-     - 8.2421
-     - 242.1
-     - 0.44
-     - 7.577
-     - 0.95
+     - 8.2426
+     - 242.6
+     - -0.24
+     - 7.562
+     - 0.11
      - no
    * - 4
-     - 4.172
-     - 8.3443
-     - 344.3
-     - 0.15
-     - 5.571
-     - 0.63
+     - 4.173
+     - 8.3452
+     - 345.2
+     - -0.12
+     - 5.604
+     - 0.25
      - no
    * - 2
-     - 2.109
-     - 8.4377
-     - 437.7
-     - 0.10
-     - 3.736
-     - 0.33
+     - 2.110
+     - 8.4399
+     - 439.9
+     - -0.04
+     - 3.746
+     - 0.17
      - no
    * - 0
      - 0.000
-     - 8.5255
-     - 525.5
-     - 0.04
-     - 2.006
-     - 0.15
+     - 8.5292
+     - 529.2
+     - 0.01
+     - 2.007
+     - 0.02
      - no
 
 
@@ -134,68 +134,68 @@ ss_cold
      - Period spread (%)
      - Regulated
    * - 10
-     - 9.988
-     - 7.9905
-     - -9.5
-     - 0.20
-     - 17.548
-     - 2.04
+     - 9.993
+     - 7.9946
+     - -5.4
+     - 4.77
+     - 17.891
+     - 0.82
      - yes
    * - 9
-     - 9.135
-     - 8.1198
-     - 119.8
-     - 1.53
-     - 15.792
-     - 2.79
+     - 9.139
+     - 8.1235
+     - 123.5
+     - 0.35
+     - 15.241
+     - 1.60
      - no
    * - 8
-     - 8.246
-     - 8.2463
-     - 246.3
-     - 4.77
-     - 13.462
-     - 1.23
+     - 8.248
+     - 8.2475
+     - 247.5
+     - 1.81
+     - 13.521
+     - 6.13
      - no
    * - 7
-     - 7.319
-     - 8.3640
-     - 364.0
-     - 3.52
-     - 11.731
-     - 5.34
+     - 7.320
+     - 8.3652
+     - 365.2
+     - 2.70
+     - 11.885
+     - 0.25
      - no
    * - 6
-     - 6.349
-     - 8.4658
-     - 465.8
-     - 2.23
-     - 10.275
-     - 0.45
+     - 6.352
+     - 8.4689
+     - 468.9
+     - 1.04
+     - 10.157
+     - 0.15
      - no
    * - 4
-     - 4.326
-     - 8.6522
-     - 652.2
-     - 0.84
-     - 7.242
-     - 0.62
+     - 4.329
+     - 8.6573
+     - 657.3
+     - 0.86
+     - 7.239
+     - 0.27
      - no
    * - 2
-     - 2.204
-     - 8.8142
-     - 814.2
-     - 0.03
-     - 4.632
-     - 0.26
+     - 2.205
+     - 8.8216
+     - 821.6
+     - 0.33
+     - 4.623
+     - 0.05
      - no
    * - 0
      - 0.000
-     - 8.9587
-     - 958.7
-     - -0.11
-     - 2.301
-     - 0.36
+     - 8.9677
+     - 967.7
+     - -0.08
+     - 2.306
+     - 0.33
      - no
 
 
@@ -214,89 +214,89 @@ ff_hot
      - Period spread (%)
      - Regulated
    * - 10
-     - 9.988
-     - 7.9903
-     - -9.7
-     - 0.06
-     - 11.686
-     - 1.33
+     - 9.991
+     - 7.9924
+     - -7.6
+     - 0.62
+     - 11.743
+     - 0.35
      - yes
    * - 9
-     - 9.043
-     - 8.0385
-     - 38.5
-     - -0.83
-     - 10.588
-     - 0.49
+     - 9.045
+     - 8.0397
+     - 39.7
+     - -0.69
+     - 10.624
+     - 0.28
      - yes
    * - 8
-     - 8.084
-     - 8.0844
-     - 84.4
-     - -0.64
-     - 9.483
-     - 0.42
+     - 8.087
+     - 8.0873
+     - 87.3
+     - 0.17
+     - 9.468
+     - 1.55
      - yes
    * - 7
-     - 7.112
-     - 8.1281
-     - 128.1
-     - -0.32
-     - 8.448
-     - 0.07
+     - 7.116
+     - 8.1321
+     - 132.1
+     - 0.53
+     - 8.445
+     - 1.00
      - no
    * - 6
-     - 6.127
-     - 8.1691
-     - 169.1
-     - -0.07
-     - 7.490
-     - 0.85
+     - 6.130
+     - 8.1728
+     - 172.8
+     - -0.04
+     - 7.449
+     - 0.88
      - no
    * - 4
-     - 4.123
-     - 8.2460
-     - 246.0
-     - 0.01
-     - 5.598
-     - 0.35
+     - 4.125
+     - 8.2506
+     - 250.6
+     - -0.06
+     - 5.595
+     - 0.06
      - no
    * - 2
-     - 2.079
-     - 8.3176
-     - 317.6
-     - 0.01
-     - 3.858
-     - 0.55
+     - 2.081
+     - 8.3232
+     - 323.2
+     - 0.03
+     - 3.861
+     - 0.25
      - no
    * - 0
      - 0.000
-     - 8.3861
-     - 386.1
+     - 8.3928
+     - 392.9
      - 0.01
-     - 2.213
-     - 0.26
+     - 2.215
+     - 0.16
      - no
 
 
 Failures
 --------
 
-- tt, 8 uA: VOUT error 130.5 mV, clock 9.773 MHz, period spread 2.9 %
-- tt, 7 uA: VOUT error 186.8 mV, clock 8.599 MHz, period spread 0.5 %
-- tt, 6 uA: VOUT error 242.1 mV, clock 7.577 MHz, period spread 1.0 %
-- tt, 4 uA: VOUT error 344.3 mV, clock 5.571 MHz, period spread 0.6 %
-- tt, 2 uA: VOUT error 437.7 mV, clock 3.736 MHz, period spread 0.3 %
-- tt, 0 uA: VOUT error 525.5 mV, clock 2.006 MHz, period spread 0.2 %
-- ss_cold, 9 uA: VOUT error 119.8 mV, clock 15.792 MHz, period spread 2.8 %
-- ss_cold, 8 uA: VOUT error 246.3 mV, clock 13.462 MHz, period spread 1.2 %
-- ss_cold, 7 uA: VOUT error 364.0 mV, clock 11.731 MHz, period spread 5.3 %
-- ss_cold, 6 uA: VOUT error 465.8 mV, clock 10.275 MHz, period spread 0.5 %
-- ss_cold, 4 uA: VOUT error 652.2 mV, clock 7.242 MHz, period spread 0.6 %
-- ss_cold, 2 uA: VOUT error 814.2 mV, clock 4.632 MHz, period spread 0.3 %
-- ss_cold, 0 uA: VOUT error 958.7 mV, clock 2.301 MHz, period spread 0.4 %
-- ff_hot, 7 uA: VOUT error 128.1 mV, clock 8.448 MHz, period spread 0.1 %
-- ff_hot, 6 uA: VOUT error 169.1 mV, clock 7.490 MHz, period spread 0.8 %
-- ff_hot, 4 uA: VOUT error 246.0 mV, clock 5.598 MHz, period spread 0.4 %
-- ff_hot, 2 uA: VOUT error 317.6 mV, clock 3.858 MHz, period spread 0.5 %
-- ff_hot, 0 uA: VOUT error 386.1 mV, clock 2.213 MHz, period spread 0.3 %
+- tt, 8 uA: VOUT error 128.0 mV, clock 9.718 MHz, period spread 1.1 %
+- tt, 7 uA: VOUT error 187.3 mV, clock 8.683 MHz, period spread 2.2 %
+- tt, 6 uA: VOUT error 242.6 mV, clock 7.562 MHz, period spread 0.1 %
+- tt, 4 uA: VOUT error 345.2 mV, clock 5.604 MHz, period spread 0.2 %
+- tt, 2 uA: VOUT error 439.9 mV, clock 3.746 MHz, period spread 0.2 %
+- tt, 0 uA: VOUT error 529.2 mV, clock 2.007 MHz, period spread 0.0 %
+- ss_cold, 9 uA: VOUT error 123.5 mV, clock 15.241 MHz, period spread 1.6 %
+- ss_cold, 8 uA: VOUT error 247.5 mV, clock 13.521 MHz, period spread 6.1 %
+- ss_cold, 7 uA: VOUT error 365.2 mV, clock 11.885 MHz, period spread 0.2 %
+- ss_cold, 6 uA: VOUT error 468.9 mV, clock 10.157 MHz, period spread 0.2 %
+- ss_cold, 4 uA: VOUT error 657.3 mV, clock 7.239 MHz, period spread 0.3 %
+- ss_cold, 2 uA: VOUT error 821.6 mV, clock 4.623 MHz, period spread 0.1 %
+- ss_cold, 0 uA: VOUT error 967.7 mV, clock 2.306 MHz, period spread 0.3 %
+- ff_hot, 7 uA: VOUT error 132.1 mV, clock 8.445 MHz, period spread 1.0 %
+- ff_hot, 6 uA: VOUT error 172.8 mV, clock 7.449 MHz, period spread 0.9 %
+- ff_hot, 4 uA: VOUT error 250.6 mV, clock 5.595 MHz, period spread 0.1 %
+- ff_hot, 2 uA: VOUT error 323.2 mV, clock 3.861 MHz, period spread 0.2 %
+- ff_hot, 0 uA: VOUT error 392.9 mV, clock 2.215 MHz, period spread 0.2 %

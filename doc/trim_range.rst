@@ -400,9 +400,9 @@ all. You can print the same figures for a change of your own with ``python3 mode
 
 The trim step is the figure of the ``trimstep`` testbench, which holds the control current and reads
 the change of vfb, so it is the unit current over Gm beta and does not depend on the loop gain. The
-column below scales its worst transistor figure, 45.1 mV over 20 seeds at ff_hot_low_vdd (Crossings
-document), by the unit scale over the Gm scale, with the Gm knob at 1.0. The specification's limit
-is 50 mV, so the unit alone can grow by at most 1.10.
+column below scales its worst transistor figure, 43.0 mV over 20 seeds at ss_cold (trimstep in CI;
+at most 42.95 mV at the crossings, Crossings document), by the unit scale over the Gm scale, with
+the Gm knob at 1.0. The specification's limit is 50 mV, so the unit alone can grow by at most 1.16.
 
 .. list-table::
    :header-rows: 1
@@ -420,42 +420,42 @@ is 50 mV, so the unit alone can grow by at most 1.10.
      - 4.1 to 41.4
      - 126.4
      - 331 of 432
-     - 45.1
+     - 43.0
    * - 1, recentred
      - offset +12 units
      - 0 to 29
      - -7.9 to 29.4
      - 337.1
      - 219 of 432
-     - 45.1
+     - 43.0
    * - 2, larger step
-     - offset +4 units, unit x 1.1
+     - offset +3 units, unit x 1.16
      - 0 to 31
-     - -0.6 to 33.3
-     - 41.8
-     - 303 of 432
-     - 49.6
+     - -0.0 to 32.1
+     - 36.5
+     - 338 of 432
+     - 49.9
    * - 3, Gm x 2
      - Gm x 2
      - 3 to 31
      - 3.4 to 42.0
      - 101.8
      - 335 of 432
-     - 22.6
+     - 21.5
    * - 3, Gm x 4
      - Gm x 4
      - 3 to 31
      - 2.1 to 43.1
      - 77.0
      - 337 of 432
-     - 11.3
+     - 10.8
    * - 3, Gm and unit x 1.7
      - offset -4 units, unit x 1.7, Gm x 1.7
      - 4 to 26
      - 4.5 to 26.9
      - 36.8
      - 432 of 432
-     - 45.1
+     - 43.0
 
 Final codes at each corner
 ^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -473,7 +473,7 @@ Final codes at each corner
    * - ss_rc_low
      - 24 to 31
      - 12 to 26
-     - 17 to 31
+     - 16 to 30
      - 23 to 31
      - 23 to 31
      - 16 to 25
@@ -494,7 +494,7 @@ Final codes at each corner
    * - tt
      - 8 to 16
      - 0 to 4
-     - 3 to 10
+     - 4 to 10
      - 8 to 16
      - 8 to 16
      - 7 to 11
@@ -515,14 +515,14 @@ Final codes at each corner
    * - ff_hot
      - 6 to 12
      - 0 to 0
-     - 1 to 7
+     - 2 to 7
      - 6 to 12
      - 6 to 12
      - 6 to 9
    * - ff_rc_high
      - 5 to 11
      - 0 to 0
-     - 0 to 6
+     - 1 to 6
      - 5 to 11
      - 5 to 11
      - 5 to 9
@@ -554,9 +554,9 @@ shift of the offset alone can fit both ends.
 Larger step
 ^^^^^^^^^^^
 
-A unit 1.10 times larger reaches the trim step limit at the worst crossing and gives the DAC 29.7 of
+A unit 1.16 times larger reaches the trim step limit at the worst crossing and gives the DAC 31.3 of
 the present units between codes 2 and 29, still short of the 37.3 needed. With the offset recentred
-by +4 units the final codes run from 0 to 31, and 129 of 432 cases end outside.
+by +3 units the final codes run from 0 to 31, and 94 of 432 cases end outside.
 
 Higher loop gain
 ^^^^^^^^^^^^^^^^
@@ -757,8 +757,8 @@ Conclusion
 
 Gm and the DAC unit scaled together by 1.7, with no offset cells, end every one of the 432 cases
 between codes 2 and 29 (codes 4 to 26). The trim step, scaled from the transistor figure, stays at
-45.1 mV, and the worst trimmed error is 36.8 mV against the specification's 100 mV. The offset alone
-cannot do it, because the codes needed spread over 37.3 units, the step alone can grow by only 1.10
+43.0 mV, and the worst trimmed error is 36.8 mV against the specification's 100 mV. The offset alone
+cannot do it, because the codes needed spread over 37.3 units, the step alone can grow by only 1.16
 within the limit, and Gm alone leaves the codes where they are.
 
 The loop pays for the higher Gm at the fast end. At ff_rc_high with the knobs at 1.0 the phase

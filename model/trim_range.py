@@ -44,8 +44,9 @@ GM_FACTORS = (0.7, 1.0, 1.3)
 LOWEST, HIGHEST = 2, 29
 
 # Largest trim step of 20 seeds over the sign-off corners and the crossings (trimstep testbench,
-# schematic, at ff_hot_low_vdd, Crossings document)
-STEP_WORST = 45.1
+# schematic, at ss_cold, in CI; 42.95 mV at the crossings, Crossings document)
+STEP_WORST = 43.0
+STEP_WORST_WHERE = "ss_cold (trimstep in CI; at most 42.95 mV at the crossings, Crossings document)"
 GM_STEPS = (2, 4)
 
 # Offset cells of the DAC, always on
@@ -365,7 +366,7 @@ def write_study(nominal, seeded, args):
             "The trim step is the figure of the ``trimstep`` testbench, which holds the control current and "
             "reads the change of vfb, so it is the unit current over Gm beta and does not depend on the "
             f"loop gain. The column below scales its worst transistor figure, {STEP_WORST} mV over "
-            "20 seeds at ff_hot_low_vdd (Crossings document), by the unit scale over the Gm scale, with the "
+            f"20 seeds at {STEP_WORST_WHERE}, by the unit scale over the Gm scale, with the "
             "Gm knob at 1.0. The "
             f"specification's limit is {step_limit:g} mV, so the unit alone can grow by at most "
             f"{step_scale:.2f}.", 100),

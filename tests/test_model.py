@@ -295,12 +295,14 @@ def test_bench_fails_when_a_simulation_fails(tmp_path):
     assert "trimmed_error_mv" not in done.stdout
 
 
-def test_bench_fails_without_signoff():
-    print("model: the bench outside signoff")
+@pytest.mark.parametrize("bench, figure", [("model_bench.py", "trimmed_error_mv"), ("drift_bench.py", "drift_error_mv")])
+def test_bench_fails_without_signoff(bench, figure):
+    print(f"model: {bench} outside signoff")
     env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    done = subprocess.run([sys.executable, str(ROOT / "model" / "model_bench.py")], env=env,
+    done = subprocess.run([sys.executable, str(ROOT / "model" / bench)], env=env,
                           capture_output=True, text=True, timeout=60)
     assert done.returncode != 0
+    assert figure not in done.stdout
 
 
 def test_search_waits_come_from_the_rtl():
@@ -362,12 +364,3 @@ def test_drift_held_errors_in_both_orders():
     assert cool["cooled_error_mv"] == pytest.approx(warm["warmed_error_mv"])
     assert cool["drift_error_mv"] == pytest.approx(warm["drift_error_mv"])
     assert cool["move_at_hot_code_mv"] == pytest.approx(-warm["move_at_cold_code_mv"])
-
-
-def test_drift_bench_fails_without_signoff():
-    print("drift: the bench outside signoff")
-    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    done = subprocess.run([sys.executable, str(ROOT / "model" / "drift_bench.py")], env=env,
-                          capture_output=True, text=True, timeout=60)
-    assert done.returncode != 0
-    assert "drift_error_mv" not in done.stdout

@@ -21,8 +21,9 @@ L = 8 um), and every output but ``ib_dac`` is an NMOS drain on that gate.
 
 The trim DAC's reference falls with temperature on purpose. At a fixed trim
 code the pump's diode drops and the VCO's load swing both shrink as the part
-warms, so with a DAC current that followed VREF / R_u the output rose by 130 to
-180 mV from -20 to 85 C at every process and supply (loop note). A second loop
+warms, so with a DAC current that follows VREF / R_u the output at a fixed code
+rises by 123 to 174 mV from -20 to 85 C at every process and supply (model
+note, drift bench). A second loop
 makes a current of Vbe / (R_b - R_a), which falls by 36 % of its 27 C value over
 that range at tt and holds the pump clock at a fixed code. A diode-connected vertical PNP
 (pnp_05v5, 3.4 um square) sits below R_a, seven res_high_po units of

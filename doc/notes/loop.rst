@@ -181,7 +181,7 @@ Halving the step testbench's tolerance from 1e-3 to 5e-4 moved the overshoot by 
 Results from the settled snapshot
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Runs of ``signoff sim signoff/oriva.toml BENCH --corner C -j 1`` on the extracted pump, started from the snapshot, at the testbenches' own settings unless a parameter is given. Times are ngspice's analysis time with eight to eleven runs sharing eight cores, so they are upper bounds of a run's CPU time.
+Figures of the clean-clone CI of commit 892def2 (extracted pump, every other block its schematic, from the snapshot above, at the testbenches' own settings). Times are ngspice's analysis time with seven runs sharing the cores of the eight-core machine, so they are upper bounds of a run's CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -191,41 +191,39 @@ Runs of ``signoff sim signoff/oriva.toml BENCH --corner C -j 1`` on the extracte
      - ss_cold
      - ff_hot
    * - Overshoot, worse step (limit 15 %)
-     - 0.53 %
-     - 0.33 %
-     - 0.33 %
+     - 1.42 %
+     - 0.65 %
+     - 2.29 %
    * - Levels (start, up, end)
-     - 7.9978, 8.0740, 7.9973 V
-     - 8.0071, 8.0498, 8.0075 V
-     - 7.9872, 8.0604, 7.9867 V
+     - 8.0006, 8.0760, 8.0020 V
+     - 8.0013, 8.0381, 8.0021 V
+     - 7.9931, 8.0626, 7.9942 V
    * - Step run time
-     - 1491 s (60 us)
-     - 2831 s (90 us)
-     - 1319 s (60 us)
-   * - Overshoot with 40 us levels (``--at level=40u``)
-     - 0.48 %, levels 7.9978, 8.0740, 7.9969 V
-     -
-     -
+     - 582 s (1e-3)
+     - 3022 s (5e-4)
+     - 512 s (1e-3)
    * - Ripple, worst single period (limit 2 mV)
      - 0.086 mV
      - 0.029 mV
      - 0.139 mV
    * - Ripple without the straight-line correction
-     - 0.147 mV
-     - 0.038 mV
-     - 0.182 mV
+     - 0.137 mV
+     - 0.045 mV
+     - 0.171 mV
    * - Settled clock (ripple)
-     - 12.38 MHz
-     - 17.71 MHz
+     - 12.35 MHz
+     - 17.69 MHz
      - 11.82 MHz
    * - Ripple run time
-     - 324 s
-     - 309 s
-     - 255 s
+     - 343 s
+     - 402 s
+     - 314 s
    * - VCO headroom (limit 30 %, ss_cold)
      -
-     - 66.8 % (fclk 17.61 MHz, fmax 53.11 MHz), 609 s
+     - 67.7 % (fclk 17.64 MHz, fmax 54.62 MHz), 871 s
      -
+
+The tolerance runs in the paragraphs that follow were made on the circuit before the DAC reference followed temperature, at codes 11, 24 and 6. The tolerances chosen from them are unchanged.
 
 The step testbench's tolerance was halved once at ss_cold on this setup (``--at reltol_run=2.5e-4``, 3502 s, 274062 time points): overshoot 0.72 % against 0.33 % at 5e-4, levels 8.0079, 8.0489 and 8.0105 V, a step of 41.1 mV against 42.7 mV. The overshoot moved by 0.4 % of the step, within the 5 % of the tolerance rule, so 5e-4 stands. The end level at 2.5e-4 sits 3 mV above the start level, which is the drift towards the settled point of the tighter tolerance, as in the ripple testbench below.
 
@@ -376,7 +374,7 @@ Open failures
 -------------
 
 Light load leaves the output band
-   ``make load-sweep`` runs the ``loadsweep`` testbench, the loop fixture for 40 us at a set load resistor (reltol 1e-3, no bypass), at 10, 9, 8, 7, 6, 4, 2 and 0 uA at tt, ss_cold and ff_hot, and writes the Load sweep document. The loop regulates down to 9 uA at tt, 10 uA at ss_cold and 8 uA at ff_hot. Linear interpolation of the output error puts the band edge near 8.5, 9.2 and 7.6 uA. Below that VOUT rises by about 64, 129 and 45 mV per uA, which is R_o divided by one plus the loop gain of a proportional loop, and at no load it stands 526, 959 and 386 mV high. The pump clock keeps running evenly at every load, down to 2.0 to 2.3 MHz at no load, so the VCO's floor, which the first review expected to end regulation near 5.5 uA at ff_hot, is never reached. A separate check at tt, ss_cold and ff_hot (bias, controller, DAC at the corner's code and VCO, with vfb held 0.4 V above VREF through 510 kOhm, run with ngspice outside the testbenches) left ictl at 0.06 to 0.10 V with no clock edge, so the clock's floor is a stopped clock. The tolerance of 1e-3 follows from the step study above, whose settled levels moved by 5 to 10 mV when it was halved, against 50 mV or more per uA of load. The drift between the last two 5 us windows is at most 4.8 mV (ss_cold, 8 uA). Loads above 10 uA were not swept. No fix is made here: the lowest regulated load must be stated in the datasheet as 10 uA over the corners, and a wider load range needs more loop gain.
+   ``make load-sweep`` runs the ``loadsweep`` testbench, the loop fixture for 40 us at a set load resistor (reltol 1e-3, no bypass), at 10, 9, 8, 7, 6, 4, 2 and 0 uA at tt, ss_cold and ff_hot, and writes the Load sweep document. The loop regulates down to 9 uA at tt, 10 uA at ss_cold and 8 uA at ff_hot. Linear interpolation of the output error puts the band edge near 8.5, 9.2 and 7.7 uA. Below that VOUT rises by about 64, 129 and 47 mV per uA, which is R_o divided by one plus the loop gain of a proportional loop, and at no load it stands 529, 968 and 393 mV high (the Load sweep document, run with the DAC reference from the Vbe / R loop at codes 12, 23 and 9). The pump clock keeps running evenly at every load, down to 2.0 to 2.3 MHz at no load, so the VCO's floor, which the first review expected to end regulation near 5.5 uA at ff_hot, is never reached. A separate check at tt, ss_cold and ff_hot (bias, controller, DAC at the corner's code and VCO, with vfb held 0.4 V above VREF through 510 kOhm, run with ngspice outside the testbenches) left ictl at 0.06 to 0.10 V with no clock edge, so the clock's floor is a stopped clock. The tolerance of 1e-3 follows from the step study above, whose settled levels moved by 5 to 10 mV when it was halved, against 50 mV or more per uA of load. The drift between the last two 5 us windows is at most 4.8 mV (ss_cold, 10 uA). Loads above 10 uA were not swept. No fix is made here: the lowest regulated load must be stated in the datasheet as 10 uA over the corners, and a wider load range needs more loop gain.
 
 Interface buffer behind the comparator
    The ``sky130_fd_sc_hd__buf_2`` that carries the comparator decision to the search sees 2.10 V between gate and drain at ff_hot (107.6 % of 1.95 V) and 1.98 V at tt, although the same comparator and buffer alone, strobed at ff_hot with 20 fF on each side, stay at 1.92 V. Adding 20 fF of estimated wire load on the comparator output and on the buffer output, and 0.5 ns edges on the search outputs, did not help (the worst was 2.06 V before and 2.10 V after). The moment and the cause in the whole circuit are not found yet, so the ratings row stays pending.

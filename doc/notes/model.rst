@@ -144,8 +144,9 @@ Trim range document from the model at the slow crossings.
 Results
 -------
 
-Model bench, without mismatch (``signoff sim signoff/oriva.toml model
---samples 0 --corner C -j 1`` at each corner, extracted pump):
+Figures of the clean-clone CI of commit 892def2, extracted pump, with the
+DAC reference that follows temperature (bias note). Without mismatch (the
+nominal run of each corner):
 
 .. list-table::
    :header-rows: 1
@@ -155,74 +156,68 @@ Model bench, without mismatch (``signoff sim signoff/oriva.toml model
      - ss_cold
      - ff_hot
    * - Final code
-     - 10
-     - 22
-     - 6
+     - 11
+     - 21
+     - 9
    * - Trimmed error
-     - 10.2 mV
-     - 6.2 mV
-     - 4.7 mV
+     - 11.3 mV
+     - 11.8 mV
+     - 8.7 mV
    * - Output at the reset code 01100
-     - 8.040 V
-     - 7.737 V
-     - 8.207 V
+     - 8.005 V
+     - 7.747 V
+     - 8.083 V
    * - Settled clock
-     - 12.18 MHz
-     - 17.05 MHz
-     - 11.82 MHz
+     - 12.17 MHz
+     - 16.99 MHz
+     - 11.84 MHz
    * - R_o at the settled clock
-     - 0.708 MOhm
-     - 0.508 MOhm
-     - 0.799 MOhm
+     - 0.709 MOhm
+     - 0.509 MOhm
+     - 0.798 MOhm
    * - Pump gain
      - 0.482 V/MHz
-     - 0.183 V/MHz
-     - 0.612 V/MHz
+     - 0.184 V/MHz
+     - 0.610 V/MHz
    * - Kcv at vfb
-     - 127 MHz/V
-     - 103 MHz/V
-     - 154 MHz/V
+     - 125 MHz/V
+     - 102 MHz/V
+     - 150 MHz/V
    * - DC loop gain
-     - 4.17
+     - 4.11
      - 1.50
-     - 5.95
+     - 5.80
    * - Crossover, phase margin
-     - 26.8 kHz, 92.9 deg
+     - 26.3 kHz, 93.4 deg
      - 7.9 kHz, 128 deg
-     - 41.6 kHz, 85.7 deg
+     - 40.5 kHz, 86.2 deg
    * - Dominant and filter poles
-     - 6.8 kHz, 162 kHz
+     - 6.7 kHz, 162 kHz
      - 7.1 kHz, 133 kHz
      - 7.3 kHz, 203 kHz
    * - VCO input pole
-     - 21.4 MHz
-     - 21.6 MHz
-     - 21.9 MHz
+     - 20.8 MHz
+     - 22.3 MHz
+     - 19.5 MHz
    * - VREF to VOUT at DC
-     - 7.64
-     - 4.52
-     - 7.29
+     - 7.25
+     - 3.99
+     - 6.98
    * - Output step at the final code
-     - 32.8 mV
-     - 23.5 mV
-     - 36.9 mV
+     - 31.0 mV
+     - 24.5 mV
+     - 29.5 mV
    * - Overshoot on a VREF step
      - 0 %
      - 0 %
      - 0 %
    * - CPU time of the run
-     - 30 s
-     - 26 s
-     - 25 s
+     - 21 s
+     - 24 s
+     - 24 s
 
-Model bench with 20 mismatch seeds at each corner (``signoff sim
-signoff/oriva.toml model --corner tt,ss_cold,ff_hot --samples 20 -j 2``, 60
-runs in 25.9 minutes on two cores of a shared machine, so about 6.5 minutes on
-eight). The CPU time of a run grew from about 35 s to about 50 s as the machine
-filled with other runs. The rows
+With 20 mismatch seeds at each corner (the same CI). The rows
 ``trimmed_error`` and the model's own ``trim_code_range`` are met at every seed.
-These seeds were run with the earlier single pump deck of seven pumps (see Run
-time below), which also sets their CPU times.
 
 .. list-table::
    :header-rows: 1
@@ -232,50 +227,55 @@ time below), which also sets their CPU times.
      - ss_cold
      - ff_hot
    * - Trimmed error, worst (limit 100 mV)
-     - 32.8 mV
-     - 28.3 mV
-     - 35.7 mV
-   * - Trimmed error, mean and sigma
-     - 16.0 mV, 8.8 mV
-     - 9.5 mV, 7.6 mV
-     - 11.8 mV, 9.0 mV
+     - 26.7 mV
+     - 26.6 mV
+     - 34.1 mV
+   * - Trimmed error, range
+     - -25.6 to +26.7 mV
+     - -24.5 to +26.6 mV
+     - -34.1 to +27.6 mV
+   * - Trimmed error, mean and sigma of its size
+     - 11.0 mV, 7.9 mV
+     - 10.5 mV, 7.6 mV
+     - 11.3 mV, 9.9 mV
    * - Untrimmed error, range (printed)
-     - 6.7 to 91.6 mV
-     - 224.8 to 312.2 mV (low)
-     - 150.7 to 254.5 mV (high)
+     - -40.0 to +67.7 mV
+     - -291.8 to -203.4 mV
+     - +41.1 to +137.3 mV
    * - Final codes (2 to 29)
-     - 9 to 12
-     - 21 to 24
-     - 4 to 7
+     - 10 to 13
+     - 19 to 23
+     - 7 to 10
    * - Settled clock
-     - 11.65 to 12.62 MHz
-     - 16.82 to 17.46 MHz
-     - 11.37 to 12.08 MHz
+     - 11.53 to 12.89 MHz
+     - 16.78 to 17.64 MHz
+     - 11.19 to 12.29 MHz
    * - Comparator offset sigma
-     - 1.11 mV
-     - 0.99 mV
-     - 1.31 mV
+     - 0.63 mV
+     - 0.63 mV
+     - 0.68 mV
    * - Divider ratio sigma
-     - 0.16 %
-     - 0.16 %
-     - 0.16 %
+     - 0.12 %
+     - 0.12 %
+     - 0.12 %
    * - DC loop gain
-     - 3.86 to 4.59
-     - 1.37 to 1.59
-     - 5.72 to 6.54
+     - 3.54 to 4.62
+     - 1.30 to 1.63
+     - 5.26 to 6.47
    * - CPU time of a run, mean and worst
-     - 44 s, 49 s
-     - 51 s, 62 s
-     - 59 s, 68 s
+     - 24 s, 26 s
+     - 24 s, 26 s
+     - 23 s, 26 s
 
-The comparator offset and the divider ratio match their own mismatch
-testbenches (``compoffset``: 1.15, 1.01 and 1.35 mV; ``divratio``: 0.185 %)
-within the spread of 20 samples, and the round cell keeps every seed's error
-within the truncation, offset and ratio terms of the plan's error budget.
-The worst seeds add the truncation, up to half a step after the round cell,
-to the ratio and offset terms. At ff_hot, sample 10 reads -35.7 mV from a ratio
-0.09 % high (-7 mV), a comparator offset of -1.59 mV (-11 mV) and the rest from
-the truncation, with a step of 37.5 mV.
+The round cell keeps every seed's error within the truncation, offset and
+ratio terms of the plan's error budget, and the worst seeds add the truncation,
+up to half a step after the round cell, to the ratio and offset terms. The
+model's comparator offset sigma, 0.63 to 0.68 mV over these seeds, is about
+half the 1.01 to 1.35 mV of the ``compoffset`` testbench (comparator note, 20
+seeds outside CI), and its divider ratio sigma of 0.12 % sits below the
+0.185 % of ``divratio`` (divider note); the two testbenches measure through
+their own source impedances and at their own seeds, and the difference was not
+examined further.
 
 Run time
 --------
@@ -434,35 +434,34 @@ model's settled clock.
      - ss_cold
      - ff_hot
    * - Code of the fixture
-     - 11
-     - 24
-     - 6
+     - 12
+     - 23
+     - 9
    * - Clock, transistors, early and late span
-     - 12.70, 12.51 MHz
-     - 18.52, 18.41 MHz
-     - 12.00, 11.87 MHz
+     - 12.34, 12.32 MHz
+     - 17.72, 17.72 MHz
+     - 11.82, 11.81 MHz
    * - Clock, model
-     - 12.34 MHz
-     - 17.55 MHz
-     - 11.83 MHz
+     - 12.32 MHz
+     - 17.51 MHz
+     - 11.84 MHz
    * - fclk_error_pct (limit 20 %)
-     - 1.41 %
-     - 4.70 %
-     - 0.39 %
+     - 0.06 %
+     - 1.23 %
+     - 0.23 %
    * - VOUT, transistors (late span) and model
-     - 7.997, 8.022 V
-     - 7.962, 8.040 V
-     - 7.990, 8.005 V
+     - 8.002, 8.020 V
+     - 7.999, 8.037 V
+     - 7.994, 8.009 V
    * - CPU time, loop and whole run
-     - 123 s, 166 s
-     - 162 s, 208 s
-     - 128 s, 174 s
+     - 183 s, 205 s
+     - 214 s, 240 s
+     - 211 s, 239 s
 
-The loop is still settling when the clock is measured. At tt the clock moved
-by 1.5 % between the two spans, and at ss_cold, where the crossover is near
-8 kHz, VOUT is still 78 mV below the model's level, which raises the
-transistor clock. Both differences are well inside the 20 % of the row, so the
-run is kept short.
+Figures of the clean-clone CI of commit 892def2. The model's output sits 18,
+38 and 15 mV above the transistors' at the fixture's code, which is why the
+model's search ends one code below the fixture at tt and two below at ss_cold.
+The clock agrees within 1.3 %.
 
 The tolerance was chosen by halving it once at tt, on a copy of the agree deck
 run 14 us with the clock taken over ten periods at eight points
@@ -551,26 +550,25 @@ Divider transfer
    nothing was changed.
 
 Search at ss_cold
-   The model's search ends on code 22 at ss_cold (21 to 24 over the seeds),
-   where the top testbench ends on 28 (loop note). At code 24 the model's
-   output is 8.040 V, against 8.006 V in the loop fixture on transistors, so
-   the model's code scale at ss_cold sits about 1.5 codes from the transistors'
-   but does not explain the top testbench's 28.
+   The model's search ends on code 21 at ss_cold (19 to 23 over the seeds),
+   where the top testbench ends on 24 and the loop fixture's code nearest
+   8.00 V is 23, because the model's output sits about 38 mV above the
+   transistors' there (``agree``).
 
 Trim range at the low-MIM crossing
    At ss_rc_low (ss, 3.0 V, -20 C, low resistors and capacitors) the extracted
    pump gives only 12.3 uA at 8.72 V with a 25 MHz clock, so the loop needs a
    settled clock near 29 MHz, above the plan's window of 8 to 21 MHz, and the
-   pump gain falls to 0.02 V/MHz. The search then ends on code 31 without
-   mismatch (code 31.3 would put the output on 8.00 V), 19 of 20 seeds end
-   above 29, and with the VCO 20 % slow the output stays 94 to 118 mV low at
-   code 31 without mismatch and up to 157 mV low over the seeds, where up to
-   code 43 would be needed. The second review's case R2
-   is therefore confirmed, and the DAC range was not changed here (Trim range
-   document, ``make trim-range``). Because that clock lies beyond the pump's
-   25 MHz point, the deck was run once more on a copy with clocks of 29 and
-   33 MHz (``ngspice -b`` in the folder of ``signoff sim
-   benches/crossings/crossings.toml model --corner ss_rc_low --samples 0``):
+   pump gain falls to 0.02 V/MHz. With the DAC reference that follows
+   temperature the search ends on code 30 without mismatch, 11 of 20 seeds end
+   above 29 (26 to 31), and with the VCO 20 % slow up to code 41.4 would be
+   needed and the output stays up to 126.4 mV low. The second review's case R2
+   is therefore still confirmed, and the DAC range was not changed here (Trim
+   range document, ``make trim-range``). Because that clock lies beyond the
+   pump's 25 MHz point, the deck was run once more on a copy with clocks of 29
+   and 33 MHz (``ngspice -b`` in the folder of ``signoff sim
+   benches/crossings/crossings.toml model --corner ss_rc_low --samples 0``,
+   before the DAC reference followed temperature; the pump is unchanged since):
    12.92 and 13.34 uA at 8.72 V, against 12.75 and 14.29 uA from the model.
    Near 29 MHz the model is within 1.4 %, on the weak side, and beyond its
    reach (29.5 MHz) it is too strong.
@@ -602,7 +600,11 @@ Thevenin figures from held outputs in both orders, the start-up record against
 the static solution, the round cell against a comparator offset swept over one
 LSB in 20 steps (the error stays within half an LSB of the search's aim), and
 the bench's refusal of a missing, repeated or garbled figure, of a failed
-simulation and of a run outside signoff. Their inputs are in ``tests/cases``.
+simulation and of a run outside signoff. For the drift bench they check the
+header's temperature edit, the refusal of a header with no or two ``.temp``
+lines, the held errors of a hot part with 1 % more DAC current calibrated at
+each end in both orders, and the refusal of a run outside signoff. Their inputs
+are in ``tests/cases``.
 
 Not covered
 -----------

@@ -73,7 +73,7 @@ res_high_po makes thermal noise, and so did res_high_po_0p35 (the pump's plate t
 Results
 -------
 
-Run: ``signoff sim signoff/oriva.toml noise --corner tt -j 1`` (schematic, tt, no pump in the netlist).
+Run: ``signoff sim signoff/oriva.toml noise --corner tt -j 1`` (schematic, tt, no pump in the netlist, code 12), with the DAC reference from the Vbe / R loop (bias note).
 
 .. list-table::
    :header-rows: 1
@@ -81,28 +81,28 @@ Run: ``signoff sim signoff/oriva.toml noise --corner tt -j 1`` (schematic, tt, n
    * - Figure
      - tt
    * - Output noise, 10 Hz to 10 kHz (stretch limit 300 uV rms)
-     - 199.8 uV rms
+     - 190.4 uV rms
    * - ngspice's integral before the two corrections
-     - 189.7 uV rms
+     - 179.5 uV rms
    * - Ring tail noise added
-     - 62.8 uV rms
-   * - VOUT, settled in the stand-in (code 11)
-     - 8.066 V
+     - 63.3 uV rms
+   * - VOUT, settled in the stand-in (code 12)
+     - 8.063 V
    * - Control current, clock
-     - 6.79 uA, 11.17 MHz
+     - 6.89 uA, 11.16 MHz
    * - VCO slope on the copy
-     - 1.636 MHz/uA
+     - 1.605 MHz/uA
    * - R_o at the settled clock
      - 0.806 MOhm
    * - VREF to VOUT gain at 10 Hz and 10 kHz
-     - 7.38, 7.35
+     - 6.95, 6.91
 
-The VREF gain is flat up to 10 kHz, so the whole band lies within the loop's bandwidth, and the output carries the noise referred to vfb multiplied by about 1/beta. The VREF gain is above 1/beta (6.67) because VREF also sets the DAC and offset currents and the driver rail.
+The VREF gain is flat up to 10 kHz, so the whole band lies within the loop's bandwidth, and the output carries the noise referred to vfb multiplied by about 1/beta. The VREF gain is above 1/beta (6.67) because VREF also sets the driver rail; the DAC's currents no longer follow it.
 
 .. list-table::
    :header-rows: 1
 
-   * - Source (share of ngspice's integral)
+   * - Source (share of ngspice's integral, before the DAC reference came from the Vbe / R loop)
      - Share
    * - Controller, mostly the flicker noise of its NMOS mirror (30 %)
      - 37.5 %
@@ -121,4 +121,4 @@ The VREF gain is flat up to 10 kHz, so the whole band lies within the loop's ban
 
 A run with a weaker pump in the stand-in (alpha 0.85 and V_d 1.25 V, ``--at pump_alpha=0.85 --at pump_vd=1.25``) settles at 7.72 V with a 17.9 MHz clock and gives 236.7 uV rms, so the figure moves by under a fifth when the pump's open-circuit voltage falls by 2.8 V.
 
-The settled clock of the stand-in, 11.17 MHz, lies 9 % below the 12.30 MHz of the ripple testbench on the extracted pump at tt, and its VOUT lies 68 mV above the step testbench's settled level at tt (7.998 V), because alpha and V_d are estimates and the stand-in has no wiring capacitance. Only tt was run.
+The settled clock of the stand-in, 11.16 MHz, lies 10 % below the 12.35 MHz of the ripple testbench on the extracted pump at tt, and its VOUT lies 62 mV above the step testbench's settled level at tt (8.001 V), because alpha and V_d are estimates and the stand-in has no wiring capacitance. The weaker-pump run was made before the DAC reference followed temperature. Only tt was run.

@@ -100,6 +100,17 @@ switched on, while ``itrim`` itself stayed constant (the operating point at the
 same inputs gave 2.18 uA). The testbenches of this block, the bias block and the
 comparator use Gear integration, which gives the operating-point value.
 
+With the DAC reference from the Vbe / R loop, ``trimstep`` at the crossings read
+63.1 and 59.9 mV on one seed each of ss_cold_typ_rc and ss_rc_low (``make
+crossings``). At one code the operating point had failed, gmin and source
+stepping both, and ngspice kept the unconverged point without an error, 56 to
+62 mV off the servo's law at vfb. At reltol 1e-5 a seed at ss_cold failed the
+same way (111.3 mV), and at 1e-4 one seed of 40 at the two crossings did.
+Fix: each point is solved to reltol 1e-4 and checked against the servo's law;
+a point more than 0.1 mV off is solved once more at 3e-4, and a run with a
+point still off fails. The 60 seeds of tt, ss_cold and ff_hot give the same
+figures at 1e-4 as at 1e-3.
+
 Not run
 -------
 

@@ -340,40 +340,44 @@ at 99.07 and 99.05 %. Both rows stay open at ff_hot with their attempts in
 Results
 -------
 
-Clean-clone CI of commit 1fadde1 (``signoff run signoff/oriva.toml`` through
-``.ci/run``, HOME empty, ``PATH=/usr/local/bin:/usr/bin:/bin``, this machine):
+Clean-clone CI of commit 892def2 (``signoff run signoff/oriva.toml`` through
+``.ci/run``, HOME empty, ``PATH=/usr/local/bin:/usr/bin:/bin``, this machine),
+with the DAC reference that follows temperature (bias note) and the snapshots
+made again for it (loop note). The times are ngspice's analysis time with up to
+seven runs sharing the cores, and the crossings of ``make crossings`` ran beside
+it for its first 40 minutes.
 
 ============================ ============= ============= =============
 Figure                       tt            ss_cold       ff_hot
 ============================ ============= ============= =============
-``topup`` CPU time (s)       2498          2920          2691
-``topup`` time points        75,725        83,296        79,554
-ready_us                     10.72         12.09         9.77
-vout_start_v                 8.0244        7.7161        8.1822
-start_settle_mv              1.52          1.00          0.68
-``topup`` stress_pct         93.31         89.43         97.62
-``topup`` worst device       xbuf_trim3.x0 xbuf_trim3.x0 xbuf_trim4.x3
-``top`` CPU time (s)         2332          3326          2347
-``top`` time points          88,229        125,479       84,767
-final_code                   11            24            6
-vout_error_mv                7.3           9.1           7.0
-decision_settle_mv           0.81          9.64          0.60
-idd_ua                       258.0         291.0         264.7
-fclk_mhz                     12.43         17.89         11.92
-efficiency_pct               9.41          9.16          8.39
-``top`` stress_pct           96.54         89.76         99.42
-``top`` worst device         xbuf_cmp.x0   xbuf_trim3.x3 xbuf_cmp.x0
+``topup`` analysis time (s)  1903          2192          1776
+``topup`` time points        98,966        115,175       98,522
+ready_us                     10.73         12.09         9.78
+vout_start_v                 7.9899        7.7238        8.0624
+start_settle_mv              0.26          0.13          0.45
+``topup`` stress_pct         93.31         89.65         97.69
+``topup`` worst device       xbuf_trim3.x0 xbuf_ready.x0 xbuf_trim4.x3
+``top`` analysis time (s)    2090          2958          2062
+``top`` time points          88,135        126,944       84,832
+final_code                   12            24            9
+vout_error_mv                3.26          6.72          5.62
+decision_settle_mv           0.85          7.02          0.85
+idd_ua                       263.6         299.4         270.0
+fclk_mhz                     12.45         18.19         11.92
+efficiency_pct               9.20          8.92          8.23
+``top`` stress_pct           93.90         90.33         98.65
+``top`` worst device         xcomp.xpsr_q  xbuf_strobe.x3 xbuf_cmp.x0
 ============================ ============= ============= =============
 
 The time points count the accepted and rejected steps (ngspice's
 ``Transient timepoints``). DONE rises at 171.5 us at every corner, with no
 strobe and no code change after it, and no strobe or DONE edge falls in the
 start wait. At ss_cold the search decides on an output that is still settling
-from each trial: the bit-3 trial at 71.5 us is 9.64 mV from its settled value,
-0.36 mV inside the quarter step, and the three averages before it (7.938,
-7.962 and 7.974 V) converge with a ratio of 0.46. The 32-cycle bit wait of
-the product is therefore just long enough at ss_cold. The codes, and the errors
-to the digit printed there, are those of the A runs of the study.
+from each trial: the bit-3 trial at 71.5 us is 7.02 mV from its settled value,
+inside the quarter step, and the three averages before it (7.954, 7.978 and
+7.988 V) converge. The search there ends on code 24, one above the loop
+fixture's 23, because this run's output at its tolerance of 1e-3 sits about
+20 mV below the fixture's at 5e-4 (Open, below).
 
 Halved tolerance on a slice
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
