@@ -1,171 +1,266 @@
 Driver rail regulator loop gain
 .include ../blocks/drvreg.spice
 
-* One regulator for each supply where it must regulate, each at a light and a heavy load
-* The loop is opened between vdrv and the divider top: 1 MH carries the DC operating point
-* and 1 F carries the test signal.
+* One regulator opened between vdrv and the divider top: 1 MH carries the DC operating point and
+* 1 F carries the test signal. The load is a resistor to iload at 3.1 V, with 5 pF for the bottom
+* plates seen through the on drivers. iload = 0 is the pump with its clock held (the VCO stopped
+* while run is low), whose drivers draw nA; 10u and 50u stand for the clock starting, and 150u
+* and 250u for the running pump.
+.subckt opened_drvreg vdrv vsense inject supply=3.3 iload=150u
+vvdda vdda_source 0 {supply}
+rvdda vdda_source vdda 1
+vref vref_source 0 1.2
+rref vref_source vref 10k
+iib ib 0 1u
+rib ib 0 50meg
+xreg vdda vref ib vdrv vsense 0 drvreg_core
+lbreak vdrv vsense 1meg
+cbreak vsense inject 1
+vinject inject 0 dc 0 ac 1
+rload vdrv 0 {3.1/max(iload, 1p)}
+cload vdrv 0 5p
+.ends opened_drvreg
 
-vvdda_a vdda_a_source 0 3.3
-rvdda_a vdda_a_source vdda_a 1
-vref_a vref_a_source 0 1.2
-rref_a vref_a_source vref_a 10k
-iib_a ib_a 0 1u
-rib_a ib_a 0 50meg
-xreg_a vdda_a vref_a ib_a vdrv_a vsense_a 0 drvreg_core
-lbreak_a vdrv_a vsense_a 1meg
-cbreak_a vsense_a inject_a 1
-vinject_a inject_a 0 dc 0 ac 1
-vload_a vdrv_a load_a 0
-rload_a load_a 0 {3.1/150u}  ; pump drivers, average current
-cload_a load_a 0 5p  ; bottom plates seen through the on driver
+* Loops at 3.3 V (a), 3.6 V (b) and the corner's own supply (c), each from no load to 250 uA
 
-vvdda_b vdda_b_source 0 3.3
-rvdda_b vdda_b_source vdda_b 1
-vref_b vref_b_source 0 1.2
-rref_b vref_b_source vref_b 10k
-iib_b ib_b 0 1u
-rib_b ib_b 0 50meg
-xreg_b vdda_b vref_b ib_b vdrv_b vsense_b 0 drvreg_core
-lbreak_b vdrv_b vsense_b 1meg
-cbreak_b vsense_b inject_b 1
-vinject_b inject_b 0 dc 0 ac 1
-vload_b vdrv_b load_b 0
-rload_b load_b 0 {3.1/250u}
-cload_b load_b 0 5p
+xloop_a0 vdrv_a0 vsense_a0 inject_a0 opened_drvreg supply=3.3 iload=0
+xloop_a1 vdrv_a1 vsense_a1 inject_a1 opened_drvreg supply=3.3 iload=10u
+xloop_a2 vdrv_a2 vsense_a2 inject_a2 opened_drvreg supply=3.3 iload=50u
+xloop_a3 vdrv_a3 vsense_a3 inject_a3 opened_drvreg supply=3.3 iload=150u
+xloop_a4 vdrv_a4 vsense_a4 inject_a4 opened_drvreg supply=3.3 iload=250u
+xloop_b0 vdrv_b0 vsense_b0 inject_b0 opened_drvreg supply=3.6 iload=0
+xloop_b1 vdrv_b1 vsense_b1 inject_b1 opened_drvreg supply=3.6 iload=10u
+xloop_b2 vdrv_b2 vsense_b2 inject_b2 opened_drvreg supply=3.6 iload=50u
+xloop_b3 vdrv_b3 vsense_b3 inject_b3 opened_drvreg supply=3.6 iload=150u
+xloop_b4 vdrv_b4 vsense_b4 inject_b4 opened_drvreg supply=3.6 iload=250u
+xloop_c0 vdrv_c0 vsense_c0 inject_c0 opened_drvreg supply={vdd} iload=0
+xloop_c1 vdrv_c1 vsense_c1 inject_c1 opened_drvreg supply={vdd} iload=10u
+xloop_c2 vdrv_c2 vsense_c2 inject_c2 opened_drvreg supply={vdd} iload=50u
+xloop_c3 vdrv_c3 vsense_c3 inject_c3 opened_drvreg supply={vdd} iload=150u
+xloop_c4 vdrv_c4 vsense_c4 inject_c4 opened_drvreg supply={vdd} iload=250u
 
-vvdda_c vdda_c_source 0 3.6
-rvdda_c vdda_c_source vdda_c 1
-vref_c vref_c_source 0 1.2
-rref_c vref_c_source vref_c 10k
-iib_c ib_c 0 1u
-rib_c ib_c 0 50meg
-xreg_c vdda_c vref_c ib_c vdrv_c vsense_c 0 drvreg_core
-lbreak_c vdrv_c vsense_c 1meg
-cbreak_c vsense_c inject_c 1
-vinject_c inject_c 0 dc 0 ac 1
-vload_c vdrv_c load_c 0
-rload_c load_c 0 {3.1/150u}
-cload_c load_c 0 5p
-
-vvdda_d vdda_d_source 0 3.6
-rvdda_d vdda_d_source vdda_d 1
-vref_d vref_d_source 0 1.2
-rref_d vref_d_source vref_d 10k
-iib_d ib_d 0 1u
-rib_d ib_d 0 50meg
-xreg_d vdda_d vref_d ib_d vdrv_d vsense_d 0 drvreg_core
-lbreak_d vdrv_d vsense_d 1meg
-cbreak_d vsense_d inject_d 1
-vinject_d inject_d 0 dc 0 ac 1
-vload_d vdrv_d load_d 0
-rload_d load_d 0 {3.1/250u}
-cload_d load_d 0 5p
-
-vvdda_e vdda_e_source 0 {vdd}
-rvdda_e vdda_e_source vdda_e 1
-vref_e vref_e_source 0 1.2
-rref_e vref_e_source vref_e 10k
-iib_e ib_e 0 1u
-rib_e ib_e 0 50meg
-xreg_e vdda_e vref_e ib_e vdrv_e vsense_e 0 drvreg_core
-lbreak_e vdrv_e vsense_e 1meg
-cbreak_e vsense_e inject_e 1
-vinject_e inject_e 0 dc 0 ac 1
-vload_e vdrv_e load_e 0
-rload_e load_e 0 {3.1/150u}
-cload_e load_e 0 5p
-
-vvdda_f vdda_f_source 0 {vdd}
-rvdda_f vdda_f_source vdda_f 1
-vref_f vref_f_source 0 1.2
-rref_f vref_f_source vref_f 10k
-iib_f ib_f 0 1u
-rib_f ib_f 0 50meg
-xreg_f vdda_f vref_f ib_f vdrv_f vsense_f 0 drvreg_core
-lbreak_f vdrv_f vsense_f 1meg
-cbreak_f vsense_f inject_f 1
-vinject_f inject_f 0 dc 0 ac 1
-vload_f vdrv_f load_f 0
-rload_f load_f 0 {3.1/250u}
-cload_f load_f 0 5p
+* The same regulator closed at the corner's supply, for its output and quiescent current
+vvdda_q vdda_q_source 0 {vdd}
+rvdda_q vdda_q_source vdda_q 1
+vref_q vref_q_source 0 1.2
+rref_q vref_q_source vref_q 10k
+iib_q ib_q 0 1u
+rib_q ib_q 0 50meg
+xreg_q vdda_q vref_q ib_q vdrv_q 0 drvreg
+vload_q vdrv_q load_q 0
+rload_q load_q 0 {3.1/150u}
+vvdda_h vdda_h_source 0 {vdd}
+rvdda_h vdda_h_source vdda_h 1
+vref_h vref_h_source 0 1.2
+rref_h vref_h_source vref_h 10k
+iib_h ib_h 0 1u
+rib_h ib_h 0 50meg
+xreg_h vdda_h vref_h ib_h vdrv_h 0 drvreg
+rload_h vdrv_h 0 {3.1/250u}
+vvdda_n vdda_n_source 0 {vdd}
+rvdda_n vdda_n_source vdda_n 1
+vref_n vref_n_source 0 1.2
+rref_n vref_n_source vref_n 10k
+iib_n ib_n 0 1u
+rib_n ib_n 0 50meg
+xreg_n vdda_n vref_n ib_n vdrv_n 0 drvreg
 
 .control
 set num_threads=1
-save v(vdrv_a) v(vsense_a) v(vdrv_b) v(vsense_b) v(vdrv_c) v(vsense_c) v(vdrv_d) v(vsense_d) v(vdrv_e) v(vsense_e) v(vdrv_f) v(vsense_f)
-save i(vvdda_a) i(vload_a) i(vvdda_b) i(vload_b) i(vvdda_c) i(vload_c) i(vvdda_d) i(vload_d) i(vvdda_e) i(vload_e) i(vvdda_f) i(vload_f) v(vdda_e)
+
+save v(vdrv_a0) v(vsense_a0) v(vdrv_a1) v(vsense_a1) v(vdrv_a2) v(vsense_a2) v(vdrv_a3) v(vsense_a3) v(vdrv_a4) v(vsense_a4) v(vdrv_b0) v(vsense_b0) v(vdrv_b1) v(vsense_b1) v(vdrv_b2) v(vsense_b2) v(vdrv_b3) v(vsense_b3) v(vdrv_b4) v(vsense_b4) v(vdrv_c0) v(vsense_c0) v(vdrv_c1) v(vsense_c1) v(vdrv_c2) v(vsense_c2) v(vdrv_c3) v(vsense_c3) v(vdrv_c4) v(vsense_c4) v(vdrv_q) v(vdrv_h) v(vdrv_n) v(vdda_q) i(vvdda_q) i(vload_q) i(vvdda_n)
 
 * Operating point at {vdd}
 op
-let vdrv_v = v(vdrv_e)
-let vdrv_heavy_v = v(vdrv_f)
-let vdda_v = v(vdda_e)
-let iq_ua = (-i(vvdda_e) - i(vload_e))*1e6
-print vdrv_v vdrv_heavy_v iq_ua
+let vdrv_v = v(vdrv_q)
+let vdrv_heavy_v = v(vdrv_h)
+let vdrv_noload_v = v(vdrv_n)
+let vdda_v = v(vdda_q)
+let iq_ua = (-i(vvdda_q) - i(vload_q))*1e6
+let iq_noload_ua = -i(vvdda_n)*1e6
+print vdrv_v vdrv_heavy_v vdrv_noload_v iq_ua iq_noload_ua
 
-* Phase margin of every loop
-* The loops at {vdd} count only where that supply leaves room to regulate.
+* Phase margin of every loop, at its first unity-gain crossing
+* The loops at {vdd} count only where that supply leaves room to regulate (at least 3.2 V).
 * A sentinel below -900 marks a loop whose gain never crosses unity, so no margin is printed.
+* light_margin_deg is the worst loop with at most 50 uA of load.
 ac dec 40 100 1g
 let worst = 1000
+let light = 1000
 
-let gain_a = -v(vdrv_a)/v(vsense_a)
-let gain_db_a = db(gain_a)
-let phase_a = cph(gain_a)*180/pi
-let unity_phase_a = -999
-meas ac unity_phase_a find phase_a when gain_db_a=0 fall=1
-let margin_a = unity_phase_a + 180*(unity_phase_a gt -900)
-let worst = (worst + margin_a - abs(worst - margin_a))/2
+let gain_a0 = -v(vdrv_a0)/v(vsense_a0)
+let gain_db_a0 = db(gain_a0)
+let phase_a0 = cph(gain_a0)*180/pi
+let unity_phase_a0 = -999
+meas ac unity_phase_a0 find phase_a0 when gain_db_a0=0 fall=1
+meas ac unity_hz_a0 when gain_db_a0=0 fall=1
+let margin_a0 = unity_phase_a0 + 180*(unity_phase_a0 gt -900)
+let worst = (worst + margin_a0 - abs(worst - margin_a0))/2
+let light = (light + margin_a0 - abs(light - margin_a0))/2
+print margin_a0
 
-let gain_b = -v(vdrv_b)/v(vsense_b)
-let gain_db_b = db(gain_b)
-let phase_b = cph(gain_b)*180/pi
-let unity_phase_b = -999
-meas ac unity_phase_b find phase_b when gain_db_b=0 fall=1
-let margin_b = unity_phase_b + 180*(unity_phase_b gt -900)
-let worst = (worst + margin_b - abs(worst - margin_b))/2
+let gain_a1 = -v(vdrv_a1)/v(vsense_a1)
+let gain_db_a1 = db(gain_a1)
+let phase_a1 = cph(gain_a1)*180/pi
+let unity_phase_a1 = -999
+meas ac unity_phase_a1 find phase_a1 when gain_db_a1=0 fall=1
+meas ac unity_hz_a1 when gain_db_a1=0 fall=1
+let margin_a1 = unity_phase_a1 + 180*(unity_phase_a1 gt -900)
+let worst = (worst + margin_a1 - abs(worst - margin_a1))/2
+let light = (light + margin_a1 - abs(light - margin_a1))/2
+print margin_a1
 
-let gain_c = -v(vdrv_c)/v(vsense_c)
-let gain_db_c = db(gain_c)
-let phase_c = cph(gain_c)*180/pi
-let unity_phase_c = -999
-meas ac unity_phase_c find phase_c when gain_db_c=0 fall=1
-let margin_c = unity_phase_c + 180*(unity_phase_c gt -900)
-let worst = (worst + margin_c - abs(worst - margin_c))/2
+let gain_a2 = -v(vdrv_a2)/v(vsense_a2)
+let gain_db_a2 = db(gain_a2)
+let phase_a2 = cph(gain_a2)*180/pi
+let unity_phase_a2 = -999
+meas ac unity_phase_a2 find phase_a2 when gain_db_a2=0 fall=1
+meas ac unity_hz_a2 when gain_db_a2=0 fall=1
+let margin_a2 = unity_phase_a2 + 180*(unity_phase_a2 gt -900)
+let worst = (worst + margin_a2 - abs(worst - margin_a2))/2
+let light = (light + margin_a2 - abs(light - margin_a2))/2
+print margin_a2
 
-let gain_d = -v(vdrv_d)/v(vsense_d)
-let gain_db_d = db(gain_d)
-let phase_d = cph(gain_d)*180/pi
-let unity_phase_d = -999
-meas ac unity_phase_d find phase_d when gain_db_d=0 fall=1
-let margin_d = unity_phase_d + 180*(unity_phase_d gt -900)
-let worst = (worst + margin_d - abs(worst - margin_d))/2
+let gain_a3 = -v(vdrv_a3)/v(vsense_a3)
+let gain_db_a3 = db(gain_a3)
+let phase_a3 = cph(gain_a3)*180/pi
+let unity_phase_a3 = -999
+meas ac unity_phase_a3 find phase_a3 when gain_db_a3=0 fall=1
+meas ac unity_hz_a3 when gain_db_a3=0 fall=1
+let margin_a3 = unity_phase_a3 + 180*(unity_phase_a3 gt -900)
+let worst = (worst + margin_a3 - abs(worst - margin_a3))/2
+print margin_a3
+
+let gain_a4 = -v(vdrv_a4)/v(vsense_a4)
+let gain_db_a4 = db(gain_a4)
+let phase_a4 = cph(gain_a4)*180/pi
+let unity_phase_a4 = -999
+meas ac unity_phase_a4 find phase_a4 when gain_db_a4=0 fall=1
+meas ac unity_hz_a4 when gain_db_a4=0 fall=1
+let margin_a4 = unity_phase_a4 + 180*(unity_phase_a4 gt -900)
+let worst = (worst + margin_a4 - abs(worst - margin_a4))/2
+print margin_a4
+
+let gain_b0 = -v(vdrv_b0)/v(vsense_b0)
+let gain_db_b0 = db(gain_b0)
+let phase_b0 = cph(gain_b0)*180/pi
+let unity_phase_b0 = -999
+meas ac unity_phase_b0 find phase_b0 when gain_db_b0=0 fall=1
+meas ac unity_hz_b0 when gain_db_b0=0 fall=1
+let margin_b0 = unity_phase_b0 + 180*(unity_phase_b0 gt -900)
+let worst = (worst + margin_b0 - abs(worst - margin_b0))/2
+let light = (light + margin_b0 - abs(light - margin_b0))/2
+print margin_b0
+
+let gain_b1 = -v(vdrv_b1)/v(vsense_b1)
+let gain_db_b1 = db(gain_b1)
+let phase_b1 = cph(gain_b1)*180/pi
+let unity_phase_b1 = -999
+meas ac unity_phase_b1 find phase_b1 when gain_db_b1=0 fall=1
+meas ac unity_hz_b1 when gain_db_b1=0 fall=1
+let margin_b1 = unity_phase_b1 + 180*(unity_phase_b1 gt -900)
+let worst = (worst + margin_b1 - abs(worst - margin_b1))/2
+let light = (light + margin_b1 - abs(light - margin_b1))/2
+print margin_b1
+
+let gain_b2 = -v(vdrv_b2)/v(vsense_b2)
+let gain_db_b2 = db(gain_b2)
+let phase_b2 = cph(gain_b2)*180/pi
+let unity_phase_b2 = -999
+meas ac unity_phase_b2 find phase_b2 when gain_db_b2=0 fall=1
+meas ac unity_hz_b2 when gain_db_b2=0 fall=1
+let margin_b2 = unity_phase_b2 + 180*(unity_phase_b2 gt -900)
+let worst = (worst + margin_b2 - abs(worst - margin_b2))/2
+let light = (light + margin_b2 - abs(light - margin_b2))/2
+print margin_b2
+
+let gain_b3 = -v(vdrv_b3)/v(vsense_b3)
+let gain_db_b3 = db(gain_b3)
+let phase_b3 = cph(gain_b3)*180/pi
+let unity_phase_b3 = -999
+meas ac unity_phase_b3 find phase_b3 when gain_db_b3=0 fall=1
+meas ac unity_hz_b3 when gain_db_b3=0 fall=1
+let margin_b3 = unity_phase_b3 + 180*(unity_phase_b3 gt -900)
+let worst = (worst + margin_b3 - abs(worst - margin_b3))/2
+print margin_b3
+
+let gain_b4 = -v(vdrv_b4)/v(vsense_b4)
+let gain_db_b4 = db(gain_b4)
+let phase_b4 = cph(gain_b4)*180/pi
+let unity_phase_b4 = -999
+meas ac unity_phase_b4 find phase_b4 when gain_db_b4=0 fall=1
+meas ac unity_hz_b4 when gain_db_b4=0 fall=1
+let margin_b4 = unity_phase_b4 + 180*(unity_phase_b4 gt -900)
+let worst = (worst + margin_b4 - abs(worst - margin_b4))/2
+print margin_b4
 
 if op1.vdda_v ge 3.2
-  let gain_e = -v(vdrv_e)/v(vsense_e)
-  let gain_db_e = db(gain_e)
-  let phase_e = cph(gain_e)*180/pi
-  let unity_phase_e = -999
-  meas ac unity_phase_e find phase_e when gain_db_e=0 fall=1
-  let margin_e = unity_phase_e + 180*(unity_phase_e gt -900)
-  let worst = (worst + margin_e - abs(worst - margin_e))/2
-  print margin_e
+  let gain_c0 = -v(vdrv_c0)/v(vsense_c0)
+  let gain_db_c0 = db(gain_c0)
+  let phase_c0 = cph(gain_c0)*180/pi
+  let unity_phase_c0 = -999
+  meas ac unity_phase_c0 find phase_c0 when gain_db_c0=0 fall=1
+  meas ac unity_hz_c0 when gain_db_c0=0 fall=1
+  let margin_c0 = unity_phase_c0 + 180*(unity_phase_c0 gt -900)
+  let worst = (worst + margin_c0 - abs(worst - margin_c0))/2
+  let light = (light + margin_c0 - abs(light - margin_c0))/2
+  print margin_c0
 end
 
 if op1.vdda_v ge 3.2
-  let gain_f = -v(vdrv_f)/v(vsense_f)
-  let gain_db_f = db(gain_f)
-  let phase_f = cph(gain_f)*180/pi
-  let unity_phase_f = -999
-  meas ac unity_phase_f find phase_f when gain_db_f=0 fall=1
-  let margin_f = unity_phase_f + 180*(unity_phase_f gt -900)
-  let worst = (worst + margin_f - abs(worst - margin_f))/2
-  print margin_f
+  let gain_c1 = -v(vdrv_c1)/v(vsense_c1)
+  let gain_db_c1 = db(gain_c1)
+  let phase_c1 = cph(gain_c1)*180/pi
+  let unity_phase_c1 = -999
+  meas ac unity_phase_c1 find phase_c1 when gain_db_c1=0 fall=1
+  meas ac unity_hz_c1 when gain_db_c1=0 fall=1
+  let margin_c1 = unity_phase_c1 + 180*(unity_phase_c1 gt -900)
+  let worst = (worst + margin_c1 - abs(worst - margin_c1))/2
+  let light = (light + margin_c1 - abs(light - margin_c1))/2
+  print margin_c1
 end
 
-print margin_a margin_b margin_c margin_d
+if op1.vdda_v ge 3.2
+  let gain_c2 = -v(vdrv_c2)/v(vsense_c2)
+  let gain_db_c2 = db(gain_c2)
+  let phase_c2 = cph(gain_c2)*180/pi
+  let unity_phase_c2 = -999
+  meas ac unity_phase_c2 find phase_c2 when gain_db_c2=0 fall=1
+  meas ac unity_hz_c2 when gain_db_c2=0 fall=1
+  let margin_c2 = unity_phase_c2 + 180*(unity_phase_c2 gt -900)
+  let worst = (worst + margin_c2 - abs(worst - margin_c2))/2
+  let light = (light + margin_c2 - abs(light - margin_c2))/2
+  print margin_c2
+end
+
+if op1.vdda_v ge 3.2
+  let gain_c3 = -v(vdrv_c3)/v(vsense_c3)
+  let gain_db_c3 = db(gain_c3)
+  let phase_c3 = cph(gain_c3)*180/pi
+  let unity_phase_c3 = -999
+  meas ac unity_phase_c3 find phase_c3 when gain_db_c3=0 fall=1
+  meas ac unity_hz_c3 when gain_db_c3=0 fall=1
+  let margin_c3 = unity_phase_c3 + 180*(unity_phase_c3 gt -900)
+  let worst = (worst + margin_c3 - abs(worst - margin_c3))/2
+  print margin_c3
+end
+
+if op1.vdda_v ge 3.2
+  let gain_c4 = -v(vdrv_c4)/v(vsense_c4)
+  let gain_db_c4 = db(gain_c4)
+  let phase_c4 = cph(gain_c4)*180/pi
+  let unity_phase_c4 = -999
+  meas ac unity_phase_c4 find phase_c4 when gain_db_c4=0 fall=1
+  meas ac unity_hz_c4 when gain_db_c4=0 fall=1
+  let margin_c4 = unity_phase_c4 + 180*(unity_phase_c4 gt -900)
+  let worst = (worst + margin_c4 - abs(worst - margin_c4))/2
+  print margin_c4
+end
+
 if worst gt -900
   let phase_margin_deg = worst
-  print phase_margin_deg
+  let light_margin_deg = light
+  print phase_margin_deg light_margin_deg
 else
   echo "no unity-gain crossing in a regulating loop"
 end
