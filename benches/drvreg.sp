@@ -82,7 +82,9 @@ print vdrv_v vdrv_heavy_v vdrv_noload_v iq_ua iq_noload_ua
 
 * Phase margin of every loop, at its first unity-gain crossing
 * The loops at {vdd} count only where that supply leaves room to regulate (at least 3.2 V).
-* A sentinel below -900 marks a loop whose gain never crosses unity, so no margin is printed.
+* A sentinel below -900 marks a loop whose gain never crosses unity, so no margin is printed. A loop
+* whose gain comes back to unity above 1.05 times its first crossing (late_db, the highest gain
+* there) also leaves the margin unprinted.
 * light_margin_deg is the worst loop with at most 50 uA of load.
 ac dec 40 100 1g
 let worst = 1000
@@ -93,8 +95,11 @@ let gain_db_a0 = db(gain_a0)
 let phase_a0 = cph(gain_a0)*180/pi
 let unity_phase_a0 = -999
 meas ac unity_phase_a0 find phase_a0 when gain_db_a0=0 fall=1
+let unity_hz_a0 = 1e9
 meas ac unity_hz_a0 when gain_db_a0=0 fall=1
-let margin_a0 = unity_phase_a0 + 180*(unity_phase_a0 gt -900)
+let from_a0 = unity_hz_a0*1.05
+meas ac late_db_a0 max gain_db_a0 from=$&from_a0 to=1g
+let margin_a0 = unity_phase_a0 + 180*(unity_phase_a0 gt -900) - 2000*(late_db_a0 ge 0)
 let worst = (worst + margin_a0 - abs(worst - margin_a0))/2
 let light = (light + margin_a0 - abs(light - margin_a0))/2
 print margin_a0
@@ -104,8 +109,11 @@ let gain_db_a1 = db(gain_a1)
 let phase_a1 = cph(gain_a1)*180/pi
 let unity_phase_a1 = -999
 meas ac unity_phase_a1 find phase_a1 when gain_db_a1=0 fall=1
+let unity_hz_a1 = 1e9
 meas ac unity_hz_a1 when gain_db_a1=0 fall=1
-let margin_a1 = unity_phase_a1 + 180*(unity_phase_a1 gt -900)
+let from_a1 = unity_hz_a1*1.05
+meas ac late_db_a1 max gain_db_a1 from=$&from_a1 to=1g
+let margin_a1 = unity_phase_a1 + 180*(unity_phase_a1 gt -900) - 2000*(late_db_a1 ge 0)
 let worst = (worst + margin_a1 - abs(worst - margin_a1))/2
 let light = (light + margin_a1 - abs(light - margin_a1))/2
 print margin_a1
@@ -115,8 +123,11 @@ let gain_db_a2 = db(gain_a2)
 let phase_a2 = cph(gain_a2)*180/pi
 let unity_phase_a2 = -999
 meas ac unity_phase_a2 find phase_a2 when gain_db_a2=0 fall=1
+let unity_hz_a2 = 1e9
 meas ac unity_hz_a2 when gain_db_a2=0 fall=1
-let margin_a2 = unity_phase_a2 + 180*(unity_phase_a2 gt -900)
+let from_a2 = unity_hz_a2*1.05
+meas ac late_db_a2 max gain_db_a2 from=$&from_a2 to=1g
+let margin_a2 = unity_phase_a2 + 180*(unity_phase_a2 gt -900) - 2000*(late_db_a2 ge 0)
 let worst = (worst + margin_a2 - abs(worst - margin_a2))/2
 let light = (light + margin_a2 - abs(light - margin_a2))/2
 print margin_a2
@@ -126,8 +137,11 @@ let gain_db_a3 = db(gain_a3)
 let phase_a3 = cph(gain_a3)*180/pi
 let unity_phase_a3 = -999
 meas ac unity_phase_a3 find phase_a3 when gain_db_a3=0 fall=1
+let unity_hz_a3 = 1e9
 meas ac unity_hz_a3 when gain_db_a3=0 fall=1
-let margin_a3 = unity_phase_a3 + 180*(unity_phase_a3 gt -900)
+let from_a3 = unity_hz_a3*1.05
+meas ac late_db_a3 max gain_db_a3 from=$&from_a3 to=1g
+let margin_a3 = unity_phase_a3 + 180*(unity_phase_a3 gt -900) - 2000*(late_db_a3 ge 0)
 let worst = (worst + margin_a3 - abs(worst - margin_a3))/2
 print margin_a3
 
@@ -136,8 +150,11 @@ let gain_db_a4 = db(gain_a4)
 let phase_a4 = cph(gain_a4)*180/pi
 let unity_phase_a4 = -999
 meas ac unity_phase_a4 find phase_a4 when gain_db_a4=0 fall=1
+let unity_hz_a4 = 1e9
 meas ac unity_hz_a4 when gain_db_a4=0 fall=1
-let margin_a4 = unity_phase_a4 + 180*(unity_phase_a4 gt -900)
+let from_a4 = unity_hz_a4*1.05
+meas ac late_db_a4 max gain_db_a4 from=$&from_a4 to=1g
+let margin_a4 = unity_phase_a4 + 180*(unity_phase_a4 gt -900) - 2000*(late_db_a4 ge 0)
 let worst = (worst + margin_a4 - abs(worst - margin_a4))/2
 print margin_a4
 
@@ -146,8 +163,11 @@ let gain_db_b0 = db(gain_b0)
 let phase_b0 = cph(gain_b0)*180/pi
 let unity_phase_b0 = -999
 meas ac unity_phase_b0 find phase_b0 when gain_db_b0=0 fall=1
+let unity_hz_b0 = 1e9
 meas ac unity_hz_b0 when gain_db_b0=0 fall=1
-let margin_b0 = unity_phase_b0 + 180*(unity_phase_b0 gt -900)
+let from_b0 = unity_hz_b0*1.05
+meas ac late_db_b0 max gain_db_b0 from=$&from_b0 to=1g
+let margin_b0 = unity_phase_b0 + 180*(unity_phase_b0 gt -900) - 2000*(late_db_b0 ge 0)
 let worst = (worst + margin_b0 - abs(worst - margin_b0))/2
 let light = (light + margin_b0 - abs(light - margin_b0))/2
 print margin_b0
@@ -157,8 +177,11 @@ let gain_db_b1 = db(gain_b1)
 let phase_b1 = cph(gain_b1)*180/pi
 let unity_phase_b1 = -999
 meas ac unity_phase_b1 find phase_b1 when gain_db_b1=0 fall=1
+let unity_hz_b1 = 1e9
 meas ac unity_hz_b1 when gain_db_b1=0 fall=1
-let margin_b1 = unity_phase_b1 + 180*(unity_phase_b1 gt -900)
+let from_b1 = unity_hz_b1*1.05
+meas ac late_db_b1 max gain_db_b1 from=$&from_b1 to=1g
+let margin_b1 = unity_phase_b1 + 180*(unity_phase_b1 gt -900) - 2000*(late_db_b1 ge 0)
 let worst = (worst + margin_b1 - abs(worst - margin_b1))/2
 let light = (light + margin_b1 - abs(light - margin_b1))/2
 print margin_b1
@@ -168,8 +191,11 @@ let gain_db_b2 = db(gain_b2)
 let phase_b2 = cph(gain_b2)*180/pi
 let unity_phase_b2 = -999
 meas ac unity_phase_b2 find phase_b2 when gain_db_b2=0 fall=1
+let unity_hz_b2 = 1e9
 meas ac unity_hz_b2 when gain_db_b2=0 fall=1
-let margin_b2 = unity_phase_b2 + 180*(unity_phase_b2 gt -900)
+let from_b2 = unity_hz_b2*1.05
+meas ac late_db_b2 max gain_db_b2 from=$&from_b2 to=1g
+let margin_b2 = unity_phase_b2 + 180*(unity_phase_b2 gt -900) - 2000*(late_db_b2 ge 0)
 let worst = (worst + margin_b2 - abs(worst - margin_b2))/2
 let light = (light + margin_b2 - abs(light - margin_b2))/2
 print margin_b2
@@ -179,8 +205,11 @@ let gain_db_b3 = db(gain_b3)
 let phase_b3 = cph(gain_b3)*180/pi
 let unity_phase_b3 = -999
 meas ac unity_phase_b3 find phase_b3 when gain_db_b3=0 fall=1
+let unity_hz_b3 = 1e9
 meas ac unity_hz_b3 when gain_db_b3=0 fall=1
-let margin_b3 = unity_phase_b3 + 180*(unity_phase_b3 gt -900)
+let from_b3 = unity_hz_b3*1.05
+meas ac late_db_b3 max gain_db_b3 from=$&from_b3 to=1g
+let margin_b3 = unity_phase_b3 + 180*(unity_phase_b3 gt -900) - 2000*(late_db_b3 ge 0)
 let worst = (worst + margin_b3 - abs(worst - margin_b3))/2
 print margin_b3
 
@@ -189,8 +218,11 @@ let gain_db_b4 = db(gain_b4)
 let phase_b4 = cph(gain_b4)*180/pi
 let unity_phase_b4 = -999
 meas ac unity_phase_b4 find phase_b4 when gain_db_b4=0 fall=1
+let unity_hz_b4 = 1e9
 meas ac unity_hz_b4 when gain_db_b4=0 fall=1
-let margin_b4 = unity_phase_b4 + 180*(unity_phase_b4 gt -900)
+let from_b4 = unity_hz_b4*1.05
+meas ac late_db_b4 max gain_db_b4 from=$&from_b4 to=1g
+let margin_b4 = unity_phase_b4 + 180*(unity_phase_b4 gt -900) - 2000*(late_db_b4 ge 0)
 let worst = (worst + margin_b4 - abs(worst - margin_b4))/2
 print margin_b4
 
@@ -200,8 +232,11 @@ if op1.vdda_v ge 3.2
   let phase_c0 = cph(gain_c0)*180/pi
   let unity_phase_c0 = -999
   meas ac unity_phase_c0 find phase_c0 when gain_db_c0=0 fall=1
-  meas ac unity_hz_c0 when gain_db_c0=0 fall=1
-  let margin_c0 = unity_phase_c0 + 180*(unity_phase_c0 gt -900)
+  let unity_hz_c0 = 1e9
+meas ac unity_hz_c0 when gain_db_c0=0 fall=1
+let from_c0 = unity_hz_c0*1.05
+meas ac late_db_c0 max gain_db_c0 from=$&from_c0 to=1g
+  let margin_c0 = unity_phase_c0 + 180*(unity_phase_c0 gt -900) - 2000*(late_db_c0 ge 0)
   let worst = (worst + margin_c0 - abs(worst - margin_c0))/2
   let light = (light + margin_c0 - abs(light - margin_c0))/2
   print margin_c0
@@ -213,8 +248,11 @@ if op1.vdda_v ge 3.2
   let phase_c1 = cph(gain_c1)*180/pi
   let unity_phase_c1 = -999
   meas ac unity_phase_c1 find phase_c1 when gain_db_c1=0 fall=1
-  meas ac unity_hz_c1 when gain_db_c1=0 fall=1
-  let margin_c1 = unity_phase_c1 + 180*(unity_phase_c1 gt -900)
+  let unity_hz_c1 = 1e9
+meas ac unity_hz_c1 when gain_db_c1=0 fall=1
+let from_c1 = unity_hz_c1*1.05
+meas ac late_db_c1 max gain_db_c1 from=$&from_c1 to=1g
+  let margin_c1 = unity_phase_c1 + 180*(unity_phase_c1 gt -900) - 2000*(late_db_c1 ge 0)
   let worst = (worst + margin_c1 - abs(worst - margin_c1))/2
   let light = (light + margin_c1 - abs(light - margin_c1))/2
   print margin_c1
@@ -226,8 +264,11 @@ if op1.vdda_v ge 3.2
   let phase_c2 = cph(gain_c2)*180/pi
   let unity_phase_c2 = -999
   meas ac unity_phase_c2 find phase_c2 when gain_db_c2=0 fall=1
-  meas ac unity_hz_c2 when gain_db_c2=0 fall=1
-  let margin_c2 = unity_phase_c2 + 180*(unity_phase_c2 gt -900)
+  let unity_hz_c2 = 1e9
+meas ac unity_hz_c2 when gain_db_c2=0 fall=1
+let from_c2 = unity_hz_c2*1.05
+meas ac late_db_c2 max gain_db_c2 from=$&from_c2 to=1g
+  let margin_c2 = unity_phase_c2 + 180*(unity_phase_c2 gt -900) - 2000*(late_db_c2 ge 0)
   let worst = (worst + margin_c2 - abs(worst - margin_c2))/2
   let light = (light + margin_c2 - abs(light - margin_c2))/2
   print margin_c2
@@ -239,8 +280,11 @@ if op1.vdda_v ge 3.2
   let phase_c3 = cph(gain_c3)*180/pi
   let unity_phase_c3 = -999
   meas ac unity_phase_c3 find phase_c3 when gain_db_c3=0 fall=1
-  meas ac unity_hz_c3 when gain_db_c3=0 fall=1
-  let margin_c3 = unity_phase_c3 + 180*(unity_phase_c3 gt -900)
+  let unity_hz_c3 = 1e9
+meas ac unity_hz_c3 when gain_db_c3=0 fall=1
+let from_c3 = unity_hz_c3*1.05
+meas ac late_db_c3 max gain_db_c3 from=$&from_c3 to=1g
+  let margin_c3 = unity_phase_c3 + 180*(unity_phase_c3 gt -900) - 2000*(late_db_c3 ge 0)
   let worst = (worst + margin_c3 - abs(worst - margin_c3))/2
   print margin_c3
 end
@@ -251,8 +295,11 @@ if op1.vdda_v ge 3.2
   let phase_c4 = cph(gain_c4)*180/pi
   let unity_phase_c4 = -999
   meas ac unity_phase_c4 find phase_c4 when gain_db_c4=0 fall=1
-  meas ac unity_hz_c4 when gain_db_c4=0 fall=1
-  let margin_c4 = unity_phase_c4 + 180*(unity_phase_c4 gt -900)
+  let unity_hz_c4 = 1e9
+meas ac unity_hz_c4 when gain_db_c4=0 fall=1
+let from_c4 = unity_hz_c4*1.05
+meas ac late_db_c4 max gain_db_c4 from=$&from_c4 to=1g
+  let margin_c4 = unity_phase_c4 + 180*(unity_phase_c4 gt -900) - 2000*(late_db_c4 ge 0)
   let worst = (worst + margin_c4 - abs(worst - margin_c4))/2
   print margin_c4
 end

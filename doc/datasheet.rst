@@ -149,7 +149,7 @@ Over 20 mismatch seeds a corner the model's worst error after calibration at one
 Performance
 -----------
 
-The table below holds every row of the specification and the project's own rows, with the worst figure of each corner. It is generated from the sign-off run that it names.
+The table below holds every row of the specification and the project's own rows, with the worst figure of each corner. It is generated from the sign-off run that it names. The driver-rail regulator's margin (``drvreg_stability``) is the worst of its loop from no load, with the pump's clock held, to 250 uA of driver load, at 3.3 V, 3.6 V and the corner's supply, and ``drvreg_light_load_stability`` the worst up to 50 uA (drvreg note).
 
 .. include:: datasheet_table.rst
 

@@ -29,7 +29,7 @@ First review
      - Pump diodes and bulk switches saw 5.82 V gate to source at 3.6 V.
      - serious
      - Drivers on vdrv = min(VDDA - 50 mV, 3.1 V) from the new drvreg block.
-     - ``top`` ratings row at every corner, ``drvreg`` stability row. Run: the ratings row reads 101.3 %, 94.9 % and 107.6 % at tt, ss_cold and ff_hot (``top``), missed at tt and ff_hot on the interface buffer behind the comparator (pending). The pump devices stay below 4.3 V. ``drvreg`` phase margin at least 66.5 deg at every corner.
+     - ``top`` ratings row at every corner, ``drvreg`` stability row. Run: the ratings row reads 101.3 %, 94.9 % and 107.6 % at tt, ss_cold and ff_hot (``top``), missed at tt and ff_hot on the interface buffer behind the comparator (pending). The pump devices stay below 4.3 V. ``drvreg`` phase margin at least 65.3 deg at every corner, from no load to 250 uA.
    * - DR4
      - The top pump node puts its n-well near 11 V, above a 10.5 V limit with no basis in the kit.
      - serious
@@ -132,7 +132,7 @@ Second review
      - The drvreg phase margin has no unity-gain crossing at ss_cold, where the pass device is fully on.
      - serious
      - The ``drvreg`` bench measures the margin at every supply where the loop regulates (3.3 V, 3.6 V and the corner's own when at least 3.2 V) and fails when a crossing is missing.
-     - Run: worst margin 66.5 deg (``drvreg``), with the locked ``drvreg_stability`` row.
+     - Run: worst margin 65.3 deg from no load to 250 uA (``drvreg``), with the locked ``drvreg_stability`` row.
 
 Review of the first circuit and of the plan for corners, mismatch and the pump layout
 ------------------------------------------------------------------------------------
@@ -212,7 +212,7 @@ The first circuit was reviewed once it ran as a whole (L1 to L7), and the plan f
 Review of the calibrated circuit
 --------------------------------
 
-The calibrated circuit was reviewed from its netlists, its notes and a clean-clone CI run on another machine (V1 to V8), and the plan was reviewed again for faults between its parts (Q1 to Q5). This table holds the items that have been worked on; V6, V7, Q1, Q2, Q4 and Q5 come with the next issues, V2 is built in its first part, the defined start, and V8 for temperature.
+The calibrated circuit was reviewed from its netlists, its notes and a clean-clone CI run on another machine (V1 to V8), and the plan was reviewed again for faults between its parts (Q1 to Q5). This table holds the items that have been worked on; V6, V7, Q1, Q2, Q4 and Q5 come with the next issues, V2 is built in its first part, the defined start, V8 for temperature and V9 for the driver regulator at light load.
 
 .. list-table::
    :header-rows: 1
@@ -253,6 +253,11 @@ The calibrated circuit was reviewed from its netlists, its notes and a clean-clo
      - serious
      - DAC reference Vbe / (R_b - R_a), falling with temperature.
      - Rows ``drift_warmed``, ``drift_cooled``, ``drift_error`` (model, 20 seeds).
+   * - V9
+     - With the pump clock held the driver-rail regulator had 9 deg of margin.
+     - serious
+     - Miller 3 pF with 200 kOhm in series; the divider's 5 uA as minimum load.
+     - ``drvreg`` from no load to 250 uA: 65.3 deg worst.
    * - V5
      - CI took 65 min 49 s and 48 min 20 s on clean clones, and started more ngspice runs than cores.
      - serious
