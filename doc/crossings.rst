@@ -68,39 +68,44 @@ drvreg (``drvreg``)
      - ss_hot_res_low
      - ss_rc_low
      - ff_rc_high
-   * - phase_margin_deg
-     - 65.971
-     - 67.086
-     - 67.392
-     - 65.327
-     - 67.603
    * - vdrv_v
-     - 2.991
-     - 2.9888
-     - 3.1014
-     - 2.991
-     - 3.1023
+     - 2.9908
+     - 2.9886
+     - 3.1013
+     - 2.9907
+     - 3.1022
    * - vdrv_heavy_v
-     - 2.9851
-     - 2.9815
+     - 2.9849
+     - 2.9812
      - 3.1004
-     - 2.9851
+     - 2.9848
      - 3.1014
+   * - vdrv_noload_v
+     - 2.9997
+     - 2.9996
+     - 3.105
+     - 2.9996
+     - 3.1063
    * - iq_ua
-     - 5.2285
-     - 5.2403
-     - 5.6408
-     - 5.4045
-     - 5.999
+     - 9.2332
+     - 8.8703
+     - 10.26
+     - 10.099
+     - 9.3101
 
 
 Rows:
 
-- drvreg_stability: met: 65.971 deg (at least 45) at ss_cold_typ_rc
-- drvreg_stability: met: 67.0863 deg (at least 45) at ff_hot_low_vdd
-- drvreg_stability: met: 67.3919 deg (at least 45) at ss_hot_res_low
-- drvreg_stability: met: 65.327 deg (at least 45) at ss_rc_low
-- drvreg_stability: met: 67.6032 deg (at least 45) at ff_rc_high
+- drvreg_stability: met on the schematic: 73.7656 deg (at least 45) at ss_cold_typ_rc
+- drvreg_light_load_stability: met on the schematic: 73.7656 deg (at least 45) at ss_cold_typ_rc
+- drvreg_stability: met on the schematic: 66.1824 deg (at least 45) at ff_hot_low_vdd
+- drvreg_light_load_stability: met on the schematic: 66.1824 deg (at least 45) at ff_hot_low_vdd
+- drvreg_stability: met on the schematic: 65.0626 deg (at least 45) at ss_hot_res_low
+- drvreg_light_load_stability: met on the schematic: 65.0626 deg (at least 45) at ss_hot_res_low
+- drvreg_stability: met on the schematic: 72.714 deg (at least 45) at ss_rc_low
+- drvreg_light_load_stability: met on the schematic: 72.714 deg (at least 45) at ss_rc_low
+- drvreg_stability: met on the schematic: 67.1519 deg (at least 45) at ff_rc_high
+- drvreg_light_load_stability: met on the schematic: 67.1519 deg (at least 45) at ff_rc_high
 
 filter (``filterac``)
 ---------------------
@@ -421,15 +426,15 @@ tdac with the loop gain (``trimstep``)
 
 Rows:
 
-- trim_step: met on the schematic: 42.9525 mV (at most 50) at ss_cold_typ_rc sample 1; 20 values from 38.551 to 42.953
-- trim_step_nominal: met on the schematic: 40.1418 mV (at most 50) at ss_cold_typ_rc
-- trim_step: met on the schematic: 34.8028 mV (at most 50) at ff_hot_low_vdd sample 1; 20 values from 31.088 to 34.803
+- trim_step: met on the schematic: 42.9759 mV (at most 50) at ss_cold_typ_rc sample 1; 20 values from 38.53 to 42.976
+- trim_step_nominal: met on the schematic: 40.1419 mV (at most 50) at ss_cold_typ_rc
+- trim_step: met on the schematic: 34.8041 mV (at most 50) at ff_hot_low_vdd sample 1; 20 values from 31.084 to 34.804
 - trim_step_nominal: met on the schematic: 32.2669 mV (at most 50) at ff_hot_low_vdd
-- trim_step: met on the schematic: 33.2834 mV (at most 50) at ss_hot_res_low sample 1; 20 values from 30.125 to 33.283
+- trim_step: met on the schematic: 33.2822 mV (at most 50) at ss_hot_res_low sample 1; 20 values from 30.124 to 33.282
 - trim_step_nominal: met on the schematic: 31.0293 mV (at most 50) at ss_hot_res_low
-- trim_step: met on the schematic: 42.9504 mV (at most 50) at ss_rc_low sample 1; 20 values from 38.819 to 42.95
-- trim_step_nominal: met on the schematic: 40.3709 mV (at most 50) at ss_rc_low
-- trim_step: met on the schematic: 34.2754 mV (at most 50) at ff_rc_high sample 1; 20 values from 30.493 to 34.275
+- trim_step: met on the schematic: 42.9682 mV (at most 50) at ss_rc_low sample 1; 20 values from 38.804 to 42.968
+- trim_step_nominal: met on the schematic: 40.371 mV (at most 50) at ss_rc_low
+- trim_step: met on the schematic: 34.2752 mV (at most 50) at ff_rc_high sample 1; 20 values from 30.491 to 34.275
 - trim_step_nominal: met on the schematic: 31.5737 mV (at most 50) at ff_rc_high
 
 pump (``pumpchar``)

@@ -207,7 +207,7 @@ The first circuit was reviewed once it ran as a whole (L1 to L7), and the plan f
      - The trim step had about 1 mV of margin at 20 seeds at ff_hot.
      - serious
      - The DAC unit is 4 um by 16 um (four times the area) and the DAC bias sink is 0.95 of a unit, so the nominal step fell from 43.1 to 40.6 mV at ff_hot.
-     - ``trim_step`` at 20 seeds: at most 39.4, 43.0 and 34.1 mV at tt, ss_cold and ff_hot with the DAC reference from the Vbe / R loop, whose current and step grow at the cold end (clean-clone CI of 892def2). At the five crossings at most 42.95 mV (ss_cold_typ_rc, Crossings document).
+     - ``trim_step`` at 20 seeds: at most 39.4, 43.0 and 34.1 mV at tt, ss_cold and ff_hot with the DAC reference from the Vbe / R loop, whose current and step grow at the cold end (clean-clone CI of 892def2). At the five crossings at most 42.98 mV (ss_cold_typ_rc, Crossings document).
 
 Review of the calibrated circuit
 --------------------------------

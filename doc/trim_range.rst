@@ -11,9 +11,9 @@ extracted and every other block its schematic, recomputed by the model with the 
 frequency scaled at every current and the controller's Gm scaled. Kcv is their product, so
 0.8 and 0.7 give Kcv at 0.56 of its simulated value.
 
-The trim range runs out. Without mismatch 8 of 27 cases end outside codes 2 to 29, the worst at
-ss_rc_low with the VCO at 0.8 and Gm at 0.7, which would need code 38.9 for 8.00 V. With 20 mismatch
-seeds at ss_rc_low a code up to 41.4 would be needed, and the trimmed error reaches 126.4 mV. Of the
+The trim range runs out. Without mismatch 9 of 27 cases end outside codes 2 to 29, the worst at
+ss_rc_low with the VCO at 0.8 and Gm at 1.3, which would need code 39.1 for 8.00 V. With 20 mismatch
+seeds at ss_rc_low a code up to 41.4 would be needed, and the trimmed error reaches 127.5 mV. Of the
 changes studied in the model (last section), Gm and the DAC unit scaled together by 1.7 with no
 offset cells fit every case.
 
@@ -57,108 +57,108 @@ its figures are extrapolated above 25 MHz (Loop and calibration model note).
      - 0.8
      - 0.7
      - 31
-     - 38.9
-     - -98.4
-     - -592.8
+     - 39.0
+     - -99.4
+     - -593.3
      - 25.2
      - no
    * - ss_rc_low
      - 0.8
      - 1.0
      - 31
-     - 38.9
-     - -87.7
-     - -485.4
+     - 39.0
+     - -88.6
+     - -485.9
      - 25.5
      - no
    * - ss_rc_low
      - 0.8
      - 1.3
      - 31
-     - 38.9
-     - -79.4
-     - -414.0
+     - 39.1
+     - -80.2
+     - -414.5
      - 25.7
      - no
    * - ss_rc_low
      - 1.0
      - 0.7
      - 30
-     - 29.9
-     - +5.6
-     - -408.9
+     - 30.0
+     - +4.4
+     - -409.5
      - 29.3
      - no
    * - ss_rc_low
      - 1.0
      - 1.0
      - 30
-     - 29.9
-     - +5.2
-     - -334.2
+     - 30.0
+     - +4.1
+     - -334.7
+     - 29.3
+     - no
+   * - ss_rc_low
+     - 1.0
+     - 1.3
+     - 30
+     - 30.0
+     - +3.8
+     - -285.0
      - 29.2
      - no
    * - ss_rc_low
-     - 1.0
-     - 1.3
-     - 29
-     - 29.9
-     - -4.1
-     - -284.5
-     - 28.6
-     - yes
-   * - ss_rc_low
      - 1.2
      - 0.7
      - 24
-     - 23.9
-     - +6.4
-     - -276.8
+     - 24.0
+     - +5.2
+     - -277.4
      - 29.3
      - yes
    * - ss_rc_low
      - 1.2
      - 1.0
      - 24
-     - 23.9
-     - +5.9
-     - -227.2
+     - 24.0
+     - +4.8
+     - -227.7
      - 29.3
      - yes
    * - ss_rc_low
      - 1.2
      - 1.3
      - 24
-     - 23.9
-     - +5.4
-     - -193.9
+     - 24.0
+     - +4.5
+     - -194.4
      - 29.3
      - yes
    * - ss_cold_typ_rc
      - 0.8
      - 0.7
      - 31
-     - 31.5
-     - -1.2
-     - -547.6
+     - 31.6
+     - -1.9
+     - -548.1
      - 20.8
      - no
    * - ss_cold_typ_rc
      - 0.8
      - 1.0
      - 31
-     - 31.5
-     - -1.1
-     - -444.9
+     - 31.6
+     - -1.7
+     - -445.3
      - 20.8
      - no
    * - ss_cold_typ_rc
      - 0.8
      - 1.3
      - 31
-     - 31.5
-     - -1.1
-     - -375.2
+     - 31.6
+     - -1.6
+     - -375.5
      - 20.8
      - no
    * - ss_cold_typ_rc
@@ -166,8 +166,8 @@ its figures are extrapolated above 25 MHz (Loop and calibration model note).
      - 0.7
      - 24
      - 24.0
-     - +11.4
-     - -362.6
+     - +10.8
+     - -362.9
      - 21.0
      - yes
    * - ss_cold_typ_rc
@@ -175,8 +175,8 @@ its figures are extrapolated above 25 MHz (Loop and calibration model note).
      - 1.0
      - 24
      - 24.0
-     - +9.6
-     - -291.7
+     - +9.0
+     - -292.1
      - 21.0
      - yes
    * - ss_cold_typ_rc
@@ -184,17 +184,17 @@ its figures are extrapolated above 25 MHz (Loop and calibration model note).
      - 1.3
      - 24
      - 24.0
-     - +8.2
-     - -245.1
-     - 20.9
+     - +7.8
+     - -245.4
+     - 21.0
      - yes
    * - ss_cold_typ_rc
      - 1.2
      - 0.7
      - 19
-     - 19.1
-     - +8.9
-     - -224.2
+     - 19.2
+     - +8.4
+     - -224.6
      - 21.0
      - yes
    * - ss_cold_typ_rc
@@ -202,8 +202,8 @@ its figures are extrapolated above 25 MHz (Loop and calibration model note).
      - 1.0
      - 19
      - 19.2
-     - +7.3
-     - -180.3
+     - +6.9
+     - -180.6
      - 20.9
      - yes
    * - ss_cold_typ_rc
@@ -211,8 +211,8 @@ its figures are extrapolated above 25 MHz (Loop and calibration model note).
      - 1.3
      - 19
      - 19.2
-     - +6.2
-     - -151.2
+     - +5.8
+     - -151.5
      - 20.9
      - yes
    * - ss_cold
@@ -220,8 +220,8 @@ its figures are extrapolated above 25 MHz (Loop and calibration model note).
      - 0.7
      - 28
      - 28.8
-     - -7.6
-     - -499.3
+     - -8.3
+     - -499.7
      - 17.0
      - yes
    * - ss_cold
@@ -229,35 +229,35 @@ its figures are extrapolated above 25 MHz (Loop and calibration model note).
      - 1.0
      - 28
      - 28.8
-     - -6.5
-     - -402.2
-     - 17.0
+     - -7.0
+     - -402.5
+     - 17.1
      - yes
    * - ss_cold
      - 0.8
      - 1.3
      - 28
      - 28.8
-     - -5.7
-     - -338.5
+     - -6.1
+     - -338.7
      - 17.1
      - yes
    * - ss_cold
      - 1.0
      - 0.7
      - 22
-     - 21.9
-     - +15.6
-     - -315.1
+     - 22.0
+     - +15.0
+     - -315.4
      - 17.3
      - yes
    * - ss_cold
      - 1.0
      - 1.0
      - 21
-     - 21.9
-     - -11.8
-     - -253.3
+     - 22.0
+     - -12.2
+     - -253.6
      - 17.0
      - yes
    * - ss_cold
@@ -265,8 +265,8 @@ its figures are extrapolated above 25 MHz (Loop and calibration model note).
      - 1.3
      - 21
      - 22.0
-     - -10.1
-     - -212.6
+     - -10.5
+     - -212.9
      - 17.0
      - yes
    * - ss_cold
@@ -274,8 +274,8 @@ its figures are extrapolated above 25 MHz (Loop and calibration model note).
      - 0.7
      - 17
      - 17.4
-     - +2.1
-     - -181.1
+     - +1.6
+     - -181.4
      - 17.1
      - yes
    * - ss_cold
@@ -283,8 +283,8 @@ its figures are extrapolated above 25 MHz (Loop and calibration model note).
      - 1.0
      - 17
      - 17.4
-     - +1.6
-     - -145.6
+     - +1.2
+     - -145.9
      - 17.1
      - yes
    * - ss_cold
@@ -292,8 +292,8 @@ its figures are extrapolated above 25 MHz (Loop and calibration model note).
      - 1.3
      - 17
      - 17.4
-     - +1.2
-     - -122.1
+     - +0.9
+     - -122.4
      - 17.1
      - yes
 
@@ -313,55 +313,55 @@ With 20 mismatch seeds at ss_rc_low
      - 0.7
      - 31 to 31
      - 36.3 to 41.1
-     - 126.4
+     - 127.5
      - 0 of 20
    * - 0.8
      - 1.0
      - 31 to 31
-     - 36.3 to 41.3
-     - 114.1
+     - 36.4 to 41.3
+     - 115.0
      - 0 of 20
    * - 0.8
      - 1.3
      - 31 to 31
-     - 36.3 to 41.4
-     - 104.6
+     - 36.4 to 41.4
+     - 105.4
      - 0 of 20
    * - 1.0
      - 0.7
      - 27 to 31
-     - 27.5 to 31.9
-     - 23.5
+     - 27.6 to 31.9
+     - 23.0
      - 8 of 20
    * - 1.0
      - 1.0
-     - 26 to 31
-     - 27.6 to 32.0
-     - 21.4
-     - 9 of 20
+     - 27 to 31
+     - 27.7 to 32.0
+     - 21.2
+     - 8 of 20
    * - 1.0
      - 1.3
-     - 26 to 31
-     - 27.6 to 32.2
-     - 20.8
-     - 10 of 20
+     - 27 to 31
+     - 27.7 to 32.2
+     - 25.1
+     - 7 of 20
    * - 1.2
      - 0.7
      - 21 to 25
-     - 21.7 to 25.7
-     - 27.6
+     - 21.8 to 25.7
+     - 32.4
      - 20 of 20
    * - 1.2
      - 1.0
      - 21 to 25
      - 21.8 to 25.9
-     - 28.0
+     - 27.6
      - 20 of 20
    * - 1.2
      - 1.3
      - 21 to 25
-     - 21.8 to 26.0
-     - 24.9
+     - 21.9 to 26.0
+     - 24.6
      - 20 of 20
 
 Changes studied in the model
@@ -401,7 +401,7 @@ all. You can print the same figures for a change of your own with ``python3 mode
 The trim step is the figure of the ``trimstep`` testbench, which holds the control current and reads
 the change of vfb, so it is the unit current over Gm beta and does not depend on the loop gain. The
 column below scales its worst transistor figure, 43.0 mV over 20 seeds at ss_cold (trimstep in CI;
-at most 42.95 mV at the crossings, Crossings document), by the unit scale over the Gm scale, with
+at most 42.98 mV at the crossings, Crossings document), by the unit scale over the Gm scale, with
 the Gm knob at 1.0. The specification's limit is 50 mV, so the unit alone can grow by at most 1.16.
 
 .. list-table::
@@ -418,42 +418,42 @@ the Gm knob at 1.0. The specification's limit is 50 mV, so the unit alone can gr
      - none
      - 4 to 31
      - 4.1 to 41.4
-     - 126.4
-     - 331 of 432
+     - 127.5
+     - 326 of 432
      - 43.0
    * - 1, recentred
      - offset +12 units
      - 0 to 29
      - -7.9 to 29.4
-     - 337.1
+     - 338.1
      - 219 of 432
      - 43.0
    * - 2, larger step
      - offset +3 units, unit x 1.16
      - 0 to 31
-     - -0.0 to 32.1
-     - 36.5
-     - 338 of 432
+     - -0.1 to 32.1
+     - 36.3
+     - 339 of 432
      - 49.9
    * - 3, Gm x 2
      - Gm x 2
      - 3 to 31
      - 3.4 to 42.0
-     - 101.8
-     - 335 of 432
+     - 102.7
+     - 326 of 432
      - 21.5
    * - 3, Gm x 4
      - Gm x 4
      - 3 to 31
-     - 2.1 to 43.1
-     - 77.0
-     - 337 of 432
+     - 2.1 to 43.2
+     - 77.7
+     - 335 of 432
      - 10.8
    * - 3, Gm and unit x 1.7
      - offset -4 units, unit x 1.7, Gm x 1.7
      - 4 to 26
-     - 4.5 to 26.9
-     - 36.8
+     - 4.5 to 27.0
+     - 38.3
      - 432 of 432
      - 43.0
 
@@ -472,7 +472,7 @@ Final codes at each corner
      - 3, Gm and unit x 1.7
    * - ss_rc_low
      - 24 to 31
-     - 12 to 26
+     - 12 to 27
      - 16 to 30
      - 23 to 31
      - 23 to 31
@@ -545,7 +545,7 @@ Recentring
 ^^^^^^^^^^
 
 Without any change the codes needed for 8.00 V run from 4.1 at ff_rc_high with the VCO at 1.2 and Gm
-at 1.3 to 41.4 at ss_rc_low with the VCO at 0.8 and Gm at 1.3, a spread of 37.3 units against the 27
+at 1.3 to 41.4 at ss_rc_low with the VCO at 0.8 and Gm at 1.3, a spread of 37.4 units against the 27
 steps from code 2 to code 29. The smallest whole shift that ends every ss_rc_low case at or below
 code 29 is +12 offset units. It moves every other code down by as much, so the lowest final code
 becomes 0, and the lowest code needed is -7.9, at ff_rc_high with the VCO at 1.2 and Gm at 1.3. No
@@ -555,8 +555,8 @@ Larger step
 ^^^^^^^^^^^
 
 A unit 1.16 times larger reaches the trim step limit at the worst crossing and gives the DAC 31.3 of
-the present units between codes 2 and 29, still short of the 37.3 needed. With the offset recentred
-by +3 units the final codes run from 0 to 31, and 94 of 432 cases end outside.
+the present units between codes 2 and 29, still short of the 37.4 needed. With the offset recentred
+by +3 units the final codes run from 0 to 31, and 93 of 432 cases end outside.
 
 Higher loop gain
 ^^^^^^^^^^^^^^^^
@@ -565,7 +565,7 @@ A higher Gm shrinks the static error before trim, but the search aims at vfb equ
 the controller's output is its small offset current whatever its Gm. The DAC must therefore supply
 nearly the same current, and the codes move only by the mismatch terms that Gm multiplies (the
 comparator offset and the divider's ratio error). Over all cases the codes needed for 8.00 V move by
-at most 2.2, and the final codes change in 44 cases at Gm x 2 and in 103 at Gm x 4, by at most 1.
+at most 2.2, and the final codes change in 33 cases at Gm x 2 and in 103 at Gm x 4, by at most 1.
 What a higher Gm does buy is a smaller trim step, so the unit can grow with it. The table gives the
 loop at the settled point after calibration, with the VCO speed and Gm knobs at 1.0, and the
 untrimmed error at the reset code. A loop gain below 1 has no crossover.
@@ -582,7 +582,7 @@ untrimmed error at the reset code. A loop gain below 1 has no crossover.
      - Untrimmed error (mV)
    * - tt
      - Present
-     - 4.11
+     - 4.10
      - 26.3
      - 93.4
      - 0.0
@@ -610,32 +610,32 @@ untrimmed error at the reset code. A loop gain below 1 has no crossover.
      - +90.3
    * - ss_cold
      - Present
-     - 1.50
-     - 7.9
-     - 128.1
+     - 1.49
+     - 7.8
+     - 128.3
      - 0.0
-     - -253.3
+     - -253.6
    * - ss_cold
      - 3, Gm x 2
-     - 2.98
-     - 19.5
-     - 100.4
+     - 2.97
+     - 19.4
+     - 100.5
      - 0.0
-     - -155.8
+     - -156.0
    * - ss_cold
      - 3, Gm x 4
-     - 5.93
-     - 38.8
-     - 82.1
+     - 5.91
+     - 38.6
+     - 82.2
      - 0.8
-     - -88.8
+     - -88.9
    * - ss_cold
      - 3, Gm and unit x 1.7
-     - 2.48
-     - 15.9
-     - 106.3
+     - 2.47
+     - 15.8
+     - 106.4
      - 0.0
-     - -97.9
+     - -98.1
    * - ff_hot
      - Present
      - 5.80
@@ -652,11 +652,11 @@ untrimmed error at the reset code. A loop gain below 1 has no crossover.
      - +44.8
    * - ff_hot
      - 3, Gm x 4
-     - 23.27
+     - 23.28
      - 130.9
      - 54.5
      - 18.0
-     - +23.1
+     - +23.0
    * - ff_hot
      - 3, Gm and unit x 1.7
      - 9.95
@@ -670,28 +670,28 @@ untrimmed error at the reset code. A loop gain below 1 has no crossover.
      - none
      - no crossover
      - 0.0
-     - -334.2
+     - -334.7
    * - ss_rc_low
      - 3, Gm x 2
-     - 0.65
+     - 0.53
      - none
      - no crossover
      - 0.0
-     - -214.2
+     - -214.6
    * - ss_rc_low
      - 3, Gm x 4
-     - 1.27
-     - 7.8
-     - 139.5
+     - 1.25
+     - 7.5
+     - 140.8
      - 0.0
-     - -129.4
+     - -129.7
    * - ss_rc_low
      - 3, Gm and unit x 1.7
-     - 0.59
+     - 0.58
      - none
      - no crossover
      - 0.0
-     - -169.2
+     - -169.7
    * - ff_rc_high
      - Present
      - 6.60
@@ -716,7 +716,7 @@ untrimmed error at the reset code. A loop gain below 1 has no crossover.
    * - ff_rc_high
      - 3, Gm and unit x 1.7
      - 11.22
-     - 52.9
+     - 52.8
      - 69.2
      - 6.0
      - +150.8
@@ -757,8 +757,8 @@ Conclusion
 
 Gm and the DAC unit scaled together by 1.7, with no offset cells, end every one of the 432 cases
 between codes 2 and 29 (codes 4 to 26). The trim step, scaled from the transistor figure, stays at
-43.0 mV, and the worst trimmed error is 36.8 mV against the specification's 100 mV. The offset alone
-cannot do it, because the codes needed spread over 37.3 units, the step alone can grow by only 1.16
+43.0 mV, and the worst trimmed error is 38.3 mV against the specification's 100 mV. The offset alone
+cannot do it, because the codes needed spread over 37.4 units, the step alone can grow by only 1.16
 within the limit, and Gm alone leaves the codes where they are.
 
 The loop pays for the higher Gm at the fast end. At ff_rc_high with the knobs at 1.0 the phase

@@ -44,9 +44,9 @@ GM_FACTORS = (0.7, 1.0, 1.3)
 LOWEST, HIGHEST = 2, 29
 
 # Largest trim step of 20 seeds over the sign-off corners and the crossings (trimstep testbench,
-# schematic, at ss_cold, in CI; 42.95 mV at the crossings, Crossings document)
+# schematic, at ss_cold, in CI; 42.98 mV at the crossings, Crossings document)
 STEP_WORST = 43.0
-STEP_WORST_WHERE = "ss_cold (trimstep in CI; at most 42.95 mV at the crossings, Crossings document)"
+STEP_WORST_WHERE = "ss_cold (trimstep in CI; at most 42.98 mV at the crossings, Crossings document)"
 GM_STEPS = (2, 4)
 
 # Offset cells of the DAC, always on

@@ -14,7 +14,8 @@ DOC = Path("doc/crossings.rst")
 
 # Bench, block and the figures worth a column
 BENCHES = [
-    ("drvreg", "drvreg", ["phase_margin_deg", "vdrv_v", "vdrv_heavy_v", "iq_ua"]),
+    # The margins stand in the rows below the table: the bench prints too many figures for the summary line
+    ("drvreg", "drvreg", ["vdrv_v", "vdrv_heavy_v", "vdrv_noload_v", "iq_ua"]),
     ("filterac", "filter", ["plate_max_v", "pole_khz", "vout_v"]),
     ("divratio", "divider", ["ratio", "ratio_7v6", "ratio_8v4"]),
     ("gmctrl", "gmctrl", ["gm_us", "ioffset_ua", "gm_0v6_us", "gm_1v3_us"]),

@@ -17,26 +17,26 @@ The fixture starts every node of the circuit from a settled snapshot, ``benches/
      - Corner
      - Code
      - VOUT of the snapshot
-     - Snapshot run time
+     - Refresh run time
    * - 3.0 V
      - ss_cold
      - 23
-     - 8.0010 V
-     - 2638 s
+     - 8.0012 V
+     - 1084 s
    * - 3.3 V
      - tt
      - 12
      - 7.9956 V
-     - 1621 s
+     - 670 s
    * - 3.6 V
      - ff_hot
      - 9
-     - 7.9894 V
-     - 2318 s
+     - 7.9896 V
+     - 639 s
 
-The run times are ngspice's analysis time with up to fourteen runs sharing eight cores. These snapshots were made for the DAC reference that follows temperature (bias note), by the runs of ``make loop-snapshot`` started from the snapshot before it. The first run at tt took code 11 and the first at ss_cold code 22, from the model, and both were stopped and run again at 12 and 23 once the drift runs had shown those codes (drift section below); the file was then written by ``scripts/loop_snapshot.py`` from the three runs.
+These snapshots were first made for the DAC reference that follows temperature (bias note), by 120 us runs of ``make loop-snapshot`` started from the snapshot before it (1621 to 2638 s of analysis time a run with up to fourteen runs sharing eight cores). The first run at tt took code 11 and the first at ss_cold code 22, from the model, and both were stopped and run again at 12 and 23 once the drift runs had shown those codes (drift section below). For the driver regulator's compensation from no load to full load (drvreg note) the file was then written again by ``make loop-snapshot-refresh``, 40 us at each corner from that snapshot; VOUT moved by 0.2 mV or less. The run times above are ngspice's analysis time of the refresh, with up to seven runs sharing eight cores.
 
-The calibration testbench starts from a second snapshot, ``benches/cal_snapshot.inc``, which ``make cal-snapshot`` writes from a 150 us run of the same fixture at the reset code 12 with DONE low, started from the loop snapshot, at reltol 5e-4 (``--at code=12 --at done_level=0 --at settle=150u``). For the DAC reference that follows temperature its VOUT is 7.9823 V (tt), 7.7292 V (ss_cold) and 8.0565 V (ff_hot), in 2989, 3614 and 2723 s of ngspice analysis time with up to fourteen runs sharing eight cores. At ss_cold and ff_hot the runs' own VOUT measure found no point at the end, since the kept span ends a rounding step short of it, and the snapshot file was written all the same.
+The calibration testbench starts from a second snapshot, ``benches/cal_snapshot.inc``, which ``make cal-snapshot`` writes from a 150 us run of the same fixture at the reset code 12 with DONE low, started from the loop snapshot, at reltol 5e-4 (``--at code=12 --at done_level=0 --at settle=150u``). Made for the driver regulator's compensation (drvreg note), from the refreshed loop snapshot, its VOUT is 7.9826 V (tt), 7.7287 V (ss_cold) and 8.0565 V (ff_hot), in 3953, 5290 and 3931 s of ngspice analysis time with up to thirteen runs sharing eight cores. At ss_cold and ff_hot the runs' own VOUT measure found no point at the end, since the kept span ends a rounding step short of it, and the snapshot file was written all the same.
 
 .. list-table::
    :header-rows: 1
@@ -76,7 +76,10 @@ carries the same check over 20 seeds (model note, ``drift`` bench).
 The testbench starts from its own snapshot, ``benches/drift_snapshot.inc``,
 which ``make drift-snapshot`` writes from 160 us runs of ``benches/driftsnap.sp``
 at reltol 1e-3, the testbench's own tolerance, started from the loop snapshot.
-Each value is picked by ``cal_temp`` and then by VDDA.
+Each value is picked by ``cal_temp`` and then by VDDA. The present file was
+made for the driver regulator's compensation (drvreg note), from the refreshed
+loop snapshot, in 1974 to 2908 s of analysis time a run with up to thirteen
+runs sharing eight cores; its VOUT lies between 7.9891 and 8.0000 V.
 
 The codes are those whose output at the calibration's end, with the round cell
 on, lies within half a step of 8.00 V in this loop, so the search, which keeps

@@ -560,9 +560,10 @@ Trim range at the low-MIM crossing
    pump gives only 12.3 uA at 8.72 V with a 25 MHz clock, so the loop needs a
    settled clock near 29 MHz, above the plan's window of 8 to 21 MHz, and the
    pump gain falls to 0.02 V/MHz. With the DAC reference that follows
-   temperature the search ends on code 30 without mismatch, 11 of 20 seeds end
-   above 29 (26 to 31), and with the VCO 20 % slow up to code 41.4 would be
-   needed and the output stays up to 126.4 mV low. The second review's case R2
+   temperature and the driver regulator of the drvreg note the search ends on
+   code 30 without mismatch, 12 of 20 seeds end above 29 (27 to 31), and with
+   the VCO 20 % slow up to code 41.4 would be needed and the output stays up to
+   127.5 mV low. The second review's case R2
    is therefore still confirmed, and the DAC range was not changed here (Trim
    range document, ``make trim-range``). Because that clock lies beyond the
    pump's 25 MHz point, the deck was run once more on a copy with clocks of 29
