@@ -142,6 +142,17 @@ load does the rest. A larger minimum load would cost supply current for
 nothing once the pump runs, so it is 5 uA, and it is the divider's own
 current rather than another branch.
 
+**Open: the held output wanders more at ff_hot.** In the clean-clone CI of
+2c218c9 the drift testbench's run at ff_hot's process and supply, calibrated
+at -20 C and held at 85 C, was void: VOUT moved by 2.48 mV between its last
+two 5 us windows, against that testbench's 2 mV settling check (loop note).
+The same deck, run for 40 us with ngspice and the sign-off's settings on a
+copy of the CI run folder, shows VOUT wandering between 7.9901 and 7.9941 V
+with a period near 25 us, while vdrv's 2 us averages stay within 3.097 to
+3.099 V. With the regulator of 2ef5a76 put back into that deck, VOUT settles
+within about 1 mV of 7.992 V. The cause is not found; the row stays in
+``signoff/pending``.
+
 Not run
 -------
 

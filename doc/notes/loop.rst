@@ -94,7 +94,8 @@ taken, and at ss_cold code 22 read 7.9729 and 7.9749 V, so code 23 was taken
 Runs of ``signoff sim signoff/oriva.toml drifthold --corner tt,ss_cold,ff_hot``
 with ``--at temp=85 --at cal_temp=-20`` and with ``--at temp=-20 --at
 cal_temp=85``, from the snapshot (extracted pump, every other block its
-schematic, no mismatch):
+schematic, no mismatch), on the circuit of 892def2, before the driver
+regulator's compensation was changed (drvreg note):
 
 .. list-table::
    :header-rows: 1
@@ -124,8 +125,16 @@ schematic, no mismatch):
      - -6.8 mV
      - -1.8 mV
 
-A run takes 142 to 209 s of analysis time with up to ten runs sharing eight
-cores, and the last two windows moved by at most 0.83 mV. At ss_cold's process
+With the present regulator and snapshot the clean-clone CI of 2c218c9 read
+-11.4, -10.4 and -6.7 mV calibrated at -20 C and held at 85 C, and +1.1, +2.5
+and +0.2 mV the other way round (tt's, ss_cold's and ff_hot's process and
+supply). Its run at ff_hot's, held at 85 C, was void: the last two windows
+moved by 2.48 mV, against 0.16 to 1.80 mV in the others (pending
+``drift_warmed``, drvreg note).
+
+On the circuit of 892def2 a run took 142 to 209 s of analysis time with up to
+ten runs sharing eight cores, and the last two windows moved by at most
+0.83 mV. At ss_cold's process
 at 85 C the output rose by 9 mV within the run from the snapshot's 7.9781 V, so
 that point of the snapshot had not fully settled in 160 us; the run's own
 windows met the 2 mV check.
