@@ -150,8 +150,11 @@ The same deck, run for 40 us with ngspice and the sign-off's settings on a
 copy of the CI run folder, shows VOUT wandering between 7.9901 and 7.9941 V
 with a period near 25 us, while vdrv's 2 us averages stay within 3.097 to
 3.099 V. With the regulator of 2ef5a76 put back into that deck, VOUT settles
-within about 1 mV of 7.992 V. The cause is not found; the row stays in
-``signoff/pending``.
+within about 1 mV of 7.992 V. At reltol 5e-4 instead of the testbench's 1e-3
+the same deck with this regulator falls from 7.9934 V to 7.9894 V within 6 us
+and then stays within 7.9889 to 7.9896 V to 40 us, so the wander points to the
+integration tolerance rather than to the circuit. No fix is made yet, and the
+row stays in ``signoff/pending``.
 
 Not run
 -------
