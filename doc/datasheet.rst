@@ -122,7 +122,7 @@ After DONE the loop runs on its own. DONE powers the comparator down (about 2 nA
 Output over temperature after one calibration
 ---------------------------------------------
 
-The code is trimmed once, at the temperature of start-up, and then held while the part warms or cools within -20 to 85 C. The trim DAC's reference falls with temperature as the pump's strength rises (bias note), so the output at a held code moves by 5 to 12 mV over the range on transistors. With the code that calibration ends on at one end and the part at the other end, on transistors (``drifthold`` testbench, extracted pump, no mismatch, loop note; clean-clone CI of 2c218c9):
+The code is trimmed once, at the temperature of start-up, and then held while the part warms or cools within -20 to 85 C. The trim DAC's reference falls with temperature as the pump's strength rises (bias note), so the output at a held code moves by about 7 to 13 mV over the range on transistors (the two columns of the table below). With the code that calibration ends on at one end and the part at the other end, on transistors (``drifthold`` testbench, extracted pump, no mismatch, loop note; clean-clone CI of 2c218c9):
 
 .. list-table::
    :header-rows: 1
