@@ -14,10 +14,14 @@ vref vref_source 0 1.2
 .csparam reltol_run={reltol_run}
 .options bypass=0
 
-* Run length, and the two averaging windows at its end
+* Run length, the two averaging windows at its end, and the largest step
+* With 5 ns steps the held output wandered by up to 4 mV over about 25 us at ff_hot, and the
+* settling check voided the run; with 2 ns or 1 ns steps every run settles (loop note).
 .param settle=20u
 .param window=5u
+.param tstep_run=1n
 .csparam settle={settle}
+.csparam tstep_run={tstep_run}
 .csparam held={code}
 .csparam late_from={settle-window}
 .csparam early_from={settle-2*window}
@@ -26,7 +30,7 @@ vref vref_source 0 1.2
 set num_threads=1
 option reltol=$&reltol_run
 save vout
-tran 5n $&settle
+tran $&tstep_run $&settle
 
 * Void the run when VOUT leaves 7 V to 9 V
 * A false solution of the kit's res_xhigh_po model can send the loop to hundreds of volts.

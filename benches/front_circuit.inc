@@ -10,13 +10,27 @@ xgmctrl vdda vref vfb ib_ctl ictl vss gmctrl
 xtdac vdda vdd18 ib_dac trim4 trim3 trim2 trim1 trim0 done ictl vss tdac
 xbias vdda vdd18 vref ib_ctl ib_drv ib_dac ib_comp ready run vss bias
 xcomp vdd18 vfb vref strobe ib_comp done cmp vss comp
-xbuf_strobe cal_strobe vss vss vdd18 vdd18 strobe sky130_fd_sc_hd__buf_2
-xbuf_done cal_done vss vss vdd18 vdd18 done sky130_fd_sc_hd__buf_2
-xbuf_trim4 cal_trim4 vss vss vdd18 vdd18 trim4 sky130_fd_sc_hd__buf_2
-xbuf_trim3 cal_trim3 vss vss vdd18 vdd18 trim3 sky130_fd_sc_hd__buf_2
-xbuf_trim2 cal_trim2 vss vss vdd18 vdd18 trim2 sky130_fd_sc_hd__buf_2
-xbuf_trim1 cal_trim1 vss vss vdd18 vdd18 trim1 sky130_fd_sc_hd__buf_2
-xbuf_trim0 cal_trim0 vss vss vdd18 vdd18 trim0 sky130_fd_sc_hd__buf_2
+xbuf_strobe strobe_slow vss vss vdd18 vdd18 strobe sky130_fd_sc_hd__buf_2
+xbuf_done done_slow vss vss vdd18 vdd18 done sky130_fd_sc_hd__buf_2
+xbuf_trim4 trim4_slow vss vss vdd18 vdd18 trim4 sky130_fd_sc_hd__buf_2
+xbuf_trim3 trim3_slow vss vss vdd18 vdd18 trim3 sky130_fd_sc_hd__buf_2
+xbuf_trim2 trim2_slow vss vss vdd18 vdd18 trim2 sky130_fd_sc_hd__buf_2
+xbuf_trim1 trim1_slow vss vss vdd18 vdd18 trim1 sky130_fd_sc_hd__buf_2
+xbuf_trim0 trim0_slow vss vss vdd18 vdd18 trim0 sky130_fd_sc_hd__buf_2
+xrstrobe cal_strobe strobe_slow vss sky130_fd_pr__res_high_po w=1 l=122
+xcstrobe strobe_slow vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xrdone cal_done done_slow vss sky130_fd_pr__res_high_po w=1 l=122
+xcdone done_slow vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xrtrim4 cal_trim4 trim4_slow vss sky130_fd_pr__res_high_po w=1 l=122
+xctrim4 trim4_slow vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xrtrim3 cal_trim3 trim3_slow vss sky130_fd_pr__res_high_po w=1 l=122
+xctrim3 trim3_slow vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xrtrim2 cal_trim2 trim2_slow vss sky130_fd_pr__res_high_po w=1 l=122
+xctrim2 trim2_slow vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xrtrim1 cal_trim1 trim1_slow vss sky130_fd_pr__res_high_po w=1 l=122
+xctrim1 trim1_slow vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xrtrim0 cal_trim0 trim0_slow vss sky130_fd_pr__res_high_po w=1 l=122
+xctrim0 trim0_slow vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xrcmp cmp cmp_slow vss sky130_fd_pr__res_high_po w=1 l=122
 xccmp cmp_slow vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xbuf_cmp cmp_slow vss vss vdd18 vdd18 cal_cmp sky130_fd_sc_hd__buf_2

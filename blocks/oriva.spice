@@ -18,13 +18,13 @@ xbias vdda vdd18 vref ib_ctl ib_drv ib_dac ib_comp ready run vss bias
 xcomp vdd18 vfb vref strobe ib_comp done cmp vss comp
 
 * Logic interface buffers
-xbuf_strobe cal_strobe vss vss vdd18 vdd18 strobe sky130_fd_sc_hd__buf_2
-xbuf_done cal_done vss vss vdd18 vdd18 done sky130_fd_sc_hd__buf_2
-xbuf_trim4 cal_trim4 vss vss vdd18 vdd18 trim4 sky130_fd_sc_hd__buf_2
-xbuf_trim3 cal_trim3 vss vss vdd18 vdd18 trim3 sky130_fd_sc_hd__buf_2
-xbuf_trim2 cal_trim2 vss vss vdd18 vdd18 trim2 sky130_fd_sc_hd__buf_2
-xbuf_trim1 cal_trim1 vss vss vdd18 vdd18 trim1 sky130_fd_sc_hd__buf_2
-xbuf_trim0 cal_trim0 vss vss vdd18 vdd18 trim0 sky130_fd_sc_hd__buf_2
+xbuf_strobe strobe_slow vss vss vdd18 vdd18 strobe sky130_fd_sc_hd__buf_2
+xbuf_done done_slow vss vss vdd18 vdd18 done sky130_fd_sc_hd__buf_2
+xbuf_trim4 trim4_slow vss vss vdd18 vdd18 trim4 sky130_fd_sc_hd__buf_2
+xbuf_trim3 trim3_slow vss vss vdd18 vdd18 trim3 sky130_fd_sc_hd__buf_2
+xbuf_trim2 trim2_slow vss vss vdd18 vdd18 trim2 sky130_fd_sc_hd__buf_2
+xbuf_trim1 trim1_slow vss vss vdd18 vdd18 trim1 sky130_fd_sc_hd__buf_2
+xbuf_trim0 trim0_slow vss vss vdd18 vdd18 trim0 sky130_fd_sc_hd__buf_2
 xbuf_cmp cmp_slow vss vss vdd18 vdd18 cal_cmp sky130_fd_sc_hd__buf_2
 xbuf_ready ready vss vss vdd18 vdd18 cal_ready sky130_fd_sc_hd__buf_2
 
@@ -34,6 +34,26 @@ xbuf_ready ready vss vss vdd18 vdd18 cal_ready sky130_fd_sc_hd__buf_2
 * lets the first stage follow its input; the search reads cal_cmp about 1 us after the strobe.
 xrcmp cmp cmp_slow vss sky130_fd_pr__res_high_po w=1 l=122  ; 40 kOhm
 xccmp cmp_slow vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4  ; 32 fF, with the buffer's input about 1.4 ns
+
+* Logic edges slowed into their interface buffers
+* Behind a kit cell on VDD18 the logic's edge at ff_hot is fast enough that the gate-drain charge of
+* a buffer's first stage would lift its internal node above the 1.95 V rating (comparator note). The
+* same 40 kOhm and 32 fF as before xbuf_cmp give about 1.4 ns whatever the driver; the search moves
+* these nets at most once in its 1 us cycle.
+xrstrobe cal_strobe strobe_slow vss sky130_fd_pr__res_high_po w=1 l=122  ; 40 kOhm
+xcstrobe strobe_slow vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4  ; 32 fF
+xrdone cal_done done_slow vss sky130_fd_pr__res_high_po w=1 l=122  ; 40 kOhm
+xcdone done_slow vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4  ; 32 fF
+xrtrim4 cal_trim4 trim4_slow vss sky130_fd_pr__res_high_po w=1 l=122  ; 40 kOhm
+xctrim4 trim4_slow vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4  ; 32 fF
+xrtrim3 cal_trim3 trim3_slow vss sky130_fd_pr__res_high_po w=1 l=122  ; 40 kOhm
+xctrim3 trim3_slow vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4  ; 32 fF
+xrtrim2 cal_trim2 trim2_slow vss sky130_fd_pr__res_high_po w=1 l=122  ; 40 kOhm
+xctrim2 trim2_slow vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4  ; 32 fF
+xrtrim1 cal_trim1 trim1_slow vss sky130_fd_pr__res_high_po w=1 l=122  ; 40 kOhm
+xctrim1 trim1_slow vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4  ; 32 fF
+xrtrim0 cal_trim0 trim0_slow vss sky130_fd_pr__res_high_po w=1 l=122  ; 40 kOhm
+xctrim0 trim0_slow vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4  ; 32 fF
 
 * Wire loads between blocks
 * wire load estimate, VCO to pump clock input

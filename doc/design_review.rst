@@ -212,7 +212,7 @@ The first circuit was reviewed once it ran as a whole (L1 to L7), and the plan f
 Review of the calibrated circuit
 --------------------------------
 
-The calibrated circuit was reviewed from its netlists, its notes and a clean-clone CI run on another machine (V1 to V8), and the plan was reviewed again for faults between its parts (Q1 to Q5). This table holds the items that have been worked on; V6, V7, Q1, Q2, Q4 and Q5 come with the next issues, V2 is built in its first part, the defined start, V8 for temperature and V9 for the driver regulator at light load.
+The calibrated circuit was reviewed from its netlists, its notes and a clean-clone CI run on another machine (V1 to V8), and the plan was reviewed again for faults between its parts (Q1 to Q5). This table holds the items that have been worked on; V6, V7, Q1, Q2, Q4 and Q5 come with the next issues, V2 is built in its first part, the defined start, V8 for temperature, V9 for the driver regulator at light load and V10 for the logic's edges into the interface buffers.
 
 .. list-table::
    :header-rows: 1
@@ -258,6 +258,11 @@ The calibrated circuit was reviewed from its netlists, its notes and a clean-clo
      - serious
      - Miller 3 pF with 200 kOhm in series; the divider's 5 uA as minimum load.
      - ``drvreg`` from no load to 250 uA: 65.3 deg worst.
+   * - V10
+     - Behind a kit buf_4 on VDD18, the strobe, DONE and trim buffers reached 1.961 V at ff_hot (100.58 %).
+     - minor
+     - 40 kOhm and 32 fF before each.
+     - ``ifstress``, row ``interface_ratings``: 99.13 % worst.
    * - V5
      - CI took 65 min 49 s and 48 min 20 s on clean clones, and started more ngspice runs than cores.
      - serious

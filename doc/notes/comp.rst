@@ -168,6 +168,16 @@ through gate-drain capacitance:
   -0.16 V through the gate of its long PMOS, which put 1.96 V across the output
   inverter in some samples at tt. 18 fF of MIM on ``q`` and ``qb`` fixed this.
 
+Every testbench drove the logic nets into ORIVA from an ideal bridge with
+0.5 ns edges, and the strobe, DONE and trim buffers took them directly. In
+``ifstress`` before the resistors and capacitors above (kit ``buf_4``
+drivers, 2 ps step) the first-stage node of those buffers reached 1.961 V at
+ff_hot, 100.58 % of the rating (``xbuf_strobe.x3``, gate to source), and
+96.85 % at tt and 92.75 % at ss_cold: at the driver's sharp edge the
+gate-drain charge of the buffer's first stage lifted its node above VDD18.
+Behind the routed search's ``clkdlybuf4s15_1`` the same node reached
+1.936 V (99.26 %). The filter above brought it to 1.896 V.
+
 Ratings at the interface buffer
 -------------------------------
 
@@ -248,6 +258,46 @@ read the buffer's gate node at 1.8953 V at most and its gate to drain at
 1.8953 V (97.2 %); the worst device of the slice is now the comparator's
 ``xn2inn``, drain to bulk, at 99.199 %. ``cmpstress`` carries the same
 resistor and capacitor; it was not run again.
+
+Logic edges into the interface buffers
+--------------------------------------
+
+The strobe, DONE and the five trim bits reach their interface buffers
+(``xbuf_strobe``, ``xbuf_done``, ``xbuf_trim4`` to ``xbuf_trim0``) through
+40 kOhm of res_high_po and 32 fF of MIM each, as the comparator's output
+reaches ``xbuf_cmp``: about 1.4 ns with the buffer's input, whatever cell
+drives the net. The search moves these nets at most once in its 1 us cycle
+and strobes 32 cycles after a trim bit changes, so the delay costs nothing.
+
+Testbench ``ifstress`` (own row ``interface_ratings``, at most 100 %) runs
+the front end of ``cmpstress`` (``benches/front_circuit.inc``, wired as in
+``blocks/oriva.spice``) with every logic net into it driven by a kit
+``buf_4`` on VDD18, fed a 0.2 ns edge, with 10 fF of route; ``cal_cmp`` and
+``cal_ready`` each drive the routed search's input cell,
+``clkdlybuf4s15_1``. All of these cells are extracted from the kit's layout
+with capacitance only. From the operating point the strobe rises twice and
+the trim bits and DONE rise and fall once within 200 ns, at a fixed 2 ps
+step. ``vfb`` sits 5 mV below VREF, so both decisions are low; the
+comparator's output edge into ``xbuf_cmp`` is left to the top testbenches.
+Its stress measure covers the 440 devices of the front end, not the driving
+cells. ``signoff sim signoff/oriva.toml ifstress --corner C``:
+
+============================= ============== ============== ==============
+Figure                        tt             ss_cold        ff_hot
+============================= ============== ============== ==============
+worst device (% of rating)    94.30          89.41          99.13
+worst device                  xcomp.xpcopy   xcomp.xpcopy   xcomp.xpcopy
+buffer first-stage node (V)   1.806          1.724          1.896
+============================= ============== ============== ==============
+
+The worst device is the comparator's bias copy ``xpcopy``, drain to bulk,
+which read the same without the resistors and capacitors (99.13 % at
+ff_hot). The buffers' first-stage nodes stay within 14 mV of VDD18. At ff_hot
+with the routed search's own output cell, ``clkdlybuf4s15_1``, in place of
+the ``buf_4`` (a copy of the bench, not kept) the front end read 99.12 %,
+the same device. At a 1 ps step (``--at tstep_run=1p``, 200,060 time
+points) ff_hot read 99.125 %, as at 2 ps, and every buffer node within
+0.1 mV of its 2 ps figure.
 
 Open
 ----

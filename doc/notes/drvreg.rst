@@ -142,19 +142,22 @@ load does the rest. A larger minimum load would cost supply current for
 nothing once the pump runs, so it is 5 uA, and it is the divider's own
 current rather than another branch.
 
-**Open: the held output wanders more at ff_hot.** In the clean-clone CI of
-2c218c9 the drift testbench's run at ff_hot's process and supply, calibrated
-at -20 C and held at 85 C, was void: VOUT moved by 2.48 mV between its last
-two 5 us windows, against that testbench's 2 mV settling check (loop note).
-The same deck, run for 40 us with ngspice and the sign-off's settings on a
-copy of the CI run folder, shows VOUT wandering between 7.9901 and 7.9941 V
-with a period near 25 us, while vdrv's 2 us averages stay within 3.097 to
-3.099 V. With the regulator of 2ef5a76 put back into that deck, VOUT settles
-within about 1 mV of 7.992 V. At reltol 5e-4 instead of the testbench's 1e-3
-the same deck with this regulator falls from 7.9934 V to 7.9894 V within 6 us
-and then stays within 7.9889 to 7.9896 V to 40 us, so the wander points to the
-integration tolerance rather than to the circuit. No fix is made yet, and the
-row stays in ``signoff/pending``.
+**The held output wandered at ff_hot.** In the clean-clone CI of 2c218c9 the
+drift testbench's run at ff_hot's process and supply, calibrated at -20 C and
+held at 85 C, was void: VOUT moved by 2.48 mV between its last two 5 us
+windows, against that testbench's 2 mV settling check (loop note). The same
+deck, run for 40 us with ngspice and the sign-off's settings on a copy of the
+CI run folder, showed VOUT wandering between 7.9901 and 7.9941 V with a period
+near 25 us, while vdrv's 2 us averages stayed within 3.097 to 3.099 V. With
+the regulator of 2ef5a76 put back into that deck, VOUT settled within about
+1 mV of 7.992 V. At reltol 5e-4 instead of the testbench's 1e-3 the same deck
+with this regulator fell from 7.9934 V to 7.9894 V within 6 us and then stayed
+within 7.9889 to 7.9896 V to 40 us. With the interface filters of the
+comparator note added to the circuit, the run held at 85 C met the check and
+the one held at -20 C moved by 2.25 mV and was void (``signoff sim`` at 5 ns
+steps), so the wander is the integration's, not the circuit's. Fix: the drift
+testbench caps its step at 1 ns, and every run tried at 2 ns and 1 ns met
+the check (loop note, step study).
 
 Not run
 -------
