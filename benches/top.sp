@@ -6,6 +6,9 @@ ORIVA calibration from the settled loop
 .param vdd18=1.8
 .param tend=202u
 .param reltol_run=1e-3
+* Largest step: with 5 ns the output wandered by a few mV on the integration alone (drvreg note), and
+* a decision at tt read as unsettled; with 2 ns every decision settles (top note, Numerical settings).
+.param tstep_run=2n
 .param xmu_run=0.35
 .param gear_run=0
 
@@ -55,6 +58,7 @@ cready_pin cal_ready 0 20f
 .csparam vdd18_half={vdd18/2}
 .csparam waves={waves}
 .csparam reltol_run={reltol_run}
+.csparam tstep_run={tstep_run}
 .csparam xmu_run={xmu_run}
 .csparam gear_run={gear_run}
 
@@ -79,7 +83,7 @@ end
 save vout cal_done cal_trim4 cal_trim3 cal_trim2 cal_trim1 cal_trim0 xdut.strobe xdut.clk vdda#branch vvdd18#branch
 save xdut.cmp xdut.xbuf_cmp.a_27_47 cal_cmp
 .include ../build/stress/top_saves.inc
-tran 5n $&tend
+tran $&tstep_run $&tend
 
 * Write the curve vectors when asked
 if waves > 0
