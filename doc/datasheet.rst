@@ -122,7 +122,7 @@ After DONE the loop runs on its own. DONE powers the comparator down (about 2 nA
 Output over temperature after one calibration
 ---------------------------------------------
 
-The code is trimmed once, at the temperature of start-up, and then held while the part warms or cools within -20 to 85 C. The trim DAC's reference falls with temperature as the pump's strength rises (bias note), so the output at a held code moves by about 7 to 13 mV over the range on transistors (the two columns of the table below). With the code that calibration ends on at one end and the part at the other end, on transistors (``drifthold`` testbench, extracted pump, no mismatch, loop note; clean-clone CI of 2c218c9):
+The code is trimmed once, at the temperature of start-up, and then held while the part warms or cools within -20 to 85 C. The trim DAC's reference falls with temperature as the pump's strength rises (bias note), so the output at a held code moves by about 8 to 13 mV over the range on transistors (the two columns of the table below). With the code that calibration ends on at one end and the part at the other end, on transistors (``drifthold`` testbench, extracted pump, no mismatch, 1 ns steps, loop note; clean-clone CI of 92218d1):
 
 .. list-table::
    :header-rows: 1
@@ -133,16 +133,16 @@ The code is trimmed once, at the temperature of start-up, and then held while th
      - Calibrated at 85 C, at -20 C
    * - tt, 3.3 V
      - 12
-     - -11.4 mV
-     - +1.1 mV
+     - -11.3 mV
+     - +1.7 mV
    * - ss_cold's, 3.0 V
      - 23
-     - -10.4 mV
-     - +2.5 mV
+     - -10.9 mV
+     - -0.9 mV
    * - ff_hot's, 3.6 V
      - 9
-     - -6.7 mV, void: still moving by 2.48 mV over its last 5 us (pending ``drift_warmed``)
-     - +0.2 mV
+     - -6.4 mV
+     - +1.5 mV
 
 Over 20 mismatch seeds a corner the model's worst error after calibration at one end and holding at the other is 43.5, 36.9 and 36.2 mV at tt's, ss_cold's and ff_hot's process and supply in the same CI run (``drift`` bench, model note); in the clean-clone CI of 892def2 the model's output moved by -16.3 to +12.8 mV at a held code from -20 to 85 C.
 
@@ -153,7 +153,7 @@ The table below holds every row of the specification and the project's own rows,
 
 .. include:: datasheet_table.rst
 
-Rows that are not met yet are listed with their best figure and their reason in ``signoff/pending``, which CI prints. In this run every row of the specification is met except ``drift_warmed`` at ff_hot, whose run was void because the held output still moved by 2.48 mV over its last 5 us (pending, drvreg note); the table shows that row as not run, because the sign-off wrote no value for it, and its other runs read 11.44 mV (tt) and 10.38 mV (ss_cold). The stretch row for efficiency reads 9.07 % at tt against 10 %, and the project's own rows for a 3 % margin to the ratings, which the review of the calibrated circuit asks for, miss at ff_hot (98.62 % over calibration and 97.64 % over power-up, both on kit interface buffers on VDD18, top note). ``signoff/oriva.toml`` ended in SIGNOFF FAIL on that one row, which is now in ``signoff/pending``, and ``signoff/pump.toml`` in SIGNOFF PASS. The whole circuit is simulated in two runs: ``topup`` from power-up through the 128-cycle start wait, and ``top``, the calibration from the settled reset code with the 32-cycle bit wait (top note). The settled forward bias is read in the ripple testbench, because the top testbenches' 5 ns steps misread the pump drivers' clock edges (pump note). Rows prefixed pump come from the pump's own configuration, the drawn pump alone.
+Rows that are not met yet are listed with their best figure and their reason in ``signoff/pending``, which CI prints. In this run every row of the specification is met. The stretch row for efficiency reads 9.05 % at tt against 10 %, and the project's own rows for a 3 % margin to the ratings, which the review of the calibrated circuit asks for, miss at ff_hot: 98.59 % over calibration (the comparator's ``xpsr_q``, drain to source) and 97.27 % over power-up (the kit interface buffer ``xbuf_trim3``, top note). ``signoff/oriva.toml`` ended in SIGNOFF OPEN, with only those pending rows open, and ``signoff/pump.toml`` in SIGNOFF PASS. The whole circuit is simulated in two runs: ``topup`` from power-up through the 128-cycle start wait, and ``top``, the calibration from the settled reset code with the 32-cycle bit wait (top note). The settled forward bias is read in the ripple testbench, whose 0.5 ns steps resolve the pump drivers' clock edges, which 5 ns steps misread (pump note); ``topup`` steps at most 5 ns and ``top`` at most 2 ns. Rows prefixed pump come from the pump's own configuration, the drawn pump alone.
 
 Typical curves
 --------------

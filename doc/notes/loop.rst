@@ -70,12 +70,17 @@ supply and passives. ``benches/drift_fixture.inc`` picks that code by the
 corner's supply and ``cal_temp``. Its rows ``drift_warmed`` (calibrated at
 -20 C, held at 85 C) and ``drift_cooled`` (the other way round) hold the mean
 VOUT of the last 5 us of a 20 us run within 100 mV of 8.00 V, and the run is
-void unless that mean moved by less than 2 mV from the 5 us before. The model
-carries the same check over 20 seeds (model note, ``drift`` bench).
+void unless that mean moved by less than 2 mV from the 5 us before. The run
+caps its step at 1 ns (``tstep_run``), because with the 5 ns of the other loop
+testbenches the held output wandered by up to 4 mV at ff_hot and the check
+voided the run (drvreg note). The model carries the same check over 20 seeds
+(model note, ``drift`` bench).
 
 The testbench starts from its own snapshot, ``benches/drift_snapshot.inc``,
 which ``make drift-snapshot`` writes from 160 us runs of ``benches/driftsnap.sp``
-at reltol 1e-3, the testbench's own tolerance, started from the loop snapshot.
+at reltol 1e-3, the testbench's own tolerance, with 5 ns steps, started from
+the loop snapshot; from it the testbench's 1 ns steps move VOUT by up to
+1.8 mV within a run held at 85 C.
 Each value is picked by ``cal_temp`` and then by VDDA. The present file was
 made for the driver regulator's compensation (drvreg note), from the refreshed
 loop snapshot, in 1974 to 2908 s of analysis time a run with up to thirteen
@@ -125,12 +130,31 @@ regulator's compensation was changed (drvreg note):
      - -6.8 mV
      - -1.8 mV
 
-With the present regulator and snapshot the clean-clone CI of 2c218c9 read
--11.4, -10.4 and -6.7 mV calibrated at -20 C and held at 85 C, and +1.1, +2.5
-and +0.2 mV the other way round (tt's, ss_cold's and ff_hot's process and
-supply). Its run at ff_hot's, held at 85 C, was void: the last two windows
-moved by 2.48 mV, against 0.16 to 1.80 mV in the others (pending
-``drift_warmed``, drvreg note).
+Step study, calibrated at -20 C and held at 85 C (``signoff sim`` as above
+with ``--at tstep_run=T``, on the circuit with the interface filters of the
+comparator note, outside CI):
+
+==================== =============== =============== ===============
+Largest step         tt              ss_cold         ff_hot
+==================== =============== =============== ===============
+5 ns                 -10.4 mV        -9.2 mV         -6.7 mV
+2 ns                 -13.6 mV        -14.9 mV        -8.4 mV
+1 ns (the testbench) -11.3 mV        -10.9 mV        -6.4 mV
+0.5 ns               -10.2 mV        -9.2 mV         -5.7 mV
+==================== =============== =============== ===============
+
+At 5 ns the run held at -20 C at ff_hot's process and supply moved by
+2.25 mV between its last two windows and was void; at 2 ns (both
+directions), 1 ns and 0.5 ns every run moved by at most 0.27 mV. Halving the testbench's 1 ns moves the figures by
+1.0, 1.7 and 0.7 mV, so they carry about 2 mV of integration error, against
+the 100 mV of the rows. In the clean-clone CI of 92218d1 the runs read
+-11.3, -10.9 and -6.4 mV calibrated at -20 C and held at 85 C, and +1.7, -0.9
+and +1.5 mV the other way round (tt's, ss_cold's and ff_hot's process and
+supply); the last two windows moved by at most 0.37 mV, and a run took 165 to
+228 s of analysis time with up to seven runs sharing the cores. The interface
+filters of the comparator note came after the snapshot; their nodes sit at
+the logic levels and are not in the file, so each run's operating point sets
+them.
 
 On the circuit of 892def2 a run took 142 to 209 s of analysis time with up to
 ten runs sharing eight cores, and the last two windows moved by at most

@@ -136,8 +136,17 @@ then leaves an empty field, and the judge fails on the garbled line (test
 Numerical settings
 ------------------
 
-Both runs use the damped trapezoidal rule (``xmu`` 0.35), no device bypass,
-``tran 5n`` and ``set xtrtol=7``. XSPICE lowers the truncation error factor
+Both runs use the damped trapezoidal rule (``xmu`` 0.35), no device bypass
+and ``set xtrtol=7``. ``topup`` steps at most 5 ns and ``top`` at most 2 ns
+(``--at tstep_run=X``): with the driver regulator's present compensation the
+output wanders by a few mV on the integration alone at 5 ns (drvreg note), and
+in the clean-clone CI of 51b4b4c the three averages before the MSB strobe at
+tt moved by 3.15 and then 5.29 mV, so the settling figure was refused. At 2 ns
+(``signoff sim``, four runs sharing the machine) every decision settled within
+0.54, 6.48 and 0.13 mV at tt, ss_cold and ff_hot, and a run took 1322 to
+1751 s of analysis time against 993 to 1344 s at 5 ns in that CI. Halving
+the step to 1 ns at tt kept code 12 and moved the error from 4.30 to 3.52 mV
+and the ratings from 94.02 to 94.10 % (2255 s, 277,948 time points). XSPICE lowers the truncation error factor
 from 7 to 1 for the whole circuit whenever an ``A`` device is present; in a
 10 us slice of the settled loop at tt (ngspice on a copy of the ``top`` deck,
 earlier machine), ``trtol`` 1 took 5,507 time points and 35 s, ``trtol`` 7 took
@@ -340,44 +349,43 @@ at 99.07 and 99.05 %. Both rows stay open at ff_hot with their attempts in
 Results
 -------
 
-Clean-clone CI of commit 892def2 (``signoff run signoff/oriva.toml`` through
-``.ci/run``, HOME empty, ``PATH=/usr/local/bin:/usr/bin:/bin``, this machine),
-with the DAC reference that follows temperature (bias note) and the snapshots
-made again for it (loop note). The times are ngspice's analysis time with up to
-seven runs sharing the cores, and the crossings of ``make crossings`` ran beside
-it for its first 40 minutes.
+Clean-clone CI of commit 92218d1 (``signoff run signoff/oriva.toml`` through
+``.ci/run``, HOME empty, ``PATH=/usr/local/bin:/usr/bin:/bin``, nothing else
+running), with the logic's nets filtered into their interface buffers
+(comparator note) and ``top`` at its 2 ns step. The times are ngspice's
+analysis time with up to seven runs sharing the cores, on the machine of a
+later session, which ran the same ``top`` deck at 5 ns in about half the time
+of the machine of the earlier CI runs (Run time).
 
 ============================ ============= ============= =============
 Figure                       tt            ss_cold       ff_hot
 ============================ ============= ============= =============
-``topup`` analysis time (s)  1903          2192          1776
-``topup`` time points        98,966        115,175       98,522
-ready_us                     10.73         12.09         9.78
-vout_start_v                 7.9899        7.7238        8.0624
-start_settle_mv              0.26          0.13          0.45
-``topup`` stress_pct         93.31         89.65         97.69
-``topup`` worst device       xbuf_trim3.x0 xbuf_ready.x0 xbuf_trim4.x3
-``top`` analysis time (s)    2090          2958          2062
-``top`` time points          88,135        126,944       84,832
+``topup`` analysis time (s)  1027          1236          1075
+``topup`` time points        98,802        114,864       97,603
+ready_us                     10.73         12.09         9.77
+vout_start_v                 7.9894        7.7223        8.0626
+start_settle_mv              0.45          0.24          0.44
+``topup`` stress_pct         92.79         89.65         97.27
+``topup`` worst device       xbuf_trim3.x0 xbuf_ready.x0 xbuf_trim3.x3
+``top`` analysis time (s)    1423          1846          1319
+``top`` time points          149,453       178,769       142,625
 final_code                   12            24            9
-vout_error_mv                3.26          6.72          5.62
-decision_settle_mv           0.85          7.02          0.85
-idd_ua                       263.6         299.4         270.0
-fclk_mhz                     12.45         18.19         11.92
-efficiency_pct               9.20          8.92          8.23
-``top`` stress_pct           93.90         90.33         98.65
-``top`` worst device         xcomp.xpsr_q  xbuf_strobe.x3 xbuf_cmp.x0
+vout_error_mv                4.30          21.65         4.17
+decision_settle_mv           0.54          6.48          0.13
+idd_ua                       268.1         303.4         274.9
+fclk_mhz                     12.37         18.16         11.85
+efficiency_pct               9.05          8.81          8.09
+``top`` stress_pct           94.02         89.73         98.59
+``top`` worst device         xbuf_trim3.x3 xbuf_trim3.x3 xcomp.xpsr_q
 ============================ ============= ============= =============
 
 The time points count the accepted and rejected steps (ngspice's
 ``Transient timepoints``). DONE rises at 171.5 us at every corner, with no
-strobe and no code change after it, and no strobe or DONE edge falls in the
-start wait. At ss_cold the search decides on an output that is still settling
-from each trial: the bit-3 trial at 71.5 us is 7.02 mV from its settled value,
-inside the quarter step, and the three averages before it (7.954, 7.978 and
-7.988 V) converge. The search there ends on code 24, one above the loop
-fixture's 23, because this run's output at its tolerance of 1e-3 sits about
-20 mV below the fixture's at 5e-4 (Open, below).
+strobe and no code change after it. At ss_cold the search decides on an
+output that is still settling from each trial: the bit-3 trial at 71.5 us is
+6.48 mV from its settled value, inside the quarter step, and the three
+averages before it (7.9623, 7.9870 and 7.9969 V) converge. The search there
+ends on code 24, one above the loop fixture's 23 (Open, below).
 
 Halved tolerance on a slice
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
