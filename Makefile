@@ -56,7 +56,7 @@ BUFFER_NETLIST := build/extracted/sky130_fd_sc_hd__buf_2.spice
 STRESS_NETLISTS := $(filter-out blocks/pump.spice,$(BLOCKS)) $(PUMP_NETLIST) $(BUFFER_NETLIST)
 TOP_NODES := vdda vdd18 0 vref vout cal_strobe cal_done cal_trim4 cal_trim3 cal_trim2 cal_trim1 cal_trim0 cal_cmp cal_ready
 
-stress: build/stress/top.inc build/stress/top_saves.inc build/stress/ripple.inc build/stress/cmpstress.inc build/stress/ifstress.inc build/stress/ifstress_saves.inc
+stress: build/stress/top.inc build/stress/top_saves.inc build/stress/ripple.inc build/stress/front.inc build/stress/front_saves.inc
 
 build/stress/top_saves.inc: build/stress/top.inc
 
@@ -78,16 +78,13 @@ build/stress/ripple.inc: scripts/stress.py $(STRESS_NETLISTS) | $(VENV)/done
 FRONT_NETLISTS := benches/front_circuit.inc blocks/bias.spice blocks/comp.spice blocks/tdac.spice blocks/gmctrl.spice blocks/divider.spice $(BUFFER_NETLIST)
 FRONT_NODES := vdda vdd18 0 vref vout ictl ib_drv cal_strobe cal_done cal_trim4 cal_trim3 cal_trim2 cal_trim1 cal_trim0 cal_cmp cal_ready
 
-build/stress/cmpstress.inc: scripts/stress.py $(FRONT_NETLISTS) | $(VENV)/done
-	$(PYTHON) scripts/stress.py plan --top oriva_front --instance xdut \
-	  --nodes "$(FRONT_NODES)" --out $@ $(FRONT_NETLISTS)
+# One plan serves both; the interface bench runs at a fixed 2 ps step, so it saves only what the
+# measures read
+build/stress/front_saves.inc: build/stress/front.inc
 
-# The interface bench runs at a fixed 2 ps step, so it saves only what its measures read
-build/stress/ifstress_saves.inc: build/stress/ifstress.inc
-
-build/stress/ifstress.inc: scripts/stress.py $(FRONT_NETLISTS) | $(VENV)/done
+build/stress/front.inc: scripts/stress.py $(FRONT_NETLISTS) | $(VENV)/done
 	$(PYTHON) scripts/stress.py plan --top oriva_front --instance xdut \
-	  --nodes "$(FRONT_NODES)" --out $@ --saves build/stress/ifstress_saves.inc $(FRONT_NETLISTS)
+	  --nodes "$(FRONT_NODES)" --out $@ --saves build/stress/front_saves.inc $(FRONT_NETLISTS)
 
 $(BUFFER_NETLIST):
 	$(SIGNOFF) extract $(CONFIG) sky130_fd_sc_hd__buf_2

@@ -108,6 +108,6 @@ let time_points = length(time)
 print buffer_gd_pct time_points
 
 * Device stress over the whole run
-.include ../build/stress/cmpstress.inc
+.include ../build/stress/front.inc
 .endc
 .end

@@ -82,7 +82,7 @@ cr_ready cal_ready 0 10f
 set num_threads=1
 save cal_strobe cal_done cal_trim4 cal_cmp cal_ready xdut.strobe xdut.done xdut.cmp xdut.vfb vref vdd18
 save xdut.xbuf_strobe.a_27_47 xdut.xbuf_done.a_27_47 xdut.xbuf_trim4.a_27_47 xdut.xbuf_cmp.a_27_47
-.include ../build/stress/ifstress_saves.inc
+.include ../build/stress/front_saves.inc
 tran $&tstep_run $&tend
 
 * Input before the first strobe, and the decisions: the comparator output is low after each strobe.
@@ -105,6 +105,6 @@ let time_points = length(time)
 print time_points
 
 * Device stress over the whole run
-.include ../build/stress/ifstress.inc
+.include ../build/stress/front.inc
 .endc
 .end
