@@ -192,8 +192,12 @@ their wire loads, and the search RTL in d_cosim as in the top testbench, with
 VDDA and VDD18 through 1 Ohm. VOUT is a source behind 100 Ohm and 40 pF that
 steps between the decisions, so that ``vfb`` sits +5, -5, +1, +3 and -1 mV
 about VREF and the comparator output rises, falls, rises on a small input,
-holds, and falls on a small input at the LSB, as in the top runs. Its stress
-measure is planned by ``make stress`` from the front-end cell of the bench.
+holds, and falls on a small input at the LSB, as in the top runs. That front
+end is the cell ``oriva_front`` of ``benches/front_circuit.inc``, which
+``ifstress`` shares (below), and ``make stress`` plans both benches' stress
+measures from it once (``build/stress/front.inc``). ``tests/test_front_circuit.py``
+checks that its interface buffers, filters and wire loads are those of
+``blocks/oriva.spice``.
 
 At the top testbench's reltol of 5e-3 the bench reproduces the top figures,
 and the peak falls at the LSB decision (117.5 us). The transient there steps
