@@ -117,7 +117,7 @@ RST_N must stay low until VDDA and VREF have settled. The search is also held wh
      -
      - 293 us after release in all, with the reset synchroniser
 
-After DONE the loop runs on its own. DONE powers the comparator down (about 2 nA at tt, 0.12 uA at ff_hot, comparator note), no strobe reaches it, and the code never changes again until the next reset (``top`` testbench rows ``strobes_after_done`` and ``code_changes_after_done``).
+After DONE the loop runs on its own. DONE powers the comparator down (about 2 nA at tt, 0.12 uA at ff_hot, comparator note), no strobe reaches it, and the code never changes again until the next reset (``top`` testbench rows ``strobes_after_done`` and ``code_changes_after_done``). The trim holds at the VDDA at which it was made. The proportional loop's static error moves with supply, and at the low end of the range the driver rail is in dropout and follows VDDA (drvreg note), so VOUT follows a later change of VDDA. Release RST_N again to calibrate after a change of supply.
 
 Output over temperature after one calibration
 ---------------------------------------------

@@ -40,7 +40,7 @@ Every analog block is a hand-written SPICE subcircuit in `blocks/`, on the kit's
 | DONE | output | VDD18 | high once the trim code is frozen |
 | TRIM[4:0] | output | VDD18 | frozen trim code |
 
-RST_N must stay low until VDDA and VREF have settled. The search is also held while the internal ready flag is low, which needs the bias current up and VDDA above about 2.93 V, so a calibration never runs on a supply that is still ramping. After release the search holds the code at 01100 for 128 CLK cycles while the pump settles, then tries each bit from the MSB for 32 cycles, strobes the comparator once and keeps the bit only while vfb is at or below VREF. After the LSB it raises DONE, which switches on a half-LSB round cell, freezes the code and stops the strobe. At 1 MHz this takes 293 us.
+RST_N must stay low until VDDA and VREF have settled. The search is also held while the internal ready flag is low, which needs the bias current up and VDDA above about 2.93 V, so a calibration never runs on a supply that is still ramping. After release the search holds the code at 01100 for 128 CLK cycles while the pump settles, then tries each bit from the MSB for 32 cycles, strobes the comparator once and keeps the bit only while vfb is at or below VREF. After the LSB it raises DONE, which switches on a half-LSB round cell, freezes the code and stops the strobe. At 1 MHz this takes 293 us. The trim holds at the VDDA at which it was made, and VOUT follows a later change of VDDA, so release RST_N again to calibrate after a change of supply.
 
 ## Results
 
